@@ -1,0 +1,112 @@
+# hdl21 generators
+
+import hdl21 as h
+import ihp_hdl21 as ihp
+from hdl21.prefix import µ
+
+from inucell import records as rec
+
+PORTS = {
+    "diffpair": ("inp", "inn", "outp", "outn", "tail", "VSS"),
+    "guardring": ("a", "b", "VSS"),
+    "dummyrow": ("VSS",),
+    "ring": ("VDD", "VSS", "en", "vtune", "vb_osc", "outp", "outn"),
+}
+
+
+def _um(value):
+    return round(value, 6) * µ
+
+
+def mos(record):
+    """Kit transistor instance generator for one Mos record."""
+    kind = h.MosType.PMOS if record.is_pmos else h.MosType.NMOS
+    return h.Mos(tp=kind, w=_um(record.w), l=_um(record.l), nf=record.fingers, family=h.MosFamily.CORE)
+
+
+def rppd(record):
+    return ihp.ress["rppd"](ihp.IhpResParams(w=_um(record.w), l=_um(record.l)))
+
+
+def _module(name):
+    module = h.Module(name=name)
+    for port in PORTS[name]:
+        module.add(h.Port(name=port))
+    return module
+
+
+def diffpair(record: rec.DifferentialPair, name="diffpair"):
+    module = _module(name)
+    side = mos(record.side)
+    module.add(side(d=module.outn, g=module.inp, s=module.tail, b=module.VSS), name="ma")
+    module.add(side(d=module.outp, g=module.inn, s=module.tail, b=module.VSS), name="mb")
+    return module
+
+
+def guardring(record: rec.GuardRing, name="guardring"):
+    module = _module(name)
+    module.add(rppd(rec.GUARDED_RESISTOR)(p=module.a, n=module.b, b=module.VSS), name="r0")
+    return module
+
+
+def dummyrow(record: rec.DummyRow, name="dummyrow"):
+    module = _module(name)
+    device = mos(record.device)
+    for index in range(record.count):
+        module.add(device(d=module.VSS, g=module.VSS, s=module.VSS, b=module.VSS), name=f"md{index}")
+    return module
+
+
+def ring(record: rec.RingOscillator, name="ring"):
+    module = _module(name)
+    vdd, vss = module.VDD, module.VSS
+
+    # stage nodes: stage k drives (p[k], n[k]); stage 3 drives the ports
+    pos = [module.add(h.Signal(name=f"s{k}p")) for k in (1, 2)] + [module.outp]
+    neg = [module.add(h.Signal(name=f"s{k}n")) for k in (1, 2)] + [module.outn]
+    enb = module.add(h.Signal(name="enb"))
+
+    side = mos(record.pair.side)
+    load = rppd(record.load)
+    tail, switch, tune = mos(record.tail), mos(record.switch), mos(record.tune)
+    for k in range(3):
+        stage = k + 1
+        # the loop closes crossed, so three non-inverting stages invert once
+        if k == 0:
+            in_p, in_n = neg[2], pos[2]
+        else:
+            in_p, in_n = pos[k - 1], neg[k - 1]
+        source = module.add(h.Signal(name=f"t{stage}s"))
+        drain = module.add(h.Signal(name=f"t{stage}d"))
+        module.add(side(d=neg[k], g=in_p, s=source, b=vss), name=f"m{stage}a")
+        module.add(side(d=pos[k], g=in_n, s=source, b=vss), name=f"m{stage}b")
+        module.add(load(p=vdd, n=pos[k], b=vss), name=f"r{stage}p")
+        module.add(load(p=vdd, n=neg[k], b=vss), name=f"r{stage}n")
+        module.add(switch(d=source, g=module.en, s=drain, b=vss), name=f"m{stage}sw")
+        module.add(tail(d=drain, g=module.vb_osc, s=vss, b=vss), name=f"m{stage}t")
+        module.add(tune(d=module.vtune, g=pos[k], s=module.vtune, b=vss), name=f"m{stage}cp")
+        module.add(tune(d=module.vtune, g=neg[k], s=module.vtune, b=vss), name=f"m{stage}cn")
+
+    # driver input copies on stages 1 and 2
+    dummy, dummy_tail, dummy_switch = mos(record.dummy_input), mos(record.dummy_tail), mos(record.dummy_switch)
+    for k in range(2):
+        stage = k + 1
+        source = module.add(h.Signal(name=f"d{stage}s"))
+        drain = module.add(h.Signal(name=f"d{stage}d"))
+        module.add(dummy(d=vdd, g=pos[k], s=source, b=vss), name=f"m{stage}da")
+        module.add(dummy(d=vdd, g=neg[k], s=source, b=vss), name=f"m{stage}db")
+        module.add(dummy_switch(d=source, g=module.en, s=drain, b=vss), name=f"m{stage}dsw")
+        module.add(dummy_tail(d=drain, g=module.vb_osc, s=vss, b=vss), name=f"m{stage}dt")
+
+    # resistor-load enable inverter, idle at no current, and the preset
+    module.add(rppd(record.inverter_load)(p=vdd, n=enb, b=vss), name="rinv")
+    module.add(mos(record.inverter_n)(d=enb, g=module.en, s=vss, b=vss), name="minvn")
+    module.add(mos(record.preset)(d=pos[0], g=enb, s=vss, b=vss), name="mpre")
+    return module
+
+
+GENERATORS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "ring": ring}
+
+
+def build(name):
+    return GENERATORS[name](rec.CELLS[name], name=name)

@@ -1,0 +1,201 @@
+# Cell layouts
+
+import pya
+
+from inucell import records as rec
+from inucell.layout import draw
+from inucell.layout.draw import Canvas, nm, snap
+
+
+def _extent_after(canvas, place, x):
+    """Place one device at x and return its pins and the x where the next may start."""
+    pins, extent = place(x)
+    return pins, extent.right + draw.BLOCK_GAP
+
+
+def _mos_at(canvas, record, nets, y=0):
+    def place(x):
+        # the source stack sits left of the Activ, so shift the device right by it
+        return draw.mos_device(canvas, record, nets, x + draw.STACK_OFFSET + draw.PAD // 2, y)
+    return place
+
+
+def _rppd_at(canvas, record, nets, y=0):
+    def place(x):
+        return draw.rppd_device(canvas, record, nets, x + draw.STACK_OFFSET + draw.PAD // 2, y)
+    return place
+
+
+def _tie_up(canvas, sheet, ring_box, width):
+    canvas.box(draw.METAL1, sheet.left, sheet.top - 10, sheet.left + 300, ring_box.top - width // 2)
+
+
+def _tie_down(canvas, sheet, ring_box, width):
+    canvas.box(draw.METAL1, sheet.left, ring_box.bottom + width // 2, sheet.left + 300, sheet.bottom + 10)
+
+
+def pair_group(canvas, record, nets, x0=0, y0=0):
+    """Common-centroid row of a differential pair with dummy ends, dummy rows and its own ring.
+
+    nets maps inp, inn, outp, outn, tail to net names. Side A is the device with its gate on inp.
+    """
+    unit = record.unit
+    pattern = "D" + record.pattern + "D"
+    sides = {
+        "A": {"g": nets["inp"], "d": nets["outn"], "s": nets["tail"]},
+        "B": {"g": nets["inn"], "d": nets["outp"], "s": nets["tail"]},
+    }
+
+    # probe one unit's height for the row pitch
+    probe = Canvas(canvas.layout, canvas.cell.name + "_probe")
+    _, probe_box = draw.mos_device(probe, unit, sides["A"])
+    probe.layout.delete_cell(probe.cell.cell_index())
+    row_pitch = snap(probe_box.height() + 800)
+
+    pins, sheets_low, sheets_high, sheets_end = [], [], [], []
+    x = x0
+    for column, kind in enumerate(pattern):
+        xs = x + draw.STACK_OFFSET + draw.PAD // 2
+        _, low = draw.mos_device(canvas, unit, {}, xs, y0 - row_pitch, dummy=True)
+        _, high = draw.mos_device(canvas, unit, {}, xs, y0 + row_pitch, dummy=True)
+        sheets_low.append(low)
+        sheets_high.append(high)
+        if kind == "D":
+            _, sheet = draw.mos_device(canvas, unit, {}, xs, y0, dummy=True)
+            sheets_end.append(sheet)
+            extent = sheet
+        else:
+            unit_pins, extent = draw.mos_device(canvas, unit, sides[kind], xs, y0)
+            pins += unit_pins
+        x = extent.right + draw.BLOCK_GAP
+
+    inner = pya.Box()
+    for box in sheets_low + sheets_high:
+        inner += box
+    ring = canvas_ring(canvas, record.ring, inner)
+    width = nm(record.ring.width)
+    for sheet in sheets_high:
+        _tie_up(canvas, sheet, ring, width)
+    for sheet in sheets_low:
+        _tie_down(canvas, sheet, ring, width)
+    left, right = sheets_end
+    canvas.box(draw.METAL1, ring.left + width // 2, left.bottom, left.right, left.bottom + 300)
+    canvas.box(draw.METAL1, right.left, right.bottom, ring.right - width // 2, right.bottom + 300)
+    return pins, ring
+
+
+def canvas_ring(canvas, record, inner, net=None):
+    return draw.guard_ring(canvas, record, inner, net)
+
+
+def ring_tap(canvas, ring, width, net="VSS"):
+    """A pin on a ring's top left corner, so the ring joins a track."""
+    x = ring.left + width // 2
+    y = ring.top - width // 2
+    canvas.via_stack(x, y)
+    return (net, x, y)
+
+
+def _finish(canvas, pins, nets, ports, bottom_top, ring_record, vss_track=True):
+    tracks = draw.route(canvas, pins, nets, bottom_top + 800, ports=ports)
+    inner = canvas.cell.bbox()
+    ring = draw.guard_ring(canvas, ring_record, inner, "VSS")
+    if vss_track and "VSS" in tracks:
+        draw.tie_to_ring(canvas, tracks["VSS"], ring, nm(ring_record.width))
+    return ring
+
+
+def diffpair(layout, record, name="diffpair"):
+    canvas = Canvas(layout, name)
+    nets = {port: port for port in ("inp", "inn", "outp", "outn", "tail")}
+    pins, ring = pair_group(canvas, record, nets)
+    label_x = ring.left + nm(record.ring.width) // 2
+    canvas.label(draw.METAL1, "VSS", label_x, (ring.bottom + ring.top) // 2)
+    draw.route(canvas, pins, ["outp", "outn", "inp", "inn", "tail"], ring.top + 800, ports=nets)
+    return canvas.cell
+
+
+def guardring(layout, record, name="guardring"):
+    canvas = Canvas(layout, name)
+    pins, extent = draw.rppd_device(canvas, rec.GUARDED_RESISTOR, {"p": "a", "n": "b"}, 1000, 0)
+    draw.route(canvas, pins, ["a", "b"], extent.top + 800, ports=("a", "b"))
+    draw.guard_ring(canvas, record, canvas.cell.bbox(), "VSS")
+    return canvas.cell
+
+
+def dummyrow(layout, record, name="dummyrow"):
+    canvas = Canvas(layout, name)
+    sheets = []
+    x = 0
+    for _ in range(record.count):
+        _, sheet = draw.mos_device(canvas, record.device, {}, x + draw.STACK_OFFSET + draw.PAD // 2, 0, dummy=True)
+        sheets.append(sheet)
+        x = sheet.right + draw.BLOCK_GAP
+    inner = pya.Box()
+    for sheet in sheets:
+        inner += sheet
+    ring_record = rec.GuardRing()
+    ring = draw.guard_ring(canvas, ring_record, inner, "VSS")
+    for sheet in sheets:
+        _tie_down(canvas, sheet, ring, nm(ring_record.width))
+    return canvas.cell
+
+
+def ring(layout, record, name="ring"):
+    canvas = Canvas(layout, name)
+    pins = []
+    x = 0
+    width = nm(record.ring.width)
+    node_p = ["s1p", "s2p", "outp"]
+    node_n = ["s1n", "s2n", "outn"]
+    rings = []
+
+    def add(place):
+        nonlocal x, pins
+        new_pins, x = _extent_after(canvas, place, x)
+        pins += new_pins
+
+    for k in range(3):
+        stage = k + 1
+        in_p, in_n = (node_n[2], node_p[2]) if k == 0 else (node_p[k - 1], node_n[k - 1])
+        source, drain = f"t{stage}s", f"t{stage}d"
+        add(_rppd_at(canvas, record.load, {"p": "VDD", "n": node_p[k]}))
+        add(_rppd_at(canvas, record.load, {"p": "VDD", "n": node_n[k]}))
+
+        group_nets = {"inp": in_p, "inn": in_n, "outp": node_p[k], "outn": node_n[k], "tail": source}
+        group_pins, group_ring = pair_group(canvas, record.pair, group_nets, x0=x + 1500, y0=0)
+        pins += group_pins
+        pins.append(ring_tap(canvas, group_ring, nm(record.pair.ring.width)))
+        rings.append(group_ring)
+        x = group_ring.right + draw.BLOCK_GAP
+
+        add(_mos_at(canvas, record.tune, {"d": "vtune", "g": node_p[k], "s": "vtune"}))
+        add(_mos_at(canvas, record.tune, {"d": "vtune", "g": node_n[k], "s": "vtune"}))
+        add(_mos_at(canvas, record.switch, {"d": source, "g": "en", "s": drain}))
+        add(_mos_at(canvas, record.tail, {"d": drain, "g": "vb_osc", "s": "VSS"}))
+        if k < 2:
+            dummy_source, dummy_drain = f"d{stage}s", f"d{stage}d"
+            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_p[k], "s": dummy_source}))
+            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_n[k], "s": dummy_source}))
+            add(_mos_at(canvas, record.dummy_switch, {"d": dummy_source, "g": "en", "s": dummy_drain}))
+            add(_mos_at(canvas, record.dummy_tail, {"d": dummy_drain, "g": "vb_osc", "s": "VSS"}))
+
+    add(_rppd_at(canvas, record.inverter_load, {"p": "VDD", "n": "enb"}))
+    add(_mos_at(canvas, record.inverter_n, {"d": "enb", "g": "en", "s": "VSS"}))
+    add(_mos_at(canvas, record.preset, {"d": "s1p", "g": "enb", "s": "VSS"}))
+
+    ports = ("VDD", "VSS", "en", "vtune", "vb_osc", "outp", "outn")
+    nets = ["VSS", "VDD", "vb_osc", "en", "vtune", "enb"]
+    for k in range(3):
+        stage = k + 1
+        nets += [node_p[k], node_n[k], f"t{stage}s", f"t{stage}d"]
+        if k < 2:
+            nets += [f"d{stage}s", f"d{stage}d"]
+    top = max(r.top for r in rings)
+    tracks = draw.route(canvas, pins, nets, top + 800, ports=ports)
+    outer = draw.guard_ring(canvas, record.ring, canvas.cell.bbox(), "VSS")
+    draw.tie_to_ring(canvas, tracks["VSS"], outer, width)
+    return canvas.cell
+
+
+BUILDERS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "ring": ring}

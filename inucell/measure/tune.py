@@ -1,0 +1,155 @@
+# Ring oscillator tuning measurement
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+MIN_PEAK_V = 0.1
+PEAK_FRACTION = 0.5
+MIN_HALF_CYCLES = 4
+
+
+class MeasureError(ValueError):
+    """A waveform file or waveform that cannot be measured."""
+
+
+def read_wrdata(path, vectors=2):
+    """Read an ngspice wrdata file holding `vectors` vectors.
+
+    Returns the time axis and an array with one row per vector.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+
+    # Parse every non-blank row
+    width = 2 * vectors
+    rows = []
+    with path.open() as stream:
+        for number, line in enumerate(stream, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise MeasureError(
+                    f"{path}, line {number}: {len(fields)} columns, expected {width}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}, line {number}: non-numeric field") from None
+    if not rows:
+        raise MeasureError(f"{path}: file is empty")
+
+    # Check the values and the time axis
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: contains NaN or infinite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase monotonically")
+    return time, data[:, 1::2].T
+
+
+def _crossings(time, values, level, rising):
+    """Interpolated times where values cross level in one direction."""
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pulse_window(time, en):
+    """Start and stop time of the enable pulse, at 50% of its maximum."""
+    level = 0.5 * float(np.max(en))
+    if level <= 0:
+        raise MeasureError("enable never goes high")
+
+    # Take the first rising edge and the first falling edge after it
+    rises = _crossings(time, en, level, rising=True)
+    if rises.size == 0:
+        raise MeasureError("enable has no rising 50% crossing")
+    falls = _crossings(time, en, level, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError("enable has no falling 50% crossing after its rising edge")
+    return float(rises[0]), float(falls[0])
+
+
+def frequency(time, vdiff, t_start, t_stop):
+    """Oscillation frequency in the middle half of the pulse window.
+
+    Returns (frequency in Hz, mean counted peak in V, counted half-cycles).
+    The frequency and amplitude are 0 when fewer than four half-cycles count.
+    """
+    if t_stop <= t_start:
+        raise MeasureError("pulse window has no length")
+
+    # Keep the middle half of the window
+    length = t_stop - t_start
+    keep = (time >= t_start + 0.25 * length) & (time <= t_start + 0.75 * length)
+    time = time[keep]
+    vdiff = vdiff[keep]
+
+    # Find the zero crossings in both directions
+    positive = vdiff >= 0
+    index = np.flatnonzero(positive[:-1] != positive[1:])
+    if index.size < 2:
+        return 0.0, 0.0, 0
+    fraction = -vdiff[index] / (vdiff[index + 1] - vdiff[index])
+    zeros = time[index] + fraction * (time[index + 1] - time[index])
+
+    # Measure each half-cycle between neighbouring crossings
+    durations = np.diff(zeros)
+    peaks = np.array([np.max(np.abs(vdiff[first + 1:last + 1]))
+                      for first, last in zip(index[:-1], index[1:])])
+
+    # Count the half-cycles that hold their amplitude
+    counted = (peaks > PEAK_FRACTION * peaks[0]) & (peaks > MIN_PEAK_V)
+    count = int(np.count_nonzero(counted))
+    if count < MIN_HALF_CYCLES:
+        return 0.0, 0.0, count
+    return 1.0 / (2.0 * float(np.mean(durations[counted]))), float(np.mean(peaks[counted])), count
+
+
+def fmin_note(frequencies_ghz):
+    """Reason why fmin cannot be given, or None when it can."""
+    stopped = [str(k) for k, value in enumerate(frequencies_ghz) if value <= 0]
+    if stopped:
+        return "no fmin: ring does not oscillate at point " + ", ".join(stopped)
+    if not all(low < high for low, high in zip(frequencies_ghz, frequencies_ghz[1:])):
+        listing = ", ".join(f"{value:.3f}" for value in frequencies_ghz)
+        return f"no fmin: frequency does not rise with vtune ({listing} GHz)"
+    return None
+
+
+def tune_figures(points):
+    """Figures of the tune bench from the (time, vdiff, en) of each vtune point."""
+    figures = {}
+    frequencies_ghz = []
+
+    # Measure each vtune point, low end first
+    for k, (time, vdiff, en) in enumerate(points):
+        t_start, t_stop = pulse_window(time, en)
+        value, amplitude, _ = frequency(time, vdiff, t_start, t_stop)
+        frequencies_ghz.append(value / 1e9)
+        figures[f"f{k}_ghz"] = value / 1e9
+        figures[f"amp{k}_mv"] = amplitude * 1e3
+
+    # Report the range ends
+    figures["fmax_ghz"] = frequencies_ghz[-1]
+    if fmin_note(frequencies_ghz) is None:
+        figures["fmin_ghz"] = frequencies_ghz[0]
+        figures["tuning_ratio"] = frequencies_ghz[-1] / frequencies_ghz[0]
+    return figures
+
+
+def format_figure(name, value):
+    """One `name = number` line for the sign-off tool."""
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    digits = 1 if name.endswith("_mv") else 3
+    return f"{name} = {value:.{digits}f}"

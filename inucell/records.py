@@ -1,0 +1,235 @@
+# Parameter records
+
+from dataclasses import dataclass, field
+from typing import Tuple
+
+GRID_UM = 0.005
+MIN_LENGTH_UM = 0.13
+MIN_FINGER_UM = 0.15
+FINE_FINGER_UM = 0.3
+FINE_FINGER_STEP_UM = 0.01
+RPPD_MIN_UM = 0.5
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class RecordError(ValueError):
+    """A record field that breaks a rule; names the record, the field and the rule."""
+
+    def __init__(self, record, field_name, rule):
+        self.record = record
+        self.field = field_name
+        self.rule = rule
+        super().__init__(f"{record}.{field_name}: {rule}")
+
+
+def _on_grid(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def _positive(record, name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise RecordError(record, name, f"must be a number, got {value!r}")
+    if value <= 0:
+        raise RecordError(record, name, f"must be positive, got {value}")
+
+
+def _count(record, name, value, least=1):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise RecordError(record, name, f"must be a whole number, got {value!r}")
+    if value < least:
+        raise RecordError(record, name, f"must be at least {least}, got {value}")
+
+
+def _grid(record, name, value):
+    if not _on_grid(value, GRID_UM):
+        raise RecordError(record, name, f"{value} um is off the {GRID_UM} um grid")
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One transistor: total width over all fingers, in um."""
+
+    model: str
+    w: float
+    l: float
+    fingers: int = 1
+
+    def __post_init__(self):
+        name = "Mos"
+        if self.model not in MOS_MODELS:
+            raise RecordError(name, "model", f"must be one of {', '.join(MOS_MODELS)}, got {self.model!r}")
+        _positive(name, "w", self.w)
+        _positive(name, "l", self.l)
+        _count(name, "fingers", self.fingers)
+        _grid(name, "w", self.w)
+        _grid(name, "l", self.l)
+        if self.l < MIN_LENGTH_UM - 1e-9:
+            raise RecordError(name, "l", f"{self.l} um is under the {MIN_LENGTH_UM} um minimum")
+        finger = self.finger_w
+        if finger < MIN_FINGER_UM - 1e-9:
+            raise RecordError(name, "fingers", f"finger of {finger:.4g} um is under {MIN_FINGER_UM} um")
+        if finger < FINE_FINGER_UM - 1e-9 and not _on_grid(finger, FINE_FINGER_STEP_UM):
+            raise RecordError(name, "fingers", f"finger of {finger:.4g} um under {FINE_FINGER_UM} um must be a multiple of 10 nm")
+        if not _on_grid(finger, GRID_UM):
+            raise RecordError(name, "fingers", f"finger of {finger:.4g} um is off the {GRID_UM} um grid")
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+    @property
+    def is_pmos(self):
+        return self.model == "sg13_lv_pmos"
+
+
+def nmos(w, l, fingers=1):
+    return Mos("sg13_lv_nmos", w, l, fingers)
+
+
+def pmos(w, l, fingers=1):
+    return Mos("sg13_lv_pmos", w, l, fingers)
+
+
+@dataclass(frozen=True)
+class Rppd:
+    """One straight rppd resistor body, in um."""
+
+    w: float
+    l: float
+
+    def __post_init__(self):
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            _positive("Rppd", name, value)
+            _grid("Rppd", name, value)
+            if value < RPPD_MIN_UM - 1e-9:
+                raise RecordError("Rppd", name, f"{value} um is under the {RPPD_MIN_UM} um minimum")
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A closed p+ substrate ring: diffusion width and the gap to what it encloses."""
+
+    width: float = 0.5
+    gap: float = 0.8
+
+    def __post_init__(self):
+        for name in ("width", "gap"):
+            _positive("GuardRing", name, getattr(self, name))
+            _grid("GuardRing", name, getattr(self, name))
+        # one contact row with its diffusion enclosure
+        if self.width < 0.3 - 1e-9:
+            raise RecordError("GuardRing", "width", f"{self.width} um cannot hold a contact row (0.3 um at least)")
+        if self.gap < 0.3 - 1e-9:
+            raise RecordError("GuardRing", "gap", f"{self.gap} um is under the 0.3 um implant spacing")
+
+
+@dataclass(frozen=True)
+class DummyRow:
+    """A row of dummy transistors with every terminal on the substrate net."""
+
+    device: Mos
+    count: int
+
+    def __post_init__(self):
+        if not isinstance(self.device, Mos):
+            raise RecordError("DummyRow", "device", "must be a Mos record")
+        _count("DummyRow", "count", self.count)
+
+
+def centroid_pattern(units):
+    """ABBA repeated: both groups share one centroid in a single row."""
+    return "ABBA" * (units // 2)
+
+
+@dataclass(frozen=True)
+class DifferentialPair:
+    """Two matched transistors, each split into `units` unit devices in one common-centroid row.
+
+    Dummy units close the row at both ends, and dummy rows lie above and below it.
+    """
+
+    unit: Mos
+    units: int = 2
+    ring: GuardRing = field(default_factory=GuardRing)
+
+    def __post_init__(self):
+        if not isinstance(self.unit, Mos):
+            raise RecordError("DifferentialPair", "unit", "must be a Mos record")
+        _count("DifferentialPair", "units", self.units, least=2)
+        if self.units % 2:
+            raise RecordError("DifferentialPair", "units", f"must be even for a one-row common centroid, got {self.units}")
+        if not isinstance(self.ring, GuardRing):
+            raise RecordError("DifferentialPair", "ring", "must be a GuardRing record")
+
+    @property
+    def pattern(self):
+        return centroid_pattern(self.units)
+
+    @property
+    def side(self):
+        """One side of the pair as a single device."""
+        return Mos(self.unit.model, round(self.unit.w * self.units, 6), self.unit.l, self.unit.fingers * self.units)
+
+
+@dataclass(frozen=True)
+class RingOscillator:
+    """Three gated NMOS CML stages with rppd loads and MOS-capacitor tuning.
+
+    Stages 1 and 2 carry a dummy copy of the driver's input so that every node is loaded alike.
+    """
+
+    pair: DifferentialPair
+    load: Rppd
+    tail: Mos
+    switch: Mos
+    tune: Mos
+    preset: Mos
+    inverter_n: Mos
+    inverter_load: Rppd
+    dummy_input: Mos
+    dummy_tail: Mos
+    dummy_switch: Mos
+    ring: GuardRing = field(default_factory=GuardRing)
+    stages: int = 3
+
+    def __post_init__(self):
+        for name in ("tail", "switch", "tune", "preset", "inverter_n", "dummy_input", "dummy_tail", "dummy_switch"):
+            value = getattr(self, name)
+            if not isinstance(value, Mos) or value.is_pmos:
+                raise RecordError("RingOscillator", name, "must be an NMOS record")
+        if self.pair.unit.is_pmos:
+            raise RecordError("RingOscillator", "pair", "must be an NMOS pair")
+        for name in ("load", "inverter_load"):
+            if not isinstance(getattr(self, name), Rppd):
+                raise RecordError("RingOscillator", name, "must be an Rppd record")
+        if self.stages != 3:
+            raise RecordError("RingOscillator", "stages", f"only three stages are drawn, got {self.stages}")
+
+
+# Example cells and blocks
+DIFFPAIR = DifferentialPair(unit=nmos(4.0, 0.13, 2), units=2)
+GUARDRING = GuardRing()
+GUARDED_RESISTOR = Rppd(1.0, 2.0)
+DUMMYROW = DummyRow(device=nmos(1.0, 0.13, 1), count=4)
+
+RING = RingOscillator(
+    pair=DifferentialPair(unit=nmos(7.5, 0.13, 2), units=2),
+    load=Rppd(1.0, 2.0),
+    tail=nmos(20.0, 0.26, 4),
+    switch=nmos(20.0, 0.13, 4),
+    tune=nmos(8.0, 0.5, 4),
+    preset=nmos(1.0, 0.13, 1),
+    inverter_n=nmos(1.0, 0.13, 1),
+    inverter_load=Rppd(0.5, 10.0),
+    dummy_input=nmos(8.0, 0.13, 2),
+    dummy_tail=nmos(20.0, 0.26, 4),
+    dummy_switch=nmos(20.0, 0.13, 4),
+)
+
+CELLS = {
+    "diffpair": DIFFPAIR,
+    "guardring": GUARDRING,
+    "dummyrow": DUMMYROW,
+    "ring": RING,
+}

@@ -1,0 +1,183 @@
+# Tune bench measurement tests
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from inucell.measure.tune import (
+    MeasureError, frequency, pulse_window, read_wrdata, tune_figures)
+
+ROOT = Path(__file__).resolve().parent.parent
+POST = ROOT / "benches" / "tune_post.py"
+STEP = 1e-12
+EDGE = 20e-12
+VDD = 1.2
+GHZ = 1e9
+
+
+def make_point(freq, amplitude, t_start=1e-9, t_stop=5e-9, first_zero=None):
+    """Stand-in (time, vdiff, en) with a sine of known frequency inside the pulse."""
+    time = np.arange(int(round((t_stop + 1e-9) / STEP))) * STEP
+    if first_zero is None:
+        first_zero = t_start + 37e-12
+    envelope = amplitude(time) if callable(amplitude) else np.full_like(time, amplitude)
+
+    # Shape the output and the enable pulse
+    vdiff = envelope * np.sin(2 * np.pi * freq * (time - first_zero))
+    vdiff[(time < t_start) | (time > t_stop)] = 0.0
+    rise = np.clip((time - t_start) / EDGE + 0.5, 0, 1)
+    fall = np.clip((t_stop - time) / EDGE + 0.5, 0, 1)
+    return time, vdiff, VDD * rise * fall
+
+
+def measure(point):
+    time, vdiff, en = point
+    return frequency(time, vdiff, *pulse_window(time, en))
+
+
+def write_points(folder, points):
+    for k, (time, vdiff, en) in enumerate(points):
+        np.savetxt(folder / f"tune_{k}.dat", np.column_stack([time, vdiff, time, en]))
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_pulse_window():
+    time, _, en = make_point(4.3 * GHZ, 0.3)
+    assert pulse_window(time, en) == pytest.approx((1e-9, 5e-9), abs=1e-13)
+
+
+def test_pulse_window_without_pulse():
+    time = np.arange(1000) * STEP
+    with pytest.raises(MeasureError):
+        pulse_window(time, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        pulse_window(time, np.full_like(time, VDD))
+
+
+@pytest.mark.parametrize("freq", [4.3 * GHZ, 2.1 * GHZ])
+def test_clean_oscillation(freq):
+    value, amplitude, count = measure(make_point(freq, 0.3))
+    assert value == pytest.approx(freq, rel=0.005)
+    assert amplitude == pytest.approx(0.3, rel=0.01)
+    assert count >= 4
+
+
+def test_decaying_oscillation():
+    freq = 4.3 * GHZ
+    point = make_point(freq, lambda time: 0.3 * 0.57 ** (freq * np.maximum(time - 1e-9, 0)))
+    assert measure(point)[:2] == (0.0, 0.0)
+
+
+def test_dead_ring():
+    time, _, en = make_point(4.3 * GHZ, 0.3)
+    noise = 3e-6 * np.random.default_rng(1).standard_normal(time.size)
+    assert measure((time, noise, en))[0] == 0.0
+    assert measure((time, np.zeros_like(time), en))[0] == 0.0
+
+    figures = tune_figures([(time, noise, en)] * 3)
+    assert figures["fmax_ghz"] == 0.0
+    assert "fmin_ghz" not in figures
+
+
+@pytest.mark.parametrize("amplitude, oscillates", [(0.105, True), (0.095, False)])
+def test_peak_floor(amplitude, oscillates):
+    assert (measure(make_point(4.3 * GHZ, amplitude))[0] > 0) == oscillates
+
+
+@pytest.mark.parametrize("ratio, oscillates", [(0.51, True), (0.49, False)])
+def test_peak_fraction(ratio, oscillates):
+    # Zero crossings fall at 2.10 ns, 2.35 ns and so on, and the step sits on the third one
+    point = make_point(2 * GHZ, lambda time: np.where(time < 2.6e-9, 0.3, 0.3 * ratio),
+                       first_zero=2.1e-9)
+    value, _, count = measure(point)
+    assert (value > 0) == oscillates
+    assert count == (7 if oscillates else 2)
+
+
+@pytest.mark.parametrize("t_stop, first_zero, count",
+                         [(3.25e-9, 1.625e-9, 4), (2.75e-9, 1.5e-9, 3)])
+def test_half_cycle_minimum(t_stop, first_zero, count):
+    point = make_point(2 * GHZ, 0.3, t_stop=t_stop, first_zero=first_zero)
+    value, _, counted = measure(point)
+    assert counted == count
+    if count >= 4:
+        assert value == pytest.approx(2 * GHZ, rel=0.005)
+    else:
+        assert value == 0.0
+
+
+def test_rising_tuning():
+    figures = tune_figures([make_point(f * GHZ, 0.3) for f in (3.0, 3.5, 4.2)])
+    assert figures["fmin_ghz"] == pytest.approx(3.0, rel=0.005)
+    assert figures["fmax_ghz"] == pytest.approx(4.2, rel=0.005)
+    assert figures["tuning_ratio"] == pytest.approx(1.4, rel=0.01)
+    assert figures["amp1_mv"] == pytest.approx(300, rel=0.01)
+
+
+@pytest.mark.parametrize("freqs", [(4.2, 3.5, 3.0), (3.0, 4.2, 3.5)])
+def test_tuning_without_fmin(freqs):
+    figures = tune_figures([make_point(f * GHZ, 0.3) for f in freqs])
+    assert figures["fmax_ghz"] == pytest.approx(freqs[2], rel=0.005)
+    assert "fmin_ghz" not in figures
+    assert "tuning_ratio" not in figures
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="tune_0.dat"):
+        read_wrdata(tmp_path / "tune_0.dat")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    "0 0.1 0 0\n1e-12 abc 1e-12 0\n",
+    "0 0.1 0 0\n1e-12 0.2 1e-12\n",
+    "0 0.1 0 0\n1e-12 nan 1e-12 0\n",
+    "0 0.1 0 0\n0 0.2 0 0\n",
+])
+def test_bad_file(tmp_path, text):
+    path = tmp_path / "tune_0.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="tune_0.dat"):
+        read_wrdata(path)
+
+
+def test_read_wrdata(tmp_path):
+    write_points(tmp_path, [make_point(4.3 * GHZ, 0.3, t_stop=2e-9)])
+    time, (vdiff, en) = read_wrdata(tmp_path / "tune_0.dat")
+    assert time.size == vdiff.size == en.size == 3000
+    assert en.max() == pytest.approx(VDD)
+
+
+def test_post_missing_file(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "tune_0.dat" in result.stderr
+
+
+def test_post_figures(tmp_path):
+    write_points(tmp_path, [make_point(f * GHZ, 0.3) for f in (3.0, 3.5, 4.2)])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert float(figures["fmax_ghz"]) == pytest.approx(4.2, rel=0.005)
+    assert float(figures["fmin_ghz"]) == pytest.approx(3.0, rel=0.005)
+
+
+def test_post_reversed(tmp_path):
+    write_points(tmp_path, [make_point(f * GHZ, 0.3) for f in (4.2, 3.5, 3.0)])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^fmax_ghz = 3\.0\d\d$", result.stdout, re.MULTILINE)
+    assert "fmin_ghz" not in result.stdout
