@@ -126,7 +126,10 @@ class GuardRing:
 
 @dataclass(frozen=True)
 class DummyRow:
-    """A row of dummy transistors with every terminal on the substrate net."""
+    """A row of dummy transistors with every terminal on the substrate net.
+
+    The example cell puts one such row above and one below a working device.
+    """
 
     device: Mos
     count: int

@@ -9,7 +9,7 @@ from inucell import records as rec
 PORTS = {
     "diffpair": ("inp", "inn", "outp", "outn", "tail", "VSS"),
     "guardring": ("a", "b", "VSS"),
-    "dummyrow": ("VSS",),
+    "dummyrow": ("d", "g", "s", "VSS"),
     "ring": ("VDD", "VSS", "en", "vtune", "vb_osc", "outp", "outn"),
 }
 
@@ -52,7 +52,8 @@ def guardring(record: rec.GuardRing, name="guardring"):
 def dummyrow(record: rec.DummyRow, name="dummyrow"):
     module = _module(name)
     device = mos(record.device)
-    for index in range(record.count):
+    module.add(device(d=module.d, g=module.g, s=module.s, b=module.VSS), name="m0")
+    for index in range(2 * record.count):
         module.add(device(d=module.VSS, g=module.VSS, s=module.VSS, b=module.VSS), name=f"md{index}")
     return module
 

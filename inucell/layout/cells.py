@@ -124,20 +124,37 @@ def guardring(layout, record, name="guardring"):
 
 
 def dummyrow(layout, record, name="dummyrow"):
+    """Dummy rows above and below one working transistor, inside a ring."""
     canvas = Canvas(layout, name)
-    sheets = []
+    device = record.device
+    probe = Canvas(layout, name + "_probe")
+    _, probe_box = draw.mos_device(probe, device, {"d": "d", "g": "g", "s": "s"})
+    layout.delete_cell(probe.cell.cell_index())
+    pitch = snap(probe_box.height() + 800)
+
+    sheets_low, sheets_high = [], []
     x = 0
-    for _ in range(record.count):
-        _, sheet = draw.mos_device(canvas, record.device, {}, x + draw.STACK_OFFSET + draw.PAD // 2, 0, dummy=True)
-        sheets.append(sheet)
-        x = sheet.right + draw.BLOCK_GAP
+    middle = record.count // 2
+    for column in range(record.count):
+        xs = x + draw.STACK_OFFSET + draw.PAD // 2
+        _, low = draw.mos_device(canvas, device, {}, xs, -pitch, dummy=True)
+        _, high = draw.mos_device(canvas, device, {}, xs, pitch, dummy=True)
+        sheets_low.append(low)
+        sheets_high.append(high)
+        if column == middle:
+            pins, _ = draw.mos_device(canvas, device, {"d": "d", "g": "g", "s": "s"}, xs, 0)
+        x = low.right + draw.BLOCK_GAP
     inner = pya.Box()
-    for sheet in sheets:
+    for sheet in sheets_low + sheets_high:
         inner += sheet
     ring_record = rec.GuardRing()
+    width = nm(ring_record.width)
     ring = draw.guard_ring(canvas, ring_record, inner, "VSS")
-    for sheet in sheets:
-        _tie_down(canvas, sheet, ring, nm(ring_record.width))
+    for sheet in sheets_high:
+        _tie_up(canvas, sheet, ring, width)
+    for sheet in sheets_low:
+        _tie_down(canvas, sheet, ring, width)
+    draw.route(canvas, pins, ["d", "g", "s"], ring.top + 800, ports=("d", "g", "s"))
     return canvas.cell
 
 

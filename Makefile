@@ -1,0 +1,56 @@
+# inucell build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+PYTHON_BASE ?= python3
+VENV = .venv
+PY = $(VENV)/bin/python
+DESIGNS = primitives pulsegen
+SOURCES = $(wildcard inucell/*.py inucell/*/*.py)
+
+.PHONY: all venv netlists update-netlists gds test pytest signoff clean
+
+all: netlists gds signoff
+
+# venv with hdl21; a failed install leaves the committed netlists in use
+$(VENV)/stamp: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt || echo "hdl21 install failed; the committed netlists will be used"
+	touch $@
+
+venv: $(VENV)/stamp
+
+build/netlist/PATH: $(VENV)/stamp $(SOURCES)
+	rm -rf build/netlist && mkdir -p build/netlist
+	if $(PY) -c "import hdl21, ihp_hdl21" 2>/dev/null; then \
+		$(PY) -m inucell.netlist --out build/netlist && echo "hdl21 7.0.0 with ihp-hdl21" > $@; \
+	else \
+		cp netlist/*.spice build/netlist/ && echo "committed netlists (hdl21 could not be installed)" > $@; \
+	fi
+	@echo "netlist path: $$(cat $@)"
+
+netlists: build/netlist/PATH
+
+# copy freshly generated netlists over the committed ones
+update-netlists: netlists
+	cp build/netlist/*.spice netlist/
+
+gds: $(SOURCES)
+	klayout -zz -r inucell/layout/build.py -rd out=build/gds
+
+pytest: venv
+	$(PY) -m pytest -q
+
+signoff: netlists gds
+	@status=0; for design in $(DESIGNS); do \
+		echo "== signoff run signoff/$$design.toml"; \
+		signoff run signoff/$$design.toml || status=1; \
+	done; exit $$status
+
+test: netlists gds pytest signoff
+
+clean:
+	rm -rf build

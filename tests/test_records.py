@@ -1,0 +1,119 @@
+# Record validation
+
+import pytest
+
+from inucell import records as rec
+
+
+def check_error(field, build):
+    with pytest.raises(rec.RecordError) as caught:
+        build()
+    assert caught.value.field == field
+    assert field in str(caught.value)
+    print(f"rejected: {caught.value}")
+
+
+# transistors
+def test_good_mos():
+    device = rec.nmos(7.5, 0.13, 2)
+    assert device.finger_w == pytest.approx(3.75)
+    assert device.model == "sg13_lv_nmos"
+
+
+@pytest.mark.parametrize("width", [0.0, -1.0])
+def test_mos_width_not_positive(width):
+    check_error("w", lambda: rec.nmos(width, 0.13))
+
+
+@pytest.mark.parametrize("length", [0.0, -0.13])
+def test_mos_length_not_positive(length):
+    check_error("l", lambda: rec.nmos(1.0, length))
+
+
+def test_mos_length_under_minimum():
+    check_error("l", lambda: rec.nmos(1.0, 0.125))
+
+
+def test_mos_length_at_minimum():
+    assert rec.nmos(1.0, 0.13).l == 0.13
+
+
+def test_mos_fine_finger_off_10nm():
+    # 0.25 um on the grid, 0.255 um is not a multiple of 10 nm
+    assert rec.nmos(0.5, 0.13, 2).finger_w == pytest.approx(0.25)
+    check_error("fingers", lambda: rec.nmos(0.51, 0.13, 2))
+
+
+def test_mos_wide_finger_on_5nm():
+    assert rec.nmos(0.61, 0.13, 2).finger_w == pytest.approx(0.305)
+
+
+def test_mos_finger_under_minimum():
+    check_error("fingers", lambda: rec.nmos(0.28, 0.13, 2))
+
+
+def test_mos_off_grid():
+    check_error("w", lambda: rec.nmos(1.002, 0.13))
+
+
+def test_mos_zero_fingers():
+    check_error("fingers", lambda: rec.nmos(1.0, 0.13, 0))
+
+
+def test_mos_unknown_model():
+    check_error("model", lambda: rec.Mos("nokit_nmos", 1.0, 0.13))
+
+
+def test_mos_garbled_width():
+    check_error("w", lambda: rec.Mos("sg13_lv_nmos", "1u", 0.13))
+
+
+# resistors and rings
+def test_rppd_under_minimum():
+    check_error("w", lambda: rec.Rppd(0.45, 2.0))
+    check_error("l", lambda: rec.Rppd(1.0, 0.0))
+
+
+def test_guard_ring_too_narrow():
+    check_error("width", lambda: rec.GuardRing(width=0.25))
+    check_error("gap", lambda: rec.GuardRing(gap=-1.0))
+
+
+def test_dummy_row_count():
+    check_error("count", lambda: rec.DummyRow(rec.nmos(1.0, 0.13), 0))
+
+
+def test_dummy_row_device():
+    check_error("device", lambda: rec.DummyRow("nmos", 2))
+
+
+# pairs and the ring
+def test_pair_pattern_is_common_centroid():
+    pair = rec.DifferentialPair(rec.nmos(4.0, 0.13, 2), units=4)
+    assert pair.pattern == "ABBAABBA"
+    centre = {side: sum(i for i, c in enumerate(pair.pattern) if c == side) / pair.units for side in "AB"}
+    assert centre["A"] == centre["B"]
+    assert pair.side.w == pytest.approx(16.0)
+    assert pair.side.fingers == 8
+
+
+def test_pair_odd_units():
+    check_error("units", lambda: rec.DifferentialPair(rec.nmos(4.0, 0.13, 2), units=3))
+
+
+def test_ring_needs_nmos_tail():
+    good = rec.RING
+    with pytest.raises(rec.RecordError) as caught:
+        rec.RingOscillator(**{**good.__dict__, "tail": rec.pmos(20.0, 0.26, 4)})
+    assert caught.value.field == "tail"
+
+
+def test_ring_stage_count():
+    with pytest.raises(rec.RecordError) as caught:
+        rec.RingOscillator(**{**rec.RING.__dict__, "stages": 5})
+    assert caught.value.field == "stages"
+
+
+def test_records_are_frozen():
+    with pytest.raises(Exception):
+        rec.RING.stages = 4
