@@ -172,6 +172,10 @@ def ring(layout, record, name="ring"):
         new_pins, x = _extent_after(canvas, place, x)
         pins += new_pins
 
+    add(_rppd_at(canvas, record.inverter_load, {"p": "VDD", "n": "enb"}))
+    add(_mos_at(canvas, record.inverter_n, {"d": "enb", "g": "en", "s": "VSS"}))
+    add(_mos_at(canvas, record.preset, {"d": "s1p", "g": "enb", "s": "VSS"}))
+
     for k in range(3):
         stage = k + 1
         in_p, in_n = (node_n[2], node_p[2]) if k == 0 else (node_p[k - 1], node_n[k - 1])
@@ -197,19 +201,15 @@ def ring(layout, record, name="ring"):
             add(_mos_at(canvas, record.dummy_switch, {"d": dummy_source, "g": "en", "s": dummy_drain}))
             add(_mos_at(canvas, record.dummy_tail, {"d": dummy_drain, "g": "vb_osc", "s": "VSS"}))
 
-    add(_rppd_at(canvas, record.inverter_load, {"p": "VDD", "n": "enb"}))
-    add(_mos_at(canvas, record.inverter_n, {"d": "enb", "g": "en", "s": "VSS"}))
-    add(_mos_at(canvas, record.preset, {"d": "s1p", "g": "enb", "s": "VSS"}))
-
     ports = ("VDD", "VSS", "en", "vtune", "vb_osc", "outp", "outn")
-    nets = ["VSS", "VDD", "vb_osc", "en", "vtune", "enb"]
-    for k in range(3):
-        stage = k + 1
-        nets += [node_p[k], node_n[k], f"t{stage}s", f"t{stage}d"]
-        if k < 2:
-            nets += [f"d{stage}s", f"d{stage}d"]
+    nets = ["VSS", "VDD", "vtune", "en", "vb_osc", "outp", "outn", "s1p", "s1n", "s2p", "s2n", "enb"]
+    for stage in (1, 2, 3):
+        nets += [f"t{stage}s", f"t{stage}d"]
+    nets += ["d1s", "d1d", "d2s", "d2d"]
+    partners = {"outn": "outp", "s1n": "s1p", "s2n": "s2p"}
     top = max(r.top for r in rings)
-    tracks = draw.route(canvas, pins, nets, top + 800, ports=ports)
+    left_edge = min(x for _, x, _ in pins) - 5000
+    tracks = draw.route(canvas, pins, nets, top + 800, ports=ports, reach={"VSS": (left_edge, left_edge)}, partners=partners)
     outer = draw.guard_ring(canvas, record.ring, canvas.cell.bbox(), "VSS")
     draw.tie_to_ring(canvas, tracks["VSS"], outer, width)
     return canvas.cell

@@ -27,7 +27,7 @@ PAD = 400
 TRACK = 300
 TRACK_PITCH = 700
 BAR = 300
-BLOCK_GAP = 2000
+BLOCK_GAP = 600
 STACK_OFFSET = 600
 
 
@@ -209,23 +209,64 @@ def guard_ring(canvas, record, inner, net=None):
     return ring
 
 
-def route(canvas, pins, nets, y_base, ports=(), reach=None):
-    """Horizontal Metal2 tracks above y_base, one a net, and Metal3 stubs from every pin to its track.
+def assign_rows(spans, order, partners=None):
+    """Pack net spans into track rows, first fit in the given order.
 
-    pins holds (net, x, y) landing points on Metal3. Returns the track boxes by net.
+    A net never lands in the row next to its partner where their spans overlap, because the
+    coupling of a differential node's two sides counts twice.
+    """
+    partners = partners or {}
+    rows, placed = [], {}
+
+    def overlaps(a, b, margin):
+        return a[0] < b[1] + margin and b[0] < a[1] + margin
+
+    for net in order:
+        span = spans[net]
+        row = 0
+        while True:
+            if row == len(rows):
+                rows.append([])
+            free = all(not overlaps(span, other, TRACK_PITCH) for other, _ in rows[row])
+            partner = partners.get(net)
+            if free and partner in placed:
+                prow, pspan = placed[partner]
+                free = abs(prow - row) > 1 or not overlaps(span, pspan, 0)
+            if free:
+                rows[row].append((span, net))
+                placed[net] = (row, span)
+                break
+            row += 1
+    return {net: row for net, (row, _) in placed.items()}, len(rows)
+
+
+def route(canvas, pins, nets, y_base, ports=(), reach=None, partners=None):
+    """Horizontal Metal2 tracks above y_base and Metal3 stubs from every pin to its track.
+
+    pins holds (net, x, y) landing points on Metal3. Nets whose spans do not overlap share a row.
+    Returns the track boxes by net.
     """
     by_net = {}
     for net, x, y in pins:
         by_net.setdefault(net, []).append((x, y))
-    tracks = {}
-    for index, net in enumerate(nets):
+    unrouted = set(by_net) - set(nets)
+    if unrouted:
+        raise ValueError(f"pins on nets with no track: {', '.join(sorted(unrouted))}")
+    spans = {}
+    for net in nets:
         if net not in by_net:
             raise ValueError(f"net {net} has no pin to route")
-        y = snap(y_base + index * TRACK_PITCH + TRACK_PITCH // 2)
         xs = [x for x, _ in by_net[net]]
         left, right = min(xs) - 300, max(xs) + 300
         if reach and net in reach:
             left, right = min(left, reach[net][0]), max(right, reach[net][1])
+        spans[net] = (left, right)
+    rows, _ = assign_rows(spans, nets, partners)
+
+    tracks = {}
+    for net in nets:
+        left, right = spans[net]
+        y = snap(y_base + rows[net] * TRACK_PITCH + TRACK_PITCH // 2)
         tracks[net] = canvas.box(METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
         for x, y_pin in by_net[net]:
             canvas.box(METAL3, x - STUB // 2, y_pin - STUB // 2, x + STUB // 2, y + STUB // 2)
@@ -234,9 +275,6 @@ def route(canvas, pins, nets, y_base, ports=(), reach=None):
         if net in ports:
             canvas.centred(PIN_SHAPE[METAL2], left + 300, y, 200)
             canvas.label(METAL2, net, left + 300, y)
-    unrouted = set(by_net) - set(nets)
-    if unrouted:
-        raise ValueError(f"pins on nets with no track: {', '.join(sorted(unrouted))}")
     return tracks
 
 
@@ -244,6 +282,7 @@ def tie_to_ring(canvas, track, ring_box, width):
     """Carry a Metal2 track to the ring's left side and drop onto its Metal1."""
     y = (track.bottom + track.top) // 2
     x = ring_box.left + width // 2
-    canvas.box(METAL2, x - PAD // 2, track.bottom, track.left + 10, track.top)
+    if track.left > x:
+        canvas.box(METAL2, x - PAD // 2, track.bottom, track.left + 10, track.top)
     canvas.centred(VIA1, x, y, VIA)
     canvas.centred(METAL2, x, y, PAD)
