@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of the pulse generator was read by reviewers who had no part in it and were given only the requirements and the plan. Each finding below comes with the case that fails, and the plan was fixed for every one of them. The last column names the test or run that covers the fix, or says that the part is not built yet.
+
+First and second rounds
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The converter's gate on the envelope node adds 56 to 81 fF against E = 606 fF, so the ratio error is +6% to +13%.
+     - high
+     - Small-input converter, K-times replicas of every envelope-node device on the reference node, unmatched load under 0.5% of E.
+     - not built yet
+   * - 2
+     - The ring cannot slew the switch pair's 170 to 235 fF a gate, so the swing is 92 to 145 mVpp.
+     - high
+     - CML driver between ring and mixer, dummy driver inputs on the other stages.
+     - Dummy driver inputs are in ``ring`` and the tune bench loads the outputs with a driver input copy. The driver is not built yet.
+   * - 3
+     - PMOS-load tuning reverses the sense, and at the fast corner the stage gain falls to 0.9 to 1.7.
+     - high
+     - Capacitive tuning with NMOS capacitors, constant-swing tails, stage gain of 2.5 or more.
+     - ``ring`` and the tune bench at three corners, rows osc_fmin_ghz and osc_fmax_ghz.
+   * - 4
+     - The ramp amplitude follows the beta multiplier and overflows the PMOS source's headroom at the slow corner.
+     - high
+     - ``v0`` and ``vref`` from an rppd divider of VDD, sources at gm/I near 9.
+     - not built yet
+   * - 5
+     - A gate-driven tail gives a square-law envelope and the wide code loses its spectral null.
+     - high
+     - Source-degenerated pair and a 1:N mirror as the tail.
+     - not built yet
+   * - 6
+     - CI does not close in 60 minutes on 2 cores.
+     - high
+     - Budget from measured run times, short searches, two-pulse energy train.
+     - doc/ci_time.rst, measured with ``taskset -c 0,1``.
+   * - 7
+     - The slope-based ratio misses the comparators' delay and offset.
+     - medium
+     - Ratio taken from ``trig`` to ``envdone`` and ``cal`` to ``refdone``.
+     - not built yet
+   * - 8
+     - A decaying ring reads as oscillating, and a dead ring's 0 passes a lone max.
+     - medium
+     - Amplitude floor on counted half-cycles, ``fmin_ghz`` only for a rising, live ring.
+     - tests/test_measure_tune.py (decaying, dead and reversed stand-ins).
+   * - 9
+     - The sidelobe figure was ill-defined for smooth envelopes and the wide code.
+     - medium
+     - Fixed bands from 2/T to 4/T each side of the carrier, both images in the hand check.
+     - not built yet
+   * - 10
+     - Four separate stages of 0.5% each give 1.0% ratio sigma with no margin.
+     - medium
+     - One common-centroid source array, budget of 0.75%.
+     - not built yet
+   * - 11
+     - The pulse bench could take its figures at a wrong carrier.
+     - medium
+     - The carrier is printed and held by the carrier_ghz row.
+     - not built yet
+   * - 12
+     - One CML buffer gives 136 mVpp on the switch gates at the slow corner.
+     - high
+     - Two-stage CML driver with the gate common mode at 0.9 V or more.
+     - not built yet
+   * - 13
+     - The preamplifier's 62 ps lag is a fixed delay and gives +2.3% on the ratio.
+     - high
+     - K - 1 preamplifier replicas after the reference comparator.
+     - not built yet
+   * - 14
+     - An NMOS converter has no headroom at ``v0``.
+     - high
+     - PMOS-input converter.
+     - not built yet
+   * - 15
+     - The capacitive tuning ratio is 1.11 to 1.17 with the driver's load, against 1.36 needed.
+     - high
+     - MOS capacitance about equal to the rest of the node, loads lowered, gain and amplitude held at the hot corners at 1.08 V.
+     - ``ring`` sizing at the seven corners and crossings, and the tune bench after extraction.
+   * - 16
+     - Replicas dilute the reference-unit fault to 2.4% to 2.6%.
+     - medium
+     - Cp under 100 fF, clean-error target of -0.2% to +0.8%.
+     - not built yet
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - case
+     - failing case
+     - fix
+     - status
+   * - S1
+     - The beta multiplier has a stable state at zero current, and every bench starts from a solved operating point, so a reference that never starts would pass every row.
+     - A start-up branch in ``iref`` that turns itself off, and a bench that ramps VDD from zero with discharged nodes at the corners and cold at 1.08 V, checking the bias currents.
+     - Holds by reasoning. ``iref`` is not built yet, and the rule stands in its row of the open list.
+   * - S2
+     - In the wide code the envelope peaks 0.5 ns after ``trig``, while the ring may take up to 3 cycles (0.75 ns) and the driver about 0.15 ns more. A carrier that is 0.25 ns late cuts the triangle's start.
+     - Start the ring and driver first and the envelope after a fixed delay, and delay the reference integrator's start by K matched copies of that delay.
+     - Holds. An ideal 1 ns triangle on a 4 GHz sine, measured with the specification's bands, gives 27.1 dB with the full envelope, 23.3 dB with the first 0.1 ns cut and 17.6 dB with the first 0.25 ns cut (``python3 -m inucell.sizing``, both images in one real FFT). The envelope is not built yet, and the rule stands in its row of the open list.
