@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Tune bench post-processing
+# Tune bench post-processing: measures every band and vtune point, picks the band, prints figures
 
 import os
 import sys
@@ -8,34 +8,51 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from inucell.measure.tune import (  # noqa: E402
-    MeasureError, fmin_note, format_figure, read_wrdata, tune_figures)
+    MeasureError, band_margin, fmin_note, format_figure, pick_band, read_wrdata, tune_figures)
 
+BANDS = 4
 POINTS = 3
 
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or ".")
 
-    # Read one waveform file per vtune point
-    points = []
-    for k in range(POINTS):
-        path = run_dir / f"tune_{k}.dat"
-        time, (vdiff, en) = read_wrdata(path)
-        print(f"read {path} ({time.size} samples)")
-        points.append((time, vdiff, en))
+    # Measure each band code at its three vtune points
+    bands = []
+    for band in range(BANDS):
+        points = []
+        for k in range(POINTS):
+            path = run_dir / f"tune_{band}_{k}.dat"
+            time, (vdiff, en) = read_wrdata(path)
+            points.append((time, vdiff, en))
+        figures = tune_figures(points)
+        bands.append(figures)
+        for k in range(POINTS):
+            print(format_figure(f"b{band}_f{k}_ghz", figures[f"f{k}_ghz"]))
+            print(format_figure(f"b{band}_amp{k}_mv", figures[f"amp{k}_mv"]))
+        note = fmin_note([figures[f"f{k}_ghz"] for k in range(POINTS)])
+        if note:
+            print(f"band {band}: {note}")
 
-    # Measure and print the figures
-    figures = tune_figures(points)
+    # The band the search picks, and its range
+    band = pick_band(bands)
+    picked = bands[band]
+    print(f"band = {band}")
     names = [f"f{k}_ghz" for k in range(POINTS)] + [f"amp{k}_mv" for k in range(POINTS)]
     names += ["fmax_ghz", "fmin_ghz", "tuning_ratio"]
     for name in names:
-        if name in figures:
-            print(format_figure(name, figures[name]))
+        if name in picked:
+            print(format_figure(name, picked[name]))
+    margin = band_margin(picked)
+    if margin is not None:
+        print(format_figure("margin_pct", 100.0 * margin))
+    else:
+        print("no fmin in any band: " + fmin_note([picked[f"f{k}_ghz"] for k in range(POINTS)]))
 
-    # Say why fmin is missing
-    note = fmin_note([figures[f"f{k}_ghz"] for k in range(POINTS)])
-    if note:
-        print(note)
+    # Whole range over all bands, where both of its ends oscillate
+    low, high = bands[0].get("fmin_ghz"), bands[-1].get("fmax_ghz")
+    if low and high:
+        print(format_figure("range_ratio", high / low))
 
 
 if __name__ == "__main__":

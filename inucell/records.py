@@ -177,9 +177,13 @@ class DifferentialPair:
 
 @dataclass(frozen=True)
 class RingOscillator:
-    """Three gated NMOS CML stages with rppd loads and MOS-capacitor tuning.
+    """Three gated NMOS CML stages with rppd loads, MOS-capacitor tuning and a coarse band bank.
 
-    Stages 1 and 2 carry a dummy copy of the driver's input so that every node is loaded alike.
+    Every output node carries `tune` (gate on the node, source and drain on vtune) and, for band
+    bit k, one device of 2**k `bank` units as fingers (gate on the node, source and drain on
+    band<k>): a bit at 0 V holds it inverted and adds its capacitance, a bit at VDD takes it off,
+    so a higher band code gives a higher frequency. Stages 1 and 2 carry a dummy copy of the driver's input so that every
+    node is loaded alike.
     """
 
     pair: DifferentialPair
@@ -193,11 +197,13 @@ class RingOscillator:
     dummy_input: Mos
     dummy_tail: Mos
     dummy_switch: Mos
+    bank: Mos
+    band_bits: int = 2
     ring: GuardRing = field(default_factory=GuardRing)
     stages: int = 3
 
     def __post_init__(self):
-        for name in ("tail", "switch", "tune", "preset", "inverter_n", "dummy_input", "dummy_tail", "dummy_switch"):
+        for name in ("tail", "switch", "tune", "preset", "inverter_n", "dummy_input", "dummy_tail", "dummy_switch", "bank"):
             value = getattr(self, name)
             if not isinstance(value, Mos) or value.is_pmos:
                 raise RecordError("RingOscillator", name, "must be an NMOS record")
@@ -206,8 +212,18 @@ class RingOscillator:
         for name in ("load", "inverter_load"):
             if not isinstance(getattr(self, name), Rppd):
                 raise RecordError("RingOscillator", name, "must be an Rppd record")
+        _count("RingOscillator", "band_bits", self.band_bits)
+        if self.band_bits > 3:
+            raise RecordError("RingOscillator", "band_bits", f"at most 3 bits are drawn, got {self.band_bits}")
         if self.stages != 3:
             raise RecordError("RingOscillator", "stages", f"only three stages are drawn, got {self.stages}")
+
+    def bank_device(self, bit):
+        """The band bit's capacitor on one node: 2**bit bank units drawn as fingers of one device."""
+        if not 0 <= bit < self.band_bits:
+            raise RecordError("RingOscillator", "band_bits", f"there is no band bit {bit}")
+        units = 2 ** bit
+        return Mos(self.bank.model, round(self.bank.w * units, 6), self.bank.l, self.bank.fingers * units)
 
 
 # Example cells and blocks
@@ -217,17 +233,18 @@ GUARDED_RESISTOR = Rppd(1.0, 2.0)
 DUMMYROW = DummyRow(device=nmos(1.0, 0.13, 1), count=4)
 
 RING = RingOscillator(
-    pair=DifferentialPair(unit=nmos(7.5, 0.13, 2), units=2),
-    load=Rppd(1.0, 2.0),
-    tail=nmos(20.0, 0.26, 4),
-    switch=nmos(20.0, 0.13, 4),
-    tune=nmos(8.0, 0.5, 4),
+    pair=DifferentialPair(unit=nmos(40.0, 0.13, 4), units=2),
+    load=Rppd(1.0, 0.8),
+    tail=nmos(60.0, 0.26, 6),
+    switch=nmos(60.0, 0.13, 6),
+    tune=nmos(12.0, 0.5, 2),
     preset=nmos(1.0, 0.13, 1),
     inverter_n=nmos(1.0, 0.13, 1),
     inverter_load=Rppd(0.5, 10.0),
     dummy_input=nmos(8.0, 0.13, 2),
     dummy_tail=nmos(20.0, 0.26, 4),
     dummy_switch=nmos(20.0, 0.13, 4),
+    bank=nmos(4.0, 0.5, 1),
 )
 
 CELLS = {

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from inucell.measure.tune import (
-    MeasureError, frequency, pulse_window, read_wrdata, tune_figures)
+    MeasureError, band_margin, frequency, pick_band, pulse_window, read_wrdata, tune_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "tune_post.py"
@@ -40,9 +40,21 @@ def measure(point):
     return frequency(time, vdiff, *pulse_window(time, en))
 
 
-def write_points(folder, points):
+def write_points(folder, points, band=None):
     for k, (time, vdiff, en) in enumerate(points):
-        np.savetxt(folder / f"tune_{k}.dat", np.column_stack([time, vdiff, time, en]))
+        name = f"tune_{k}.dat" if band is None else f"tune_{band}_{k}.dat"
+        np.savetxt(folder / name, np.column_stack([time, vdiff, time, en]))
+
+
+def write_bands(folder, bands):
+    """One stand-in file per band code and vtune point, as the bench writes them."""
+    for band, freqs in enumerate(bands):
+        write_points(folder, [make_point(f * GHZ, 0.3) for f in freqs], band)
+
+
+def band_figures(fmin, fmax):
+    """tune_figures of a band that oscillates and rises, without waveforms."""
+    return {"fmin_ghz": fmin, "fmax_ghz": fmax}
 
 
 def run_post(folder):
@@ -159,25 +171,91 @@ def test_read_wrdata(tmp_path):
     assert en.max() == pytest.approx(VDD)
 
 
+def test_band_margin_hand_value():
+    # 3.6 to 4.4 GHz: 4.4/4.0 = 1.10 and 4.0/3.6 = 1.111, so 10% to spare
+    assert band_margin(band_figures(3.6, 4.4)) == pytest.approx(0.10, abs=1e-9)
+    assert band_margin(band_figures(4.1, 4.6)) == pytest.approx(4.0 / 4.1 - 1, abs=1e-9)
+    assert band_margin({"fmax_ghz": 4.4}) is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pick_band_most_to_spare(order):
+    bands = [band_figures(3.9, 4.3), band_figures(3.7, 4.5)]
+    if order:
+        bands.reverse()
+    assert pick_band(bands) == 1 - order
+
+
+@pytest.mark.parametrize("fmax", [4.01, 3.99])
+def test_pick_band_just_past_the_target(fmax):
+    # band 0 misses 4.0 GHz by 2.5%; band 1 ends just above or just below it and is nearer
+    bands = [band_figures(3.5, 3.9), band_figures(3.7, fmax)]
+    assert pick_band(bands) == 1
+    assert (band_margin(bands[1]) > 0) == (fmax > 4.0)
+
+
+def test_pick_band_passes_over_a_band_without_fmin():
+    bands = [band_figures(3.2, 3.6), {"fmax_ghz": 4.3}, band_figures(3.9, 4.5)]
+    assert pick_band(bands) == 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pick_band_without_any_fmin(order):
+    bands = [{"fmax_ghz": 4.2}, {"fmax_ghz": 0.0}]
+    if order:
+        bands.reverse()
+    assert pick_band(bands) == order
+
+
+def test_pick_band_tie_goes_low():
+    assert pick_band([band_figures(3.6, 4.4), band_figures(3.6, 4.4)]) == 0
+
+
+def test_pick_band_empty():
+    with pytest.raises(MeasureError):
+        pick_band([])
+
+
 def test_post_missing_file(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "tune_0.dat" in result.stderr
+    assert "tune_0_0.dat" in result.stderr
+
+
+def test_post_missing_band(tmp_path):
+    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 3)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "tune_3_0.dat" in result.stderr
 
 
 def test_post_figures(tmp_path):
-    write_points(tmp_path, [make_point(f * GHZ, 0.3) for f in (3.0, 3.5, 4.2)])
+    # band 2 holds 4.0 GHz with the most to spare (3.7 to 4.35 GHz)
+    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.3, 3.6, 3.95), (3.7, 4.0, 4.35), (4.1, 4.5, 4.9)])
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
 
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert float(figures["fmax_ghz"]) == pytest.approx(4.2, rel=0.005)
-    assert float(figures["fmin_ghz"]) == pytest.approx(3.0, rel=0.005)
+    assert figures["band"] == "2"
+    assert float(figures["fmax_ghz"]) == pytest.approx(4.35, rel=0.005)
+    assert float(figures["fmin_ghz"]) == pytest.approx(3.7, rel=0.005)
+    assert float(figures["margin_pct"]) == pytest.approx(100 * (4.0 / 3.7 - 1), abs=0.3)
+    assert float(figures["range_ratio"]) == pytest.approx(4.9 / 3.0, rel=0.01)
+    assert float(figures["b0_f0_ghz"]) == pytest.approx(3.0, rel=0.005)
 
 
 def test_post_reversed(tmp_path):
-    write_points(tmp_path, [make_point(f * GHZ, 0.3) for f in (4.2, 3.5, 3.0)])
+    write_bands(tmp_path, [(4.2, 3.5, 3.0)] * 4)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert re.search(r"^fmax_ghz = 3\.0\d\d$", result.stdout, re.MULTILINE)
     assert "fmin_ghz" not in result.stdout
+    assert "no fmin in any band" in result.stdout
+
+
+def test_post_garbled_file(tmp_path):
+    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
+    (tmp_path / "tune_1_2.dat").write_text("0 0.1 0 0\n1e-12 abc 1e-12 0\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "tune_1_2.dat" in result.stderr

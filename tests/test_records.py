@@ -114,6 +114,24 @@ def test_ring_stage_count():
     assert caught.value.field == "stages"
 
 
+@pytest.mark.parametrize("bits", [0, 4, 2.0])
+def test_ring_band_bits(bits):
+    with pytest.raises(rec.RecordError) as caught:
+        rec.RingOscillator(**{**rec.RING.__dict__, "band_bits": bits})
+    assert caught.value.field == "band_bits"
+
+
+@pytest.mark.parametrize("bits", [1, 3])
+def test_ring_band_bits_in_range(bits):
+    assert rec.RingOscillator(**{**rec.RING.__dict__, "band_bits": bits}).band_bits == bits
+
+
+def test_ring_bank_must_be_nmos():
+    with pytest.raises(rec.RecordError) as caught:
+        rec.RingOscillator(**{**rec.RING.__dict__, "bank": rec.pmos(4.0, 0.5, 1)})
+    assert caught.value.field == "bank"
+
+
 def test_records_are_frozen():
     with pytest.raises(Exception):
         rec.RING.stages = 4

@@ -14,6 +14,15 @@ PORTS = {
 }
 
 
+def ports(name, record):
+    """Port names of one cell; the ring adds one band<k> port for each band bit, after vtune."""
+    names = PORTS[name]
+    if name == "ring":
+        at = names.index("vtune") + 1
+        names = names[:at] + tuple(f"band{bit}" for bit in range(record.band_bits)) + names[at:]
+    return names
+
+
 def _um(value):
     return round(value, 6) * µ
 
@@ -28,9 +37,9 @@ def rppd(record):
     return ihp.ress["rppd"](ihp.IhpResParams(w=_um(record.w), l=_um(record.l)))
 
 
-def _module(name):
+def _module(name, record=None):
     module = h.Module(name=name)
-    for port in PORTS[name]:
+    for port in ports(name, record):
         module.add(h.Port(name=port))
     return module
 
@@ -59,7 +68,8 @@ def dummyrow(record: rec.DummyRow, name="dummyrow"):
 
 
 def ring(record: rec.RingOscillator, name="ring"):
-    module = _module(name)
+    module = _module("ring", record)
+    module.name = name
     vdd, vss = module.VDD, module.VSS
 
     # stage nodes: stage k drives (p[k], n[k]); stage 3 drives the ports
@@ -87,6 +97,12 @@ def ring(record: rec.RingOscillator, name="ring"):
         module.add(tail(d=drain, g=module.vb_osc, s=vss, b=vss), name=f"m{stage}t")
         module.add(tune(d=module.vtune, g=pos[k], s=module.vtune, b=vss), name=f"m{stage}cp")
         module.add(tune(d=module.vtune, g=neg[k], s=module.vtune, b=vss), name=f"m{stage}cn")
+        # coarse band bank: one device of 2**bit units on each node for each band bit
+        for bit in range(record.band_bits):
+            band = getattr(module, f"band{bit}")
+            bank = mos(record.bank_device(bit))
+            module.add(bank(d=band, g=pos[k], s=band, b=vss), name=f"m{stage}k{bit}p")
+            module.add(bank(d=band, g=neg[k], s=band, b=vss), name=f"m{stage}k{bit}n")
 
     # driver input copies on stages 1 and 2
     dummy, dummy_tail, dummy_switch = mos(record.dummy_input), mos(record.dummy_tail), mos(record.dummy_switch)

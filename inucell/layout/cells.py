@@ -158,7 +158,17 @@ def dummyrow(layout, record, name="dummyrow"):
     return canvas.cell
 
 
+RING_TRACK_PITCH = 1400
+
+
 def ring(layout, record, name="ring"):
+    """The ring in one row, its node devices kept together so that the node tracks stay short.
+
+    Left end: the enable inverter, stage 1's switch and tail and its driver-input dummy's switch
+    and tail. Then each stage's loads, pair group, tuning and bank capacitors and (stages 1 and 2)
+    driver-input dummy pair. Right end: the other stages' switches and tails, which lie outside
+    every node track's span.
+    """
     canvas = Canvas(layout, name)
     pins = []
     x = 0
@@ -172,18 +182,27 @@ def ring(layout, record, name="ring"):
         new_pins, x = _extent_after(canvas, place, x)
         pins += new_pins
 
+    def tail_pair(stage):
+        add(_mos_at(canvas, record.switch, {"d": f"t{stage}s", "g": "en", "s": f"t{stage}d"}))
+        add(_mos_at(canvas, record.tail, {"d": f"t{stage}d", "g": "vb_osc", "s": "VSS"}))
+
+    def dummy_tail(stage):
+        add(_mos_at(canvas, record.dummy_switch, {"d": f"d{stage}s", "g": "en", "s": f"d{stage}d"}))
+        add(_mos_at(canvas, record.dummy_tail, {"d": f"d{stage}d", "g": "vb_osc", "s": "VSS"}))
+
     add(_rppd_at(canvas, record.inverter_load, {"p": "VDD", "n": "enb"}))
     add(_mos_at(canvas, record.inverter_n, {"d": "enb", "g": "en", "s": "VSS"}))
+    dummy_tail(1)
+    tail_pair(1)
     add(_mos_at(canvas, record.preset, {"d": "s1p", "g": "enb", "s": "VSS"}))
 
     for k in range(3):
         stage = k + 1
         in_p, in_n = (node_n[2], node_p[2]) if k == 0 else (node_p[k - 1], node_n[k - 1])
-        source, drain = f"t{stage}s", f"t{stage}d"
         add(_rppd_at(canvas, record.load, {"p": "VDD", "n": node_p[k]}))
         add(_rppd_at(canvas, record.load, {"p": "VDD", "n": node_n[k]}))
 
-        group_nets = {"inp": in_p, "inn": in_n, "outp": node_p[k], "outn": node_n[k], "tail": source}
+        group_nets = {"inp": in_p, "inn": in_n, "outp": node_p[k], "outn": node_n[k], "tail": f"t{stage}s"}
         group_pins, group_ring = pair_group(canvas, record.pair, group_nets, x0=x + 1500, y0=0)
         pins += group_pins
         pins.append(ring_tap(canvas, group_ring, nm(record.pair.ring.width)))
@@ -192,24 +211,29 @@ def ring(layout, record, name="ring"):
 
         add(_mos_at(canvas, record.tune, {"d": "vtune", "g": node_p[k], "s": "vtune"}))
         add(_mos_at(canvas, record.tune, {"d": "vtune", "g": node_n[k], "s": "vtune"}))
-        add(_mos_at(canvas, record.switch, {"d": source, "g": "en", "s": drain}))
-        add(_mos_at(canvas, record.tail, {"d": drain, "g": "vb_osc", "s": "VSS"}))
+        for bit in range(record.band_bits):
+            bank = record.bank_device(bit)
+            add(_mos_at(canvas, bank, {"d": f"band{bit}", "g": node_p[k], "s": f"band{bit}"}))
+            add(_mos_at(canvas, bank, {"d": f"band{bit}", "g": node_n[k], "s": f"band{bit}"}))
         if k < 2:
-            dummy_source, dummy_drain = f"d{stage}s", f"d{stage}d"
-            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_p[k], "s": dummy_source}))
-            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_n[k], "s": dummy_source}))
-            add(_mos_at(canvas, record.dummy_switch, {"d": dummy_source, "g": "en", "s": dummy_drain}))
-            add(_mos_at(canvas, record.dummy_tail, {"d": dummy_drain, "g": "vb_osc", "s": "VSS"}))
+            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_p[k], "s": f"d{stage}s"}))
+            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_n[k], "s": f"d{stage}s"}))
 
-    ports = ("VDD", "VSS", "en", "vtune", "vb_osc", "outp", "outn")
-    nets = ["VSS", "VDD", "vtune", "en", "vb_osc", "outp", "outn", "s1p", "s1n", "s2p", "s2n", "enb"]
+    tail_pair(3)
+    tail_pair(2)
+    dummy_tail(2)
+
+    bands = [f"band{bit}" for bit in range(record.band_bits)]
+    ports = ("VDD", "VSS", "en", "vtune", *bands, "vb_osc", "outp", "outn")
+    nets = ["VSS", "VDD", "vtune", *bands, "en", "vb_osc", "outp", "outn", "s1p", "s1n", "s2p", "s2n", "enb"]
     for stage in (1, 2, 3):
         nets += [f"t{stage}s", f"t{stage}d"]
     nets += ["d1s", "d1d", "d2s", "d2d"]
     partners = {"outn": "outp", "s1n": "s1p", "s2n": "s2p"}
     top = max(r.top for r in rings)
     left_edge = min(x for _, x, _ in pins) - 5000
-    tracks = draw.route(canvas, pins, nets, top + 800, ports=ports, reach={"VSS": (left_edge, left_edge)}, partners=partners)
+    tracks = draw.route(canvas, pins, nets, top + 800, ports=ports, reach={"VSS": (left_edge, left_edge)},
+                        partners=partners, pitch=RING_TRACK_PITCH)
     outer = draw.guard_ring(canvas, record.ring, canvas.cell.bbox(), "VSS")
     draw.tie_to_ring(canvas, tracks["VSS"], outer, width)
     return canvas.cell

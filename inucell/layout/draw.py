@@ -209,7 +209,7 @@ def guard_ring(canvas, record, inner, net=None):
     return ring
 
 
-def assign_rows(spans, order, partners=None):
+def assign_rows(spans, order, partners=None, pitch=TRACK_PITCH):
     """Pack net spans into track rows, first fit in the given order.
 
     A net never lands in the row next to its partner where their spans overlap, because the
@@ -227,7 +227,7 @@ def assign_rows(spans, order, partners=None):
         while True:
             if row == len(rows):
                 rows.append([])
-            free = all(not overlaps(span, other, TRACK_PITCH) for other, _ in rows[row])
+            free = all(not overlaps(span, other, pitch) for other, _ in rows[row])
             partner = partners.get(net)
             if free and partner in placed:
                 prow, pspan = placed[partner]
@@ -240,10 +240,11 @@ def assign_rows(spans, order, partners=None):
     return {net: row for net, (row, _) in placed.items()}, len(rows)
 
 
-def route(canvas, pins, nets, y_base, ports=(), reach=None, partners=None):
+def route(canvas, pins, nets, y_base, ports=(), reach=None, partners=None, pitch=TRACK_PITCH):
     """Horizontal Metal2 tracks above y_base and Metal3 stubs from every pin to its track.
 
     pins holds (net, x, y) landing points on Metal3. Nets whose spans do not overlap share a row.
+    A wider pitch than the default lowers the coupling between neighbouring tracks.
     Returns the track boxes by net.
     """
     by_net = {}
@@ -261,12 +262,12 @@ def route(canvas, pins, nets, y_base, ports=(), reach=None, partners=None):
         if reach and net in reach:
             left, right = min(left, reach[net][0]), max(right, reach[net][1])
         spans[net] = (left, right)
-    rows, _ = assign_rows(spans, nets, partners)
+    rows, _ = assign_rows(spans, nets, partners, pitch)
 
     tracks = {}
     for net in nets:
         left, right = spans[net]
-        y = snap(y_base + rows[net] * TRACK_PITCH + TRACK_PITCH // 2)
+        y = snap(y_base + rows[net] * pitch + pitch // 2)
         tracks[net] = canvas.box(METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
         for x, y_pin in by_net[net]:
             canvas.box(METAL3, x - STUB // 2, y_pin - STUB // 2, x + STUB // 2, y + STUB // 2)

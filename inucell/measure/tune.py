@@ -8,6 +8,7 @@ import numpy as np
 MIN_PEAK_V = 0.1
 PEAK_FRACTION = 0.5
 MIN_HALF_CYCLES = 4
+TARGET_GHZ = 4.0
 
 
 class MeasureError(ValueError):
@@ -145,6 +146,32 @@ def tune_figures(points):
         figures["fmin_ghz"] = frequencies_ghz[0]
         figures["tuning_ratio"] = frequencies_ghz[-1] / frequencies_ghz[0]
     return figures
+
+
+def band_margin(figures, target_ghz=TARGET_GHZ):
+    """How far 4.0 GHz sits inside one band's range, as a fraction; negative when outside.
+
+    None when the band has no fmin (a point is not oscillating or the frequency does not rise).
+    """
+    if "fmin_ghz" not in figures:
+        return None
+    return min(figures["fmax_ghz"] / target_ghz, target_ghz / figures["fmin_ghz"]) - 1.0
+
+
+def pick_band(bands, target_ghz=TARGET_GHZ):
+    """Index of the band a search picks: the one that holds the target with the most to spare.
+
+    bands lists each band's tune_figures, band code 0 first. Bands without fmin are passed over;
+    a tie goes to the lower code. When no band has fmin, the band with the highest fmax is picked,
+    so that the row that fails shows the best the ring reached.
+    """
+    if not bands:
+        raise MeasureError("no band was measured")
+    margins = [band_margin(figures, target_ghz) for figures in bands]
+    usable = [k for k, margin in enumerate(margins) if margin is not None]
+    if usable:
+        return max(usable, key=lambda k: (margins[k], -k))
+    return max(range(len(bands)), key=lambda k: (bands[k]["fmax_ghz"], -k))
 
 
 def format_figure(name, value):

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Small-signal gain of one ring stage at its balance point, from a DC sweep (schematic).
+
+Not a sign-off. The stage is drawn from RING in inucell/records.py (pair, loads, switch, tail),
+biased by the tune bench's replica of one load, switch and tail, with its inputs at VDD - vsw/2.
+The differential input is swept over +-20 mV; the gain is the slope of a straight line fitted
+through the points within +-2 mV of zero.
+
+    python3 studies/ring_gain.py [corner ...]
+
+Runs lie in build/studies/ring_gain/CORNER. One ngspice thread each, one run at a time.
+"""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from inucell import records as rec  # noqa: E402
+from inucell.measure.tune import MeasureError, read_wrdata  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+VSW = 0.7
+FIT_V = 0.002
+
+# name: process, VDD, temperature, passives
+CORNERS = {
+    "tt": ("tt", 1.2, 27, "typ"),
+    "slow": ("ss", 1.08, 125, "wcs"),
+    "fast": ("ff", 1.32, -40, "bcs"),
+    "ss_hot_bcs": ("ss", 1.08, 125, "bcs"),
+    "ff_hot_low": ("ff", 1.08, 125, "typ"),
+}
+
+
+def slope_at_zero(vin, vout, half_width=FIT_V):
+    """Slope of a straight line through the points with |vin| <= half_width."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.shape != vout.shape or not np.all(np.isfinite(vin)) or not np.all(np.isfinite(vout)):
+        raise MeasureError("the sweep's input and output do not pair up as finite numbers")
+    near = np.abs(vin) <= half_width + 1e-12
+    if np.count_nonzero(near) < 3 or vin[near].min() >= 0 or vin[near].max() <= 0:
+        raise MeasureError(f"fewer than three sweep points around zero within {half_width} V")
+    return float(np.polyfit(vin[near], vout[near], 1)[0])
+
+
+def _mos(name, d, g, s, record):
+    return f"x{name} {d} {g} {s} 0 {record.model} w={record.w}u l={record.l}u ng={record.fingers}\n"
+
+
+def deck(corner, ring=rec.RING):
+    process, vdd, temp, passives = CORNERS[corner]
+    side, load = ring.pair.side, ring.load
+    text = f"""* one ring stage, DC gain at balance ({corner})
+.lib cornerMOSlv.lib mos_{process}
+.lib cornerRES.lib res_{passives}
+.temp {temp}
+Vdd VDD 0 {vdd}
+xrload VDD rep 0 rppd w={load.w}u l={load.l}u
+"""
+    text += _mos("rsw", "rep", "VDD", "repm", ring.switch) + _mos("rtail", "repm", "vb", "0", ring.tail)
+    text += f"""Bamp vb 0 V = max(0, min({vdd}, 200*(v(rep) - ({vdd} - {VSW}))))
+Vcm cm 0 {vdd - VSW / 2}
+Ep inp cm vd 0 0.5
+En inn cm vd 0 -0.5
+Vd vd 0 0
+xrp VDD outp 0 rppd w={load.w}u l={load.l}u
+xrn VDD outn 0 rppd w={load.w}u l={load.l}u
+"""
+    text += _mos("a", "outn", "inp", "s", side) + _mos("b", "outp", "inn", "s", side)
+    text += _mos("sw", "s", "VDD", "t", ring.switch) + _mos("t", "t", "vb", "0", ring.tail)
+    text += """.control
+set num_threads=1
+dc vd -0.02 0.02 0.001
+wrdata sweep.dat v(outp)-v(outn)
+.endc
+.end
+"""
+    return text
+
+
+def gain(corner):
+    run_dir = ROOT / "build" / "studies" / "ring_gain" / corner
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / "deck.sp").write_text(deck(corner))
+    shutil.copy(Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed at {corner}: {result.stderr.strip()[-200:]}")
+    vin, (vout,) = read_wrdata(run_dir / "sweep.dat", vectors=1)
+    return slope_at_zero(vin, vout)
+
+
+def main(corners):
+    status = 0
+    for corner in corners:
+        try:
+            print(f"{corner}: stage gain = {gain(corner):.3f}")
+        except (MeasureError, KeyError) as error:
+            print(f"{corner}: no gain: {error}", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:] or list(CORNERS)))
