@@ -74,6 +74,12 @@ extracted. ``cw`` is a lumped wiring capacitor on every node.
      - node wiring 73 to 111 fF; slow band 3 only 3.20 to 3.64 GHz: osc_fmax_ghz missed
    * - 6: the row compacted (tails at the ends, fewer and longer fingers), tracks at 1.4 um pitch, extracted
      - node wiring 58 to 60 fF; both rows met at the three corners (below)
+   * - 7: towards 5% to spare at slow: wider pairs with lower loads (90 um with 1 um x 0.7 um, 100 um
+       with 1 um x 0.65 um) and 5 or 6 um bank units, cw 62 fF
+     - slow band 3 top 4.20 to 4.27 GHz against 4.23 for the drawn sizes, so at most 1% more, for
+       15% to 25% more ring current; gain at slow 2.51 to 2.56. Not taken: the top of the range is
+       held by the node's fixed capacitance, and 5% at slow needs a lighter node (less wiring, a
+       bank with a smaller off state), not more current
 
 Figures after extraction
 ------------------------
