@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulse generator was read by reviewers who had no part in it and were given only the requirements and the plan. Each finding below comes with the case that fails, and the plan was fixed for every one of them. The last column names the test or run that covers the fix, or says that the part is not built yet.
+The plan of the pulse generator was read by reviewers who had no part in it and were given only the requirements and the plan. Each finding below comes with the case that fails, and the plan was fixed for every one of them. The last column names the test or run that bears on the fix and what it showed, or says that the part is not built yet.
 
 First and second rounds
 -----------------------
@@ -14,7 +14,7 @@ First and second rounds
      - failing case
      - severity
      - fix
-     - covered by
+     - test or run
    * - 1
      - The converter's gate on the envelope node adds 56 to 81 fF against E = 606 fF, so the ratio error is +6% to +13%.
      - high
