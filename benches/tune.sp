@@ -16,14 +16,14 @@ Ven en 0 pulse(0 {vdd} 0.3n 20p 20p 2.8n 20n)
 
 * swing-tracking tail bias: a replica of one stage's load, switch and tail; the stand-in for
 * the current reference until `iref` exists (an ideal amplifier, in the bench only)
-xrload VDD rep 0 rppd w=1u l=0.8u
+xrload VDD rep 0 rppd w=1u l=0.7u
 xrsw rep VDD repm 0 sg13_lv_nmos w=60u l=0.13u ng=6
 xrtail repm vb 0 0 sg13_lv_nmos w=60u l=0.26u ng=6
 Bamp vbi 0 V = max(0, min({vdd}, 200*(v(rep) - ({vdd} - {vsw}))))
 Rfilt vbi vbf 1k
 Cfilt vbf 0 1p
 Rout vbf vb 1k
-Cout vb 0 2p
+Cout vb 0 50p
 
 * vtune points
 Vt0 vt0 0 {vtlow}

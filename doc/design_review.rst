@@ -29,7 +29,7 @@ First and second rounds
      - PMOS-load tuning reverses the sense, and at the fast corner the stage gain falls to 0.9 to 1.7.
      - high
      - Capacitive tuning with NMOS capacitors, constant-swing tails, stage gain of 2.5 or more.
-     - ``ring`` and the tune bench after extraction at three corners: rows osc_fmin_ghz and osc_fmax_ghz met, the frequency rises with ``vtune`` in every band (doc/ring.rst). Stage gain by ``studies/ring_gain.py`` (schematic): 2.51 at slow, 2.35 at ss, 125 C, 1.08 V with bcs passives, which is under 2.5 and stays open.
+     - ``ring`` and the tune bench after extraction at three corners: rows osc_fmin_ghz and osc_fmax_ghz met, the frequency rises with ``vtune`` in every band (doc/ring.rst). Stage gain by ``studies/ring_gain.py`` (schematic): 2.51 at slow, 2.36 at ss, 125 C, 1.08 V with bcs passives, which is under 2.5 and stays open.
    * - 4
      - The ramp amplitude follows the beta multiplier and overflows the PMOS source's headroom at the slow corner.
      - high
@@ -89,7 +89,7 @@ First and second rounds
      - The capacitive tuning ratio is 1.11 to 1.17 with the driver's load, against 1.36 needed.
      - high
      - MOS capacitance about equal to the rest of the node, loads lowered, gain and amplitude held at the hot corners at 1.08 V.
-     - Not met by the MOS capacitors alone: one band's ratio is 1.15 after extraction. The plan's 2-bit coarse band bank was added; the four bands together span 1.32 to 1.37 and hold 4.0 GHz at the three corners (doc/ring.rst). The crossings were run on the schematic only. Stays open in the list.
+     - Not met by the MOS capacitors alone: one band's ratio is 1.12 to 1.16 after extraction. The plan's 2-bit coarse band bank was added; the four bands together span 1.29 to 1.35 and hold 4.0 GHz at the three corners and the four crossings after extraction, with 4.8% to 7.0% to spare (doc/ring.rst). The ratio of 1.4 stays open in the list.
    * - 16
      - Replicas dilute the reference-unit fault to 2.4% to 2.6%.
      - medium

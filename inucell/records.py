@@ -233,8 +233,8 @@ GUARDED_RESISTOR = Rppd(1.0, 2.0)
 DUMMYROW = DummyRow(device=nmos(1.0, 0.13, 1), count=4)
 
 RING = RingOscillator(
-    pair=DifferentialPair(unit=nmos(40.0, 0.13, 4), units=2),
-    load=Rppd(1.0, 0.8),
+    pair=DifferentialPair(unit=nmos(45.0, 0.13, 4), units=2),
+    load=Rppd(1.0, 0.7),
     tail=nmos(60.0, 0.26, 6),
     switch=nmos(60.0, 0.13, 6),
     tune=nmos(12.0, 0.5, 2),

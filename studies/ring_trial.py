@@ -36,7 +36,7 @@ CORNERS = {
 }
 
 # trial sizes in um (w total per side or device, ng fingers): the sizes RING was drawn from
-DEF = dict(wp=80, ngp=16, rw=1.0, rl=0.8, wt=60, ngt=12, wsw=60, ngsw=12,
+DEF = dict(wp=90, ngp=18, rw=1.0, rl=0.7, wt=60, ngt=12, wsw=60, ngsw=12,
            wc=12, ngc=6, lc=0.5, wb=4, ngb=1, lb=0.5, wd=8, ngd=2, rd=390, vsw=0.7, wdt=20, ngdt=4, cw=0)
 
 def deck(p, corner, band, rundir):

@@ -63,6 +63,12 @@ You can run a bench alone while designing:
 signoff sim signoff/pulsegen.toml tune --corner slow
 ```
 
+`signoff/crossings.toml` adds the architecture's four corner crossings to the specification's corners, for a run outside CI:
+
+```
+signoff sim signoff/crossings.toml tune -j 2 --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
+```
+
 ## Layout
 
 The layout generators draw into a KLayout layout with the kit's PCells. Every transistor gets a poly gate strap with contacts, a Metal1 source bar and a Metal2 drain bar, and each terminal rises on a Metal3 stub to a horizontal Metal2 track of its net. Tracks whose spans do not overlap share a row, and the two sides of a differential node never share a neighbouring row over the same span. Every port is labelled on its track's pin-text layer, and VSS on the guard ring's Metal1. The ring is one row: the enable inverter and stage 1's tails at the left end, then each stage's loads, pair group, tuning and bank capacitors and driver-input dummy, and the other tails at the right end, so that no switch or tail lies under a ring node's track; its tracks sit at twice the default pitch to lower their coupling.
