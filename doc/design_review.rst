@@ -44,7 +44,7 @@ First and second rounds
      - CI does not close in 60 minutes on 2 cores.
      - high
      - Budget from measured run times, short searches, two-pulse energy train.
-     - doc/ci_time.rst, measured with ``taskset -c 0,1``: the whole CI took 255 s and one tune bench run 116 s at the first measurement; the later benches are not built, so the rest of the budget is still estimated.
+     - doc/ci_time.rst, measured with ``taskset -c 0,1``: the whole CI took 264 s and one tune bench run 113 s at the latest measurement; the later benches are not built, so the rest of the budget is still estimated.
    * - 7
      - The slope-based ratio misses the comparators' delay and offset.
      - medium
