@@ -45,4 +45,4 @@ half-cycles at 3 GHz in the measured window, where four are needed.
 
 Not measured yet: the benches, mismatch runs and planted faults that are not built (startup,
 ratio, pulse, energy, the primitives' benches), so the budget's later rows are still the plan's
-estimates. The crossings run (signoff/crossings.toml) is outside CI; it took 241 s on two cores.
+estimates. The crossings run (signoff/crossings.toml) is outside CI; it took 241 s with -j 2, not under taskset.
