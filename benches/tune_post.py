@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from inucell.measure.tune import (  # noqa: E402
     MeasureError, band_margin, fmin_note, format_figure, pick_band, read_wrdata, tune_figures)
+from inucell.records import RING  # noqa: E402
 
-BANDS = 4
+BANDS = 2 ** RING.band_bits
 POINTS = 3
 
 

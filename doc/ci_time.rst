@@ -32,10 +32,10 @@ The tune bench's one run holds twelve copies of the extracted ring (four band co
 tune runs on two workers) and 9 s for DRC, and ``signoff run signoff/primitives.toml`` about 20 s.
 Installing hdl21 into the venv, the netlists, the layouts and pytest (83 tests, 2 s) took the rest.
 
-Against the plan's budget
--------------------------
+Against the architecture's budget
+---------------------------------
 
-The plan's CI-time table (architecture, section "CI time") assumes 30 s a transient run on an
+The CI-time table of the architecture (section "CI time") assumes 30 s a transient run on an
 extracted netlist and two workers. One ring copy at about 10 s is inside that, but a bench that
 runs many copies in one deck costs in proportion: the tune bench is about 1.9 minutes a corner,
 and three corners on two workers about 4 minutes, against the 9 minutes the table gives all five
@@ -44,5 +44,5 @@ figures; the tune bench's pulse was shortened from 4.5 ns to 2.8 ns, which still
 half-cycles at 3 GHz in the measured window, where four are needed.
 
 Not measured yet: the benches, mismatch runs and planted faults that are not built (startup,
-ratio, pulse, energy, the primitives' benches), so the budget's later rows are still the plan's
+ratio, pulse, energy, the primitives' benches), so the budget's later rows are still the architecture's
 estimates. The crossings run (signoff/crossings.toml) is outside CI; it took 241 s with -j 2, not under taskset.

@@ -15,7 +15,7 @@ series. The three stages close crossed. Every node carries
   inversion charge as ``vtune`` rises, so the frequency rises with ``vtune``;
 * the coarse band bank: for bit k one NMOS of 2^k units with source and drain on ``band<k>``.
   A bit at 0 V keeps it inverted (capacitor on), a bit at VDD takes it off, so the frequency
-  rises with the band code. The plan names this bank as the fallback "if the range falls short
+  rises with the band code. The architecture (section "Ring oscillator") names this bank as the fallback "if the range falls short
   after extraction"; it was needed (see the attempts below).
 
 Stages 1 and 2 carry a dummy copy of the driver's input (8 um pair with its own switch and tail),
@@ -188,7 +188,7 @@ Not met, not run
 
 * 5% to spare is met at the three corners and at three of the four crossings; ss at -40 C has
   4.8%.
-* The plan's tuning ratio of 1.4 is not reached by one band (1.12 to 1.16) nor by the four bands
+* The tuning ratio of 1.4 that the architecture (section "Ring oscillator") asks for is not reached by one band (1.12 to 1.16) nor by the four bands
   together (1.29 to 1.35). The band bank makes up for it at the corners and crossings that were
   run, but the slow corner and ss at -40 C already use the top band, so a shift further down
   has no band left.

@@ -182,8 +182,8 @@ class RingOscillator:
     Every output node carries `tune` (gate on the node, source and drain on vtune) and, for band
     bit k, one device of 2**k `bank` units as fingers (gate on the node, source and drain on
     band<k>): a bit at 0 V holds it inverted and adds its capacitance, a bit at VDD takes it off,
-    so a higher band code gives a higher frequency. Stages 1 and 2 carry a dummy copy of the driver's input so that every
-    node is loaded alike.
+    so a higher band code gives a higher frequency. Stages 1 and 2 carry a dummy copy of the
+    driver's input so that every node is loaded alike.
     """
 
     pair: DifferentialPair
@@ -217,6 +217,12 @@ class RingOscillator:
             raise RecordError("RingOscillator", "band_bits", f"at most 3 bits are drawn, got {self.band_bits}")
         if self.stages != 3:
             raise RecordError("RingOscillator", "stages", f"only three stages are drawn, got {self.stages}")
+
+    @property
+    def ports(self):
+        """Port names in netlist order, shared by the hdl21 module and the layout's labels."""
+        bands = tuple(f"band{bit}" for bit in range(self.band_bits))
+        return ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "outp", "outn")
 
     def bank_device(self, bit):
         """The band bit's capacitor on one node: 2**bit bank units drawn as fingers of one device."""

@@ -23,7 +23,12 @@ sys.path.insert(0, str(ROOT))
 from inucell import records as rec  # noqa: E402
 from inucell.measure.tune import MeasureError, read_wrdata  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+def pdk_root():
+    """The kit's root from $PDK_ROOT; a run without it stops with a clear error."""
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        sys.exit(f"{Path(__file__).name}: set PDK_ROOT to the folder that holds ihp-sg13g2 (got {root!r})")
+    return root
 VSW = 0.7
 FIT_V = 0.002
 
@@ -89,8 +94,9 @@ def gain(corner):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     (run_dir / "deck.sp").write_text(deck(corner))
-    shutil.copy(Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    root = pdk_root()
+    shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
+    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed at {corner}: {result.stderr.strip()[-200:]}")

@@ -23,7 +23,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from inucell.measure.tune import read_wrdata, tune_figures  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+def pdk_root():
+    """The kit's root from $PDK_ROOT; a run without it stops with a clear error."""
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        sys.exit(f"{Path(__file__).name}: set PDK_ROOT to the folder that holds ihp-sg13g2 (got {root!r})")
+    return root
 
 CORNERS = {
  "tt": ("tt", 1.2, 27, "typ", "typ"),
@@ -120,8 +125,9 @@ def run(p, corner, band, tag):
     rundir = ROOT / "build" / "studies" / "ring_trial" / f"{tag}_{corner}_b{band}"
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "deck.sp").write_text(deck(p, corner, band, rundir))
-    shutil.copy(Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", rundir)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    root = pdk_root()
+    shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", rundir)
+    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True, env=env)
     out = {"corner":corner,"band":band}
     try:

@@ -126,6 +126,12 @@ def test_ring_band_bits_in_range(bits):
     assert rec.RingOscillator(**{**rec.RING.__dict__, "band_bits": bits}).band_bits == bits
 
 
+@pytest.mark.parametrize("bits, bands", [(1, ("band0",)), (3, ("band0", "band1", "band2"))])
+def test_ring_ports_follow_band_bits(bits, bands):
+    ring = rec.RingOscillator(**{**rec.RING.__dict__, "band_bits": bits})
+    assert ring.ports == ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "outp", "outn")
+
+
 def test_ring_bank_must_be_nmos():
     with pytest.raises(rec.RecordError) as caught:
         rec.RingOscillator(**{**rec.RING.__dict__, "bank": rec.pmos(4.0, 0.5, 1)})

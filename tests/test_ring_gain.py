@@ -69,3 +69,13 @@ def test_deck_follows_the_record():
 def test_unknown_corner():
     with pytest.raises(KeyError):
         ring_gain.deck("no_such_corner")
+
+
+@pytest.mark.parametrize("root", [None, "/nonexistent/nokit"])
+def test_missing_kit_stops_the_study(monkeypatch, root):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", root)
+    with pytest.raises(SystemExit, match="PDK_ROOT"):
+        ring_gain.pdk_root()

@@ -10,17 +10,7 @@ PORTS = {
     "diffpair": ("inp", "inn", "outp", "outn", "tail", "VSS"),
     "guardring": ("a", "b", "VSS"),
     "dummyrow": ("d", "g", "s", "VSS"),
-    "ring": ("VDD", "VSS", "en", "vtune", "vb_osc", "outp", "outn"),
 }
-
-
-def ports(name, record):
-    """Port names of one cell; the ring adds one band<k> port for each band bit, after vtune."""
-    names = PORTS[name]
-    if name == "ring":
-        at = names.index("vtune") + 1
-        names = names[:at] + tuple(f"band{bit}" for bit in range(record.band_bits)) + names[at:]
-    return names
 
 
 def _um(value):
@@ -37,9 +27,10 @@ def rppd(record):
     return ihp.ress["rppd"](ihp.IhpResParams(w=_um(record.w), l=_um(record.l)))
 
 
-def _module(name, record=None):
+def _module(name, ports=None):
+    """An hdl21 module with its ports, from PORTS unless the caller gives them."""
     module = h.Module(name=name)
-    for port in ports(name, record):
+    for port in ports or PORTS[name]:
         module.add(h.Port(name=port))
     return module
 
@@ -68,8 +59,7 @@ def dummyrow(record: rec.DummyRow, name="dummyrow"):
 
 
 def ring(record: rec.RingOscillator, name="ring"):
-    module = _module("ring", record)
-    module.name = name
+    module = _module(name, record.ports)
     vdd, vss = module.VDD, module.VSS
 
     # stage nodes: stage k drives (p[k], n[k]); stage 3 drives the ports

@@ -223,8 +223,9 @@ def ring(layout, record, name="ring"):
     tail_pair(2)
     dummy_tail(2)
 
+    # track order, lowest row first; the ports themselves come from the record
+    ports = record.ports
     bands = [f"band{bit}" for bit in range(record.band_bits)]
-    ports = ("VDD", "VSS", "en", "vtune", *bands, "vb_osc", "outp", "outn")
     nets = ["VSS", "VDD", "vtune", *bands, "en", "vb_osc", "outp", "outn", "s1p", "s1n", "s2p", "s2n", "enb"]
     for stage in (1, 2, 3):
         nets += [f"t{stage}s", f"t{stage}d"]
