@@ -182,47 +182,68 @@ class RingOscillator:
     Every output node carries `tune` (gate on the node, source and drain on vtune) and, for band
     bit k, one device of 2**k `bank` units as fingers (gate on the node, source and drain on
     band<k>): a bit at 0 V holds it inverted and adds its capacitance, a bit at VDD takes it off,
-    so a higher band code gives a higher frequency. Stages 1 and 2 carry a dummy copy of the
-    driver's input so that every node is loaded alike.
+    so a higher band code gives a higher frequency.
+
+    The tails have no series switch: their gates are switched between vb_osc and VSS. The
+    replica that sets vb_osc is one finger of a pair side and of a tail under `replica_ratio`
+    loads in series, so it runs at that fraction of a stage's current with the stage's drop.
+    Stages 1 and 2 carry the driver's first-stage input, a pair and tail scaled down by
+    `driver_ratio` from a ring stage, with the tail gate on VSS so that the copy draws no current.
     """
 
     pair: DifferentialPair
     load: Rppd
     tail: Mos
-    switch: Mos
     tune: Mos
-    preset: Mos
-    inverter_n: Mos
-    inverter_load: Rppd
-    dummy_input: Mos
-    dummy_tail: Mos
-    dummy_switch: Mos
     bank: Mos
+    inverter_n: Mos
+    inverter_p: Mos
+    bias_switch: Mos
+    bias_switch_n: Mos
+    bias_off: Mos
+    sense_n: Mos
+    sense_p: Mos
+    kick: Mos
     band_bits: int = 2
+    replica_ratio: int = 8
+    driver_ratio: int = 4
     ring: GuardRing = field(default_factory=GuardRing)
     stages: int = 3
 
     def __post_init__(self):
-        for name in ("tail", "switch", "tune", "preset", "inverter_n", "dummy_input", "dummy_tail", "dummy_switch", "bank"):
-            value = getattr(self, name)
+        name = "RingOscillator"
+        if not isinstance(self.pair, DifferentialPair) or self.pair.unit.is_pmos:
+            raise RecordError(name, "pair", "must be an NMOS DifferentialPair record")
+        for field_name in ("tail", "tune", "bank", "inverter_n", "bias_switch_n", "bias_off", "sense_n", "kick"):
+            value = getattr(self, field_name)
             if not isinstance(value, Mos) or value.is_pmos:
-                raise RecordError("RingOscillator", name, "must be an NMOS record")
-        if self.pair.unit.is_pmos:
-            raise RecordError("RingOscillator", "pair", "must be an NMOS pair")
-        for name in ("load", "inverter_load"):
-            if not isinstance(getattr(self, name), Rppd):
-                raise RecordError("RingOscillator", name, "must be an Rppd record")
-        _count("RingOscillator", "band_bits", self.band_bits)
+                raise RecordError(name, field_name, "must be an NMOS record")
+        for field_name in ("inverter_p", "bias_switch", "sense_p"):
+            value = getattr(self, field_name)
+            if not isinstance(value, Mos) or not value.is_pmos:
+                raise RecordError(name, field_name, "must be a PMOS record")
+        if not isinstance(self.load, Rppd):
+            raise RecordError(name, "load", "must be an Rppd record")
+        _count(name, "band_bits", self.band_bits)
         if self.band_bits > 3:
-            raise RecordError("RingOscillator", "band_bits", f"at most 3 bits are drawn, got {self.band_bits}")
+            raise RecordError(name, "band_bits", f"at most 3 bits are drawn, got {self.band_bits}")
         if self.stages != 3:
-            raise RecordError("RingOscillator", "stages", f"only three stages are drawn, got {self.stages}")
+            raise RecordError(name, "stages", f"only three stages are drawn, got {self.stages}")
+
+        # the replica and the driver copy are whole fingers of a stage's devices
+        for field_name in ("replica_ratio", "driver_ratio"):
+            ratio = getattr(self, field_name)
+            _count(name, field_name, ratio, least=2)
+            for part, device in (("pair side", self.pair.side), ("tail", self.tail)):
+                if device.fingers % ratio:
+                    raise RecordError(name, field_name,
+                                      f"the {part}'s {device.fingers} fingers do not divide by {ratio}")
 
     @property
     def ports(self):
         """Port names in netlist order, shared by the hdl21 module and the layout's labels."""
         bands = tuple(f"band{bit}" for bit in range(self.band_bits))
-        return ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "outp", "outn")
+        return ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "vrep", "outp", "outn")
 
     def bank_device(self, bit):
         """The band bit's capacitor on one node: 2**bit bank units drawn as fingers of one device."""
@@ -230,6 +251,27 @@ class RingOscillator:
             raise RecordError("RingOscillator", "band_bits", f"there is no band bit {bit}")
         units = 2 ** bit
         return Mos(self.bank.model, round(self.bank.w * units, 6), self.bank.l, self.bank.fingers * units)
+
+    def _fraction(self, device, ratio):
+        fingers = device.fingers // ratio
+        return Mos(device.model, round(device.finger_w * fingers, 6), device.l, fingers)
+
+    @property
+    def replica_input(self):
+        return self._fraction(self.pair.side, self.replica_ratio)
+
+    @property
+    def replica_tail(self):
+        return self._fraction(self.tail, self.replica_ratio)
+
+    @property
+    def driver_input(self):
+        """One side of the driver's first-stage pair, at a ring stage's current density."""
+        return self._fraction(self.pair.side, self.driver_ratio)
+
+    @property
+    def driver_tail(self):
+        return self._fraction(self.tail, self.driver_ratio)
 
 
 # Example cells and blocks
@@ -239,18 +281,19 @@ GUARDED_RESISTOR = Rppd(1.0, 2.0)
 DUMMYROW = DummyRow(device=nmos(1.0, 0.13, 1), count=4)
 
 RING = RingOscillator(
-    pair=DifferentialPair(unit=nmos(45.0, 0.13, 4), units=2),
-    load=Rppd(1.0, 0.7),
-    tail=nmos(60.0, 0.26, 6),
-    switch=nmos(60.0, 0.13, 6),
-    tune=nmos(12.0, 0.5, 2),
-    preset=nmos(1.0, 0.13, 1),
-    inverter_n=nmos(1.0, 0.13, 1),
-    inverter_load=Rppd(0.5, 10.0),
-    dummy_input=nmos(8.0, 0.13, 2),
-    dummy_tail=nmos(20.0, 0.26, 4),
-    dummy_switch=nmos(20.0, 0.13, 4),
-    bank=nmos(4.0, 0.5, 1),
+    pair=DifferentialPair(unit=nmos(16.0, 0.13, 4), units=2),
+    load=Rppd(1.0, 1.4),
+    tail=nmos(12.0, 0.13, 8),
+    tune=nmos(6.0, 0.5, 2),
+    bank=nmos(2.0, 0.5, 1),
+    inverter_n=nmos(2.0, 0.13, 1),
+    inverter_p=pmos(4.0, 0.13, 1),
+    bias_switch=pmos(20.0, 0.13, 4),
+    bias_switch_n=nmos(4.0, 0.13, 1),
+    bias_off=nmos(1.0, 0.13, 1),
+    sense_n=nmos(2.0, 0.13, 1),
+    sense_p=pmos(0.5, 0.13, 1),
+    kick=nmos(4.0, 0.13, 1),
 )
 
 CELLS = {

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Small-signal gain of one ring stage at its balance point, from a DC sweep (schematic).
 
-Not a sign-off. The stage is drawn from RING in inucell/records.py (pair, loads, switch, tail),
-biased by the tune bench's replica of one load, switch and tail, with its inputs at VDD - vsw/2.
+Not a sign-off. The stage is drawn from RING in inucell/records.py (pair, loads, tail), biased
+by the ring's own replica (one finger of a pair side and of a tail under replica_ratio loads in
+series) with an ideal amplifier, as in the tune bench, and its inputs at VDD - vsw/2.
 The differential input is swept over +-20 mV; the gain is the slope of a straight line fitted
 through the points within +-2 mV of zero.
 
@@ -39,6 +40,8 @@ CORNERS = {
     "fast": ("ff", 1.32, -40, "bcs"),
     "ss_hot_bcs": ("ss", 1.08, 125, "bcs"),
     "ff_hot_low": ("ff", 1.08, 125, "typ"),
+    "ss_cold": ("ss", 1.08, -40, "wcs"),
+    "ff_cold_wcs": ("ff", 1.32, -40, "wcs"),
 }
 
 
@@ -65,9 +68,13 @@ def deck(corner, ring=rec.RING):
 .lib cornerRES.lib res_{passives}
 .temp {temp}
 Vdd VDD 0 {vdd}
-xrload VDD rep 0 rppd w={load.w}u l={load.l}u
 """
-    text += _mos("rsw", "rep", "VDD", "repm", ring.switch) + _mos("rtail", "repm", "vb", "0", ring.tail)
+    previous = "VDD"
+    for index in range(ring.replica_ratio):
+        node = "rep" if index == ring.replica_ratio - 1 else f"rep{index}"
+        text += f"xrrep{index} {previous} {node} 0 rppd w={load.w}u l={load.l}u\n"
+        previous = node
+    text += _mos("repi", "rep", "VDD", "repm", ring.replica_input) + _mos("rept", "repm", "vb", "0", ring.replica_tail)
     text += f"""Bamp vb 0 V = max(0, min({vdd}, 200*(v(rep) - ({vdd} - {VSW}))))
 Vcm cm 0 {vdd - VSW / 2}
 Ep inp cm vd 0 0.5
@@ -77,7 +84,7 @@ xrp VDD outp 0 rppd w={load.w}u l={load.l}u
 xrn VDD outn 0 rppd w={load.w}u l={load.l}u
 """
     text += _mos("a", "outn", "inp", "s", side) + _mos("b", "outp", "inn", "s", side)
-    text += _mos("sw", "s", "VDD", "t", ring.switch) + _mos("t", "t", "vb", "0", ring.tail)
+    text += _mos("t", "s", "vb", "0", ring.tail)
     text += """.control
 set num_threads=1
 dc vd -0.02 0.02 0.001

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from inucell.measure.tune import (
-    MeasureError, band_margin, frequency, pick_band, pulse_window, read_wrdata, tune_figures)
+    MAX_DECAY_PER_CYCLE, MeasureError, band_margin, decay_per_cycle, frequency, pick_band,
+    pulse_window, read_wrdata, supply_current, tune_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "tune_post.py"
@@ -18,6 +19,10 @@ STEP = 1e-12
 EDGE = 20e-12
 VDD = 1.2
 GHZ = 1e9
+ENABLE = 0.3e-9
+PULSE = 2.8e-9
+RING_AMPS = 2.5e-3
+IDLE_AMPS = 0.1e-3
 
 
 def make_point(freq, amplitude, t_start=1e-9, t_stop=5e-9, first_zero=None):
@@ -35,21 +40,43 @@ def make_point(freq, amplitude, t_start=1e-9, t_stop=5e-9, first_zero=None):
     return time, vdiff, VDD * rise * fall
 
 
+def make_ring(decay, freq=4.0 * GHZ, start=0.33):
+    """Stand-in on the bench's pulse whose amplitude changes by `decay` a cycle from enable."""
+    def amplitude(time):
+        return start * (1.0 - decay) ** (freq * np.maximum(time - ENABLE, 0))
+    return make_point(freq, amplitude, t_start=ENABLE, t_stop=ENABLE + PULSE)
+
+
+def supply_stand_in(en, amps=RING_AMPS):
+    """Supply current that follows the enable pulse from the idle current up to `amps`."""
+    return IDLE_AMPS + (amps - IDLE_AMPS) * en / VDD
+
+
 def measure(point):
     time, vdiff, en = point
     return frequency(time, vdiff, *pulse_window(time, en))
 
 
-def write_points(folder, points, band=None):
+def write_points(folder, points, band=None, currents=None):
+    """One stand-in file per point; without currents it holds two vectors, with them three."""
     for k, (time, vdiff, en) in enumerate(points):
         name = f"tune_{k}.dat" if band is None else f"tune_{band}_{k}.dat"
-        np.savetxt(folder / name, np.column_stack([time, vdiff, time, en]))
+        columns = [time, vdiff, time, en]
+        if currents is not None:
+            columns += [time, supply_stand_in(en, currents[k])]
+        np.savetxt(folder / name, np.column_stack(columns))
+
+
+def band_amps(band, k):
+    """Stand-in supply current of one copy: 2.0 mA up by 0.5 mA a band and 0.1 mA a point."""
+    return 2.0e-3 + 0.5e-3 * band + 0.1e-3 * k
 
 
 def write_bands(folder, bands):
     """One stand-in file per band code and vtune point, as the bench writes them."""
     for band, freqs in enumerate(bands):
-        write_points(folder, [make_point(f * GHZ, 0.3) for f in freqs], band)
+        currents = [band_amps(band, k) for k in range(len(freqs))]
+        write_points(folder, [make_point(f * GHZ, 0.3) for f in freqs], band, currents)
 
 
 def band_figures(fmin, fmax):
@@ -78,10 +105,11 @@ def test_pulse_window_without_pulse():
 
 @pytest.mark.parametrize("freq", [4.3 * GHZ, 2.1 * GHZ])
 def test_clean_oscillation(freq):
-    value, amplitude, count = measure(make_point(freq, 0.3))
+    value, amplitude, count, decay = measure(make_point(freq, 0.3))
     assert value == pytest.approx(freq, rel=0.005)
     assert amplitude == pytest.approx(0.3, rel=0.01)
     assert count >= 4
+    assert decay == pytest.approx(0.0, abs=1e-3)
 
 
 def test_decaying_oscillation():
@@ -106,26 +134,88 @@ def test_peak_floor(amplitude, oscillates):
     assert (measure(make_point(4.3 * GHZ, amplitude))[0] > 0) == oscillates
 
 
-@pytest.mark.parametrize("ratio, oscillates", [(0.51, True), (0.49, False)])
-def test_peak_fraction(ratio, oscillates):
-    # Zero crossings fall at 2.10 ns, 2.35 ns and so on, and the step sits on the third one
+@pytest.mark.parametrize("ratio, count", [(0.51, 7), (0.49, 2)])
+def test_peak_fraction(ratio, count):
+    # Zero crossings fall at 2.10 ns, 2.35 ns and so on, and the step sits on the third one.
+    # A step to half amplitude also fits as a decay far past the limit, so neither side reads.
     point = make_point(2 * GHZ, lambda time: np.where(time < 2.6e-9, 0.3, 0.3 * ratio),
                        first_zero=2.1e-9)
-    value, _, count = measure(point)
-    assert (value > 0) == oscillates
-    assert count == (7 if oscillates else 2)
+    value, _, counted, decay = measure(point)
+    assert counted == count
+    assert value == 0.0
+    assert (decay is not None) == (count >= 4)
+    if decay is not None:
+        assert decay > MAX_DECAY_PER_CYCLE
 
 
 @pytest.mark.parametrize("t_stop, first_zero, count",
                          [(3.25e-9, 1.625e-9, 4), (2.75e-9, 1.5e-9, 3)])
 def test_half_cycle_minimum(t_stop, first_zero, count):
     point = make_point(2 * GHZ, 0.3, t_stop=t_stop, first_zero=first_zero)
-    value, _, counted = measure(point)
+    value, _, counted, _ = measure(point)
     assert counted == count
     if count >= 4:
         assert value == pytest.approx(2 * GHZ, rel=0.005)
     else:
         assert value == 0.0
+
+
+def test_decay_fit_hand_value():
+    # 0.99 a cycle on half-cycle positions, with the fourth half-cycle skipped
+    cycles = np.array([0, 0.5, 1.0, 2.0, 2.5, 3.0])
+    assert decay_per_cycle(cycles, 0.3 * 0.99 ** cycles) == pytest.approx(0.010, abs=1e-4)
+    assert decay_per_cycle(cycles, 0.3 * 1.03 ** cycles) == pytest.approx(-0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("cycles, peaks", [
+    ([0.0], [0.3]),
+    ([1.0, 1.0], [0.3, 0.2]),
+    ([0.0, 0.5, 1.0], [0.3, 0.2]),
+    ([0.0, 0.5, 1.0], [0.3, 0.0, 0.2]),
+    ([0.0, 0.5, 1.0], [0.3, np.nan, 0.2]),
+])
+def test_decay_fit_bad_input(cycles, peaks):
+    with pytest.raises(MeasureError):
+        decay_per_cycle(cycles, peaks)
+
+
+def test_decay_of_measured_ring():
+    value, _, _, decay = measure(make_ring(0.010))
+    assert value == pytest.approx(4.0 * GHZ, rel=0.005)
+    assert decay == pytest.approx(0.010, abs=1e-4)
+
+
+@pytest.mark.parametrize("decay, holds", [
+    (0.10, False), (0.04, False), (0.022, False), (0.018, True), (0.0, True), (-0.03, True)])
+def test_hold_rule(decay, holds):
+    value, amplitude, count, fitted = measure(make_ring(decay))
+    assert count >= 4
+    print(f"decay {decay:+.3f} a cycle: fitted {fitted:+.4f}, {value / GHZ:.3f} GHz")
+    assert fitted == pytest.approx(decay, abs=1e-3)
+    if holds:
+        assert value == pytest.approx(4.0 * GHZ, rel=0.005)
+        assert amplitude > 0.1
+    else:
+        assert (value, amplitude) == (0.0, 0.0)
+
+
+def test_skipped_half_cycle_keeps_the_axis():
+    # Zero crossings fall every 125 ps from 0.337 ns; the half-cycle from 1.587 ns sits below 50%
+    point = make_ring(0.018)
+    time, vdiff, en = point
+    vdiff[(time > 1.587e-9) & (time < 1.712e-9)] *= 0.3
+    value, _, count, decay = measure(point)
+    assert count == 9
+    assert decay == pytest.approx(0.018, abs=5e-4)
+    assert value == pytest.approx(4.0 * GHZ, rel=0.005)
+
+
+def test_decay_figures():
+    figures = tune_figures([make_ring(0.018), make_ring(0.022), make_ring(0.0, freq=0.0)])
+    assert figures["decay0_pct"] == pytest.approx(1.8, abs=0.1)
+    assert figures["decay1_pct"] == pytest.approx(2.2, abs=0.1)
+    assert figures["f1_ghz"] == 0.0
+    assert "decay2_pct" not in figures
 
 
 def test_rising_tuning():
@@ -169,6 +259,71 @@ def test_read_wrdata(tmp_path):
     time, (vdiff, en) = read_wrdata(tmp_path / "tune_0.dat")
     assert time.size == vdiff.size == en.size == 3000
     assert en.max() == pytest.approx(VDD)
+
+
+def test_read_wrdata_supply(tmp_path):
+    write_points(tmp_path, [make_point(4.3 * GHZ, 0.3, t_stop=2e-9)], currents=[RING_AMPS])
+    time, (vdiff, en, isupply) = read_wrdata(tmp_path / "tune_0.dat", vectors=3)
+    assert time.size == isupply.size == 3000
+    assert isupply.max() == pytest.approx(RING_AMPS)
+
+
+@pytest.mark.parametrize("text", [
+    "0 0.1 0 0\n1e-12 0.2 1e-12 0\n",
+    "0 0.1 0 0 0 1e-3\n1e-12 0.2 1e-12 0 1e-12 abc\n",
+    "0 0.1 0 0 0 1e-3\n1e-12 0.2 1e-12 0 1e-12\n",
+    "0 0.1 0 0 0 1e-3\n1e-12 0.2 1e-12 0 1e-12 inf\n",
+])
+def test_bad_supply_file(tmp_path, text):
+    path = tmp_path / "tune_0_1.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="tune_0_1.dat"):
+        read_wrdata(path, vectors=3)
+
+
+def test_supply_current_constant():
+    time, _, en = make_ring(0.0)
+    window = pulse_window(time, en)
+    assert supply_current(time, supply_stand_in(en), *window) == pytest.approx(2.5, abs=1e-6)
+
+
+def test_supply_current_step():
+    # The window's middle half runs from 1.0 ns to 2.4 ns; the current steps at 1.7 ns
+    time, _, en = make_ring(0.0)
+    isupply = np.where(time < 1.7e-9, 2.0e-3, 3.0e-3)
+    assert supply_current(time, isupply, *pulse_window(time, en)) == pytest.approx(2.5, abs=1e-3)
+
+
+def test_supply_current_uneven_steps():
+    # Fine steps in the first half must not outweigh the coarse ones in the second
+    time = np.concatenate([np.arange(1.0, 3.0, 0.001), np.arange(3.0, 5.01, 0.1)]) * 1e-9
+    isupply = np.where(time < 3e-9, 1.0e-3, 2.0e-3)
+    assert supply_current(time, isupply, 1e-9, 5e-9) == pytest.approx(1.5, abs=0.05)
+
+
+@pytest.mark.parametrize("time, window", [
+    ([0.0, 1e-9, 5e-9, 6e-9], (1e-9, 5e-9)),
+    ([0.0, 3e-9, 6e-9], (1e-9, 5e-9)),
+    ([0.0, 1e-9, 2e-9, 3e-9], (2e-9, 2e-9)),
+])
+def test_supply_current_empty_window(time, window):
+    time = np.array(time)
+    with pytest.raises(MeasureError):
+        supply_current(time, np.full_like(time, RING_AMPS), *window)
+
+
+def test_supply_current_two_samples():
+    time = np.array([0.0, 2.1e-9, 3.9e-9, 6e-9])
+    isupply = np.array([IDLE_AMPS, 2.0e-3, 3.0e-3, IDLE_AMPS])
+    assert supply_current(time, isupply, 1e-9, 5e-9) == pytest.approx(2.5, abs=1e-9)
+
+
+def test_supply_current_not_finite():
+    time = np.linspace(0, 6e-9, 601)
+    isupply = np.full_like(time, RING_AMPS)
+    isupply[300] = np.nan
+    with pytest.raises(MeasureError):
+        supply_current(time, isupply, 1e-9, 5e-9)
 
 
 def test_band_margin_hand_value():
@@ -259,3 +414,58 @@ def test_post_garbled_file(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "tune_1_2.dat" in result.stderr
+
+
+def test_post_supply_current(tmp_path):
+    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.3, 3.6, 3.95), (3.7, 4.0, 4.35), (4.1, 4.5, 4.9)])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert figures["band"] == "2"
+    assert figures["ring_ma"] == "3.100"
+    assert [figures[f"b{band}_ma1"] for band in range(4)] == ["2.100", "2.600", "3.100", "3.600"]
+
+
+def test_post_decay(tmp_path):
+    # Every band's low point is dead, so it has no fit and prints no decay
+    write_bands(tmp_path, [(0.0, 3.5, 4.2)] * 4)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "decay0_pct" not in result.stdout
+    assert re.search(r"^decay1_pct = -?0\.00$", result.stdout, re.MULTILINE)
+    assert re.search(r"^decay2_pct = -?0\.00$", result.stdout, re.MULTILINE)
+
+
+def test_post_two_vectors(tmp_path):
+    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
+    write_points(tmp_path, [make_point(f * GHZ, 0.3) for f in (3.0, 3.5, 4.2)], band=2)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "tune_2_0.dat" in result.stderr
+    assert "ring_ma" not in result.stdout
+
+
+def test_post_garbled_current(tmp_path):
+    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
+    path = tmp_path / "tune_3_1.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[1500].split()
+    lines[1500] = " ".join(fields[:5] + ["abc"])
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "tune_3_1.dat, line 1501" in result.stderr
+
+
+def test_post_empty_window(tmp_path):
+    # A copy saved so coarsely that no sample falls between 2 ns and 4 ns
+    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
+    time = np.array([0.0, 0.99, 1.01, 4.99, 5.01, 6.0]) * 1e-9
+    en = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+    np.savetxt(tmp_path / "tune_1_1.dat", np.column_stack(
+        [time, np.zeros_like(time), time, en, time, supply_stand_in(en)]))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "tune_1_1.dat" in result.stderr
+    assert "supply current" in result.stderr

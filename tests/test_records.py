@@ -129,13 +129,37 @@ def test_ring_band_bits_in_range(bits):
 @pytest.mark.parametrize("bits, bands", [(1, ("band0",)), (3, ("band0", "band1", "band2"))])
 def test_ring_ports_follow_band_bits(bits, bands):
     ring = rec.RingOscillator(**{**rec.RING.__dict__, "band_bits": bits})
-    assert ring.ports == ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "outp", "outn")
+    assert ring.ports == ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "vrep", "outp", "outn")
 
 
 def test_ring_bank_must_be_nmos():
     with pytest.raises(rec.RecordError) as caught:
         rec.RingOscillator(**{**rec.RING.__dict__, "bank": rec.pmos(4.0, 0.5, 1)})
     assert caught.value.field == "bank"
+
+
+def test_ring_switch_must_be_pmos():
+    check_error("bias_switch", lambda: rec.RingOscillator(**{**rec.RING.__dict__, "bias_switch": rec.nmos(20.0, 0.13, 4)}))
+
+
+def test_ring_replica_is_an_eighth():
+    ring = rec.RING
+    assert ring.replica_ratio == 8
+    assert ring.replica_input.w == pytest.approx(ring.pair.side.w / 8)
+    assert ring.replica_input.finger_w == pytest.approx(ring.pair.side.finger_w)
+    assert ring.replica_tail.w == pytest.approx(ring.tail.w / 8)
+    assert ring.driver_input.w == pytest.approx(ring.pair.side.w / 4)
+    assert ring.driver_tail.fingers == ring.tail.fingers // 4
+
+
+@pytest.mark.parametrize("field, ratio", [("replica_ratio", 3), ("driver_ratio", 5), ("replica_ratio", 1), ("driver_ratio", 2.0)])
+def test_ring_ratio_must_divide_fingers(field, ratio):
+    check_error(field, lambda: rec.RingOscillator(**{**rec.RING.__dict__, field: ratio}))
+
+
+def test_ring_ratio_that_divides():
+    ring = rec.RingOscillator(**{**rec.RING.__dict__, "driver_ratio": 2})
+    assert ring.driver_input.fingers == ring.pair.side.fingers // 2
 
 
 def test_records_are_frozen():

@@ -66,10 +66,11 @@ def ring(record: rec.RingOscillator, name="ring"):
     pos = [module.add(h.Signal(name=f"s{k}p")) for k in (1, 2)] + [module.outp]
     neg = [module.add(h.Signal(name=f"s{k}n")) for k in (1, 2)] + [module.outn]
     enb = module.add(h.Signal(name="enb"))
+    vbg = module.add(h.Signal(name="vbg"))
 
     side = mos(record.pair.side)
     load = rppd(record.load)
-    tail, switch, tune = mos(record.tail), mos(record.switch), mos(record.tune)
+    tail, tune = mos(record.tail), mos(record.tune)
     for k in range(3):
         stage = k + 1
         # the loop closes crossed, so three non-inverting stages invert once
@@ -78,15 +79,14 @@ def ring(record: rec.RingOscillator, name="ring"):
         else:
             in_p, in_n = pos[k - 1], neg[k - 1]
         source = module.add(h.Signal(name=f"t{stage}s"))
-        drain = module.add(h.Signal(name=f"t{stage}d"))
         module.add(side(d=neg[k], g=in_p, s=source, b=vss), name=f"m{stage}a")
         module.add(side(d=pos[k], g=in_n, s=source, b=vss), name=f"m{stage}b")
         module.add(load(p=vdd, n=pos[k], b=vss), name=f"r{stage}p")
         module.add(load(p=vdd, n=neg[k], b=vss), name=f"r{stage}n")
-        module.add(switch(d=source, g=module.en, s=drain, b=vss), name=f"m{stage}sw")
-        module.add(tail(d=drain, g=module.vb_osc, s=vss, b=vss), name=f"m{stage}t")
+        module.add(tail(d=source, g=vbg, s=vss, b=vss), name=f"m{stage}t")
         module.add(tune(d=module.vtune, g=pos[k], s=module.vtune, b=vss), name=f"m{stage}cp")
         module.add(tune(d=module.vtune, g=neg[k], s=module.vtune, b=vss), name=f"m{stage}cn")
+
         # coarse band bank: one device of 2**bit units on each node for each band bit
         for bit in range(record.band_bits):
             band = getattr(module, f"band{bit}")
@@ -94,21 +94,40 @@ def ring(record: rec.RingOscillator, name="ring"):
             module.add(bank(d=band, g=pos[k], s=band, b=vss), name=f"m{stage}k{bit}p")
             module.add(bank(d=band, g=neg[k], s=band, b=vss), name=f"m{stage}k{bit}n")
 
-    # driver input copies on stages 1 and 2
-    dummy, dummy_tail, dummy_switch = mos(record.dummy_input), mos(record.dummy_tail), mos(record.dummy_switch)
+    # driver first-stage copies on stages 1 and 2, tails held off
+    dummy, dummy_tail = mos(record.driver_input), mos(record.driver_tail)
     for k in range(2):
         stage = k + 1
         source = module.add(h.Signal(name=f"d{stage}s"))
-        drain = module.add(h.Signal(name=f"d{stage}d"))
         module.add(dummy(d=vdd, g=pos[k], s=source, b=vss), name=f"m{stage}da")
         module.add(dummy(d=vdd, g=neg[k], s=source, b=vss), name=f"m{stage}db")
-        module.add(dummy_switch(d=source, g=module.en, s=drain, b=vss), name=f"m{stage}dsw")
-        module.add(dummy_tail(d=drain, g=module.vb_osc, s=vss, b=vss), name=f"m{stage}dt")
+        module.add(dummy_tail(d=source, g=vss, s=vss, b=vss), name=f"m{stage}dt")
 
-    # resistor-load enable inverter, idle at no current, and the preset
-    module.add(rppd(record.inverter_load)(p=vdd, n=enb, b=vss), name="rinv")
+    # enable inverter and the tails' gate switch
+    module.add(mos(record.inverter_p)(d=enb, g=module.en, s=vdd, b=vdd), name="minvp")
     module.add(mos(record.inverter_n)(d=enb, g=module.en, s=vss, b=vss), name="minvn")
-    module.add(mos(record.preset)(d=pos[0], g=enb, s=vss, b=vss), name="mpre")
+    module.add(mos(record.bias_switch)(d=vbg, g=enb, s=module.vb_osc, b=vdd), name="mbiasp")
+    module.add(mos(record.bias_switch_n)(d=vbg, g=module.en, s=module.vb_osc, b=vss), name="mbiasn")
+    module.add(mos(record.bias_off)(d=vbg, g=enb, s=vss, b=vss), name="mbiasoff")
+
+    # start kick: pulls s1p low from enable until the tails' gates are up
+    kick_gate = module.add(h.Signal(name="kickg"))
+    kick_mid = module.add(h.Signal(name="kickm"))
+    module.add(mos(record.sense_p)(d=kick_gate, g=vbg, s=vdd, b=vdd), name="msensep")
+    module.add(mos(record.sense_n)(d=kick_gate, g=vbg, s=vss, b=vss), name="msensen")
+    kick = mos(record.kick)
+    module.add(kick(d=pos[0], g=module.en, s=kick_mid, b=vss), name="mkicka")
+    module.add(kick(d=kick_mid, g=kick_gate, s=vss, b=vss), name="mkickb")
+
+    # replica of one side of a stage at 1/replica_ratio of its current
+    previous = vdd
+    for index in range(record.replica_ratio):
+        node = module.vrep if index == record.replica_ratio - 1 else module.add(h.Signal(name=f"rep{index}"))
+        module.add(load(p=previous, n=node, b=vss), name=f"rrep{index}")
+        previous = node
+    replica_mid = module.add(h.Signal(name="repm"))
+    module.add(mos(record.replica_input)(d=module.vrep, g=vdd, s=replica_mid, b=vss), name="mrepi")
+    module.add(mos(record.replica_tail)(d=replica_mid, g=module.vb_osc, s=vss, b=vss), name="mrept")
     return module
 
 

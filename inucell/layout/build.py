@@ -25,5 +25,6 @@ for name in wanted:
     layout.dbu = 0.001
     top = cells.BUILDERS[name](layout, records.CELLS[name], name=name)
     path = os.path.join(out_dir, f"{name}.gds")
+    layout.cleanup()
     layout.write(path)
     print(f"wrote {path} ({top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um)")

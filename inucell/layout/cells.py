@@ -159,84 +159,221 @@ def dummyrow(layout, record, name="dummyrow"):
 
 
 RING_TRACK_PITCH = 1400
+RING_BLOCK_GAP = 300
+RING_STAGE_ORDER = (1, 3, 2)
+RING_MARGIN = 3000
+RING_ROW_GAP = 800
+RING_GROUP_GAP = 1000
+SUPPLY_DROP_MV = 10.0
+VSS_BUS = 2000
+BUS_CLEARANCE = 1250
+STRAP_CLEARANCE = 600
+
+
+def _probe_group(layout, record):
+    """Where a pair group's ring lies against the y0 it is drawn at."""
+    probe = Canvas(layout, "probe_pair_group")
+    _, ring = pair_group(probe, record, {"inp": "a", "inn": "b", "outp": "c", "outn": "d", "tail": "e"})
+    layout.delete_cell(probe.cell.cell_index())
+    return ring
+
+
+def _probe_load(layout, record):
+    probe = Canvas(layout, "probe_load")
+    low, high = draw.rppd_pads(probe, record)
+    layout.delete_cell(probe.cell.cell_index())
+    return low, high
+
+
+def _ring_stage_current_ma(record):
+    """Design current of one stage in mA, from the 0.7 V swing across one load at 27 C."""
+    load_ohms = 260.0 * record.load.l / (record.load.w + 0.006) + 2 * 35.0 / record.load.w
+    return 700.0 / load_ohms
+
+
+class _Row:
+    """Devices placed left to right at one y; pins collect for the channel."""
+
+    def __init__(self, canvas, y, x, source_bus=None):
+        self.canvas, self.y, self.x, self.source_bus = canvas, y, x, source_bus
+        self.pins, self.extents = [], []
+
+    def mos(self, device, nets, tied=False):
+        xs = self.x + draw.STACK_OFFSET + draw.PAD // 2
+        pins, extent = draw.mos_device(self.canvas, device, nets, xs, self.y,
+                                       source_bus=self.source_bus if tied else None)
+        self.pins.extend(pins)
+        self.extents.append(extent)
+        self.x = extent.right + RING_BLOCK_GAP
+        return extent
+
+    def skip_to(self, x):
+        self.x = max(self.x, x)
+
+
+def _draw_ring(layout, record, name, channel_rows):
+    canvas = Canvas(layout, name)
+    node_p = {1: "s1p", 2: "s2p", 3: "outp"}
+    node_n = {1: "s1n", 2: "s2n", 3: "outn"}
+    stage_ma = _ring_stage_current_ma(record)
+    group_ring = _probe_group(layout, record.pair)
+    load_low, load_high = _probe_load(layout, record.load)
+    load_pitch = load_high.width() + draw.STACK_OFFSET + draw.PAD // 2 + 145 + RING_BLOCK_GAP
+    slice_width = 2 * load_pitch + RING_GROUP_GAP + group_ring.width() + RING_GROUP_GAP
+
+    # vertical plan, bottom up: bus, tails and capacitors, channel, pair groups, top band, strap
+    y_bottom = VSS_BUS + BUS_CLEARANCE
+    bottom_top = y_bottom + max(nm(d.finger_w) for d in (record.tune, record.tail, record.driver_input)) + 600
+    y_channel = bottom_top + RING_ROW_GAP
+    y_groups = y_channel + channel_rows * RING_TRACK_PITCH + RING_ROW_GAP
+    group_y0 = y_groups - group_ring.bottom
+    y_band = y_groups + group_ring.height() + RING_ROW_GAP + 650
+    band_top = y_band + max(nm(d.finger_w) for d in (record.driver_input, record.bias_switch, record.inverter_p)) + 550
+    load_y = y_groups + group_ring.height() - load_high.top
+    load_y_band = band_top - load_high.top
+    total_ma = 3 * stage_ma + stage_ma / record.replica_ratio
+    slices = {stage: RING_MARGIN + index * slice_width for index, stage in enumerate(RING_STAGE_ORDER)}
+    right_edge = RING_MARGIN + 3 * slice_width
+    strap_w = draw.strap_width(total_ma, (right_edge - RING_MARGIN) / 1000, SUPPLY_DROP_MV, draw.METAL3)
+    strap_y = band_top + STRAP_CLEARANCE + strap_w // 2
+
+    pins, risers, vdd_pins = [], [], []
+
+    # loads and pair groups in the loop order 1, 3, 2; each load has its node at the low pad
+    def load(node, x):
+        low, high = draw.rppd_pads(canvas, record.load, x + draw.STACK_OFFSET + draw.PAD // 2, load_y)
+        node_x = low.left - draw.STACK_OFFSET
+        canvas.box(draw.METAL1, node_x - 145, low.bottom, low.right, low.top)
+        canvas.via_stack(node_x, (low.bottom + low.top) // 2)
+        pins.append((node, node_x, (low.bottom + low.top) // 2))
+        risers.append(high)
+        return high.right + RING_BLOCK_GAP
+
+    for stage in RING_STAGE_ORDER:
+        x = load(node_n[stage], load(node_p[stage], slices[stage])) + RING_GROUP_GAP
+        previous = 3 if stage == 1 else stage - 1
+        in_p, in_n = (node_n[3], node_p[3]) if stage == 1 else (node_p[previous], node_n[previous])
+        group_nets = {"inp": in_p, "inn": in_n, "outp": node_p[stage], "outn": node_n[stage], "tail": f"t{stage}s"}
+        group_pins, ring = pair_group(canvas, record.pair, group_nets, x0=x - group_ring.left, y0=group_y0)
+        pins.extend(group_pins)
+        width = nm(record.pair.ring.width)
+        canvas.via_stack(ring.left + width // 2, ring.bottom + width // 2)
+        pins.append(("VSS", ring.left + width // 2, ring.bottom + width // 2))
+
+    # bottom row: each stage's tail, its output nodes' capacitors and the driver copy
+    bottom = _Row(canvas, y_bottom, RING_MARGIN, source_bus=VSS_BUS)
+    for stage in RING_STAGE_ORDER:
+        bottom.skip_to(slices[stage])
+        if stage == 1:
+            bottom.mos(record.kick, {"d": "kickm", "g": "kickg", "s": "VSS"}, tied=True)
+            bottom.mos(record.kick, {"d": "s1p", "g": "en", "s": "kickm"})
+        bottom.mos(record.tail, {"d": f"t{stage}s", "g": "vbg", "s": "VSS"}, tied=True)
+        for node in (node_p[stage], node_n[stage]):
+            bottom.mos(record.tune, {"d": "vtune", "g": node, "s": "vtune"})
+        for bit in range(record.band_bits):
+            for node in (node_p[stage], node_n[stage]):
+                bottom.mos(record.bank_device(bit), {"d": f"band{bit}", "g": node, "s": f"band{bit}"})
+        if stage < 3:
+            for node in (node_p[stage], node_n[stage]):
+                bottom.mos(record.driver_input, {"d": "VDD", "g": node, "s": f"d{stage}s"})
+            bottom.mos(record.driver_tail, {"d": f"d{stage}s", "g": "VSS", "s": "VSS"}, tied=True)
+    pins.extend(bottom.pins)
+
+    # top band over the pair groups, clear of the loads' risers: enable logic over stage 1's
+    # group, the replica over stage 3's
+    band = _Row(canvas, y_band, slices[1] + 2 * load_pitch + RING_GROUP_GAP)
+    well_left = band.x
+    band.mos(record.inverter_p, {"d": "enb", "g": "en", "s": "VDD"})
+    band.mos(record.bias_switch, {"d": "vbg", "g": "enb", "s": "vb_osc"})
+    last = band.mos(record.sense_p, {"d": "kickg", "g": "vbg", "s": "VDD"})
+    tie = draw.ntap(canvas, band.x + 400, y_band)
+    canvas.via_stack((tie.left + tie.right) // 2, (tie.bottom + tie.top) // 2)
+    band.pins.append(("VDD", (tie.left + tie.right) // 2, (tie.bottom + tie.top) // 2))
+    well_right = tie.right + 640
+    canvas.box(draw.NWELL, well_left - draw.NWELL_MARGIN, min(last.bottom, tie.bottom) - draw.NWELL_MARGIN,
+               well_right, max(e.top for e in band.extents) + draw.NWELL_MARGIN)
+    band.x = well_right + 700
+    band.mos(record.inverter_n, {"d": "enb", "g": "en", "s": "VSS"})
+    band.mos(record.bias_switch_n, {"d": "vbg", "g": "en", "s": "vb_osc"})
+    band.mos(record.bias_off, {"d": "vbg", "g": "enb", "s": "VSS"})
+    band.mos(record.sense_n, {"d": "kickg", "g": "vbg", "s": "VSS"})
+    band.skip_to(slices[3] + 2 * load_pitch + RING_GROUP_GAP)
+    band.mos(record.replica_input, {"d": "vrep", "g": "VDD", "s": "repm"})
+    band.mos(record.replica_tail, {"d": "repm", "g": "vb_osc", "s": "VSS"})
+    first, last_pad, string = draw.resistor_string(canvas, record.load, record.replica_ratio,
+                                                   band.x + 600, load_y_band, nm(record.load.w) + 1000)
+    risers.append(first)
+    rep_x = last_pad.left - draw.STACK_OFFSET
+    canvas.box(draw.METAL1, rep_x - 145, last_pad.bottom, last_pad.right, last_pad.top)
+    canvas.via_stack(rep_x, (last_pad.bottom + last_pad.top) // 2)
+    pins.append(("vrep", rep_x, (last_pad.bottom + last_pad.top) // 2))
+    right_edge = max(right_edge, bottom.x, string.right + RING_BLOCK_GAP)
+    if string.right > slices[2]:
+        raise RuntimeError("the top band runs into stage 2's loads")
+
+    # band pins on VDD rise to the strap; the rest go down to the channel
+    for net, x, y in band.pins:
+        (vdd_pins if net == "VDD" else pins).append((net, x, y))
+
+    # channel between the bottom row and the pair groups
+    ports = [port for port in record.ports if port not in ("VDD", "VSS")]
+    nets = ["VSS", "VDD", "vtune"] + [f"band{bit}" for bit in range(record.band_bits)]
+    nets += ["en", "enb", "vb_osc", "vbg", "kickg", "kickm", "vrep", "repm"]
+    nets += ["outp", "outn", "s1p", "s1n", "s2p", "s2n", "t1s", "t2s", "t3s", "d1s", "d2s"]
+    nets = [net for net in nets if any(pin[0] == net for pin in pins)]
+    partners = {"outn": "outp", "s1n": "s1p", "s2n": "s2p"}
+    vss_x, vdd_x = RING_MARGIN // 3, 2 * RING_MARGIN // 3
+    reach = {"VSS": (vss_x - 300, vss_x + 300), "VDD": (vdd_x - 300, vdd_x + 300)}
+    options = dict(reach=reach, partners=partners, pitch=RING_TRACK_PITCH, two_layers=True, y_high=y_band - 650)
+    rows = draw.plan_channel(pins, nets, y_channel, **options)[3]
+    if rows != channel_rows:
+        return canvas, rows
+    tracks = draw.route(canvas, pins, nets, y_channel, ports=ports, **options)
+
+    # VDD strap over the top band
+    (vdd_strap, *_), width = draw.strap(canvas, (vdd_x - 300, strap_y), (right_edge, strap_y), total_ma,
+                                        SUPPLY_DROP_MV, metals=(draw.METAL3, draw.METAL4))
+    for pad in risers:
+        riser = pya.Box(pad.left, pad.bottom, pad.right, vdd_strap.top)
+        canvas.box(draw.METAL1, riser.left, riser.bottom, riser.right, riser.top)
+        draw.via_array(canvas, pya.Box(riser.left, vdd_strap.bottom, riser.right, vdd_strap.top), draw.METAL1, draw.METAL3)
+    for _, x, y in vdd_pins:
+        canvas.box(draw.METAL3, x - draw.STUB // 2, y, x + draw.STUB // 2, vdd_strap.bottom + 10)
+    canvas.label(draw.METAL3, "VDD", (vdd_strap.left + vdd_strap.right) // 2, strap_y)
+
+    # VDD track up to the strap on Metal4, over the tracks above it
+    vdd_y = (tracks["VDD"].bottom + tracks["VDD"].top) // 2
+    canvas.box(draw.METAL4, vdd_x - draw.STUB // 2, vdd_y, vdd_x + draw.STUB // 2, vdd_strap.top)
+    draw.via_array(canvas, pya.Box(vdd_x - 300, vdd_strap.bottom, vdd_x + 300, vdd_strap.top), draw.METAL3, draw.METAL4)
+    canvas.cut_pair(draw.METAL3, vdd_x, vdd_y)
+
+    # VSS bus under the bottom row, Metal1 to Metal3, and the VSS track down to it on Metal2
+    bus = pya.Box(vss_x - 300, 0, right_edge, VSS_BUS)
+    draw.via_array(canvas, bus, draw.METAL1, draw.METAL3)
+    vss_y = (tracks["VSS"].bottom + tracks["VSS"].top) // 2
+    canvas.box(draw.METAL2, vss_x - draw.STUB // 2, bus.top - 10, vss_x + draw.STUB // 2, vss_y)
+    canvas.cut_pair(draw.METAL2, vss_x, vss_y)
+
+    # outer ring, joined to the bus along its bottom side
+    outer = draw.guard_ring(canvas, record.ring, canvas.cell.bbox())
+    width = nm(record.ring.width)
+    canvas.box(draw.METAL1, bus.left, outer.bottom + width // 2, bus.right, bus.bottom + 10)
+    canvas.label(draw.METAL1, "VSS", (bus.left + bus.right) // 2, VSS_BUS // 2)
+    return canvas, rows
 
 
 def ring(layout, record, name="ring"):
-    """The ring in one row, its node devices kept together so that the node tracks stay short.
+    """The ring as a compact block: the three pair groups side by side over a channel, the tails
+    and node capacitors under it, and the loads, driver copies, enable logic and replica in a band
+    over the pair groups, under the VDD strap. The VSS bus runs along the bottom.
 
-    Left end: the enable inverter, stage 1's switch and tail and its driver-input dummy's switch
-    and tail. Then each stage's loads, pair group, tuning and bank capacitors and (stages 1 and 2)
-    driver-input dummy pair. Right end: the other stages' switches and tails, which lie outside
-    every node track's span.
+    The channel's height is found by a first drawing, then the cell is drawn again to fit it.
     """
-    canvas = Canvas(layout, name)
-    pins = []
-    x = 0
-    width = nm(record.ring.width)
-    node_p = ["s1p", "s2p", "outp"]
-    node_n = ["s1n", "s2n", "outn"]
-    rings = []
-
-    def add(place):
-        nonlocal x, pins
-        new_pins, x = _extent_after(canvas, place, x)
-        pins += new_pins
-
-    def tail_pair(stage):
-        add(_mos_at(canvas, record.switch, {"d": f"t{stage}s", "g": "en", "s": f"t{stage}d"}))
-        add(_mos_at(canvas, record.tail, {"d": f"t{stage}d", "g": "vb_osc", "s": "VSS"}))
-
-    def dummy_tail(stage):
-        add(_mos_at(canvas, record.dummy_switch, {"d": f"d{stage}s", "g": "en", "s": f"d{stage}d"}))
-        add(_mos_at(canvas, record.dummy_tail, {"d": f"d{stage}d", "g": "vb_osc", "s": "VSS"}))
-
-    add(_rppd_at(canvas, record.inverter_load, {"p": "VDD", "n": "enb"}))
-    add(_mos_at(canvas, record.inverter_n, {"d": "enb", "g": "en", "s": "VSS"}))
-    dummy_tail(1)
-    tail_pair(1)
-    add(_mos_at(canvas, record.preset, {"d": "s1p", "g": "enb", "s": "VSS"}))
-
-    for k in range(3):
-        stage = k + 1
-        in_p, in_n = (node_n[2], node_p[2]) if k == 0 else (node_p[k - 1], node_n[k - 1])
-        add(_rppd_at(canvas, record.load, {"p": "VDD", "n": node_p[k]}))
-        add(_rppd_at(canvas, record.load, {"p": "VDD", "n": node_n[k]}))
-
-        group_nets = {"inp": in_p, "inn": in_n, "outp": node_p[k], "outn": node_n[k], "tail": f"t{stage}s"}
-        group_pins, group_ring = pair_group(canvas, record.pair, group_nets, x0=x + 1500, y0=0)
-        pins += group_pins
-        pins.append(ring_tap(canvas, group_ring, nm(record.pair.ring.width)))
-        rings.append(group_ring)
-        x = group_ring.right + draw.BLOCK_GAP
-
-        add(_mos_at(canvas, record.tune, {"d": "vtune", "g": node_p[k], "s": "vtune"}))
-        add(_mos_at(canvas, record.tune, {"d": "vtune", "g": node_n[k], "s": "vtune"}))
-        for bit in range(record.band_bits):
-            bank = record.bank_device(bit)
-            add(_mos_at(canvas, bank, {"d": f"band{bit}", "g": node_p[k], "s": f"band{bit}"}))
-            add(_mos_at(canvas, bank, {"d": f"band{bit}", "g": node_n[k], "s": f"band{bit}"}))
-        if k < 2:
-            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_p[k], "s": f"d{stage}s"}))
-            add(_mos_at(canvas, record.dummy_input, {"d": "VDD", "g": node_n[k], "s": f"d{stage}s"}))
-
-    tail_pair(3)
-    tail_pair(2)
-    dummy_tail(2)
-
-    # track order, lowest row first; the ports themselves come from the record
-    ports = record.ports
-    bands = [f"band{bit}" for bit in range(record.band_bits)]
-    nets = ["VSS", "VDD", "vtune", *bands, "en", "vb_osc", "outp", "outn", "s1p", "s1n", "s2p", "s2n", "enb"]
-    for stage in (1, 2, 3):
-        nets += [f"t{stage}s", f"t{stage}d"]
-    nets += ["d1s", "d1d", "d2s", "d2d"]
-    partners = {"outn": "outp", "s1n": "s1p", "s2n": "s2p"}
-    top = max(r.top for r in rings)
-    left_edge = min(x for _, x, _ in pins) - 5000
-    tracks = draw.route(canvas, pins, nets, top + 800, ports=ports, reach={"VSS": (left_edge, left_edge)},
-                        partners=partners, pitch=RING_TRACK_PITCH)
-    outer = draw.guard_ring(canvas, record.ring, canvas.cell.bbox(), "VSS")
-    draw.tie_to_ring(canvas, tracks["VSS"], outer, width)
+    canvas, rows = _draw_ring(layout, record, name, 0)
+    layout.delete_cell(canvas.cell.cell_index())
+    canvas, drawn = _draw_ring(layout, record, name, rows)
+    if drawn != rows:
+        raise RuntimeError(f"the ring's channel needs {drawn} rows after {rows} were planned")
     return canvas.cell
 
 

@@ -8,6 +8,7 @@ import numpy as np
 MIN_PEAK_V = 0.1
 PEAK_FRACTION = 0.5
 MIN_HALF_CYCLES = 4
+MAX_DECAY_PER_CYCLE = 0.02
 TARGET_GHZ = 4.0
 
 
@@ -80,18 +81,39 @@ def pulse_window(time, en):
     return float(rises[0]), float(falls[0])
 
 
+def middle_half(time, t_start, t_stop):
+    """Mask of the samples in the middle half of the pulse window."""
+    if t_stop <= t_start:
+        raise MeasureError("pulse window has no length")
+    length = t_stop - t_start
+    return (time >= t_start + 0.25 * length) & (time <= t_start + 0.75 * length)
+
+
+def decay_per_cycle(cycles, peaks):
+    """Fractional amplitude lost per cycle, from a least-squares line through log(peak).
+
+    Negative for a growing ring.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if cycles.shape != peaks.shape or np.unique(cycles).size < 2:
+        raise MeasureError("a decay fit needs peaks at two or more positions")
+    if not (np.all(np.isfinite(cycles)) and np.all(np.isfinite(peaks)) and np.all(peaks > 0)):
+        raise MeasureError("a decay fit needs finite, positive peaks")
+    slope = np.polyfit(cycles, np.log(peaks), 1)[0]
+    return 1.0 - math.exp(slope)
+
+
 def frequency(time, vdiff, t_start, t_stop):
     """Oscillation frequency in the middle half of the pulse window.
 
-    Returns (frequency in Hz, mean counted peak in V, counted half-cycles).
-    The frequency and amplitude are 0 when fewer than four half-cycles count.
+    Returns (frequency in Hz, mean counted peak in V, counted half-cycles, decay per cycle).
+    The frequency and amplitude are 0 when fewer than four half-cycles count, and when the
+    counted peaks decay by more than MAX_DECAY_PER_CYCLE. The decay is None when fewer than
+    four half-cycles count.
     """
-    if t_stop <= t_start:
-        raise MeasureError("pulse window has no length")
-
     # Keep the middle half of the window
-    length = t_stop - t_start
-    keep = (time >= t_start + 0.25 * length) & (time <= t_start + 0.75 * length)
+    keep = middle_half(time, t_start, t_stop)
     time = time[keep]
     vdiff = vdiff[keep]
 
@@ -99,7 +121,7 @@ def frequency(time, vdiff, t_start, t_stop):
     positive = vdiff >= 0
     index = np.flatnonzero(positive[:-1] != positive[1:])
     if index.size < 2:
-        return 0.0, 0.0, 0
+        return 0.0, 0.0, 0, None
     fraction = -vdiff[index] / (vdiff[index + 1] - vdiff[index])
     zeros = time[index] + fraction * (time[index + 1] - time[index])
 
@@ -108,12 +130,34 @@ def frequency(time, vdiff, t_start, t_stop):
     peaks = np.array([np.max(np.abs(vdiff[first + 1:last + 1]))
                       for first, last in zip(index[:-1], index[1:])])
 
-    # Count the half-cycles that hold their amplitude
+    # Count the half-cycles above the peak floors
     counted = (peaks > PEAK_FRACTION * peaks[0]) & (peaks > MIN_PEAK_V)
     count = int(np.count_nonzero(counted))
     if count < MIN_HALF_CYCLES:
-        return 0.0, 0.0, count
-    return 1.0 / (2.0 * float(np.mean(durations[counted]))), float(np.mean(peaks[counted])), count
+        return 0.0, 0.0, count, None
+
+    # Fit the decay against each peak's index among all half-cycles, so a skipped one leaves its gap
+    decay = decay_per_cycle(np.flatnonzero(counted) / 2.0, peaks[counted])
+    if decay > MAX_DECAY_PER_CYCLE:
+        return 0.0, 0.0, count, decay
+    return (1.0 / (2.0 * float(np.mean(durations[counted]))), float(np.mean(peaks[counted])),
+            count, decay)
+
+
+def supply_current(time, isupply, t_start, t_stop):
+    """Time-weighted mean supply current in mA over the middle half of the pulse window."""
+    # Keep the middle half of the window
+    keep = middle_half(time, t_start, t_stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two supply current samples in the middle half of the pulse")
+    time = time[keep]
+    isupply = isupply[keep]
+    if not np.all(np.isfinite(isupply)):
+        raise MeasureError("supply current contains NaN or infinite values")
+
+    # Integrate over the solver's uneven time steps
+    charge = float(np.sum(0.5 * (isupply[1:] + isupply[:-1]) * np.diff(time)))
+    return 1e3 * charge / float(time[-1] - time[0])
 
 
 def fmin_note(frequencies_ghz):
@@ -135,10 +179,12 @@ def tune_figures(points):
     # Measure each vtune point, low end first
     for k, (time, vdiff, en) in enumerate(points):
         t_start, t_stop = pulse_window(time, en)
-        value, amplitude, _ = frequency(time, vdiff, t_start, t_stop)
+        value, amplitude, _, decay = frequency(time, vdiff, t_start, t_stop)
         frequencies_ghz.append(value / 1e9)
         figures[f"f{k}_ghz"] = value / 1e9
         figures[f"amp{k}_mv"] = amplitude * 1e3
+        if decay is not None:
+            figures[f"decay{k}_pct"] = 100.0 * decay
 
     # Report the range ends
     figures["fmax_ghz"] = frequencies_ghz[-1]
@@ -174,9 +220,10 @@ def pick_band(bands, target_ghz=TARGET_GHZ):
     return max(range(len(bands)), key=lambda k: (bands[k]["fmax_ghz"], -k))
 
 
-def format_figure(name, value):
+def format_figure(name, value, digits=None):
     """One `name = number` line for the sign-off tool."""
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
-    digits = 1 if name.endswith("_mv") else 3
+    if digits is None:
+        digits = 1 if name.endswith("_mv") else 3
     return f"{name} = {value:.{digits}f}"
