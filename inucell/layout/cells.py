@@ -7,25 +7,6 @@ from inucell.layout import draw
 from inucell.layout.draw import Canvas, nm, snap
 
 
-def _extent_after(canvas, place, x):
-    """Place one device at x and return its pins and the x where the next may start."""
-    pins, extent = place(x)
-    return pins, extent.right + draw.BLOCK_GAP
-
-
-def _mos_at(canvas, record, nets, y=0):
-    def place(x):
-        # the source stack sits left of the Activ, so shift the device right by it
-        return draw.mos_device(canvas, record, nets, x + draw.STACK_OFFSET + draw.PAD // 2, y)
-    return place
-
-
-def _rppd_at(canvas, record, nets, y=0):
-    def place(x):
-        return draw.rppd_device(canvas, record, nets, x + draw.STACK_OFFSET + draw.PAD // 2, y)
-    return place
-
-
 def _tie_up(canvas, sheet, ring_box, width):
     canvas.box(draw.METAL1, sheet.left, sheet.top - 10, sheet.left + 300, ring_box.top - width // 2)
 
@@ -72,7 +53,7 @@ def pair_group(canvas, record, nets, x0=0, y0=0):
     inner = pya.Box()
     for box in sheets_low + sheets_high:
         inner += box
-    ring = canvas_ring(canvas, record.ring, inner)
+    ring = draw.guard_ring(canvas, record.ring, inner)
     width = nm(record.ring.width)
     for sheet in sheets_high:
         _tie_up(canvas, sheet, ring, width)
@@ -84,25 +65,18 @@ def pair_group(canvas, record, nets, x0=0, y0=0):
     return pins, ring
 
 
-def canvas_ring(canvas, record, inner, net=None):
-    return draw.guard_ring(canvas, record, inner, net)
+EXAMPLE_SUPPLY_MA = 1.0
+SUPPLY_DROP_MV = 10.0
 
 
-def ring_tap(canvas, ring, width, net="VSS"):
-    """A pin on a ring's top left corner, so the ring joins a track."""
-    x = ring.left + width // 2
-    y = ring.top - width // 2
-    canvas.via_stack(x, y)
-    return (net, x, y)
-
-
-def _finish(canvas, pins, nets, ports, bottom_top, ring_record, vss_track=True):
-    tracks = draw.route(canvas, pins, nets, bottom_top + 800, ports=ports)
-    inner = canvas.cell.bbox()
-    ring = draw.guard_ring(canvas, ring_record, inner, "VSS")
-    if vss_track and "VSS" in tracks:
-        draw.tie_to_ring(canvas, tracks["VSS"], ring, nm(ring_record.width))
-    return ring
+def _ring_strap(canvas, ring, width, current_ma=EXAMPLE_SUPPLY_MA):
+    """A Metal2 strap over a ring's bottom side, joined by cut arrays, for a cell's ground return."""
+    side = pya.Box(ring.left + width, ring.bottom, ring.right - width, ring.bottom + width)
+    draw.via_array(canvas, side, draw.METAL1, draw.METAL2)
+    middle = (side.bottom + side.top) // 2
+    boxes, _ = draw.strap(canvas, (side.left, middle), (side.right, middle), current_ma, SUPPLY_DROP_MV,
+                          metals=(draw.METAL2,), max_width=width)
+    return boxes
 
 
 def diffpair(layout, record, name="diffpair"):
@@ -112,6 +86,7 @@ def diffpair(layout, record, name="diffpair"):
     label_x = ring.left + nm(record.ring.width) // 2
     canvas.label(draw.METAL1, "VSS", label_x, (ring.bottom + ring.top) // 2)
     draw.route(canvas, pins, ["outp", "outn", "inp", "inn", "tail"], ring.top + 800, ports=nets)
+    _ring_strap(canvas, ring, nm(record.ring.width))
     return canvas.cell
 
 
@@ -119,7 +94,8 @@ def guardring(layout, record, name="guardring"):
     canvas = Canvas(layout, name)
     pins, extent = draw.rppd_device(canvas, rec.GUARDED_RESISTOR, {"p": "a", "n": "b"}, 1000, 0)
     draw.route(canvas, pins, ["a", "b"], extent.top + 800, ports=("a", "b"))
-    draw.guard_ring(canvas, record, canvas.cell.bbox(), "VSS")
+    ring = draw.guard_ring(canvas, record, canvas.cell.bbox(), "VSS")
+    _ring_strap(canvas, ring, nm(record.width))
     return canvas.cell
 
 
@@ -155,6 +131,7 @@ def dummyrow(layout, record, name="dummyrow"):
     for sheet in sheets_low:
         _tie_down(canvas, sheet, ring, width)
     draw.route(canvas, pins, ["d", "g", "s"], ring.top + 800, ports=("d", "g", "s"))
+    _ring_strap(canvas, ring, width)
     return canvas.cell
 
 
@@ -164,7 +141,6 @@ RING_STAGE_ORDER = (1, 3, 2)
 RING_MARGIN = 3000
 RING_ROW_GAP = 800
 RING_GROUP_GAP = 1000
-SUPPLY_DROP_MV = 10.0
 VSS_BUS = 2000
 BUS_CLEARANCE = 1250
 STRAP_CLEARANCE = 600
@@ -234,8 +210,6 @@ def _draw_ring(layout, record, name, channel_rows):
     total_ma = 3 * stage_ma + stage_ma / record.replica_ratio
     slices = {stage: RING_MARGIN + index * slice_width for index, stage in enumerate(RING_STAGE_ORDER)}
     right_edge = RING_MARGIN + 3 * slice_width
-    strap_w = draw.strap_width(total_ma, (right_edge - RING_MARGIN) / 1000, SUPPLY_DROP_MV, draw.METAL3)
-    strap_y = band_top + STRAP_CLEARANCE + strap_w // 2
 
     pins, risers, vdd_pins = [], [], []
 
@@ -243,7 +217,8 @@ def _draw_ring(layout, record, name, channel_rows):
     def load(node, x):
         low, high = draw.rppd_pads(canvas, record.load, x + draw.STACK_OFFSET + draw.PAD // 2, load_y)
         node_x = low.left - draw.STACK_OFFSET
-        canvas.box(draw.METAL1, node_x - 145, low.bottom, low.right, low.top)
+        draw.jog(canvas, (node_x, (low.bottom + low.top) // 2), ((low.left + low.right) // 2, (low.bottom + low.top) // 2),
+                 draw.METAL1, low.height())
         canvas.via_stack(node_x, (low.bottom + low.top) // 2)
         pins.append((node, node_x, (low.bottom + low.top) // 2))
         risers.append(high)
@@ -277,10 +252,14 @@ def _draw_ring(layout, record, name, channel_rows):
             for node in (node_p[stage], node_n[stage]):
                 bottom.mos(record.driver_input, {"d": "VDD", "g": node, "s": f"d{stage}s"})
             bottom.mos(record.driver_tail, {"d": f"d{stage}s", "g": "VSS", "s": "VSS"}, tied=True)
+        else:
+            # the replica's tail sits on the bus beside the ring's tails, so it sees their ground
+            bottom.mos(record.replica_input, {"d": "vrep", "g": "VDD", "s": "repm"})
+            bottom.mos(record.replica_tail, {"d": "repm", "g": "vb_osc", "s": "VSS"}, tied=True)
     pins.extend(bottom.pins)
 
     # top band over the pair groups, clear of the loads' risers: enable logic over stage 1's
-    # group, the replica over stage 3's
+    # group, the replica's loads over stage 3's
     band = _Row(canvas, y_band, slices[1] + 2 * load_pitch + RING_GROUP_GAP)
     well_left = band.x
     band.mos(record.inverter_p, {"d": "enb", "g": "en", "s": "VDD"})
@@ -298,13 +277,12 @@ def _draw_ring(layout, record, name, channel_rows):
     band.mos(record.bias_off, {"d": "vbg", "g": "enb", "s": "VSS"})
     band.mos(record.sense_n, {"d": "kickg", "g": "vbg", "s": "VSS"})
     band.skip_to(slices[3] + 2 * load_pitch + RING_GROUP_GAP)
-    band.mos(record.replica_input, {"d": "vrep", "g": "VDD", "s": "repm"})
-    band.mos(record.replica_tail, {"d": "repm", "g": "vb_osc", "s": "VSS"})
     first, last_pad, string = draw.resistor_string(canvas, record.load, record.replica_ratio,
                                                    band.x + 600, load_y_band, nm(record.load.w) + 1000)
     risers.append(first)
     rep_x = last_pad.left - draw.STACK_OFFSET
-    canvas.box(draw.METAL1, rep_x - 145, last_pad.bottom, last_pad.right, last_pad.top)
+    draw.jog(canvas, (rep_x, (last_pad.bottom + last_pad.top) // 2),
+             ((last_pad.left + last_pad.right) // 2, (last_pad.bottom + last_pad.top) // 2), draw.METAL1, last_pad.height())
     canvas.via_stack(rep_x, (last_pad.bottom + last_pad.top) // 2)
     pins.append(("vrep", rep_x, (last_pad.bottom + last_pad.top) // 2))
     right_edge = max(right_edge, bottom.x, string.right + RING_BLOCK_GAP)
@@ -331,6 +309,8 @@ def _draw_ring(layout, record, name, channel_rows):
     tracks = draw.route(canvas, pins, nets, y_channel, ports=ports, **options)
 
     # VDD strap over the top band
+    strap_y = band_top + STRAP_CLEARANCE + draw.strap_width(total_ma, (right_edge - vdd_x + 300) / 1000,
+                                                            SUPPLY_DROP_MV, draw.METAL3) // 2
     (vdd_strap, *_), width = draw.strap(canvas, (vdd_x - 300, strap_y), (right_edge, strap_y), total_ma,
                                         SUPPLY_DROP_MV, metals=(draw.METAL3, draw.METAL4))
     for pad in risers:

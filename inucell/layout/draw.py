@@ -172,7 +172,10 @@ def strap_width(current_ma, length_um, drop_mv, metal):
         raise ValueError(f"strap needs a current, a length and a drop above zero, got {current_ma} mA, {length_um} um, {drop_mv} mV")
     squares = drop_mv / (current_ma * SHEET_OHMS[metal]) if current_ma else float("inf")
     width = length_um / squares * 1000
-    return max(MIN_WIDTH[metal], snap(width + GRID))
+
+    # round up to an even number of grid steps, so that both edges of a centred strap stay on grid
+    steps = -(-max(MIN_WIDTH[metal], width) // (2 * GRID))
+    return int(steps * 2 * GRID)
 
 
 def strap(canvas, start, end, current_ma, drop_mv, metals=(METAL3, METAL4), max_width=6000):
@@ -389,7 +392,11 @@ def assign_rows(spans, order, partners=None, pitch=TRACK_PITCH, below=None):
     coupling of a differential node's two sides counts twice. below maps a net to the nets whose
     rows must lie under its own; such nets are placed first, and a cycle is an error.
     """
-    partners = partners or {}
+    # partners work both ways, whichever of the two the map names first
+    pairs = {}
+    for net, partner in (partners or {}).items():
+        pairs[net], pairs[partner] = partner, net
+    partners = pairs
     below = below or {}
     rows, placed = [], {}
 
@@ -525,13 +532,3 @@ def route(canvas, pins, nets, y_base, ports=(), reach=None, partners=None, pitch
             canvas.centred(PIN_SHAPE[track_metal], left + 300, y, 200)
             canvas.label(track_metal, net, left + 300, y)
     return tracks
-
-
-def tie_to_ring(canvas, track, ring_box, width):
-    """Carry a Metal2 track to the ring's left side and drop onto its Metal1."""
-    y = (track.bottom + track.top) // 2
-    x = ring_box.left + width // 2
-    if track.left > x:
-        canvas.box(METAL2, x - PAD // 2, track.bottom, track.left + 10, track.top)
-    canvas.centred(VIA1, x, y, VIA)
-    canvas.centred(METAL2, x, y, PAD)

@@ -1,0 +1,67 @@
+# One ring alone against its copy in the tune bench
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from inucell.measure.tune import pulse_window, frequency, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "tune.sp"
+NETLIST = ROOT / "netlist" / "ring.spice"
+LIMIT = 0.003
+
+
+def _kit():
+    root = os.environ.get("PDK_ROOT", "")
+    if not (Path(root) / "ihp-sg13g2").is_dir():
+        pytest.fail(f"PDK_ROOT={root!r} holds no ihp-sg13g2; this test needs the kit")
+    return Path(root)
+
+
+def _header(kit):
+    models = kit / "ihp-sg13g2/libs.tech/ngspice/models"
+    return (f"* tune bench copy check\n.lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
+            f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n.include {NETLIST}\n")
+
+
+def _run(folder, text, kit):
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    shutil.copy(kit / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    env = dict(os.environ, PDK_ROOT=str(kit), PDK="ihp-sg13g2")
+    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+
+
+def _ghz(path):
+    time, (vdiff, en, _) = read_wrdata(path, vectors=3)
+    return frequency(time, vdiff, *pulse_window(time, en))[0] / 1e9
+
+
+def test_one_copy_reads_as_the_bench(tmp_path):
+    kit = _kit()
+    bench = BENCH.read_text()
+    header = _header(kit)
+
+    # whole bench, and the band 1 middle copy alone in the same deck
+    whole = header + bench.split("\n", 1)[1]
+    alone = header + bench.split("* band 0:")[0].split("\n", 1)[1]
+    alone += "xc11 en vt1 bhi blo outp11 outn11 i11 copy\n.options method=gear rshunt=1e9\n"
+    alone += ".control\nset num_threads=1\ntran 1p 3.3n 0 2p\nwrdata tune_1_1.dat v(outp11)-v(outn11) v(en) v(i11)\n.endc\n.end\n"
+    assert re.search(r"^xc11 en vt1 bhi blo ", bench, re.MULTILINE)
+
+    # run both at tt on the schematic netlist
+    print("running the bench and the lone copy at tt")
+    runs = [_run(tmp_path / "whole", whole, kit), _run(tmp_path / "alone", alone, kit)]
+    for run in runs:
+        _, errors = run.communicate(timeout=600)
+        assert run.returncode == 0, errors[-400:]
+    in_bench, by_itself = _ghz(tmp_path / "whole" / "tune_1_1.dat"), _ghz(tmp_path / "alone" / "tune_1_1.dat")
+    print(f"band 1, middle vtune: {in_bench:.4f} GHz in the bench, {by_itself:.4f} GHz alone")
+    assert by_itself > 0
+    assert abs(in_bench / by_itself - 1) <= LIMIT
