@@ -89,7 +89,7 @@ First and second rounds
      - The capacitive tuning ratio is 1.11 to 1.17 with the driver's load, against 1.36 needed.
      - high
      - MOS capacitance about equal to the rest of the node, loads lowered, gain and amplitude held at the hot corners at 1.08 V.
-     - Not met by the MOS capacitors alone: one band's ratio is 1.12 to 1.16 after extraction. The plan's 2-bit coarse band bank was added; the four bands together span 1.29 to 1.35 and hold 4.0 GHz at the three corners and the four crossings after extraction, with 4.8% to 7.0% to spare (doc/ring.rst). The ratio of 1.4 stays open in the list.
+     - Not met by the MOS capacitors alone: one band's ratio is 1.13 to 1.18 after extraction with resistance. The 2-bit coarse band bank holds 4.0 GHz at the three corners and the four crossings, with 5.2% to 7.1% to spare (doc/ring.rst). The ratio of 1.4 stays open in the list. Stage gain by ``studies/ring_gain.py`` is 2.12 at slow and 1.98 at ss, 125 C with bcs passives, under 2.5, and open in the list.
    * - 16
      - Replicas dilute the reference-unit fault to 2.4% to 2.6%.
      - medium
@@ -115,3 +115,66 @@ Cases from a second reading
      - In the wide code the envelope peaks 0.5 ns after ``trig``, while the ring may take up to 3 cycles (0.75 ns) and the driver about 0.15 ns more. A carrier that is 0.25 ns late cuts the triangle's start.
      - Start the ring and driver first and the envelope after a fixed delay, and delay the reference integrator's start by K matched copies of that delay.
      - Holds. An ideal 1 ns triangle on a 4 GHz sine, measured with the specification's bands, gives 27.1 dB with the full envelope, 23.3 dB with the first 0.1 ns cut and 17.6 dB with the first 0.25 ns cut (``python3 -m inucell.sizing``, both images in one real FFT). The envelope is not built yet, and the rule stands in its row of the open list.
+
+Review of the first drawn ring
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 17
+     - With wire resistance extracted, the first ring does not oscillate at tt or slow; its supply and ground dropped up to 120 mV on single narrow tracks.
+     - high
+     - ``parasitics = "rc"`` in the lock; a compact block with a Metal3 VDD strap, a Metal1 to Metal3 VSS bus, via arrays and two cuts at every landing; the replica on the tails' ground.
+     - ``signoff run signoff/pulsegen.toml`` extracts with resistance and meets both tuning rows at three corners (doc/ring.rst). ``studies/ring_supply.py`` on the extracted ring: VDD drop 5.5 to 7.4 mV and VSS rise 2.4 to 3.2 mV at the three corners. Node wiring is 33 to 44 fF against 20 fF, open in the list.
+   * - 18
+     - Twelve copies on one bias node read 1.5% high.
+     - medium
+     - One supply, replica amplifier and load for each copy.
+     - ``tests/test_tune_copies.py``: the bench's copy and one ring alone read the same frequency at tt (band 1, middle ``vtune``, schematic netlist), within 0.3%. ``vb_osc``'s recovery in the pulse generator belongs to the current reference, not built.
+   * - 19
+     - A ring losing 10% a cycle still reads 4.000 GHz.
+     - medium
+     - A fitted decay of at most 2% a cycle (finding 25 replaced the 80% rule).
+     - ``tests/test_measure_tune.py``: the stand-ins losing 10% and 4% a cycle read 0.
+   * - 20
+     - The first ring drew 9.4 mA, 56 pJ of the 50 pJ stretch row.
+     - high
+     - A design target of 3 mA at tt for the three stages.
+     - The redrawn ring draws 4.37 mA at tt with its replica (``ring_ma``), about 4.2 mA in the stages; the target is open in the list, and doc/energy.rst carries the corrected table (68.3 pJ with the plan's other lines).
+   * - 21
+     - CI no longer closes with resistance extracted.
+     - high
+     - Measure the compact ring's rate and restate the table; cut in the plan's order.
+     - doc/ci_time.rst.
+   * - 22
+     - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
+     - high
+     - Tails gated at their gates; the driver's first stage a DC-coupled quarter of a ring stage at the same current density.
+     - Headroom table in doc/ring.rst from ``studies/ring_gain.py``: the pair stands, but the tails work in triode at slow and ss, -40 C (tail Vds 0.15 V and 0.09 V under Vdsat), open in the list. The driver is not built.
+   * - 23
+     - The energy table could not reach 50 pJ with the plan's own driver.
+     - medium
+     - Driver at 4 mA, idle driver copies, replica at an eighth.
+     - Copies drawn with their tails held off and the replica at an eighth of a stage (``RingOscillator.replica_input`` and ``replica_tail``, tested in ``tests/test_records.py``); doc/energy.rst.
+   * - 24
+     - The resistor string's ratio row is blind with capacitance-only extraction.
+     - medium
+     - Every cell extracted with resistance.
+     - ``signoff/primitives.toml`` sets ``parasitics = "rc"``; Magic extracted ``diffpair``, ``guardring`` and ``dummyrow`` with it. The resistor string is not built.
+   * - 25
+     - The 80% hold rule depends on the window.
+     - medium
+     - A fitted log decay of at most 2% a cycle, with a fixed window.
+     - ``tests/test_measure_tune.py``: 1.8% and 2.2% a cycle fall on each side, a steady and a growing ring read their frequency. The start-up bench is not built.
+   * - draw
+     - A stage-2 tuning capacitor removed from the first ring still passed both tuning rows.
+     - medium
+     - None yet.
+     - Not rerun on the redrawn ring; open in the list.

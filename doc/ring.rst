@@ -1,29 +1,54 @@
 Ring oscillator
 ===============
 
-The first central cell of the pulse generator: a gated three-stage differential ring whose
-frequency is set by ``vtune`` and a 2-bit coarse band code. Its plan is in the architecture,
-section "Ring oscillator"; design-review findings 3, 6, 8 and 15 bear on it.
+The ring is the pulse generator's carrier source: a gated three-stage differential CML ring
+whose frequency is set by ``vtune`` and a 2-bit coarse band code. Its plan is in the
+architecture, section "Ring oscillator", and design-review findings 3, 8, 15 and 17 to 25 bear on
+it. This report covers the second drawing, made for wire resistance in the extraction.
 
 Circuit
 -------
 
-Each stage is an NMOS pair on rppd loads, with an enable switch and a tail on ``vb_osc`` in
-series. The three stages close crossed. Every node carries
+Each stage is an NMOS pair on rppd loads with a tail whose gate is switched. There is no series
+enable switch, so the pair and tail alone stand under the previous stage's output common mode.
+While ``en`` is high, a 20 um PMOS (with a 4 um NMOS beside it) connects the tails' gates
+(``vbg``) to ``vb_osc``. While ``en`` is low, a 1 um NMOS holds ``vbg`` at VSS and the ring draws
+no current. The three stages close crossed. Every node carries
 
 * a tuning NMOS capacitor, gate on the node, source and drain on ``vtune``, which loses its
   inversion charge as ``vtune`` rises, so the frequency rises with ``vtune``;
 * the coarse band bank: for bit k one NMOS of 2^k units with source and drain on ``band<k>``.
-  A bit at 0 V keeps it inverted (capacitor on), a bit at VDD takes it off, so the frequency
-  rises with the band code. The architecture (section "Ring oscillator") names this bank as the fallback "if the range falls short
-  after extraction"; it was needed (see the attempts below).
+  A bit at 0 V keeps it inverted (capacitor on), a bit at VDD takes it off.
 
-Stages 1 and 2 carry a dummy copy of the driver's input (8 um pair with its own switch and tail),
-so that the three stages are loaded alike once the driver sits on stage 3. While ``en`` is low,
-a 1 um NMOS pulls ``s1p`` low through a resistor-load inverter, so the ring starts from a known
-state.
+The replica that sets ``vb_osc`` is drawn in the cell, with the same devices in the same
+orientation: one finger of a pair side (gate on VDD) and one finger of a tail (gate on
+``vb_osc``) under eight loads in series. It runs at an eighth of a stage's current with a stage's
+full drop, and the bench's amplifier holds ``vrep`` 0.7 V under VDD.
 
-Sizes (``RING`` in ``inucell/records.py``):
+The ring starts from a kick. Two 4 um NMOS in series pull ``s1p`` low, one gated by ``en`` and
+the other by an inverter of ``vbg``, so they conduct only from the rise of ``en`` until the tails'
+gates are up. A preset that holds a node low while the ring is disabled draws current between
+pulses (a 1 um preset on a 0.5 kOhm load draws about 0.2 mA, 5 pJ a 25 ns period), and in the
+schematic trials its imbalance had decayed through the load before the tails came on.
+
+Driver's first stage
+^^^^^^^^^^^^^^^^^^^^
+
+The driver's first stage is DC-coupled and copies a ring stage's input stack at the same current
+density: a quarter of a stage (pair sides of two 4 um fingers, a tail of two 1.5 um fingers, tail
+gate on ``vbg``), so its Vgs and headroom are a ring stage's at every corner (design review,
+finding 22). AC coupling was not taken: its coupling capacitor's bottom plate loads the node,
+and the 0.35 V common-mode step at enable must recover within a fraction of the pulse. A full
+ring-stage copy was not taken either, because a 32 um input adds about as much capacitance to
+stage 3's node as the next stage's pair. The driver issue sizes the following stages as a taper
+at the same density. Stages 1 and 2 carry the same quarter stage with its tail gate on VSS, so the
+copies draw no current; their gates are then an idle pair's, lighter than the live copy on
+stage 3. The tune bench loads the outputs with a live copy on four ring loads in series.
+
+Sizes
+^^^^^
+
+``RING`` in ``inucell/records.py``:
 
 .. list-table::
    :header-rows: 1
@@ -31,66 +56,234 @@ Sizes (``RING`` in ``inucell/records.py``):
    * - part
      - size
    * - pair, each side
-     - 90 um / 0.13 um, two 45 um units of 4 fingers in a D-ABBA-D row, dummy rows, own guard ring
+     - 32 um / 0.13 um, two 16 um units of 4 fingers in a D-ABBA-D row, dummy rows, own guard ring
    * - loads
-     - rppd 1 um x 0.7 um
-   * - tail, switch
-     - 60 um / 0.26 um and 60 um / 0.13 um, 6 fingers
+     - rppd 1 um x 1.4 um, about 430 ohm at tt
+   * - tail
+     - 12 um / 0.13 um, 8 fingers
    * - tuning capacitor
-     - 12 um / 0.5 um, 2 fingers, each node
+     - 6 um / 0.5 um, 2 fingers, each node
    * - band bank unit
-     - 4 um / 0.5 um; bit 0 one unit, bit 1 two
-   * - driver-input dummy
-     - 8 um / 0.13 um pair, 20 um switch and tail
+     - 2 um / 0.5 um; bit 0 one unit, bit 1 two
+   * - replica
+     - one pair finger (4 um), one tail finger (1.5 um), eight loads in series
+   * - driver copy
+     - 8 um / 0.13 um pair (2 fingers), 3 um / 0.13 um tail (2 fingers)
+   * - tail gate switch
+     - PMOS 20 um (4 fingers), NMOS 4 um, pull-down 1 um
    * - swing
-     - 0.7 V across the load, held by the bench's replica bias
+     - 0.7 V across the load, held by the replica
+
+Layout
+------
+
+The ring is one block of 119.96 um x 65.70 um (7881 um2). The three pair groups sit side by side
+in the loop order 1, 3, 2, each with its two loads at its left, over a channel at a 1.4 um pitch.
+Under the channel, each stage's tail, its output nodes' tuning and bank capacitors and (stages 1
+and 2) the driver copy lie beneath its pair group, with the kick devices at stage 1 and the
+replica's pair finger and tail at stage 3. The enable logic and the replica's eight loads lie in
+a band over the pair groups. Tracks are Metal3. Stubs from the pair groups and loads run down on
+Metal2, which leaves a drain a single landing of two cuts, and stubs from the row under the
+channel and from the band run on Metal4, so stubs from both sides pass each other. Every landing
+and stack has two cuts, because one cut is 9 ohm in Magic's extraction.
+
+The VDD strap runs over the band on Metal3, 3.1 um wide, sized by ``draw.strap`` for the three
+stages' and the replica's design current within 10 mV, and every load rises to it on Metal1 with
+a via array. Each tail's source bar drops on Metal1 straight onto the VSS bus along the bottom,
+Metal1 to Metal3 joined by via arrays, which runs into the outer guard ring. The replica's tail
+sits on the same bus: in a first placement in the band, its ground came up through the channel
+and rose 9 mV at tt while the ring's tails rose 3 mV.
+
+Supply drop
+^^^^^^^^^^^
+
+``python3 studies/ring_supply.py build/extracted/ring.spice`` takes a DC operating point of the
+extracted ring (``signoff extract signoff/pulsegen.toml ring``, with resistance) at balance with
+``en`` high and the replica amplifier closing the bias, and reports the largest drop over every
+piece of VDD and the largest rise over every piece of VSS. Run at commit e9311a6 with the final
+layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD drop
+     - VSS rise
+     - ring current
+   * - tt
+     - 6.5 mV
+     - 2.8 mV
+     - 4.30 mA
+   * - slow
+     - 5.5 mV
+     - 2.4 mV
+     - 3.67 mA
+   * - fast
+     - 7.4 mV
+     - 3.2 mV
+     - 4.92 mA
+
+Both stay within the 10 mV of the architecture at each corner.
+
+Node wiring
+^^^^^^^^^^^
+
+``python3 studies/ring_wiring.py build/extracted/ring.spice`` sums every extracted capacitor on
+a piece of each node, on the same netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - wiring
+     - to VSS
+     - largest couplings
+   * - ``s1p``, ``s1n``
+     - 44.0 fF, 41.1 fF
+     - 14.9 fF, 13.9 fF
+     - ``outp`` 4.6 fF, ``t1s`` 4.3 fF
+   * - ``s2p``, ``s2n``
+     - 34.5 fF, 33.2 fF
+     - 12.3 fF, 12.6 fF
+     - ``t2s`` 4.8 fF, ``outn`` 2.9 fF
+   * - ``outp``, ``outn``
+     - 34.6 fF, 34.8 fF
+     - 11.9 fF, 11.8 fF
+     - ``s1p`` 4.6 fF, ``t3s`` 4.3 fF
+
+The target of 20 fF a node is not met. ``s1p`` and ``s1n`` carry the long hop from stage 1's
+group to stage 2's at the far end of the row. About a third of every node's wiring is to VSS and
+a quarter is to its own stage's common source and to its input, which the pair group's drain
+bar, gate strap and stubs hold close together.
+
+Headroom
+^^^^^^^^
+
+The ring's input stack at balance, from the operating point in ``studies/ring_gain.py``
+(schematic stage with the ring's replica and an ideal amplifier, inputs at VDD - 0.35 V). Vdsat
+is the model's ``vdss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input
+     - pair Vgs
+     - tail Vds
+     - tail Vdsat
+     - ``vb_osc``
+     - tail current
+   * - slow (ss, 1.08 V, 125 C, wcs)
+     - 0.730 V
+     - 0.583 V
+     - 0.147 V
+     - 0.384 V
+     - 0.985 V
+     - 1.10 mA
+   * - ss, 1.08 V, -40 C, wcs
+     - 0.730 V
+     - 0.636 V
+     - 0.094 V
+     - 0.329 V
+     - 0.980 V
+     - 0.87 mA
+   * - ss, 1.08 V, 125 C, bcs
+     - 0.730 V
+     - 0.593 V
+     - 0.137 V
+     - 0.418 V
+     - 1.061 V
+     - 1.24 mA
+   * - tt
+     - 0.850 V
+     - 0.611 V
+     - 0.239 V
+     - 0.350 V
+     - 0.900 V
+     - 1.39 mA
+   * - fast
+     - 0.970 V
+     - 0.616 V
+     - 0.354 V
+     - 0.346 V
+     - 0.857 V
+     - 1.62 mA
+
+With no series switch the stack closes, but not with the tail in saturation: at 1.08 V the pair
+leaves the tail 0.09 V to 0.15 V, under its Vdsat, so the tail acts as a resistor set by
+``vb_osc``. The replica's tail sees a Vds near 0.5 V (its pair finger's gate is on VDD), so the
+replica does not track it, and at slow a stage carries 1.10 mA where eight times the replica's
+current is 1.5 mA. The ring still swings 226 mV or more there after extraction, but this is a
+design target left open (see below). A tail in saturation at 0.73 V needs a lower current
+density in the tail and the pair together, or a replica whose pair finger sits at the stage's
+input common mode.
+
+Stage gain (``python3 studies/ring_gain.py``, schematic): tt 2.55, slow 2.12, fast 2.79, ss at
+125 C with bcs passives 1.98, ff at 125 C and 1.08 V 2.23, ss at -40 C 2.35, ff at -40 C with wcs
+passives 2.92.
 
 Attempts
 --------
 
-All of these are schematic trials with ``studies/ring_trial.py`` (its own copy of the ring, the
-tune bench's load and bias, measured by ``inucell/measure/tune.py``) unless the row says
-extracted. ``cw`` is a lumped wiring capacitor on every node.
+Each attempt after the first drawing was judged on the extracted netlist (``signoff extract``
+with resistance) with the tune bench's copy of the ring, three ``vtune`` points a band, by an
+uncommitted copy of the deck that ``studies/ring_extracted.py`` now writes. Frequencies are band
+3 at tt (low, middle and high ``vtune``) unless named. Before the first drawing, schematic trials
+with a lumped 15 fF to 20 fF on each node, by a trial script that was not kept, settled the
+topology: with a 4 um PMOS gate switch the tails' gates took over 1 ns to come up at the slow
+corner (20 um was taken), and a preset that releases with ``en`` left the ring to start from a
+few millivolts (the kick was taken). Their figures are not reported here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 35 65
 
-   * - trial
+   * - attempt
      - what it gave
-   * - 1: no bank, 80 um pair, 1 um x 1.6 um loads, 0.6 V swing, 16 um driver input (earlier session)
-     - tuning ratio 1.24 to 1.28, top frequency only 3.50 to 4.01 GHz: the pair and driver input
-       dominate the node
-   * - 2: no bank, 8 um driver input, 40 um pair, 0.6 V swing, 1 um x 1.6 um loads, cw 35 fF
-     - ratio 1.21 to 1.27; fast fmin 3.99 GHz (no room), ss at 125 C with bcs passives fmin 4.10
-       GHz (4.0 outside the range)
-   * - 3: band bank added, 60 um pair, 1 um x 1.1 um loads, cw 35 fF
-     - every corner and crossing had a band holding 4.0 GHz, but the stage gain at the slow corner
-       was 2.28 (``vb_osc`` near VDD with 20 um tails; widened to 40 um)
-   * - 4: 80 um pair, 0.7 V swing, 1 um x 0.8 um loads, 12 um tuning capacitors, 4 um bank units, cw 35 fF
-     - tt band 1 3.75 to 4.43 GHz, slow band 2 3.71 to 4.35, fast band 0 3.65 to 4.32, ss 125 C bcs
-       band 0 3.76 to 4.33; gain 2.52 at slow: the sizes first drawn
-   * - 5: trial 4 drawn in one row with tails between the stages, tracks at 0.7 um pitch, extracted
-     - node wiring 73 to 111 fF; slow band 3 only 3.20 to 3.64 GHz: osc_fmax_ghz missed
-   * - 6: the row compacted (tails at the ends, fewer and longer fingers), tracks at 1.4 um pitch, extracted
-     - node wiring 58 to 60 fF; both rows met at the three corners (below)
-   * - 7: towards 5% to spare at slow: wider pairs with lower loads (90 um with 1 um x 0.7 um, 100 um
-       with 1 um x 0.65 um) and 5 or 6 um bank units, cw 62 fF
-     - slow band 3 top 4.20 to 4.27 GHz against 4.23 for the drawn sizes, so at most 1% more, for
-       15% to 25% more ring current; gain at slow 2.51 to 2.56. Not taken: the top of the range is
-       held by the node's fixed capacitance, and 5% at slow needs a lighter node (less wiring, a
-       bank with a smaller off state), not more current
-   * - 8: after the bench's bias fix (below) the fast corner had room at the bottom of its range,
-       so the whole range was moved up: 90 um pairs, 1 um x 0.7 um loads (14% more current),
-       extracted
-     - node wiring 61 to 64 fF; 5% or more to spare at the three corners (below): the sizes drawn
+   * - 1: first compact drawing, one row, single cuts, 32 um pairs, 1 um x 2.2 um loads, 8 um
+       tuning capacitors, 1.4 um bank units (3.1 mA)
+     - 2.73, 3.23, 3.37 GHz with resistance; 3.22, 3.87, 4.06 with capacitance alone; 3.99, 5.14,
+       5.48 on the schematic. Shorting the node nets' resistors alone gave 3.82 at the top: the
+       node's resistance cost 12%, mostly single cuts of 9 ohm in every stub
+   * - 2: two cuts at every landing and stack
+     - top 3.53 GHz
+   * - 3: pair units of 8 fingers of 2 um (shorter gate fingers)
+     - top 3.47 GHz, 181 um wide; not taken, the gate resistance was not the loss
+   * - 4: stubs from the pair groups on Metal2, from below on Metal4
+     - top 3.62 GHz; load to drain 47 ohm, node wiring 31 to 42 fF
+   * - 5: node tracks and stubs widened to 0.6 um and 0.4 um
+     - top 3.56 GHz; not taken, the added capacitance outweighed the lower resistance
+   * - 6: loads 1 um x 1.7 um
+     - tt 3.47 to 4.25, slow band 3 3.22 to 3.85 GHz (slow misses 4.2), 3.8 mA
+   * - 7: as 6 with 40 um pairs
+     - slow band 3 2.93 to 3.42 GHz; not taken
+   * - 8: as 6 with 6 um tuning capacitors
+     - slow band 3 3.40 to 3.92 GHz
+   * - 9: loads 1 um x 1.4 um, 6 um tuning capacitors
+     - slow band 3 3.87 to 4.43, fast band 0 3.93 to 4.58 GHz (1.8% to spare at the bottom), 4.4 mA
+   * - 10: as 9 with 2 um bank units
+     - every corner and crossing holds 4.0 GHz, 4.8% to 7.5% to spare; stage gain 2.12 at slow.
+       These are the sizes drawn
+   * - 11: as 10 with 40 um pairs and 1 um x 1.3 um loads
+     - slow band 3 3.60 to 4.04 GHz, 4.7 mA; not taken
+   * - 12: as 10 with 0.8 V of swing and 1 um x 1.6 um loads
+     - slow band 3 3.51 to 4.01 GHz; not taken
+   * - 13: second floorplan, loads and driver copies in a band over the pair groups
+     - 100 um x 67 um, but node wiring 36 to 53 fF from the long stubs down over the groups;
+       not taken
+   * - 14: third floorplan, loads back beside the groups, only the enable logic and replica loads
+       in the band
+     - 115 um x 65 um, node wiring 34 to 45 fF, every corner held; then the replica's pair finger
+       and tail moved to the ground bus (120 um x 66 um): the layout signed off below
 
 Figures after extraction
 ------------------------
 
-From ``signoff run signoff/pulsegen.toml`` (``build/signoff/pulsegen/spec/``) on the sizes above,
-the tune bench's band search; the same figures come out of the clean-clone CI run named in
-doc/ci_time.rst:
+From ``signoff run signoff/pulsegen.toml`` at commit e9311a6 (``build/signoff/pulsegen/spec``)
+and, for the crossings, ``signoff sim signoff/crossings.toml tune -j 4 --corner
+ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings`` at the same commit,
+outside CI. Both extract the ring with wire resistance. ``ring_ma`` is the picked band's middle
+copy's supply current over the measured window, the replica included.
 
 .. list-table::
    :header-rows: 1
@@ -101,101 +294,95 @@ doc/ci_time.rst:
      - fmax_ghz
      - to spare
      - band's ratio
-     - four bands' ratio
+     - four bands
      - amplitude
+     - ring_ma
    * - tt
      - 1
-     - 3.700
-     - 4.227
-     - 5.7%
-     - 1.142
-     - 1.326
-     - 333 to 338 mV
+     - 3.691
+     - 4.245
+     - 6.1%
+     - 1.150
+     - 1.349
+     - 300 to 306 mV
+     - 4.367
    * - slow
      - 3
-     - 3.691
-     - 4.203
-     - 5.1%
-     - 1.139
-     - 1.290
-     - 297 to 303 mV
+     - 3.788
+     - 4.340
+     - 5.6%
+     - 1.146
+     - 1.310
+     - 226 to 238 mV
+     - 3.726
    * - fast
      - 0
-     - 3.740
-     - 4.292
-     - 7.0%
-     - 1.148
-     - 1.346
-     - 351 to 356 mV
+     - 3.710
+     - 4.286
+     - 7.1%
+     - 1.155
+     - 1.378
+     - 328 to 332 mV
+     - 4.971
+   * - ss, -40 C, 1.08 V, wcs
+     - 3
+     - 3.679
+     - 4.243
+     - 6.1%
+     - 1.153
+     - 1.327
+     - 298 to 303 mV
+     - 3.526
+   * - ff, 125 C, 1.08 V, typical
+     - 1
+     - 3.687
+     - 4.208
+     - 5.2%
+     - 1.141
+     - 1.331
+     - 231 to 241 mV
+     - 4.384
+   * - ss, 125 C, 1.08 V, bcs
+     - 0
+     - 3.767
+     - 4.240
+     - 6.0%
+     - 1.125
+     - 1.306
+     - 157 to 169 mV
+     - 4.245
+   * - ff, -40 C, 1.32 V, wcs
+     - 2
+     - 3.624
+     - 4.267
+     - 6.7%
+     - 1.177
+     - 1.388
+     - 331 to 336 mV
+     - 4.265
 
 The locked rows osc_fmin_ghz (at most 4.0) and osc_fmax_ghz (at least 4.0) are met at the three
-corners, with 5% or more to spare. Within a band, the frequency at the middle ``vtune`` point is
-within 5% of the top one (0.3% at ss, -40 C): the tuning capacitor is nearly off above VDD/2, so most of the
-fine range lies in the lower half of ``vtune``.
+corners with wire resistance extracted, and 4.0 GHz lies inside the picked band with 5% or more
+to spare at every corner and crossing. Every counted point holds its amplitude: the fitted decay
+is -1.4% to -0.1% a cycle, that is, the rings still grow slightly in the window. The tune bench's
+copy and one ring alone in the same deck read the same frequency (band 1, middle ``vtune``, tt,
+schematic netlist; ``tests/test_tune_copies.py``), within its 0.3% limit.
 
-The crossings of the architecture (section "Corner crossings") were run once on the extracted ring
-with the same bench, outside CI: ``signoff sim signoff/crossings.toml tune -j 2 --corner
-ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings``.
+Not met
+-------
 
-.. list-table::
-   :header-rows: 1
+These design targets stand in the open list, in the row ``unbuilt:cell:ring_oscillator``:
 
-   * - crossing
-     - band
-     - fmin_ghz
-     - fmax_ghz
-     - to spare
-     - amplitude
-   * - ss, -40 C, 1.08 V, wcs passives
-     - 3
-     - 3.675
-     - 4.193
-     - 4.8%
-     - 325 to 331 mV
-   * - ff, 125 C, 1.08 V, typical passives
-     - 2
-     - 3.793
-     - 4.346
-     - 5.5%
-     - 306 to 311 mV
-   * - ss, 125 C, 1.08 V, bcs passives
-     - 1
-     - 3.805
-     - 4.278
-     - 5.1%
-     - 277 to 284 mV
-   * - ff, -40 C, 1.32 V, wcs passives
-     - 2
-     - 3.674
-     - 4.263
-     - 6.6%
-     - 353 to 360 mV
+* ring current: the three stages draw about 4.2 mA at tt against 3 mA, because the extracted
+  node (30 to 45 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz at the slow
+  corner with 5% to spare;
+* area: 7881 um2 against 4000 um2; the three pair groups with their dummy rows and rings take
+  1730 um2 and the channel's 15 rows about 2700 um2;
+* node wiring: 33 to 44 fF against 20 fF;
+* stage gain: 2.12 at slow, 1.98 at ss, 125 C with bcs passives and 2.23 at ff, 125 C, 1.08 V,
+  against 2.5; the ring oscillates there with 157 mV or more;
+* headroom: the tails work in triode at the slow corners, as the table above shows.
 
-The bench's bias: the replica loop drives ``vb_osc`` through 1 kOhm, and the 36 ring tails and
-the 36 driver-input tails of the twelve copies kick it when ``en`` rises. With 2 pF on the node
-the loop had not settled 2 ns into the pulse (the replica's drop was 0.74 V to 0.92 V against
-0.7 V), so the tails ran hot and every frequency read high. The deck now holds 50 pF on the node,
-as a reference's output would, and at 2 ns the drop is within 60 mV of 0.7 V at every corner and crossing (tt 28 mV, slow 6 mV, fast 52 mV over). The
-figures in the first version of this report (before attempt 8) came from the deck with 2 pF.
-
-Stage gain (``python3 studies/ring_gain.py``, schematic DC sweep of one stage with the record's
-sizes and the replica bias; its fit is checked against the hand value of a tanh stage in
-``tests/test_ring_gain.py``): tt 3.02, slow 2.51, fast 3.27, ff at 125 C and 1.08 V with typical
-passives 2.58, ss at 125 C and 1.08 V with bcs passives 2.36.
-
-Not met, not run
-----------------
-
-* 5% to spare is met at the three corners and at three of the four crossings; ss at -40 C has
-  4.8%.
-* The tuning ratio of 1.4 that the architecture (section "Ring oscillator") asks for is not reached by one band (1.12 to 1.16) nor by the four bands
-  together (1.29 to 1.35). The band bank makes up for it at the corners and crossings that were
-  run, but the slow corner and ss at -40 C already use the top band, so a shift further down
-  has no band left.
-* The stage gain of 2.5 is missed at ss, 125 C, 1.08 V with bcs passives (2.36), a crossing; the
-  ring still oscillates there with 277 mV or more.
-* The driver to the mixer's switch pair is not built; the bench loads each output with a copy
-  of its first-stage input only. Start-up, mismatch and the planted faults are not run.
-
-Each of these stands in the open list, in the rows ``unbuilt:cell:ring_oscillator`` and
-``unbuilt:study:corner_crossings``.
+Not built or not run: the driver, the start-up bench, mismatch, and the ring-short fault. The
+random fault draw of the design review (a stage-2 tuning capacitor removed) was made on the first
+ring and was not rerun on this one; it stays in the open list.

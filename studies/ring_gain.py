@@ -45,6 +45,9 @@ CORNERS = {
 }
 
 
+VDD_OF = {name: values[1] for name, values in CORNERS.items()}
+
+
 def slope_at_zero(vin, vout, half_width=FIT_V):
     """Slope of a straight line through the points with |vin| <= half_width."""
     vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
@@ -87,6 +90,8 @@ xrn VDD outn 0 rppd w={load.w}u l={load.l}u
     text += _mos("t", "s", "vb", "0", ring.tail)
     text += """.control
 set num_threads=1
+op
+echo "headroom vb $&v(vb) cs $&v(s) out $&v(outp) pair_vgs $&@n.xa.nsg13_lv_nmos[vgs] pair_vdss $&@n.xa.nsg13_lv_nmos[vdss] pair_vds $&@n.xa.nsg13_lv_nmos[vds] tail_vdss $&@n.xt.nsg13_lv_nmos[vdss] tail_ma $&@n.xt.nsg13_lv_nmos[ids]" > headroom.txt
 dc vd -0.02 0.02 0.001
 wrdata sweep.dat v(outp)-v(outn)
 .endc
@@ -108,14 +113,37 @@ def gain(corner):
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed at {corner}: {result.stderr.strip()[-200:]}")
     vin, (vout,) = read_wrdata(run_dir / "sweep.dat", vectors=1)
-    return slope_at_zero(vin, vout)
+    return slope_at_zero(vin, vout), read_headroom(run_dir / "headroom.txt")
+
+
+def read_headroom(path):
+    """The input stack at balance from the study's op line, in V (tail current in mA)."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    fields = path.read_text().split()
+    if len(fields) != 17 or fields[0] != "headroom":
+        raise MeasureError(f"{path}: expected the headroom line, got {' '.join(fields)[:80]!r}")
+    try:
+        values = {fields[index]: float(fields[index + 1]) for index in range(1, 17, 2)}
+    except ValueError:
+        raise MeasureError(f"{path}: non-numeric headroom value") from None
+    values["tail_ma"] *= 1e3
+    return values
 
 
 def main(corners):
     status = 0
     for corner in corners:
         try:
-            print(f"{corner}: stage gain = {gain(corner):.3f}")
+            slope, stack = gain(corner)
+            print(f"{corner}: stage gain = {slope:.3f}")
+
+            # the previous stage's output common mode is this stage's input
+            tail_margin = stack["cs"] - stack["tail_vdss"]
+            print(f"{corner}: input {VDD_OF[corner] - VSW / 2:.3f} V, pair Vgs {stack['pair_vgs']:.3f} V, "
+                  f"tail Vds {stack['cs']:.3f} V over Vdsat {stack['tail_vdss']:.3f} V (margin {tail_margin:.3f} V), "
+                  f"pair Vds {stack['pair_vds']:.3f} V over Vdsat {stack['pair_vdss']:.3f} V, "
+                  f"vb_osc {stack['vb']:.3f} V, tail {stack['tail_ma']:.3f} mA")
         except (MeasureError, KeyError) as error:
             print(f"{corner}: no gain: {error}", file=sys.stderr)
             status = 1

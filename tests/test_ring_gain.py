@@ -79,3 +79,26 @@ def test_missing_kit_stops_the_study(monkeypatch, root):
         monkeypatch.setenv("PDK_ROOT", root)
     with pytest.raises(SystemExit, match="PDK_ROOT"):
         ring_gain.pdk_root()
+
+
+def test_headroom_line(tmp_path):
+    path = tmp_path / "headroom.txt"
+    path.write_text("headroom vb 0.985 cs 0.147 out 0.73 pair_vgs 0.583 pair_vdss 0.193 pair_vds 0.676 "
+                    "tail_vdss 0.384 tail_ma 1.097e-3\n")
+    stack = ring_gain.read_headroom(path)
+    assert stack["cs"] == pytest.approx(0.147)
+    assert stack["tail_ma"] == pytest.approx(1.097)
+    assert stack["cs"] - stack["tail_vdss"] == pytest.approx(-0.237)
+
+
+@pytest.mark.parametrize("text", ["", "headroom vb 0.985 cs\n", "headroom vb x cs 0.1 out 0.7 pair_vgs 0.5 pair_vdss 0.2 pair_vds 0.6 tail_vdss 0.3 tail_ma 1e-3\n"])
+def test_headroom_garbled(tmp_path, text):
+    path = tmp_path / "headroom.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        ring_gain.read_headroom(path)
+
+
+def test_headroom_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        ring_gain.read_headroom(tmp_path / "headroom.txt")
