@@ -24,6 +24,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from inucell.kit import pdk_root  # noqa: E402
 from inucell.measure.tune import (  # noqa: E402
     MeasureError, band_margin, pulse_window, read_wrdata, supply_current, tune_figures)
 
@@ -37,14 +38,6 @@ CORNERS = {
     "ss_hot_bcs": ("ss", 1.08, 125, "bcs", "bcs"),
     "ff_cold_wcs": ("ff", 1.32, -40, "wcs", "wcs"),
 }
-
-
-def pdk_root():
-    """The kit's root from $PDK_ROOT; a run without it stops with a clear error."""
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        sys.exit(f"{Path(__file__).name}: set PDK_ROOT to the folder that holds ihp-sg13g2 (got {root!r})")
-    return root
 
 
 def deck(netlist, corner, band):

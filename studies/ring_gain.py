@@ -21,15 +21,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from inucell.kit import pdk_root  # noqa: E402
 from inucell import records as rec  # noqa: E402
 from inucell.measure.tune import MeasureError, read_wrdata  # noqa: E402
 
-def pdk_root():
-    """The kit's root from $PDK_ROOT; a run without it stops with a clear error."""
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        sys.exit(f"{Path(__file__).name}: set PDK_ROOT to the folder that holds ihp-sg13g2 (got {root!r})")
-    return root
 VSW = 0.7
 FIT_V = 0.002
 

@@ -10,6 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from inucell.kit import pdk_root  # noqa: E402
+
 NETLIST = ROOT / "build" / "extracted" / "ring.spice"
 INSTANCE = "xring"
 LIMIT_MV = 10.0
@@ -37,13 +40,6 @@ OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 class SupplyError(Exception):
     pass
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        sys.exit(f"{Path(__file__).name}: set PDK_ROOT to the folder that holds ihp-sg13g2 (got {root!r})")
-    return root
 
 
 def read_op(path):

@@ -193,7 +193,7 @@ def _draw_ring(layout, record, name, channel_rows):
     node_n = {1: "s1n", 2: "s2n", 3: "outn"}
     stage_ma = _ring_stage_current_ma(record)
     group_ring = _probe_group(layout, record.pair)
-    load_low, load_high = _probe_load(layout, record.load)
+    _, load_high = _probe_load(layout, record.load)
     load_pitch = load_high.width() + draw.STACK_OFFSET + draw.PAD // 2 + 145 + RING_BLOCK_GAP
     slice_width = 2 * load_pitch + RING_GROUP_GAP + group_ring.width() + RING_GROUP_GAP
 

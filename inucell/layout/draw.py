@@ -2,8 +2,6 @@
 
 import pya
 
-from inucell import records as rec
-
 # kit layers (layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
