@@ -177,4 +177,4 @@ Review of the first drawn ring
      - A stage-2 tuning capacitor removed from the first ring still passed both tuning rows.
      - medium
      - None yet.
-     - Not rerun on the redrawn ring; open in the list.
+     - Rerun on the redrawn ring at commit d5e4af2: with both fingers of that capacitor deleted from the extracted netlist, ``studies/ring_extracted.py`` at tt reads band 1 at 3.836 to 4.287 GHz (3.691 to 4.245 GHz clean), so both rows still pass. Open in the list.

@@ -384,5 +384,8 @@ These design targets stand in the open list, in the row ``unbuilt:cell:ring_osci
 * headroom: the tails work in triode at the slow corners, as the table above shows.
 
 Not built or not run: the driver, the start-up bench, mismatch, and the ring-short fault. The
-random fault draw of the design review (a stage-2 tuning capacitor removed) was made on the first
-ring and was not rerun on this one; it stays in the open list.
+random fault draw of the design review (a stage-2 tuning capacitor removed) still passes both
+rows: with both fingers of ``s2p``'s tuning capacitor deleted from the extracted netlist,
+``studies/ring_extracted.py`` at tt reads band 1 at 3.836 to 4.287 GHz, against 3.691 to 4.245 GHz
+for the clean netlist in the same run, which equals the sign-off figures. No row bounds the ring's
+symmetry, so the draw stays in the open list.

@@ -104,4 +104,4 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | pytest, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
 | `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist) |
-| `doc/` | reports: `ring.rst` (the ring's design and figures), `design_review.rst`, `ci_time.rst` |
+| `doc/` | reports: `ring.rst` (the ring's design and figures), `energy.rst` (the energy table with measured currents), `design_review.rst`, `ci_time.rst` |
