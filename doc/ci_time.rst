@@ -1,48 +1,97 @@
 CI time
 =======
 
+CI must end within 60 minutes on the smallest machine, which has two cores. Since the lock set
+``parasitics = "rc"``, every bench runs on an extracted netlist with wire resistance, and the
+ring's netlist holds 1724 resistor pieces and 941 capacitors (``studies/ring_wiring.py``).
+
 What was run
 ------------
 
-Each figure was taken in a fresh clone with an empty HOME, on the two cores that ``taskset -c 0,1``
-leaves, on 2026-12-22. The latest measurement is at commit 8562734 ("Ring: 90 um pairs and 0.7 um
-loads, 50 pF on the bench's bias node; ..."); the first was at f3ceace, with the ring's earlier sizes
-and the same bench size.
+Both figures were taken on 2026-12-22 at commit d5e4af2 ("Ring report, energy table, design
+review rows 17 to 25 and the draw; ...").
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 36
+   :widths: 45 15 40
 
    * - run
-     - 8562734
-     - f3ceace
+     - time
      - command
-   * - one tune bench run on the extracted ``ring``, slow corner, one core
-     - 113 s
-     - 116 s
-     - ``taskset -c 0 signoff sim signoff/pulsegen.toml tune --corner slow``
-   * - the whole of ``.ci/run``, two cores
-     - 264 s
-     - 255 s
+   * - the whole of ``.ci/run`` in a fresh clone with an empty HOME, on cores 0 and 1
+     - 1545 s
      - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+   * - one tune bench run on the extracted ``ring``, slow corner, on cores 2 and 3 while the CI
+       run held cores 0 and 1
+     - 721 s
+     - ``taskset -c 2,3 signoff sim signoff/pulsegen.toml tune --corner slow``
 
-The tune bench's one run holds twelve copies of the extracted ring (four band codes, three
-``vtune`` points) for 3.3 ns, so one ring copy costs about 10 s of a core. Inside the whole run at
-8562734, ``signoff run signoff/pulsegen.toml`` took 227 s for its spec check (the three corners'
-tune runs on two workers) and 9 s for DRC, and ``signoff run signoff/primitives.toml`` about 20 s.
-Installing hdl21 into the venv, the netlists, the layouts and pytest (83 tests, 2 s) took the rest.
+Inside the CI run, the install, netlists, layouts, pytest (196 tests, 33 s) and the sign-off of
+``primitives`` took about 5 minutes, and the spec check of ``pulsegen`` took 1464 s: the tune
+bench at tt (13.5 min) and slow (12.4 min) on the two workers, then fast (12.0 min) alone.
 
-Against the architecture's budget
----------------------------------
+Rate
+----
 
-The CI-time table of the architecture (section "CI time") assumes 30 s a transient run on an
-extracted netlist and two workers. One ring copy at about 10 s is inside that, but a bench that
-runs many copies in one deck costs in proportion: the tune bench is about 1.9 minutes a corner,
-and three corners on two workers about 4 minutes, against the 9 minutes the table gives all five
-benches at three corners. The whole CI took 4.4 minutes of the 60. Nothing was cut to reach these
-figures; the tune bench's pulse was shortened from 4.5 ns to 2.8 ns, which still leaves about eight
-half-cycles at 3 GHz in the measured window, where four are needed.
+One tune run holds twelve copies of the ring for 3.3 ns, 39.6 ring-nanoseconds. At about 700 s a
+run (the 721 s above less the extraction), the rate is 17.7 s a ring-nanosecond on one core,
+against about 7 s for the first ring's extracted netlist (design review, finding 21). The compact
+ring is smaller, but every landing now has two cuts and the straps and buses are meshes of
+resistor pieces, so its netlist is not lighter to simulate. A maximum step of 5 ps instead of
+2 ps halved the time of a three-copy deck and moved the frequencies by 0.3% to 0.4%, so the
+bench keeps 2 ps.
 
-Not measured yet: the benches, mismatch runs and planted faults that are not built (startup,
-ratio, pulse, energy, the primitives' benches), so the budget's later rows are still the architecture's
-estimates. The crossings run (signoff/crossings.toml) is outside CI; it took 241 s with -j 2, not under taskset.
+The architecture's table, restated
+----------------------------------
+
+The table below restates the architecture's CI table (section "CI time") in ring-nanoseconds at
+the measured rate, on two workers. Only the tune row is measured. The other rows are estimates:
+the ring with its driver is taken as two ring-equivalents, the whole pulse generator with
+``iref`` as three, and the integrators alone (the mismatch cell) as one. The run counts are the
+architecture's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - ring-nanoseconds
+     - minutes on 2 cores
+   * - install, build, pytest, ``primitives``
+     -
+     - 5 (measured)
+   * - tune, three corners, one run each
+     - 119
+     - 24 (measured; the third corner runs alone)
+   * - startup, three corners, 5 ns, ring and driver
+     - 30
+     - 4
+   * - ratio, three corners, 6 ns, whole block
+     - 54
+     - 8
+   * - pulse, three corners, two codes, three runs of 6 ns, whole block
+     - 324
+     - 48
+   * - energy, three corners, 50 ns, whole block
+     - 450
+     - 66
+   * - ratio mismatch, 30 samples of 6 ns, integrators alone
+     - 180
+     - 27
+   * - three simulated faults (tune, pulse at one code, ratio)
+     - 335
+     - 49
+   * - total
+     -
+     - about 230
+
+The projection passes 45 minutes, by far. The first cut of the plan's order will be taken with
+the driver: the tune bench runs, at each corner, only the band picked at tt and its neighbours,
+which takes it from twelve copies to six to nine and saves about 10 minutes. With the plan's
+second cut (benches split so both workers stay busy) the projection is still near 200 minutes,
+and the third (the integrators alone for the mismatch samples) is already in the estimate, so the
+plan's cuts do not close the table. The energy and pulse benches
+on the whole extracted block dominate it, and closing it needs a change to the plan (for example
+a lighter netlist for the long benches), which is not among the plan's cuts and is not decided
+here. The measuring windows are not shortened.
+
+Not measured: every bench but tune, since none is built.

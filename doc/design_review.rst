@@ -44,7 +44,7 @@ First and second rounds
      - CI does not close in 60 minutes on 2 cores.
      - high
      - Budget from measured run times, short searches, two-pulse energy train.
-     - doc/ci_time.rst, measured with ``taskset -c 0,1``: the whole CI took 264 s and one tune bench run 113 s at the latest measurement; the later benches are not built, so the rest of the budget is still estimated.
+     - doc/ci_time.rst: with resistance extracted, the whole CI took 1545 s on two cores (``taskset -c 0,1``, commit d5e4af2) and one tune bench run about 700 s, 17.7 s a ring-nanosecond. The restated table projects about 230 minutes for the whole pulse generator, over the 60; the plan's cuts do not close it, and the step is open.
    * - 7
      - The slope-based ratio misses the comparators' delay and offset.
      - medium
@@ -152,7 +152,7 @@ Review of the first drawn ring
      - CI no longer closes with resistance extracted.
      - high
      - Measure the compact ring's rate and restate the table; cut in the plan's order.
-     - doc/ci_time.rst.
+     - doc/ci_time.rst: the compact ring simulates at 17.7 s a ring-nanosecond, not faster than the first ring, and the projection is about 230 minutes. The first cut (fewer tune copies) is named for the driver's issue; the plan's cuts do not close the table.
    * - 22
      - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
      - high
