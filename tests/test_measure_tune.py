@@ -287,6 +287,18 @@ def test_supply_current_constant():
     assert supply_current(time, supply_stand_in(en), *window) == pytest.approx(2.5, abs=1e-6)
 
 
+@pytest.mark.parametrize("amperes", [0.0, -2.5e-3])
+def test_supply_current_wrong_sense(amperes):
+    time, _, en = make_ring(0.0)
+    with pytest.raises(MeasureError):
+        supply_current(time, np.full_like(time, amperes), *pulse_window(time, en))
+
+
+def test_supply_current_just_above_zero():
+    time, _, en = make_ring(0.0)
+    assert supply_current(time, np.full_like(time, 1e-9), *pulse_window(time, en)) == pytest.approx(1e-6)
+
+
 def test_supply_current_step():
     # The window's middle half runs from 1.0 ns to 2.4 ns; the current steps at 1.7 ns
     time, _, en = make_ring(0.0)

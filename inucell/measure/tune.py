@@ -157,7 +157,12 @@ def supply_current(time, isupply, t_start, t_stop):
 
     # Integrate over the solver's uneven time steps
     charge = float(np.sum(0.5 * (isupply[1:] + isupply[:-1]) * np.diff(time)))
-    return 1e3 * charge / float(time[-1] - time[0])
+    mean_ma = 1e3 * charge / float(time[-1] - time[0])
+
+    # A running ring draws current, so a mean at or under zero is a probe of the wrong sense
+    if mean_ma <= 0:
+        raise MeasureError(f"supply current averages {mean_ma:.4g} mA; expected the current drawn, above zero")
+    return mean_ma
 
 
 def fmin_note(frequencies_ghz):
