@@ -13,9 +13,9 @@ The tune bench prints ``ring_ma``, the supply current of the picked band's middl
 over the measured window. At tt it is 4.367 mA (``signoff run signoff/pulsegen.toml`` at commit
 e9311a6). The copy's supply feeds the three stages, the replica and the enable logic, which draws
 no static current. Two other figures agree with it: the operating point of the extracted ring at
-balance gives 4.30 mA (``studies/ring_supply.py``, same layout), and by hand three stage tails at
-1.39 mA each (the schematic stage at balance in ``studies/ring_gain.py``) plus the replica at an
-eighth of a stage's design current, 0.7 V / (8 x 432 ohm) = 0.20 mA, give 4.37 mA.
+balance gives 4.30 mA (``studies/ring_supply.py``, same layout), and the sum of three stage tails
+at 1.39 mA each (the schematic stage at balance in ``studies/ring_gain.py``) and the replica at an
+eighth of a stage's design current, 0.7 V / (8 x 432 ohm) = 0.20 mA, is 4.37 mA.
 
 The replica stays on between pulses, because ``vb_osc`` must be ready at enable. The stages draw
 only while ``en`` is high, taken as 5 ns for the narrow code, as in the architecture.

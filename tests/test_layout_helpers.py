@@ -11,7 +11,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tests" / "cases" / "layout_helpers.py"
-KIT_KLAYOUT = "/opt/pdk/ihp-sg13g2/libs.tech/klayout"
 
 CHECKS = [
     "strap_width_hand_calculation",
@@ -59,8 +58,10 @@ def run():
     if klayout is None:
         return None, {}
 
+    # take the kit's KLayout set-up from PDK_ROOT, as the Makefile does
     env = dict(os.environ)
-    env.setdefault("KLAYOUT_PATH", KIT_KLAYOUT)
+    if "KLAYOUT_PATH" not in env and os.environ.get("PDK_ROOT"):
+        env["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
     print(f"running {SCRIPT.relative_to(ROOT)} in {klayout}")
     result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT)], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=600)
