@@ -25,15 +25,7 @@ CORNERS = {
     "fast": ("ff", 1.32, -40, "bcs"),
 }
 
-# Copied from benches/tune.sp; keep the two alike.
-REPLICA_AMP = """.subckt replica_amp VDD vrep vb
-Bamp out 0 V = max(0, min(v(VDD), 200*(v(vrep) - (v(VDD) - {vsw}))))
-Rfilt out mid 1k
-Cfilt mid 0 1p
-Rout mid vb 1k
-Cout vb 0 50p
-.ends
-"""
+BENCH = ROOT / "benches" / "tune.sp"
 
 OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
@@ -109,6 +101,16 @@ def describe(corner, result):
             f"{result['current']:.2f} mA")
 
 
+def replica_amplifier(bench=BENCH):
+    """The tune bench's replica amplifier subcircuit, so that the study biases the ring alike."""
+    text = Path(bench).read_text()
+    start = text.find(".subckt replica_amp ")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise SupplyError(f"{bench}: no replica_amp subcircuit")
+    return text[start:end] + ".ends\n"
+
+
 def deck(corner, netlist):
     process, vdd, temp, passives = CORNERS[corner]
     return f"""* extracted ring, supply drop at the operating point ({corner})
@@ -122,7 +124,7 @@ def deck(corner, netlist):
 .param vsw = {VSW}
 
 * replica amplifier, as in the tune bench
-{REPLICA_AMP}
+{replica_amplifier()}
 * supplies, enable, vtune at mid range, band bits on
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0

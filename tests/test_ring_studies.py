@@ -142,10 +142,14 @@ def test_missing_op_file(tmp_path):
     print("missing op file raises")
 
 
-def test_replica_amplifier_follows_tune_bench():
-    bench = (ROOT / "benches" / "tune.sp").read_text()
-    assert ring_supply.REPLICA_AMP in bench
-    print("replica amplifier matches benches/tune.sp")
+def test_replica_amplifier_from_tune_bench(tmp_path):
+    text = ring_supply.replica_amplifier()
+    assert text.startswith(".subckt replica_amp ") and text.endswith(".ends\n")
+    assert text in (ROOT / "benches" / "tune.sp").read_text()
+    (tmp_path / "tune.sp").write_text("* no amplifier here\n")
+    with pytest.raises(ring_supply.SupplyError, match="no replica_amp"):
+        ring_supply.replica_amplifier(tmp_path / "tune.sp")
+    print("replica amplifier read from benches/tune.sp")
 
 
 def test_deck_follows_the_corner(tmp_path):
