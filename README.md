@@ -98,10 +98,11 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `inucell/records.py` | parameter records, standard library only, so that KLayout's Python can import them |
 | `inucell/circuits/` | hdl21 generators |
 | `inucell/layout/` | KLayout generators and the build script |
-| `inucell/measure/` | bench measurements, numpy only |
+| `inucell/measure/` | bench measurements, numpy only: `tune.py` for the tune bench, `pulse.py` for the pulse bench (swing, sidelobe from the measured base, carrier, speed figure and rest current) |
+| `inucell/sizing.py` | hand sizing: levels, charge currents, slopes and times of both codes, the comparators' share of the ratio budget and the ideal sidelobes over the carrier's phase (`python3 -m inucell.sizing`) |
 | `netlist/` | generated netlists, committed |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | pytest, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist) |
-| `doc/` | reports: `ring.rst` (the ring's design and figures), `energy.rst` (the energy table with measured currents), `design_review.rst`, `ci_time.rst` |
+| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level) |
+| `doc/` | reports: `ring.rst` (the ring's design and figures), `envelope_path.rst` (levels, converter, tail chain and stop delay), `energy.rst` (the energy table with measured currents), `design_review.rst`, `ci_time.rst` |
