@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Envelope path at schematic level: integrator, converter, tail chain and switch pair.
+"""Envelope path at schematic level.
 
-Not a sign-off. Kit devices throughout, with ideal sources only for v0, vref, the bias currents,
-the pulse control and the carrier that stands in for the ring and driver (see doc/envelope_path.rst).
+Not a sign-off: ideal sources stand in for v0, vref, the bias currents, the pulse control and the
+carrier (doc/envelope_path.rst).
 
-    python3 studies/envelope_path.py [-j N] [--stop-ps PS] [corner[:code] ...]
-
-Runs lie in build/studies/envelope_path/CORNER_CODE, one ngspice thread each.
+    python3 studies/envelope_path.py [-j N] [--attempt A1..A5] [--stop-ps PS ...] [--headroom] [corner ...]
 """
 import argparse
 import os
@@ -386,7 +384,6 @@ def main(argv=None):
         corner, code, stop = case
         run_dir = run(corner, code, design, stop * 1e-12, tag=f"_{args.attempt}_{int(stop)}ps")
         return case, measure(run_dir, corner)
-    status = 0
     results = {}
     with ThreadPoolExecutor(args.jobs) as pool:
         for case, figures in pool.map(one, cases):
@@ -410,7 +407,7 @@ def main(argv=None):
             for name, (level, vds, vdsat, margin) in headroom(corner, design, tag=f"_{args.attempt}").items():
                 print(f"{corner:10s} headroom {name} at {level}: Vds {vds:.3f} V, Vdsat {vdsat:.3f} V, margin {margin:+.3f} V")
     print(f"comparator offset share at tt: {offset_share():.2f}% for 1.5 mV sigma each")
-    return status
+    return 0
 
 
 if __name__ == "__main__":
