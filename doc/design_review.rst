@@ -19,7 +19,7 @@ First and second rounds
      - The converter's gate on the envelope node adds 56 to 81 fF against E = 606 fF, so the ratio error is +6% to +13%.
      - high
      - Small-input converter, K-times replicas of every envelope-node device on the reference node, unmatched load under 0.5% of E.
-     - Schematic study (doc/envelope_path.rst, attempt A5): the converter's input on the envelope node is a 60/0.13 um PMOS, and Cp from the charge over the ramp is 134 to 173 fF with the comparator's pair. The replicas and the ratio bench are not built yet.
+     - Schematic study (doc/envelope_path.rst, attempt A6): the converter's input on the envelope node is a 60/0.13 um PMOS, and Cp from the charge over the ramp is 144 to 195 fF with the comparator's pair. The replicas and the ratio bench are not built yet.
    * - 2
      - The ring cannot slew the switch pair's 170 to 235 fF a gate, so the swing is 92 to 145 mVpp.
      - high
@@ -34,12 +34,12 @@ First and second rounds
      - The ramp amplitude follows the beta multiplier and overflows the PMOS source's headroom at the slow corner.
      - high
      - ``v0`` and ``vref`` from an rppd divider of VDD, sources at gm/I near 9.
-     - ``inucell/sizing.py`` sets ``v0`` at 0.20 VDD and ``vref`` at 0.42 VDD from one divider (``tests/test_sizing.py``). The study leaves the integrator source 0.059 V of margin at the slow corner and shows the sink short by 0.087 V there (doc/envelope_path.rst). The divider is not built yet.
+     - ``inucell/sizing.py`` sets ``v0`` at 0.20 VDD and ``vref`` at 0.42 VDD from one divider (``tests/test_sizing.py``). The study leaves the integrator source 0.059 V and the sink 0.021 V of margin at the slow corner (doc/envelope_path.rst). The divider is not built yet.
    * - 5
      - A gate-driven tail gives a square-law envelope and the wide code loses its spectral null.
      - high
      - Source-degenerated pair and a 1:N mirror as the tail.
-     - Schematic study, attempt A5: a degenerated PMOS pair into a 1:8 tail mirror. The tail follows the triangle with a delay of about 100 to 150 ps, and the wide code's sidelobe is 28.5 dB or more with the ring stopped 300 ps after the return (doc/envelope_path.rst). The pulse bench is not built yet.
+     - Schematic study, attempt A6: a degenerated PMOS pair into a 1:8 tail mirror. The tail follows the triangle with a delay of about 100 to 150 ps, and the wide code's sidelobe is 28.5 dB or more with the ring stopped 300 ps after the return (doc/envelope_path.rst). The pulse bench is not built yet.
    * - 6
      - CI does not close in 60 minutes on 2 cores.
      - high
@@ -84,7 +84,7 @@ First and second rounds
      - An NMOS converter has no headroom at ``v0``.
      - high
      - PMOS-input converter.
-     - The study uses a PMOS converter. Its headroom rows at 1.08 V are in doc/envelope_path.rst, and three of them are short at the slow corner, which stays open in the list.
+     - The study uses a PMOS converter. Its headroom rows at 1.08 V are in doc/envelope_path.rst, and two of them are short by up to 31 mV, which stays open in the list.
    * - 15
      - The capacitive tuning ratio is 1.11 to 1.17 with the driver's load, against 1.36 needed.
      - high
@@ -94,7 +94,7 @@ First and second rounds
      - Replicas dilute the reference-unit fault to 2.4% to 2.6%.
      - medium
      - Cp under 100 fF, clean-error target of -0.2% to +0.8%.
-     - ``inucell/sizing.py`` gives the step as 3.23% with no parasitic and 2.41% at 200 fF (``tests/test_sizing.py``). The study's Cp is 134 to 173 fF. The capacitor-weight model is not built yet.
+     - ``inucell/sizing.py`` gives the step as 3.23% with no parasitic and 2.41% at 200 fF (``tests/test_sizing.py``). The study's Cp is 144 to 195 fF. The capacitor-weight model is not built yet.
 
 Cases from a second reading
 ---------------------------
@@ -195,34 +195,34 @@ Trial of the converter
      - The converter's input on ``v0`` goes into triode on a 2 um tail diode at the slow corner, and the envelope side's current source is left 0.06 V.
      - high
      - Both stacks in the headroom table, a tail diode for a Vgs near 0.55 V, the envelope side sized for the top of the ramp.
-     - Study, attempt A5 (doc/envelope_path.rst): with an 8 um diode at L = 0.13 um the ``v0`` side input is still 0.076 V short at the top of the ramp at the slow corner, and the envelope side's source 0.074 V short. Open in the list.
+     - Study, attempt A6 (doc/envelope_path.rst): with a 16/0.13 um diode and 400 um current sources the ``v0`` side's input is 0.016 V short at the top of the ramp at ff, 125 C, 1.08 V and the envelope side's source 0.031 V short at the slow corner (A5, with an 8 um diode, was short by 0.076 V and 0.074 V). Open in the list.
    * - 27
      - The tail reaches 0.29 to 0.31 of its peak at mid-ramp in the wide code.
      - high
      - A design target of 0.45 to 0.55 for the speed figure.
-     - Study: 0.194 to 0.204 at the five corners in attempt A5, and 0.278 to 0.286 at best (attempt A3, which misses the swing). Open in the list. ``inucell/measure/pulse.py`` computes the figure, tested on a lagged triangle against its analytic value (0.449 at 37 ps).
+     - Study: 0.197 to 0.234 at the five corners in attempt A6, and 0.278 to 0.286 at best (attempt A3, which misses the swing). Open in the list. ``inucell/measure/pulse.py`` computes the figure, tested on a lagged triangle against its analytic value (0.449 at 37 ps).
    * - 28
      - The envelope side's stack cannot close at ss, -40 C, 1.08 V with ``vref`` at 0.63 V.
      - high
      - One ``v0`` and one ``vref`` from a study, or another converter.
-     - ``v0`` 0.20 VDD and ``vref`` 0.42 VDD (0.454 V at 1.08 V). At ss, -40 C the envelope side's source is still 0.057 V short at the top of the ramp, and no pair of levels closes the three short stacks with this converter. The alternative converters were not tried. Open in the list.
+     - ``v0`` 0.20 VDD and ``vref`` 0.42 VDD (0.454 V at 1.08 V). At ss, -40 C the envelope side's source is still 0.011 V short at the top of the ramp in A6. A capacitive level shift of the converter's inputs (attempt B1) gives every converter row room at every corner, -0.002 V at worst, but only 103 to 184 mVpp at its first sizing, so the design keeps A6. The level-shifting follower was not tried. Open in the list.
    * - 29
      - The converter's input adds 90 to 115 fF to the envelope node, and a wide code of one capacitor unit leaves the base near 1.45 ns.
      - high
      - The wide code by four times the current into the same four units, Cp under 200 fF, bands from the measured base.
-     - Study: the wide base is 1.03 to 1.27 ns where the narrow base is 3.82 to 4.84 ns, a ratio of 3.7 to 3.8, and Cp is 134 to 173 fF. ``tests/test_measure_pulse.py`` reads a 1.45 ns triangle on a 30% pedestal at 22.3 dB with its own base and 28.1 dB with the nominal one.
+     - Study, attempt A6: the wide base is 1.04 to 1.29 ns where the narrow base is 3.88 to 4.89 ns, a ratio of 3.7 to 3.8, and Cp is 144 to 195 fF. ``tests/test_measure_pulse.py`` reads a 1.45 ns triangle on a 30% pedestal at 22.3 dB with its own base and 28.1 dB with the nominal one.
    * - 30
      - A 1:10 tail mirror is too slow for the wide code.
      - high
      - The chain chosen for speed and judged by a step or AC run at the slow corner and at ss, -40 C.
-     - Study: the chain stays a mirror (1:8 in A5, 1:4 in A3), and neither reaches the speed target. An AC trial of A3 put the mid-ramp bandwidth at 2.2 to 3.2 GHz. Open in the list.
+     - Study: the chain stays a mirror (1:8 in A5 and A6, 1:4 in A3), and none reaches the speed target. An AC trial of A3 put the mid-ramp bandwidth at 2.2 to 3.2 GHz. Open in the list.
    * - 31
      - The ring stops while the tail still carries half its peak.
      - high
      - The ring stops a fixed delay after the return, at least three settling times of the chain.
-     - Study, wide code: the worse sidelobe is 22.5 to 25.2 dB with the ring stopped at the return, 26.8 to 29.4 dB at 100 ps and 28.5 to 30.7 dB at 300 ps. The stop delay is 300 ps.
+     - Study, attempt A6, wide code: the worse sidelobe is 24.7 to 27.1 dB with the ring stopped at the return, 25.8 to 28.8 dB at 100 ps and 28.5 to 29.6 dB at 300 ps, and the tail is back 131 to 219 ps after the return. The stop delay is 300 ps.
    * - 32
      - The mid-ramp figure counts the standing current, and the rest current is a pedestal.
      - medium
      - (I_mid - I_rest)/(I_peak - I_rest) and a rest limit of 2% of the wide code's peak.
-     - ``inucell/measure/pulse.py`` subtracts the rest current (tested with a 30% pedestal) and holds the rest against 2%, with cases on and just past the limit. The study reads 2.1% to 9.4%, open in the list.
+     - ``inucell/measure/pulse.py`` subtracts the rest current (tested with a 30% pedestal) and holds the rest against 2%, with cases on and just past the limit. The study reads 9.9% to 15.6% in attempt A6 (2.1% to 9.4% in A5, which misses the swing), open in the list.

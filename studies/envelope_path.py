@@ -59,6 +59,12 @@ FIRST_GUESS = {
     "offset_current": 4e-6,
     # replica of the converter at rest, scaled down by this factor (0: none)
     "replica_scale": 0,
+    # converter inputs coupled through cap_cmim of this side (um; 0: on the nodes), with a
+    # cap_cmim shunt to VSS and a reset to gate_bias x VDD between pulses
+    "coupling_w": 0.0, "shunt_w": 0.0, "gate_bias": 0.2, "attenuation": 1.0,
+    # current memory on the tail diode's node: diode-connected while the integrator is reset,
+    # then holding what it sampled (width in um; 0: none)
+    "memory_w": 0.0,
     # tail chain: diode and tail at one length, tail = ratio x diode
     "diode_w": 24.0, "tail_l": 0.13, "ratio": 4,
     # mixer
@@ -74,8 +80,14 @@ ATTEMPTS = {
     "A3": STRONG,
     "A4": dict(STRONG, replica_scale=4),
     "A5": dict(STRONG, replica_scale=4, ratio=8),
+    "A6": dict(STRONG, replica_scale=4, ratio=8, diode_w=16.0, sink_w=64.0, sink_switch_w=4.0, input_source_w=400.0),
+    "A7": dict(STRONG, replica_scale=4, ratio=8, diode_w=16.0, sink_w=64.0, sink_switch_w=4.0, input_source_w=400.0,
+               memory_w=32.0),
+    "B1": dict(STRONG, replica_scale=4, ratio=8, diode_w=16.0, sink_w=64.0, sink_switch_w=4.0, input_source_w=400.0,
+               coupling_w=10.0, shunt_w=10.0, degeneration_w=2.0, degeneration_l=0.8, gate_bias=0.25,
+               attenuation=0.41),
 }
-CHOSEN = "A5"
+CHOSEN = "A6"
 DESIGN = dict(FIRST_GUESS, **ATTEMPTS[CHOSEN])
 STOP_DELAY = 300e-12
 
@@ -100,7 +112,7 @@ HEADROOM_ROWS = [
 ]
 
 
-def deck(corner, code, design=DESIGN, stop_s=STOP_DELAY, force=None):
+def deck(corner, code, design=DESIGN, stop_s=STOP_DELAY, force=None, phase_deg=0.0):
     process, vdd, temp, passives = CORNERS[corner]
     v0, vref = sizing.V0_FRACTION * vdd, sizing.VREF_FRACTION * vdd
     dv = vref - v0
@@ -132,8 +144,8 @@ Bdisb disb 0 V = {vdd} - v(dis)
 Breset rst 0 V = (v(start) < {half}) || (v(ret) > {half}) ? {vdd} : 0
 
 * carrier stand-in on the switch gates, on while the ring is enabled
-Bgp gp 0 V = {GATE_CM} + {GATE_VPP / 4} * sin({2 * np.pi * CARRIER_HZ} * (time - {T_ENABLE})) * (v(en) / {vdd})
-Bgn gn 0 V = {GATE_CM} - {GATE_VPP / 4} * sin({2 * np.pi * CARRIER_HZ} * (time - {T_ENABLE})) * (v(en) / {vdd})
+Bgp gp 0 V = {GATE_CM} + {GATE_VPP / 4} * sin({2 * np.pi * CARRIER_HZ} * (time - {T_ENABLE}) + {np.radians(phase_deg)}) * (v(en) / {vdd})
+Bgn gn 0 V = {GATE_CM} - {GATE_VPP / 4} * sin({2 * np.pi * CARRIER_HZ} * (time - {T_ENABLE}) + {np.radians(phase_deg)}) * (v(en) / {vdd})
 
 """
     if force:
@@ -149,6 +161,38 @@ Vdisb disb 0 {0 if discharging else vdd}
 Vrst rst 0 0
 Vgp gp 0 {GATE_CM}
 Vgn gn 0 {GATE_CM}
+"""
+
+    # offset into the tail diode's node, from the converter's bias
+    offset = ""
+    if d["offset_current"]:
+        width = d["input_source_w"] * d["offset_current"] / d["input_bias"]
+        offset = f"xcvoff x cvb VDD VDD sg13_lv_pmos w={width}u l={d['input_source_l']}u ng=1\n"
+
+    # converter inputs, on the nodes or through coupling capacitors reset with the integrator
+    inputs = f"""xine de env cse VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
+xin0 x0 v0 cs0 VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
+"""
+    if d["coupling_w"] and force:
+        # hold the coupled gates where the transient puts them
+        gate = d["gate_bias"] * vdd + d["attenuation"] * (force[0] - v0)
+        inputs = f"""Vfge genv 0 {gate}
+Vfg0 gv0 0 {d['gate_bias'] * vdd}
+xine de genv cse VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
+xin0 x0 gv0 cs0 VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
+"""
+    elif d["coupling_w"]:
+        inputs = f"""Vgb gbias 0 {d['gate_bias'] * vdd}
+xine de genv cse VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
+xin0 x0 gv0 cs0 VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
+xcce env genv cap_cmim w={d['coupling_w']}u l={d['coupling_w']}u
+xcc0 v0 gv0 cap_cmim w={d['coupling_w']}u l={d['coupling_w']}u
+xgre genv rst gbias 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgr0 gv0 rst gbias 0 sg13_lv_nmos w=1u l=0.13u ng=1
+"""
+        if d["shunt_w"]:
+            inputs += f"""xcse genv 0 cap_cmim w={d['shunt_w']}u l={d['shunt_w']}u
+xcs0 gv0 0 cap_cmim w={d['shunt_w']}u l={d['shunt_w']}u
 """
 
     text = f"""* envelope path study ({corner}, {code})
@@ -216,10 +260,7 @@ Icvb cvb 0 {d['input_bias'] / 4}
 xcvd cvb cvb VDD VDD sg13_lv_pmos w={d['input_source_w'] / 4}u l={d['input_source_l']}u ng=2
 xcve cse cvb VDD VDD sg13_lv_pmos w={d['input_source_w']}u l={d['input_source_l']}u ng=8
 xcv0 cs0 cvb VDD VDD sg13_lv_pmos w={d['input_source_w']}u l={d['input_source_l']}u ng=8
-xcvoff x cvb VDD VDD sg13_lv_pmos w={d['input_source_w'] * d['offset_current'] / d['input_bias']}u l={d['input_source_l']}u ng=1
-xine de env cse VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
-xin0 x0 v0 cs0 VDD sg13_lv_pmos w={d['input_w']}u l={d['input_l']}u ng=4
-xrdeg cse cs0 VDD rppd w={d['degeneration_w']}u l={d['degeneration_l']}u
+{offset}{inputs}xrdeg cse cs0 VDD rppd w={d['degeneration_w']}u l={d['degeneration_l']}u
 Vconv x0 x 0
 xsbd de de 0 0 sg13_lv_nmos w={d['subtract_w']}u l={d['subtract_l']}u ng=2
 xsbm x de 0 0 sg13_lv_nmos w={d['subtract_w']}u l={d['subtract_l']}u ng=2
@@ -239,6 +280,12 @@ xrsbm rx rde 0 0 sg13_lv_nmos w={d['subtract_w'] / scale}u l={d['subtract_l']}u 
 xrtd rx rx 0 0 sg13_lv_nmos w={d['diode_w'] / scale}u l={d['tail_l']}u ng=1
 xrcan x rx 0 0 sg13_lv_nmos w={d['diode_w']}u l={d['tail_l']}u ng=4
 """
+    if d["memory_w"]:
+        text += f"""
+* current memory at x
+xmem x hold 0 0 sg13_lv_nmos w={d['memory_w']}u l={d['tail_l']}u ng=4
+xmsw x rst hold 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+"""
     text += f"""
 * tail chain
 Vdiode x xd 0
@@ -249,10 +296,11 @@ xtd xd x 0 0 sg13_lv_nmos w={d['diode_w']}u l={d['tail_l']}u ng=4
 
     probes = " ".join(f"@n.{device}.{model}[{quantity}]" for device, model in HEADROOM_DEVICES.values()
                       for quantity in ("vds", "vdss"))
+    gate = "genv" if d["coupling_w"] else "env"
     analysis = f""".control
 set num_threads=1
 tran {STEP} {T_STOP}
-wrdata wave.dat v(outp)-v(outn) i(Vtail) v(env) v(start) v(trip) v(en) i(Vsrc) v(ecopy) v(ret)
+wrdata wave.dat v(outp)-v(outn) i(Vtail) v(env) v(start) v(trip) v(en) i(Vsrc) v(ecopy) v(ret) v({gate})
 .endc
 """
     if force:
@@ -276,12 +324,12 @@ Rext outp outn 100
     return text
 
 
-def run(corner, code, design=DESIGN, stop_s=STOP_DELAY, tag="", force=None):
+def run(corner, code, design=DESIGN, stop_s=STOP_DELAY, tag="", force=None, phase_deg=0.0):
     run_dir = ROOT / "build" / "studies" / "envelope_path" / f"{corner}_{code}{tag}"
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    (run_dir / "deck.sp").write_text(deck(corner, code, design, stop_s, force))
+    (run_dir / "deck.sp").write_text(deck(corner, code, design, stop_s, force, phase_deg))
     root = pdk_root()
     shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
     env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
@@ -295,7 +343,8 @@ def run(corner, code, design=DESIGN, stop_s=STOP_DELAY, tag="", force=None):
 def measure(run_dir, corner):
     """Figures of one transient run."""
     vdd = CORNERS[corner][1]
-    time, (vdiff, tail, env, start, trip, enable, source, copy, back) = pulse.read_wrdata(run_dir / "wave.dat", 9)
+    time, (vdiff, tail, env, start, trip, enable, source, copy, back, gate) = pulse.read_wrdata(
+        run_dir / "wave.dat", 10)
 
     # tail current flows out of the switch pair's common source
     tail = -tail if tail.max() < 0.5 * abs(tail.min()) else tail
@@ -315,6 +364,7 @@ def measure(run_dir, corner):
     ramp = (time >= t_start) & (time <= t_done)
     charge = abs(np.trapezoid(source[ramp], time[ramp]))
     swing_v = np.interp(t_done, time, env) - np.interp(t_start, time, env)
+    gate_v = np.interp(t_done, time, gate) - np.interp(t_start, time, gate)
 
     # tail back within 5% of its rise above rest
     rest = pulse.rest_current(time, tail, rest_from, rest_to)
@@ -336,6 +386,7 @@ def measure(run_dir, corner):
         "envelope_ff": envelope_f * 1e15,
         "cp_ff": charge / swing_v * 1e15 - envelope_f * 1e15,
         "settle_ps": settle * 1e12,
+        "attenuation": gate_v / swing_v,
     }
 
 
@@ -370,19 +421,34 @@ def main(argv=None):
     parser.add_argument("--attempt", choices=list(ATTEMPTS), default=CHOSEN)
     parser.add_argument("--stop-ps", type=float, nargs="*", default=[STOP_DELAY * 1e12],
                         help="ring stop delays after the envelope's return to run (ps)")
+    parser.add_argument("--phase-deg", type=float, default=0.0, help="carrier phase at the ring's enable")
     parser.add_argument("--headroom", action="store_true", help="print the headroom rows")
+    parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
+                        help="change one size of the attempt, for a trial")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     args = parser.parse_args(argv)
     unknown = [corner for corner in args.corners if corner not in CORNERS]
     if unknown:
         parser.error(f"unknown corner {unknown[0]!r}; choose from {', '.join(CORNERS)}")
     design = dict(FIRST_GUESS, **ATTEMPTS[args.attempt])
+    for item in args.set:
+        key, _, value = item.partition("=")
+        if key not in design or not value:
+            parser.error(f"--set {item!r}: expected KEY=VALUE with KEY one of {', '.join(design)}")
+        try:
+            number = float(value)
+        except ValueError:
+            parser.error(f"--set {item!r}: {value!r} is not a number")
+        if isinstance(design[key], int) and not number.is_integer():
+            parser.error(f"--set {item!r}: {key} takes a whole number")
+        design[key] = type(design[key])(number)
 
     # run every corner, code and stop delay
     cases = [(corner, code, stop) for corner in args.corners for code in CODES for stop in args.stop_ps]
     def one(case):
         corner, code, stop = case
-        run_dir = run(corner, code, design, stop * 1e-12, tag=f"_{args.attempt}_{int(stop)}ps")
+        tag = f"_{args.attempt}{'_set' if args.set else ''}_{int(stop)}ps_{int(args.phase_deg)}deg"
+        run_dir = run(corner, code, design, stop * 1e-12, tag=tag, phase_deg=args.phase_deg)
         return case, measure(run_dir, corner)
     results = {}
     with ThreadPoolExecutor(args.jobs) as pool:
@@ -390,7 +456,8 @@ def main(argv=None):
             results[case] = figures
 
     # print one line a case; the rest current is held against the wide code's peak
-    print(f"attempt {args.attempt}, v0 = {sizing.V0_FRACTION} VDD, vref = {sizing.VREF_FRACTION} VDD")
+    print(f"attempt {args.attempt}, v0 = {sizing.V0_FRACTION} VDD, vref = {sizing.VREF_FRACTION} VDD, "
+          f"carrier phase {args.phase_deg:.0f} deg")
     for (corner, code, stop), figures in results.items():
         wide_peak = results[(corner, "wide", stop)]["peak_ma"] * 1e-3
         rest_pct = 100 * pulse.rest_fraction(figures["rest_ua"] * 1e-6, wide_peak)
@@ -399,12 +466,14 @@ def main(argv=None):
               f"speed {figures['speed']:.3f}, swing {figures['swing_mvpp']:.0f} mVpp, "
               f"sidelobe {figures['sidelobe_lower_db']:.1f}/{figures['sidelobe_upper_db']:.1f} dB, "
               f"carrier {figures['carrier_ghz']:.3f} GHz, Cp {figures['cp_ff']:.0f} fF, "
-              f"E {figures['envelope_ff']:.0f} fF, tail back {figures['settle_ps']:.0f} ps after return")
+              f"E {figures['envelope_ff']:.0f} fF, tail back {figures['settle_ps']:.0f} ps after return, "
+              f"gate {figures['attenuation']:.3f} of the ramp")
 
     # headroom rows with their margins
     if args.headroom:
         for corner in args.corners:
-            for name, (level, vds, vdsat, margin) in headroom(corner, design, tag=f"_{args.attempt}").items():
+            rows = headroom(corner, design, tag=f"_{args.attempt}{'_set' if args.set else ''}")
+            for name, (level, vds, vdsat, margin) in rows.items():
                 print(f"{corner:10s} headroom {name} at {level}: Vds {vds:.3f} V, Vdsat {vdsat:.3f} V, margin {margin:+.3f} V")
     print(f"comparator offset share at tt: {offset_share():.2f}% for 1.5 mV sigma each")
     return 0

@@ -27,7 +27,7 @@ PEAK = 2e-3
 
 
 def write_run(run_dir, source_sign=-1.0):
-    """Stand-in wave.dat with the study's nine vectors and figures set here."""
+    """Stand-in wave.dat with the study's ten vectors and figures set here."""
     time = np.arange(int(round(12e-9 / STEP))) * STEP
     edge = lambda at: VDD * (time >= at)
     ramp = np.clip((time - T_START) / RAMP, 0, None)
@@ -42,7 +42,7 @@ def write_run(run_dir, source_sign=-1.0):
     source = source_sign * charging * (ENVELOPE_F + PARASITIC_F) * DV / RAMP
     copy = 100e-6 * np.clip(time - T_START, 0, 2e-9) / ENVELOPE_F
     vectors = [vdiff, tail, env, edge(T_START), edge(T_START + RAMP), edge(1e-9) - edge(3.3e-9), source,
-               copy, edge(T_START + 2 * RAMP)]
+               copy, edge(T_START + 2 * RAMP), 0.1 + 0.5 * (env - 0.24)]
     rows = np.column_stack([column for vector in vectors for column in (time, vector)])
     run_dir.mkdir(parents=True, exist_ok=True)
     np.savetxt(run_dir / "wave.dat", rows, fmt="%.9e")
@@ -61,6 +61,7 @@ def test_measure_reads_figures_set_in_the_stand_in(tmp_path):
 
     # the peak's half-cycle up, and the next one down at three quarters of the way from rest
     trough = REST + (PEAK - REST) * (1 - 0.125e-9 / RAMP)
+    assert figures["attenuation"] == pytest.approx(0.5, rel=1e-3)
     assert figures["swing_mvpp"] == pytest.approx(33.3e3 * (PEAK + trough), rel=0.005)
 
 
@@ -86,7 +87,7 @@ def test_measure_fails_on_a_missing_run(tmp_path):
 def test_measure_fails_when_the_comparator_never_trips(tmp_path):
     run_dir = write_run(tmp_path / "run")
     data = np.loadtxt(run_dir / "wave.dat")
-    data[:, 9] = 0.0
+    data[:, 9] = 0.0  # the comparator's trip
     np.savetxt(run_dir / "wave.dat", data, fmt="%.9e")
     with pytest.raises(MeasureError):
         study.measure(run_dir, "tt")
@@ -112,3 +113,29 @@ def test_held_deck_runs_an_operating_point():
 def test_unknown_corner_is_refused():
     with pytest.raises(SystemExit):
         study.main(["nokit"])
+
+
+def test_coupled_converter_deck():
+    design = dict(study.FIRST_GUESS, **study.ATTEMPTS["B1"])
+    deck = study.deck("tt", "wide", design)
+    assert deck.count("cap_cmim w=10.0u l=10.0u") == 4
+    assert "xine de genv cse" in deck and "xin0 x0 gv0 cs0" in deck
+
+    # the held point puts the envelope side's gate at its share of the ramp
+    held = study.deck("tt", "wide", design, force=(0.504, True, False))
+    gate = 0.25 * 1.2 + 0.41 * (0.504 - 0.24)
+    assert f"Vfge genv 0 {gate}" in held
+    assert "xcce" not in held
+
+
+def test_offset_and_memory_are_left_out_at_zero():
+    design = dict(study.DESIGN, offset_current=0.0)
+    assert "xcvoff" not in study.deck("tt", "narrow", design)
+    assert "xmem" not in study.deck("tt", "narrow", study.DESIGN)
+    assert "xmem x hold" in study.deck("tt", "narrow", dict(study.DESIGN, memory_w=32.0))
+
+
+@pytest.mark.parametrize("item", ["nokit=3", "ratio=", "ratio=eight", "ratio=8.5"])
+def test_bad_trial_size_is_refused(item):
+    with pytest.raises(SystemExit):
+        study.main(["--set", item, "tt"])

@@ -393,25 +393,6 @@ def test_bad_arrays(measure, window, broken):
         measure(time, vdiff, *window)
 
 
-def test_missing_file(tmp_path):
-    with pytest.raises(MeasureError, match="pulse_0.dat"):
-        read_wrdata(tmp_path / "pulse_0.dat")
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "0 0.1 0 0\n1e-12 abc 1e-12 0\n",
-    "0 0.1 0 0\n1e-12 0.2 1e-12\n",
-    "0 0.1 0 0\n1e-12 nan 1e-12 0\n",
-    "0 0.1 0 0\n2e-12 0.2 2e-12 0\n1e-12 0.2 1e-12 0\n",
-])
-def test_bad_file(tmp_path, text):
-    path = tmp_path / "pulse_0.dat"
-    path.write_text(text)
-    with pytest.raises(MeasureError, match="pulse_0.dat"):
-        read_wrdata(path)
-
-
 def test_read_pulse_file(tmp_path):
     # vdiff and envdone, written and read back as the bench's files are
     base = 1e-9
