@@ -260,7 +260,7 @@ Icvb cvb 0 {d['input_bias'] / 4}
 xcvd cvb cvb VDD VDD sg13_lv_pmos w={d['input_source_w'] / 4}u l={d['input_source_l']}u ng=2
 xcve cse cvb VDD VDD sg13_lv_pmos w={d['input_source_w']}u l={d['input_source_l']}u ng=8
 xcv0 cs0 cvb VDD VDD sg13_lv_pmos w={d['input_source_w']}u l={d['input_source_l']}u ng=8
-{offset}{inputs}xrdeg cse cs0 VDD rppd w={d['degeneration_w']}u l={d['degeneration_l']}u
+{offset}{inputs}xrdeg cse cs0 0 rppd w={d['degeneration_w']}u l={d['degeneration_l']}u
 Vconv x0 x 0
 xsbd de de 0 0 sg13_lv_nmos w={d['subtract_w']}u l={d['subtract_l']}u ng=2
 xsbm x de 0 0 sg13_lv_nmos w={d['subtract_w']}u l={d['subtract_l']}u ng=2
@@ -315,8 +315,8 @@ echo "$&i(Vtail) {' '.join('$&' + probe for probe in probes.split())}" > op.txt
 * switch pair, loads and the external 100 ohm
 xswp outn gp tail 0 sg13_lv_nmos w={d['switch_w']}u l={d['switch_l']}u ng=20
 xswn outp gn tail 0 sg13_lv_nmos w={d['switch_w']}u l={d['switch_l']}u ng=20
-xlp VDD outp VDD rppd w={d['load_w']}u l={d['load_l']}u
-xln VDD outn VDD rppd w={d['load_w']}u l={d['load_l']}u
+xlp VDD outp 0 rppd w={d['load_w']}u l={d['load_l']}u
+xln VDD outn 0 rppd w={d['load_w']}u l={d['load_l']}u
 Rext outp outn 100
 
 {analysis}.end
