@@ -4,7 +4,8 @@
 Not a sign-off: ideal sources stand in for v0, vref, the bias currents, the pulse control and the
 carrier (doc/envelope_path.rst).
 
-    python3 studies/envelope_path.py [-j N] [--attempt A1..A5] [--stop-ps PS ...] [--headroom] [corner ...]
+    python3 studies/envelope_path.py [-j N] [--attempt NAME] [--set KEY=VALUE ...] [--stop-ps PS ...]
+                                     [--phase-deg DEG] [--headroom] [corner ...]
 """
 import argparse
 import os
