@@ -4,6 +4,17 @@ import os
 import sys
 from pathlib import Path
 
+# name: process, VDD, temperature, passives
+CORNERS = {
+    "tt": ("tt", 1.2, 27, "typ"),
+    "slow": ("ss", 1.08, 125, "wcs"),
+    "fast": ("ff", 1.32, -40, "bcs"),
+    "ss_hot_bcs": ("ss", 1.08, 125, "bcs"),
+    "ff_hot_low": ("ff", 1.08, 125, "typ"),
+    "ss_cold": ("ss", 1.08, -40, "wcs"),
+    "ff_cold_wcs": ("ff", 1.32, -40, "wcs"),
+}
+
 
 def pdk_root():
     """The kit's root from $PDK_ROOT; a run without it stops with a clear error."""

@@ -6,8 +6,9 @@ import sys
 
 import numpy as np
 
+from inucell.measure import pulse
+
 SAMPLE_RATE = 400e9
-FFT_POINTS = 1 << 20
 
 # integrator levels as fractions of VDD, from one rppd divider
 V0_FRACTION = 0.2
@@ -103,13 +104,9 @@ def triangle_pulse(base_s, carrier_hz, delay_s=0.0, phase_deg=0.0):
 
 
 def sidelobe_db(signal, base_s, carrier_hz):
-    """Main lobe peak over the highest level from 2/T to 4/T each side of the carrier, below 2fc."""
-    spectrum = np.abs(np.fft.rfft(signal, FFT_POINTS))
-    freq = np.fft.rfftfreq(FFT_POINTS, 1.0 / SAMPLE_RATE)
-    main = spectrum[(freq > carrier_hz - 1 / base_s) & (freq < carrier_hz + 1 / base_s)].max()
-    upper = (freq > carrier_hz + 2 / base_s) & (freq < carrier_hz + 4 / base_s) & (freq < 2 * carrier_hz)
-    lower = (freq < carrier_hz - 2 / base_s) & (freq > carrier_hz - 4 / base_s) & (freq > 0)
-    return 20 * np.log10(main / spectrum[upper | lower].max())
+    """Sidelobe of a pulse sampled at SAMPLE_RATE from zero, by the pulse bench's measurement."""
+    time = np.arange(len(signal)) / SAMPLE_RATE
+    return pulse.sidelobe_db(time, signal, time[0], time[-1], base_s, carrier_hz)
 
 
 def sidelobe_range(base_s, carrier_hz, step_deg=15):
@@ -145,7 +142,7 @@ def main(argv=None):
     # ideal sidelobes over the carrier's phase, both images in one real FFT
     for label, base in (("narrow", NARROW_BASE_S), ("wide", NARROW_BASE_S / WIDE_UNITS)):
         worst, best = sidelobe_range(base, carrier)
-        print(f"{label}_sidelobe_db = {worst:.1f} to {best:.1f} over the carrier's phase")
+        print(f"{label}_sidelobe_db = {worst:.2f} to {best:.2f} over the carrier's phase")
     for delay_ps in (100, 250):
         _, pulse = triangle_pulse(1e-9, carrier, delay_ps * 1e-12)
         print(f"wide_late{delay_ps}ps_sidelobe_db = {sidelobe_db(pulse, 1e-9, carrier):.1f}")

@@ -20,18 +20,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from inucell import sizing  # noqa: E402
+from inucell import kit  # noqa: E402
 from inucell.kit import pdk_root  # noqa: E402
 from inucell.measure import pulse  # noqa: E402
 from inucell.measure.pulse import MeasureError  # noqa: E402
 
-# name: process, VDD, temperature, passives
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ"),
-    "slow": ("ss", 1.08, 125, "wcs"),
-    "fast": ("ff", 1.32, -40, "bcs"),
-    "ss_cold": ("ss", 1.08, -40, "wcs"),
-    "ff_hot_low": ("ff", 1.08, 125, "typ"),
-}
+CORNERS = {name: kit.CORNERS[name] for name in ("tt", "slow", "fast", "ss_cold", "ff_hot_low")}
 CODES = {"narrow": 0, "wide": 1}
 
 # timing of one pulse
@@ -115,11 +109,10 @@ HEADROOM_ROWS = [
 
 def deck(corner, code, design=DESIGN, stop_s=STOP_DELAY, force=None, phase_deg=0.0):
     process, vdd, temp, passives = CORNERS[corner]
-    v0, vref = sizing.V0_FRACTION * vdd, sizing.VREF_FRACTION * vdd
-    dv = vref - v0
+    v0, vref, dv = sizing.levels(vdd)
 
     # unit current for a 4 ns narrow base at this corner, and the wide code's four units
-    unit = sizing.charge_current(dv, base_s=4e-9)
+    unit = sizing.charge_current(dv)
     units = 4 if code == "wide" else 1
     d = design
     t_start = T_ENABLE + START_DELAY
@@ -394,7 +387,8 @@ def measure(run_dir, corner):
 def headroom(corner, design=DESIGN, tag=""):
     """Drain-source voltage over saturation voltage of each row's device, in V."""
     vdd = CORNERS[corner][1]
-    levels = {"v0": sizing.V0_FRACTION * vdd, "vref": sizing.VREF_FRACTION * vdd}
+    v0, vref, _ = sizing.levels(vdd)
+    levels = {"v0": v0, "vref": vref}
     names = list(HEADROOM_DEVICES)
     rows = {}
     for name, level, charging, discharging in HEADROOM_ROWS:
@@ -408,12 +402,6 @@ def headroom(corner, design=DESIGN, tag=""):
         vds, vdsat = values[2 * index], values[2 * index + 1]
         rows[name] = (level, vds, vdsat, vds - vdsat)
     return rows
-
-
-def offset_share(corner="tt", sigma_v=1.5e-3):
-    """Ratio error sigma from two comparators of offset sigma_v, in percent."""
-    vdd = CORNERS[corner][1]
-    return 100 * np.sqrt(2) * sigma_v / ((sizing.VREF_FRACTION - sizing.V0_FRACTION) * vdd)
 
 
 def main(argv=None):
@@ -476,7 +464,8 @@ def main(argv=None):
             rows = headroom(corner, design, tag=f"_{args.attempt}{'_set' if args.set else ''}")
             for name, (level, vds, vdsat, margin) in rows.items():
                 print(f"{corner:10s} headroom {name} at {level}: Vds {vds:.3f} V, Vdsat {vdsat:.3f} V, margin {margin:+.3f} V")
-    print(f"comparator offset share at tt: {offset_share():.2f}% for 1.5 mV sigma each")
+    print(f"comparator offset share at tt: {sizing.comparator_share(CORNERS['tt'][1]):.2f}% "
+          f"for {sizing.COMPARATOR_SIGMA_V * 1e3:.1f} mV sigma each")
     return 0
 
 

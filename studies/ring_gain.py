@@ -21,24 +21,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import pdk_root  # noqa: E402
+from inucell.kit import CORNERS, pdk_root  # noqa: E402
 from inucell import records as rec  # noqa: E402
 from inucell.measure.tune import MeasureError, read_wrdata  # noqa: E402
 
 VSW = 0.7
 FIT_V = 0.002
-
-# name: process, VDD, temperature, passives
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ"),
-    "slow": ("ss", 1.08, 125, "wcs"),
-    "fast": ("ff", 1.32, -40, "bcs"),
-    "ss_hot_bcs": ("ss", 1.08, 125, "bcs"),
-    "ff_hot_low": ("ff", 1.08, 125, "typ"),
-    "ss_cold": ("ss", 1.08, -40, "wcs"),
-    "ff_cold_wcs": ("ff", 1.32, -40, "wcs"),
-}
-
 
 VDD_OF = {name: values[1] for name, values in CORNERS.items()}
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from inucell import kit  # noqa: E402
 from inucell.kit import pdk_root  # noqa: E402
 
 NETLIST = ROOT / "build" / "extracted" / "ring.spice"
@@ -18,12 +19,7 @@ INSTANCE = "xring"
 LIMIT_MV = 10.0
 VSW = 0.7
 
-# name: process, VDD, temperature, passives
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ"),
-    "slow": ("ss", 1.08, 125, "wcs"),
-    "fast": ("ff", 1.32, -40, "bcs"),
-}
+CORNERS = {name: kit.CORNERS[name] for name in ("tt", "slow", "fast")}
 
 BENCH = ROOT / "benches" / "tune.sp"
 
