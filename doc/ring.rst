@@ -31,19 +31,38 @@ gates are up. A preset that holds a node low while the ring is disabled draws cu
 pulses (a 1 um preset on a 0.5 kOhm load draws about 0.2 mA, 5 pJ a 25 ns period), and in the
 schematic trials its imbalance had decayed through the load before the tails came on.
 
-Driver's first stage
-^^^^^^^^^^^^^^^^^^^^
+Driver
+^^^^^^
 
-The driver's first stage is DC-coupled and copies a ring stage's input stack at the same current
-density: a quarter of a stage (pair sides of two 4 um fingers, a tail of two 1.5 um fingers, tail
-gate on ``vbg``), so its Vgs and headroom are a ring stage's at every corner (design review,
-finding 22). AC coupling was not taken: its coupling capacitor's bottom plate loads the node,
-and the 0.35 V common-mode step at enable must recover within a fraction of the pulse. A full
-ring-stage copy was not taken either, because a 32 um input adds about as much capacitance to
-stage 3's node as the next stage's pair. The driver issue sizes the following stages as a taper
-at the same density. Stages 1 and 2 carry the same quarter stage with its tail gate on VSS, so the
-copies draw no current; their gates are then an idle pair's, lighter than the live copy on
-stage 3. The tune bench loads the outputs with a live copy on four ring loads in series.
+The driver takes the ring's third stage to the mixer's switch pair, which the envelope-path
+study chose at 200/0.13 um a side (20 fingers) on ~100 ohm rppd loads and the external 100 ohm.
+Its gates load the driver with about 230 fF each, and they need a common mode of 0.9 V or more
+for the mixer's tail. The driver has two CML stages, both with their tail gates on ``vbg`` like
+the ring's, so they draw current only while ``en`` is high.
+
+* The first stage is DC-coupled to ``outp`` and ``outn``. Its input pair is a quarter of a ring
+  stage's pair (two 4 um fingers a side), so its gates load the ring node as the copies on stages
+  1 and 2 do. Its tail is 9 um (6 fingers), three times the quarter of a ring tail, because its
+  loads of about 850 ohm (rppd 1 um x 3 um) and the second stage's input set a pole near the carrier and
+  more current was the cheapest way to a larger swing (see the attempts below).
+* The second stage (24/0.13 um a side, 24 um tail) drives ``lop`` and ``lon`` through rppd
+  loads of 3.5 um x 1.6 um (about 140 ohm at tt). The loads alone set the switch gates' common mode,
+  VDD less half the tail's drop, which is 0.91 V to 0.92 V at 1.08 V in the operating point, so
+  no coupling capacitor is needed. A larger load would raise the swing and take the common mode
+  under 0.9 V.
+
+AC coupling was not taken. While the ring is disabled the driver's outputs sit at VDD, so at
+enable their common mode falls by half the tail's drop, and a coupling capacitor passes that
+step to the switch gates until its bias resistor restores them. With a 1 pF capacitor, a few
+times the gate, the bias resistor would have to stay under about 500 ohm to recover within a
+fraction of the pulse (0.6 ns), and it would then load the driver like a third load. This is a
+hand estimate; AC coupling was not simulated.
+
+Both driver stages hang from their own supply port, ``VDDLO``, so the tune bench reads the
+driver's current apart from the ring's, and the driver's switching current does not pass the
+ring's strap. Stages 1 and 2 of the ring carry copies of the first stage's pair and tail with the
+tail gate on VSS. The copies draw no current, so their gates are an idle pair's and lighter than
+the live first stage on stage 3.
 
 Sizes
 ^^^^^
@@ -67,10 +86,16 @@ Sizes
      - 2 um / 0.5 um; bit 0 one unit, bit 1 two
    * - replica
      - one pair finger (4 um), one tail finger (1.5 um), eight loads in series
-   * - driver copy
-     - 8 um / 0.13 um pair (2 fingers), 3 um / 0.13 um tail (2 fingers)
+   * - driver's first stage, and its copies on stages 1 and 2
+     - 8 um / 0.13 um pair (2 fingers), 9 um / 0.13 um tail (6 fingers), rppd loads 1 um x 3 um
+       (live stage only)
+   * - driver's second stage
+     - 24 um / 0.13 um pair (6 fingers), 24 um / 0.13 um tail (16 fingers), rppd loads
+       3.5 um x 1.6 um
    * - tail gate switch
      - PMOS 20 um (4 fingers), NMOS 4 um, pull-down 1 um
+   * - kick
+     - two NMOS of 8 um (2 fingers) in series
    * - swing
      - 0.7 V across the load, held by the replica
 

@@ -176,6 +176,32 @@ class DifferentialPair:
 
 
 @dataclass(frozen=True)
+class RingDriver:
+    """Two CML stages from the ring's last stage to the mixer's switch gates.
+
+    The first stage's input pair is the ring's driver copy (RingOscillator.driver_input); its tail
+    and loads are given here. The second stage's loads set the switch gates' common mode, so
+    they stay small enough to hold it at 0.9 V or more at 1.08 V.
+    """
+
+    first_tail: Mos
+    first_load: Rppd
+    second_input: Mos
+    second_tail: Mos
+    second_load: Rppd
+
+    def __post_init__(self):
+        name = "RingDriver"
+        for field_name in ("first_tail", "second_input", "second_tail"):
+            value = getattr(self, field_name)
+            if not isinstance(value, Mos) or value.is_pmos:
+                raise RecordError(name, field_name, "must be an NMOS record")
+        for field_name in ("first_load", "second_load"):
+            if not isinstance(getattr(self, field_name), Rppd):
+                raise RecordError(name, field_name, "must be an Rppd record")
+
+
+@dataclass(frozen=True)
 class RingOscillator:
     """Three gated NMOS CML stages with rppd loads, MOS-capacitor tuning and a coarse band bank.
 
@@ -187,8 +213,9 @@ class RingOscillator:
     The tails have no series switch: their gates are switched between vb_osc and VSS. The
     replica that sets vb_osc is one finger of a pair side and of a tail under `replica_ratio`
     loads in series, so it runs at that fraction of a stage's current with the stage's drop.
-    Stages 1 and 2 carry the driver's first-stage input, a pair and tail scaled down by
-    `driver_ratio` from a ring stage, with the tail gate on VSS so that the copy draws no current.
+    Stage 3 drives the two-stage driver (`driver`), whose input pair is a ring pair side scaled
+    down by `driver_ratio`. Stages 1 and 2 carry copies of that first stage's pair and tail with
+    the tail gate on VSS, so that the copies draw no current.
     """
 
     pair: DifferentialPair
@@ -204,6 +231,7 @@ class RingOscillator:
     sense_n: Mos
     sense_p: Mos
     kick: Mos
+    driver: RingDriver
     band_bits: int = 2
     replica_ratio: int = 8
     driver_ratio: int = 4
@@ -224,6 +252,8 @@ class RingOscillator:
                 raise RecordError(name, field_name, "must be a PMOS record")
         if not isinstance(self.load, Rppd):
             raise RecordError(name, "load", "must be an Rppd record")
+        if not isinstance(self.driver, RingDriver):
+            raise RecordError(name, "driver", "must be a RingDriver record")
         _count(name, "band_bits", self.band_bits)
         if self.band_bits > 3:
             raise RecordError(name, "band_bits", f"at most 3 bits are drawn, got {self.band_bits}")
@@ -231,11 +261,11 @@ class RingOscillator:
             raise RecordError(name, "stages", f"only three stages are drawn, got {self.stages}")
 
         # the replica and the driver copy are whole fingers of a stage's devices
-        for field_name in ("replica_ratio", "driver_ratio"):
+        for field_name, parts in (("replica_ratio", ("pair side", "tail")), ("driver_ratio", ("pair side",))):
             ratio = getattr(self, field_name)
             _count(name, field_name, ratio, least=2)
             for part, device in (("pair side", self.pair.side), ("tail", self.tail)):
-                if device.fingers % ratio:
+                if part in parts and device.fingers % ratio:
                     raise RecordError(name, field_name,
                                       f"the {part}'s {device.fingers} fingers do not divide by {ratio}")
 
@@ -243,7 +273,7 @@ class RingOscillator:
     def ports(self):
         """Port names in netlist order, shared by the hdl21 module and the layout's labels."""
         bands = tuple(f"band{bit}" for bit in range(self.band_bits))
-        return ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "vrep", "outp", "outn")
+        return ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "vrep", "outp", "outn", "lop", "lon", "VDDLO")
 
     def bank_device(self, bit):
         """The band bit's capacitor on one node: 2**bit bank units drawn as fingers of one device."""
@@ -271,7 +301,7 @@ class RingOscillator:
 
     @property
     def driver_tail(self):
-        return self._fraction(self.tail, self.driver_ratio)
+        return self.driver.first_tail
 
 
 # Example cells and blocks
@@ -293,7 +323,14 @@ RING = RingOscillator(
     bias_off=nmos(1.0, 0.13, 1),
     sense_n=nmos(2.0, 0.13, 1),
     sense_p=pmos(0.5, 0.13, 1),
-    kick=nmos(4.0, 0.13, 1),
+    kick=nmos(8.0, 0.13, 2),
+    driver=RingDriver(
+        first_tail=nmos(9.0, 0.13, 6),
+        first_load=Rppd(1.0, 3.0),
+        second_input=nmos(24.0, 0.13, 6),
+        second_tail=nmos(24.0, 0.13, 16),
+        second_load=Rppd(3.5, 1.6),
+    ),
 )
 
 CELLS = {

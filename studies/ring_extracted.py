@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from inucell.kit import pdk_root  # noqa: E402
 from inucell.measure.tune import (  # noqa: E402
-    MeasureError, band_margin, pulse_window, read_wrdata, supply_current, tune_figures)
+    MeasureError, band_margin, peak_to_peak, pulse_window, read_wrdata, supply_current, tune_figures)
 
 # name: process, VDD, temperature, rppd, cap_cmim
 CORNERS = {
@@ -58,10 +58,10 @@ def deck(netlist, corner, band):
 {body}
 """
     for point in range(3):
-        text += f"xc{point} en vt{point} {codes[0]} {codes[1]} outp{point} outn{point} i{point} copy\n"
+        text += f"xc{point} en vt{point} {codes[0]} {codes[1]} outp{point} outn{point} lop{point} lon{point} i{point} d{point} copy\n"
     text += ".options method=gear rshunt=1e9\n.control\nset num_threads=1\ntran 1p 3.3n 0 2p\n"
     for point in range(3):
-        text += f"wrdata tune_{point}.dat v(outp{point})-v(outn{point}) v(en) v(i{point})\n"
+        text += f"wrdata tune_{point}.dat v(outp{point})-v(outn{point}) v(en) v(i{point}) v(d{point}) v(lop{point})-v(lon{point})\n"
     return text + ".endc\n.end\n"
 
 
@@ -79,12 +79,15 @@ def run(netlist, corner, band, tag):
 
     # measure; a run that cannot be measured is reported, never counted as a figure
     try:
-        points = [read_wrdata(run_dir / f"tune_{point}.dat", vectors=3) for point in range(3)]
+        points = [read_wrdata(run_dir / f"tune_{point}.dat", vectors=5) for point in range(3)]
         figures = tune_figures([(time, values[0], values[1]) for time, values in points])
         out["ghz"] = [round(figures[f"f{point}_ghz"], 3) for point in range(3)]
         out["mv"] = [round(figures[f"amp{point}_mv"]) for point in range(3)]
         time, values = points[1]
         out["ma"] = round(supply_current(time, values[2], *pulse_window(time, values[1])), 3)
+        out["driver_ma"] = round(supply_current(time, values[3], *pulse_window(time, values[1])), 3)
+        out["gate_mvpp"] = [round(1e3 * peak_to_peak(time, values[4], *pulse_window(time, values[1])))
+                            for time, values in points]
         margin = band_margin(figures)
         out["margin_pct"] = None if margin is None else round(100 * margin, 1)
     except MeasureError as error:

@@ -67,25 +67,27 @@ def port(vectors, net):
     return vectors[net.lower()]
 
 
-def supply_drop(vectors):
-    return (port(vectors, "VDD") - min(pieces(vectors, "VDD"))) * 1e3
+def supply_drop(vectors, net="VDD"):
+    return (port(vectors, net) - min(pieces(vectors, net))) * 1e3
 
 
 def ground_rise(vectors):
     return (max(pieces(vectors, "VSS")) - port(vectors, "VSS")) * 1e3
 
 
-def supply_current(vectors):
-    if "vdd#branch" not in vectors:
-        raise SupplyError("no VDD source current in the operating point")
-    current = -vectors["vdd#branch"] * 1e3
+def supply_current(vectors, net="VDD"):
+    branch = f"{net.lower()}#branch"
+    if branch not in vectors:
+        raise SupplyError(f"no {net} source current in the operating point")
+    current = -vectors[branch] * 1e3
     if current <= 0:
-        raise SupplyError(f"the ring draws no current from VDD ({current:g} mA)")
+        raise SupplyError(f"the ring draws no current from {net} ({current:g} mA)")
     return current
 
 
 def figures(vectors):
-    return {"drop": supply_drop(vectors), "rise": ground_rise(vectors), "current": supply_current(vectors)}
+    return {"drop": supply_drop(vectors), "rise": ground_rise(vectors), "current": supply_current(vectors),
+            "driver_drop": supply_drop(vectors, "VDDLO"), "driver_current": supply_current(vectors, "VDDLO")}
 
 
 def within_limit(millivolts, limit=LIMIT_MV):
@@ -94,7 +96,8 @@ def within_limit(millivolts, limit=LIMIT_MV):
 
 def describe(corner, result):
     return (f"{corner}: supply drop {result['drop']:.1f} mV, ground rise {result['rise']:.1f} mV, "
-            f"{result['current']:.2f} mA")
+            f"{result['current']:.2f} mA; driver supply drop {result['driver_drop']:.1f} mV, "
+            f"{result['driver_current']:.2f} mA")
 
 
 def replica_amplifier(bench=BENCH):
@@ -123,6 +126,7 @@ def deck(corner, netlist):
 {replica_amplifier()}
 * supplies, enable, vtune at mid range, band bits on
 Vdd vdd 0 {{vdd}}
+Vddlo vddlo 0 {{vdd}}
 Vss vss 0 0
 Ven en 0 {{vdd}}
 Vtune vtune 0 {{vdd/2}}
@@ -130,7 +134,7 @@ Vband0 band0 0 0
 Vband1 band1 0 0
 
 * ring and its bias
-{INSTANCE} vdd vss en vtune band0 band1 vb_osc vrep outp outn ring
+{INSTANCE} vdd vss en vtune band0 band1 vb_osc vrep outp outn lop lon vddlo ring
 xamp vdd vrep vb_osc replica_amp
 
 * The ring is left free: its only DC solution is the balanced one, where every tail carries its current.
@@ -187,7 +191,7 @@ def main(argv):
             failed.append(corner)
             continue
         print(describe(corner, result))
-        for name, label in (("drop", "supply drop"), ("rise", "ground rise")):
+        for name, label in (("drop", "supply drop"), ("rise", "ground rise"), ("driver_drop", "driver supply drop")):
             if not within_limit(result[name]):
                 exceeded.append(f"{corner} {label} {result[name]:.1f} mV")
 

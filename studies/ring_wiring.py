@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "ring.spice"
 RING_NODES = ("s1p", "s1n", "s2p", "s2n", "outp", "outn")
 BIAS_NODES = ("vbg", "t1s", "t2s", "t3s", "vb_osc")
+DRIVER_NODES = ("dp", "dn", "lop", "lon", "d3s", "d4s")
 PARTNERS = 3
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -101,7 +102,7 @@ def main(argv):
     options = parser.parse_args(argv)
     try:
         capacitors, resistors = read_elements(options.netlist)
-        rows = [(node, *wiring(capacitors, resistors, node)) for node in RING_NODES + BIAS_NODES]
+        rows = [(node, *wiring(capacitors, resistors, node)) for node in RING_NODES + BIAS_NODES + DRIVER_NODES]
     except WiringError as error:
         print(f"{Path(__file__).name}: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from inucell.measure.tune import (
-    MAX_DECAY_PER_CYCLE, MeasureError, band_margin, decay_per_cycle, frequency, pick_band,
-    pulse_window, read_wrdata, supply_current, tune_figures)
+    MAX_DECAY_PER_CYCLE, MeasureError, at_target, band_margin, decay_per_cycle, frequency, peak_to_peak,
+    pick_band, pulse_window, read_wrdata, supply_current, tune_figures, window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "tune_post.py"
@@ -57,13 +57,20 @@ def measure(point):
     return frequency(time, vdiff, *pulse_window(time, en))
 
 
-def write_points(folder, points, band=None, currents=None):
-    """One stand-in file per point; without currents it holds two vectors, with them three."""
+def write_points(folder, points, band=None, currents=None, loads=None):
+    """One stand-in file per point: two vectors, three with currents, six with loads as well.
+
+    loads holds each point's driver current (A), gate swing (Vpp) and gate common mode (V).
+    """
     for k, (time, vdiff, en) in enumerate(points):
         name = f"tune_{k}.dat" if band is None else f"tune_{band}_{k}.dat"
         columns = [time, vdiff, time, en]
         if currents is not None:
             columns += [time, supply_stand_in(en, currents[k])]
+        if loads is not None:
+            driver, swing, common = loads[k]
+            gates = 0.5 * swing * np.sin(2 * np.pi * 4.1 * GHZ * time) * en / VDD
+            columns += [time, gates, time, np.full_like(time, 2 * common), time, supply_stand_in(en, driver)]
         np.savetxt(folder / name, np.column_stack(columns))
 
 
@@ -72,11 +79,18 @@ def band_amps(band, k):
     return 2.0e-3 + 0.5e-3 * band + 0.1e-3 * k
 
 
+def band_loads(band, k):
+    """Stand-in driver current (1.0 mA up by 0.2 mA a band and 0.05 mA a point), gate swing
+    (300 mVpp up by 5 mV a band and 20 mV a point) and gate common mode (0.9 V up by 10 mV a point)."""
+    return 1.0e-3 + 0.2e-3 * band + 0.05e-3 * k, 0.300 + 0.005 * band + 0.020 * k, 0.9 + 0.01 * k
+
+
 def write_bands(folder, bands):
     """One stand-in file per band code and vtune point, as the bench writes them."""
     for band, freqs in enumerate(bands):
         currents = [band_amps(band, k) for k in range(len(freqs))]
-        write_points(folder, [make_point(f * GHZ, 0.3) for f in freqs], band, currents)
+        loads = [band_loads(band, k) for k in range(len(freqs))]
+        write_points(folder, [make_point(f * GHZ, 0.3) for f in freqs], band, currents, loads)
 
 
 def band_figures(fmin, fmax):
@@ -463,7 +477,7 @@ def test_post_garbled_current(tmp_path):
     path = tmp_path / "tune_3_1.dat"
     lines = path.read_text().splitlines()
     fields = lines[1500].split()
-    lines[1500] = " ".join(fields[:5] + ["abc"])
+    lines[1500] = " ".join(fields[:5] + ["abc"] + fields[6:])
     path.write_text("\n".join(lines) + "\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
@@ -476,8 +490,92 @@ def test_post_empty_window(tmp_path):
     time = np.array([0.0, 0.99, 1.01, 4.99, 5.01, 6.0]) * 1e-9
     en = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
     np.savetxt(tmp_path / "tune_1_1.dat", np.column_stack(
-        [time, np.zeros_like(time), time, en, time, supply_stand_in(en)]))
+        [time, np.zeros_like(time), time, en, time, supply_stand_in(en)] + [time, np.zeros_like(time)] * 3))
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "tune_1_1.dat" in result.stderr
-    assert "supply current" in result.stderr
+    assert "middle half of the pulse" in result.stderr
+
+
+def test_post_driver_and_gates(tmp_path):
+    # band 2 (3.8 to 4.4 GHz) is picked; 4.0 GHz lies a fifth of the way from its middle point up
+    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.3, 3.6, 3.95), (3.8, 3.9, 4.4), (4.3, 4.5, 4.9)])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert figures["band"] == "2"
+    assert figures["ring_ma"] == "3.100"
+    assert figures["driver_ma"] == "1.450"
+    assert float(figures["gate_mvpp"]) == pytest.approx(310 + 20 * 1.2, abs=0.5)
+    assert float(figures["gate_cm_v"]) == pytest.approx(0.912, abs=0.0005)
+    assert [figures[f"b{band}_driver_ma1"] for band in range(4)] == ["1.050", "1.250", "1.450", "1.650"]
+
+
+def test_post_no_gate_figure_outside_the_band(tmp_path):
+    # no band reaches 4.0 GHz, so the picked band has no gate figure at it
+    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.1, 3.3, 3.5), (3.2, 3.4, 3.6), (3.3, 3.5, 3.7)])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "gate_mvpp" not in result.stdout
+    assert "no gate figures" in result.stdout
+
+
+def test_window_mean_hand_value():
+    time, _, en = make_point(4.0 * GHZ, 0.3)
+    ramp = np.where((time > 2e-9) & (time < 4e-9), (time - 2e-9) * 1e9, 0.0)
+    assert window_mean(time, ramp, 1e-9, 5e-9) == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_to_peak_takes_both_extremes(order):
+    time, _, _ = make_point(4.0 * GHZ, 0.3)
+    values = np.zeros_like(time)
+    values[np.argmin(np.abs(time - 2.5e-9))] = 0.2 * order
+    values[np.argmin(np.abs(time - 3.5e-9))] = -0.1 * order
+    assert peak_to_peak(time, values, 1e-9, 5e-9) == pytest.approx(0.3)
+
+
+def test_peak_to_peak_only_in_the_middle_half():
+    # an excursion just before the middle half starts is not counted, one just inside is
+    time, _, _ = make_point(4.0 * GHZ, 0.3)
+    values = np.zeros_like(time)
+    values[np.argmin(np.abs(time - 1.995e-9))] = 0.5
+    assert peak_to_peak(time, values, 1e-9, 5e-9) == 0.0
+    values[np.argmin(np.abs(time - 2.005e-9))] = 0.4
+    assert peak_to_peak(time, values, 1e-9, 5e-9) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("function", [window_mean, peak_to_peak])
+def test_window_figures_bad_input(function):
+    time, vdiff, _ = make_point(4.0 * GHZ, 0.3)
+    broken = vdiff.copy()
+    broken[3000] = np.nan
+    with pytest.raises(MeasureError):
+        function(time, broken, 1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        function(time[:2], vdiff[:2], 1e-9, 5e-9)
+
+
+def test_at_target_hand_values():
+    assert at_target([3.8, 3.9, 4.4], [310, 330, 350]) == pytest.approx(334.0)
+    assert at_target([3.6, 4.2, 4.6], [310, 330, 350]) == pytest.approx(310 + 20 * 4 / 6)
+    assert at_target([3.6, 4.0, 4.6], [310, 330, 350]) == pytest.approx(330.0)
+
+
+@pytest.mark.parametrize("values", [(300, 400), (400, 300)])
+def test_at_target_both_orders(values):
+    # a quarter of the way from the lower frequency, whichever value is larger
+    assert at_target([3.9, 4.3], list(values)) == pytest.approx(values[0] + 0.25 * (values[1] - values[0]))
+
+
+@pytest.mark.parametrize("frequencies", [(4.01, 4.2, 4.4), (3.6, 3.8, 3.99), (4.4, 4.0, 3.6), (3.6, 3.6, 4.4)])
+def test_at_target_outside_or_not_rising(frequencies):
+    assert at_target(list(frequencies), [1.0, 2.0, 3.0]) is None
+
+
+@pytest.mark.parametrize("frequencies, values", [([3.8, 4.2], [1.0]), ([3.8], [1.0]),
+                                                 ([3.8, float("nan")], [1.0, 2.0]), ([3.8, 4.2], [1.0, float("inf")])])
+def test_at_target_bad_input(frequencies, values):
+    with pytest.raises(MeasureError):
+        at_target(frequencies, values)

@@ -129,7 +129,7 @@ def test_ring_band_bits_in_range(bits):
 @pytest.mark.parametrize("bits, bands", [(1, ("band0",)), (3, ("band0", "band1", "band2"))])
 def test_ring_ports_follow_band_bits(bits, bands):
     ring = rec.RingOscillator(**{**rec.RING.__dict__, "band_bits": bits})
-    assert ring.ports == ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "vrep", "outp", "outn")
+    assert ring.ports == ("VDD", "VSS", "en", "vtune") + bands + ("vb_osc", "vrep", "outp", "outn", "lop", "lon", "VDDLO")
 
 
 def test_ring_bank_must_be_nmos():
@@ -149,7 +149,7 @@ def test_ring_replica_is_an_eighth():
     assert ring.replica_input.finger_w == pytest.approx(ring.pair.side.finger_w)
     assert ring.replica_tail.w == pytest.approx(ring.tail.w / 8)
     assert ring.driver_input.w == pytest.approx(ring.pair.side.w / 4)
-    assert ring.driver_tail.fingers == ring.tail.fingers // 4
+    assert ring.driver_tail == ring.driver.first_tail
 
 
 @pytest.mark.parametrize("field, ratio", [("replica_ratio", 3), ("driver_ratio", 5), ("replica_ratio", 1), ("driver_ratio", 2.0)])
@@ -165,3 +165,14 @@ def test_ring_ratio_that_divides():
 def test_records_are_frozen():
     with pytest.raises(Exception):
         rec.RING.stages = 4
+
+
+@pytest.mark.parametrize("field, value", [("first_tail", rec.pmos(9.0, 0.13, 6)), ("second_input", rec.pmos(24.0, 0.13, 6)),
+                                          ("second_tail", "24u"), ("first_load", rec.nmos(1.0, 0.13)),
+                                          ("second_load", None)])
+def test_driver_fields(field, value):
+    check_error(field, lambda: rec.RingDriver(**{**rec.RING.driver.__dict__, field: value}))
+
+
+def test_ring_needs_a_driver():
+    check_error("driver", lambda: rec.RingOscillator(**{**rec.RING.__dict__, "driver": rec.RING.driver.__dict__}))

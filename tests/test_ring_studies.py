@@ -89,23 +89,39 @@ def test_missing_netlist(tmp_path):
 
 # supply study
 
-def _vectors(vdd_pieces, vss_pieces):
-    vectors = {"vdd": 1.2, "vss": 0.0, "vdd#branch": -4.2e-3, "xring.vdd2": 1.0}
+def _vectors(vdd_pieces, vss_pieces, driver_pieces=(1.1980, 1.1960)):
+    vectors = {"vdd": 1.2, "vss": 0.0, "vddlo": 1.2, "vdd#branch": -4.2e-3, "vddlo#branch": -3.1e-3,
+               "xring.vdd2": 1.0}
     for index, value in enumerate(vdd_pieces):
         vectors[f"xring.vdd__label8xt{index}"] = value
     for index, value in enumerate(vss_pieces):
         vectors[f"xring.vss__label9xt{index}"] = value
+    for index, value in enumerate(driver_pieces):
+        vectors[f"xring.vddlo__label10xt{index}"] = value
     return vectors
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["worst_first", "worst_last"])
 def test_worst_pieces(order):
-    vectors = _vectors([1.1935, 1.1990, 1.1970][::order], [0.0090, 0.0020, 0.0050][::order])
+    vectors = _vectors([1.1935, 1.1990, 1.1970][::order], [0.0090, 0.0020, 0.0050][::order],
+                       [1.1990, 1.1912, 1.1950][::order])
     result = ring_supply.figures(vectors)
     print(ring_supply.describe("hand", result))
     assert result["drop"] == pytest.approx(6.5, abs=1e-9)
     assert result["rise"] == pytest.approx(9.0, abs=1e-9)
     assert result["current"] == pytest.approx(4.2, abs=1e-9)
+    assert result["driver_drop"] == pytest.approx(8.8, abs=1e-9)
+    assert result["driver_current"] == pytest.approx(3.1, abs=1e-9)
+
+
+def test_driver_supply_apart():
+    # the ring's VDD pieces do not count towards VDDLO, nor the other way round
+    vectors = _vectors([1.1800], [0.001], [1.1990])
+    assert ring_supply.supply_drop(vectors) == pytest.approx(20.0, abs=1e-9)
+    assert ring_supply.supply_drop(vectors, "VDDLO") == pytest.approx(1.0, abs=1e-9)
+    del vectors["vddlo#branch"]
+    with pytest.raises(ring_supply.SupplyError, match="VDDLO source current"):
+        ring_supply.figures(vectors)
 
 
 def test_no_vdd_piece():

@@ -39,7 +39,7 @@ def _run(folder, text, kit):
 
 
 def _ghz(path):
-    time, (vdiff, en, _) = read_wrdata(path, vectors=3)
+    time, (vdiff, en, *_) = read_wrdata(path, vectors=6)
     return frequency(time, vdiff, *pulse_window(time, en))[0] / 1e9
 
 
@@ -51,9 +51,11 @@ def test_one_copy_reads_as_the_bench(tmp_path):
     # whole bench, and the band 1 middle copy alone in the same deck
     whole = header + bench.split("\n", 1)[1]
     alone = header + bench.split("* band 0:")[0].split("\n", 1)[1]
-    alone += "xc11 en vt1 bhi blo outp11 outn11 i11 copy\n.options method=gear rshunt=1e9\n"
-    alone += ".control\nset num_threads=1\ntran 1p 3.3n 0 2p\nwrdata tune_1_1.dat v(outp11)-v(outn11) v(en) v(i11)\n.endc\n.end\n"
-    assert re.search(r"^xc11 en vt1 bhi blo ", bench, re.MULTILINE)
+    copy = next(line for line in bench.splitlines() if line.startswith("xc11 "))
+    write = next(line for line in bench.splitlines() if line.startswith("wrdata tune_1_1.dat "))
+    assert re.search(r"^xc11 en vt1 bhi blo ", copy)
+    alone += copy + "\n.options method=gear rshunt=1e9\n"
+    alone += f".control\nset num_threads=1\ntran 1p 3.3n 0 2p\n{write}\n.endc\n.end\n"
 
     # run both at tt on the schematic netlist
     print("running the bench and the lone copy at tt")

@@ -1,51 +1,79 @@
-# The tune deck writes out the driver copy's sizes; they must follow RING
+# The tune deck's switch pair follows the envelope-path study's choice
 
+import importlib.util
 import re
+import sys
 from pathlib import Path
 
 from inucell import records as rec
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "tune.sp"
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "tune.sp"
+SPEC = importlib.util.spec_from_file_location("envelope_path", ROOT / "studies" / "envelope_path.py")
+study = importlib.util.module_from_spec(SPEC)
+sys.modules["envelope_path"] = study
+SPEC.loader.exec_module(study)
 
 
-def _sizes(name):
-    line = next(line for line in DECK.read_text().splitlines() if line.startswith(name + " "))
+def _subckt(name):
+    text = DECK.read_text()
+    start = text.index(f".subckt {name} ")
+    return text[start:text.index(".ends", start)]
+
+
+def _sizes(body, name):
+    line = next(line for line in body.splitlines() if line.startswith(name + " "))
     return dict(re.findall(r"(\w+)=([\w.]+)", line))
 
 
-def _mos(record):
-    return {"w": f"{record.w:g}u", "l": f"{record.l:g}u", "ng": str(record.fingers)}
+def test_switch_pair_follows_the_study():
+    design = study.DESIGN
+    body = _subckt("switch_pair")
+    print(f"switch pair {design['switch_w']}/{design['switch_l']} um, loads {design['load_w']} x {design['load_l']} um")
+    for name in ("xswp", "xswn"):
+        assert _sizes(body, name) == {"w": f"{design['switch_w']:g}u", "l": f"{design['switch_l']:g}u", "ng": "20"}
+    for name in ("xlp", "xln"):
+        assert _sizes(body, name) == {"w": f"{design['load_w']:g}u", "l": f"{design['load_l']:g}u"}
+    assert re.search(r"^Rext mp mn 100$", body, re.MULTILINE)
 
 
-def test_driver_copy_follows_ring():
-    ring = rec.RING
-    print(f"driver input {ring.driver_input}, tail {ring.driver_tail}")
-    assert _sizes("xa") == _mos(ring.driver_input)
-    assert _sizes("xb") == _mos(ring.driver_input)
-    assert _sizes("xtail") == _mos(ring.driver_tail)
-
-
-def test_driver_copy_loads_follow_ring():
-    # a quarter-scale stage swings alike on four ring loads in series
-    ring = rec.RING
-    load = {"w": f"{ring.load.w:g}u", "l": f"{ring.load.l:g}u"}
-    for side in "ab":
-        for index in range(1, ring.driver_ratio + 1):
-            assert _sizes(f"xr{side}{index}") == load
-        assert not re.search(rf"^xr{side}{ring.driver_ratio + 1} ", DECK.read_text(), re.MULTILINE)
+def test_switch_pair_tail_mirror():
+    # a 1:ratio mirror from the study's diode, 375 uA in for 3 mA out
+    design = study.DESIGN
+    body = _subckt("switch_pair")
+    tails = [line for line in body.splitlines() if line.startswith("xtail")]
+    assert len(tails) == design["ratio"]
+    diode = {"w": f"{design['diode_w']:g}u", "l": f"{design['tail_l']:g}u", "ng": "4"}
+    assert _sizes(body, "xtd") == diode
+    assert all(dict(re.findall(r"(\w+)=([\w.]+)", line)) == diode for line in tails)
+    assert re.search(r"^Idiode vmix xd 375u$", body, re.MULTILINE)
 
 
 def test_every_band_and_point_is_written():
     text = DECK.read_text()
     for band in range(2 ** rec.RING.band_bits):
         for point in range(3):
-            assert f"wrdata tune_{band}_{point}.dat v(outp{band}{point})-v(outn{band}{point}) v(en) v(i{band}{point})" in text
-            assert re.search(rf"^xc{band}{point} en vt{point} ", text, re.MULTILINE)
+            copy = f"{band}{point}"
+            assert (f"wrdata tune_{band}_{point}.dat v(outp{copy})-v(outn{copy}) v(en) v(i{copy}) "
+                    f"v(lop{copy})-v(lon{copy}) v(lop{copy})+v(lon{copy}) v(d{copy})") in text
+            assert re.search(rf"^xc{copy} en vt{point} \w+ \w+ outp{copy} outn{copy} lop{copy} lon{copy} i{copy} d{copy} copy$",
+                             text, re.MULTILINE)
 
 
-def test_each_copy_has_its_own_supply_and_amplifier():
-    text = DECK.read_text()
-    body = text[text.index(".subckt copy"):text.index(".ends", text.index(".subckt copy"))]
+def test_each_copy_has_its_own_supplies_and_amplifier():
+    body = _subckt("copy")
     assert re.search(r"^Vdd vdd 0 ", body, re.MULTILINE)
+    assert re.search(r"^Vlo vlo 0 ", body, re.MULTILINE)
     assert re.search(r"^xamp vdd vrep vb replica_amp", body, re.MULTILINE)
-    assert re.search(r"^xring vdd 0 en vtune b0 b1 vb vrep outp outn ring", body, re.MULTILINE)
+    assert re.search(r"^xmix 0 lop lon switch_pair", body, re.MULTILINE)
+
+
+def test_ring_instance_follows_the_ports():
+    # the copy names the ring's ports in the record's order
+    body = _subckt("copy")
+    line = next(line for line in body.splitlines() if line.startswith("xring "))
+    wired = dict(zip(rec.RING.ports, line.split()[1:-1]))
+    assert len(line.split()) == len(rec.RING.ports) + 2
+    assert wired["VDD"] == "vdd" and wired["VDDLO"] == "vlo" and wired["VSS"] == "0"
+    assert (wired["outp"], wired["outn"], wired["lop"], wired["lon"]) == ("outp", "outn", "lop", "lon")
+    assert (wired["vb_osc"], wired["vrep"]) == ("vb", "vrep")

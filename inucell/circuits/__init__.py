@@ -103,6 +103,24 @@ def ring(record: rec.RingOscillator, name="ring"):
         module.add(dummy(d=vdd, g=neg[k], s=source, b=vss), name=f"m{stage}db")
         module.add(dummy_tail(d=source, g=vss, s=vss, b=vss), name=f"m{stage}dt")
 
+    # driver: first stage on stage 3, DC-coupled like a ring stage, then the switch gates' stage
+    driver = record.driver
+    first_p, first_n = module.add(h.Signal(name="dp")), module.add(h.Signal(name="dn"))
+    first_source, second_source = module.add(h.Signal(name="d3s")), module.add(h.Signal(name="d4s"))
+    module.add(dummy(d=first_n, g=module.outp, s=first_source, b=vss), name="m3da")
+    module.add(dummy(d=first_p, g=module.outn, s=first_source, b=vss), name="m3db")
+    module.add(dummy_tail(d=first_source, g=vbg, s=vss, b=vss), name="m3dt")
+    first_load = rppd(driver.first_load)
+    module.add(first_load(p=module.VDDLO, n=first_p, b=vss), name="r3dp")
+    module.add(first_load(p=module.VDDLO, n=first_n, b=vss), name="r3dn")
+    second = mos(driver.second_input)
+    module.add(second(d=module.lon, g=first_p, s=second_source, b=vss), name="m4a")
+    module.add(second(d=module.lop, g=first_n, s=second_source, b=vss), name="m4b")
+    module.add(mos(driver.second_tail)(d=second_source, g=vbg, s=vss, b=vss), name="m4t")
+    second_load = rppd(driver.second_load)
+    module.add(second_load(p=module.VDDLO, n=module.lop, b=vss), name="r4p")
+    module.add(second_load(p=module.VDDLO, n=module.lon, b=vss), name="r4n")
+
     # enable inverter and the tails' gate switch
     module.add(mos(record.inverter_p)(d=enb, g=module.en, s=vdd, b=vdd), name="minvp")
     module.add(mos(record.inverter_n)(d=enb, g=module.en, s=vss, b=vss), name="minvn")

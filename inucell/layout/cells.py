@@ -136,6 +136,7 @@ def dummyrow(layout, record, name="dummyrow"):
 
 
 RING_TRACK_PITCH = 1400
+CML_BAR_EXTRA = 200
 RING_BLOCK_GAP = 300
 RING_STAGE_ORDER = (1, 3, 2)
 RING_MARGIN = 3000
@@ -167,6 +168,12 @@ def _ring_stage_current_ma(record):
     return 700.0 / load_ohms
 
 
+def _driver_current_ma(record):
+    """The driver's current in mA, its tails taken at a ring tail's current for their width."""
+    driver = record.driver
+    return _ring_stage_current_ma(record) * (driver.first_tail.w + driver.second_tail.w) / record.tail.w
+
+
 class _Row:
     """Devices placed left to right at one y; pins collect for the channel."""
 
@@ -186,6 +193,35 @@ class _Row:
     def skip_to(self, x):
         self.x = max(self.x, x)
 
+    def cml(self, pair, tail, sides, source, gate="vbg"):
+        """A CML stage's pair sides and tail side by side. The stage's current would lose the
+        tail's few tenths of a volt of Vds in a channel track and its stacks of cuts, so the
+        pair's source bars are joined to the tail's drain on a Metal2 bar under the row instead.
+
+        sides holds the (drain, gate) nets of each pair side.
+        """
+        bars = []
+        for drain, input_net in sides:
+            xs = self.x + draw.STACK_OFFSET + draw.PAD // 2
+            pins, extent = draw.mos_device(self.canvas, pair, {"d": drain, "g": input_net, "s": source}, xs, self.y,
+                                           source_pin=False)
+            self.pins.extend(pins)
+            self.extents.append(extent)
+            self.x = extent.right + RING_BLOCK_GAP
+            bars.append(extent)
+        self.mos(tail, {"d": source, "g": gate, "s": "VSS"}, tied=True)
+        drain = next(pin for pin in reversed(self.pins) if pin[0] == source)
+        self.pins.remove(drain)
+        _, drain_x, drain_y = drain
+
+        # via arrays down to each source bar, one Metal2 bar along them, and a riser to the drain
+        bottom = bars[0].bottom
+        for extent in bars:
+            bar = pya.Box(extent.left + 55, bottom, extent.right - draw.PAD // 2 - draw.STACK_OFFSET, bottom + draw.BAR)
+            draw.via_array(self.canvas, bar, draw.METAL1, draw.METAL2)
+        self.canvas.box(draw.METAL2, bars[0].left + 55, bottom - CML_BAR_EXTRA, drain_x + 145, bottom + draw.BAR)
+        self.canvas.box(draw.METAL2, drain_x - 145, bottom - CML_BAR_EXTRA, drain_x + 145, drain_y)
+
 
 def _draw_ring(layout, record, name, channel_rows):
     canvas = Canvas(layout, name)
@@ -199,7 +235,8 @@ def _draw_ring(layout, record, name, channel_rows):
 
     # vertical plan, bottom up: bus, tails and capacitors, channel, pair groups, top band, strap
     y_bottom = VSS_BUS + BUS_CLEARANCE
-    bottom_top = y_bottom + max(nm(d.finger_w) for d in (record.tune, record.tail, record.driver_input)) + 600
+    low_devices = (record.tune, record.tail, record.driver_input, record.driver.second_input, record.driver.second_tail)
+    bottom_top = y_bottom + max(nm(d.finger_w) for d in low_devices) + 600
     y_channel = bottom_top + RING_ROW_GAP
     y_groups = y_channel + channel_rows * RING_TRACK_PITCH + RING_ROW_GAP
     group_y0 = y_groups - group_ring.bottom
@@ -208,14 +245,19 @@ def _draw_ring(layout, record, name, channel_rows):
     load_y = y_groups + group_ring.height() - load_high.top
     load_y_band = band_top - load_high.top
     total_ma = 3 * stage_ma + stage_ma / record.replica_ratio
+    driver_ma = _driver_current_ma(record)
     slices = {stage: RING_MARGIN + index * slice_width for index, stage in enumerate(RING_STAGE_ORDER)}
     right_edge = RING_MARGIN + 3 * slice_width
+    driver_x = right_edge
 
     pins, risers, vdd_pins = [], [], []
 
     # loads and pair groups in the loop order 1, 3, 2; each load has its node at the low pad
-    def load(node, x):
-        low, high = draw.rppd_pads(canvas, record.load, x + draw.STACK_OFFSET + draw.PAD // 2, load_y)
+    def load(node, x, body=record.load):
+        y = load_y
+        if body != record.load:
+            y = y_groups + group_ring.height() - _probe_load(layout, body)[1].top
+        low, high = draw.rppd_pads(canvas, body, x + draw.STACK_OFFSET + draw.PAD // 2, y)
         node_x = low.left - draw.STACK_OFFSET
         draw.jog(canvas, (node_x, (low.bottom + low.top) // 2), ((low.left + low.right) // 2, (low.bottom + low.top) // 2),
                  draw.METAL1, low.height())
@@ -235,6 +277,14 @@ def _draw_ring(layout, record, name, channel_rows):
         canvas.via_stack(ring.left + width // 2, ring.bottom + width // 2)
         pins.append(("VSS", ring.left + width // 2, ring.bottom + width // 2))
 
+    # driver loads right of the last group, first stage then second, on their own supply
+    ring_risers = len(risers)
+    x = driver_x
+    for node, body in (("dp", record.driver.first_load), ("dn", record.driver.first_load),
+                       ("lop", record.driver.second_load), ("lon", record.driver.second_load)):
+        x = load(node, x, body)
+    right_edge = max(right_edge, x)
+
     # bottom row: each stage's tail, its output nodes' capacitors and the driver copy
     bottom = _Row(canvas, y_bottom, RING_MARGIN, source_bus=VSS_BUS)
     for stage in RING_STAGE_ORDER:
@@ -253,9 +303,13 @@ def _draw_ring(layout, record, name, channel_rows):
                 bottom.mos(record.driver_input, {"d": "VDD", "g": node, "s": f"d{stage}s"})
             bottom.mos(record.driver_tail, {"d": f"d{stage}s", "g": "VSS", "s": "VSS"}, tied=True)
         else:
-            # the replica's tail sits on the bus beside the ring's tails, so it sees their ground
-            bottom.mos(record.replica_input, {"d": "vrep", "g": "VDD", "s": "repm"})
-            bottom.mos(record.replica_tail, {"d": "repm", "g": "vb_osc", "s": "VSS"}, tied=True)
+            bottom.cml(record.driver_input, record.driver_tail, (("dn", "outp"), ("dp", "outn")), "d3s")
+
+    # the replica's tail sits on the bus beside the ring's tails, so it sees their ground
+    bottom.skip_to(driver_x)
+    bottom.mos(record.replica_input, {"d": "vrep", "g": "VDD", "s": "repm"})
+    bottom.mos(record.replica_tail, {"d": "repm", "g": "vb_osc", "s": "VSS"}, tied=True)
+    bottom.cml(record.driver.second_input, record.driver.second_tail, (("lon", "dp"), ("lop", "dn")), "d4s")
     pins.extend(bottom.pins)
 
     # top band over the pair groups, clear of the loads' risers: enable logic over stage 1's
@@ -294,12 +348,13 @@ def _draw_ring(layout, record, name, channel_rows):
         (vdd_pins if net == "VDD" else pins).append((net, x, y))
 
     # channel between the bottom row and the pair groups
-    ports = [port for port in record.ports if port not in ("VDD", "VSS")]
+    ports = [port for port in record.ports if port not in ("VDD", "VSS", "VDDLO")]
     nets = ["VSS", "VDD", "vtune"] + [f"band{bit}" for bit in range(record.band_bits)]
     nets += ["en", "enb", "vb_osc", "vbg", "kickg", "kickm", "vrep", "repm"]
     nets += ["outp", "outn", "s1p", "s1n", "s2p", "s2n", "t1s", "t2s", "t3s", "d1s", "d2s"]
+    nets += ["dp", "dn", "d3s", "lop", "lon", "d4s"]
     nets = [net for net in nets if any(pin[0] == net for pin in pins)]
-    partners = {"outn": "outp", "s1n": "s1p", "s2n": "s2p"}
+    partners = {"outn": "outp", "s1n": "s1p", "s2n": "s2p", "dn": "dp", "lon": "lop"}
     vss_x, vdd_x = RING_MARGIN // 3, 2 * RING_MARGIN // 3
     reach = {"VSS": (vss_x - 300, vss_x + 300), "VDD": (vdd_x - 300, vdd_x + 300)}
     options = dict(reach=reach, partners=partners, pitch=RING_TRACK_PITCH, two_layers=True, y_high=y_band - 650)
@@ -308,18 +363,24 @@ def _draw_ring(layout, record, name, channel_rows):
         return canvas, rows
     tracks = draw.route(canvas, pins, nets, y_channel, ports=ports, **options)
 
-    # VDD strap over the top band
-    strap_y = band_top + STRAP_CLEARANCE + draw.strap_width(total_ma, (right_edge - vdd_x + 300) / 1000,
-                                                            SUPPLY_DROP_MV, draw.METAL3) // 2
-    (vdd_strap, *_), width = draw.strap(canvas, (vdd_x - 300, strap_y), (right_edge, strap_y), total_ma,
+    # VDD strap over the top band, and the driver's VDDLO strap beside it
+    ring_end = driver_x - RING_GROUP_GAP
+    widths = [draw.strap_width(total_ma, (ring_end - vdd_x + 300) / 1000, SUPPLY_DROP_MV, draw.METAL3),
+              draw.strap_width(driver_ma, (right_edge - driver_x) / 1000, SUPPLY_DROP_MV, draw.METAL3)]
+    strap_y = band_top + STRAP_CLEARANCE + max(widths) // 2
+    (vdd_strap, *_), width = draw.strap(canvas, (vdd_x - 300, strap_y), (ring_end, strap_y), total_ma,
                                         SUPPLY_DROP_MV, metals=(draw.METAL3, draw.METAL4))
-    for pad in risers:
-        riser = pya.Box(pad.left, pad.bottom, pad.right, vdd_strap.top)
+    (driver_strap, *_), _ = draw.strap(canvas, (driver_x, strap_y), (right_edge, strap_y), driver_ma,
+                                       SUPPLY_DROP_MV, metals=(draw.METAL3, draw.METAL4))
+    for index, pad in enumerate(risers):
+        strap = vdd_strap if index < ring_risers else driver_strap
+        riser = pya.Box(pad.left, pad.bottom, pad.right, strap.top)
         canvas.box(draw.METAL1, riser.left, riser.bottom, riser.right, riser.top)
-        draw.via_array(canvas, pya.Box(riser.left, vdd_strap.bottom, riser.right, vdd_strap.top), draw.METAL1, draw.METAL3)
+        draw.via_array(canvas, pya.Box(riser.left, strap.bottom, riser.right, strap.top), draw.METAL1, draw.METAL3)
     for _, x, y in vdd_pins:
         canvas.box(draw.METAL3, x - draw.STUB // 2, y, x + draw.STUB // 2, vdd_strap.bottom + 10)
     canvas.label(draw.METAL3, "VDD", (vdd_strap.left + vdd_strap.right) // 2, strap_y)
+    canvas.label(draw.METAL3, "VDDLO", (driver_strap.left + driver_strap.right) // 2, strap_y)
 
     # VDD track up to the strap on Metal4, over the tracks above it
     vdd_y = (tracks["VDD"].bottom + tracks["VDD"].top) // 2

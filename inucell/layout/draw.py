@@ -225,14 +225,15 @@ def jog(canvas, start, end, metal, width, corner="horizontal first"):
 NWELL_MARGIN = 320
 
 
-def mos_device(canvas, record, nets, x=0, y=0, dummy=False, source_bus=None):
+def mos_device(canvas, record, nets, x=0, y=0, dummy=False, source_bus=None, source_pin=True):
     """One kit transistor with its gate strap, source bar and drain bar.
 
     nets maps d, g, s to net names. The source stub sits left of the device and the gate stub
     right of it, so that three Metal3 stubs fit even a single finger. With source_bus (a y in nm
     below the device) the source bar drops on Metal1 to that bus instead of taking a stub, so
-    that a supply current passes no single cut. A PMOS gets an NWell over its whole block; its
-    tie is the caller's.
+    that a supply current passes no single cut. Without source_pin the source bar takes no stub
+    either, and the caller joins it. A PMOS gets an NWell over its whole block; its tie is the
+    caller's.
     """
     params = {"w": f"{record.w}u", "l": f"{record.l}u", "ng": record.fingers}
     device = canvas.pcell("pmos" if record.is_pmos else "nmos", params, x, y)
@@ -289,10 +290,10 @@ def mos_device(canvas, record, nets, x=0, y=0, dummy=False, source_bus=None):
     canvas.via_stack(gate_x, contact_y)
     canvas.cut_pair(METAL2, drain_stub, drain_y)
     pins = [(nets["g"], gate_x, contact_y), (nets["d"], drain_stub, drain_y)]
-    if source_bus is None:
+    if source_bus is None and source_pin:
         canvas.via_stack(source_x, (bar_y0 + bar_y1) // 2)
         pins.insert(0, (nets["s"], source_x, (bar_y0 + bar_y1) // 2))
-    else:
+    elif source_bus is not None:
         canvas.box(METAL1, source_x - 145, source_bus, sources[-1].right, bar_y1)
     extent = pya.Box(source_x - PAD // 2, bar_y0, gate_x + PAD // 2, strap_y1)
     if record.is_pmos:

@@ -165,6 +165,46 @@ def supply_current(time, isupply, t_start, t_stop):
     return mean_ma
 
 
+def window_mean(time, values, t_start, t_stop):
+    """Time-weighted mean of values over the middle half of the pulse window."""
+    keep = middle_half(time, t_start, t_stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two samples in the middle half of the pulse")
+    time, values = time[keep], values[keep]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("waveform contains NaN or infinite values")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+
+def peak_to_peak(time, values, t_start, t_stop):
+    """Largest minus least value over the middle half of the pulse window."""
+    keep = middle_half(time, t_start, t_stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two samples in the middle half of the pulse")
+    if not np.all(np.isfinite(values[keep])):
+        raise MeasureError("waveform contains NaN or infinite values")
+    return float(np.ptp(values[keep]))
+
+
+def at_target(frequencies_ghz, values, target_ghz=TARGET_GHZ):
+    """A figure at the target frequency, interpolated between the two vtune points around it.
+
+    None when the frequencies do not rise with vtune or do not bracket the target.
+    """
+    if len(frequencies_ghz) != len(values) or len(values) < 2:
+        raise MeasureError("interpolation needs a value at each of two or more points")
+    if not all(np.isfinite(frequencies_ghz)) or not all(np.isfinite(values)):
+        raise MeasureError("interpolation needs finite frequencies and values")
+    if not all(low < high for low, high in zip(frequencies_ghz, frequencies_ghz[1:])):
+        return None
+    for k in range(len(values) - 1):
+        low, high = frequencies_ghz[k], frequencies_ghz[k + 1]
+        if low <= target_ghz <= high:
+            share = (target_ghz - low) / (high - low)
+            return values[k] + share * (values[k + 1] - values[k])
+    return None
+
+
 def fmin_note(frequencies_ghz):
     """Reason why fmin cannot be given, or None when it can."""
     stopped = [str(k) for k, value in enumerate(frequencies_ghz) if value <= 0]
