@@ -24,7 +24,7 @@ First and second rounds
      - The ring cannot slew the switch pair's 170 to 235 fF a gate, so the swing is 92 to 145 mVpp.
      - high
      - CML driver between ring and mixer, dummy driver inputs on the other stages.
-     - Dummy driver inputs are in ``ring`` and the tune bench loads the outputs with a driver input copy. The driver is not built yet.
+     - The two-stage driver is drawn in ``ring`` with copies of its first stage on stages 1 and 2. The tune bench loads it with a transistor copy of the 200 um switch pair: 318 mVpp on the gates at 4.0 GHz at the slow corner, 541 at tt (doc/ring.rst, commit 6bc4189). The mixer's output swing belongs to the pulse bench, not built yet.
    * - 3
      - PMOS-load tuning reverses the sense, and at the fast corner the stage gain falls to 0.9 to 1.7.
      - high
@@ -54,7 +54,7 @@ First and second rounds
      - A decaying ring reads as oscillating, and a dead ring's 0 passes a lone max.
      - medium
      - Amplitude floor on counted half-cycles, ``fmin_ghz`` only for a rising, live ring.
-     - tests/test_measure_tune.py (decaying, dead and reversed stand-ins).
+     - tests/test_measure_tune.py (decaying, dead and reversed stand-ins). The start-up measurement gives no figure for a settled amplitude under 100 mV or a fitted decay over 2% a cycle (tests/test_measure_startup.py, a ring losing 4% a cycle and one that dies within the pulse).
    * - 9
      - The sidelobe figure was ill-defined for smooth envelopes and the wide code.
      - medium
@@ -74,7 +74,7 @@ First and second rounds
      - One CML buffer gives 136 mVpp on the switch gates at the slow corner.
      - high
      - Two-stage CML driver with the gate common mode at 0.9 V or more.
-     - not built yet
+     - Drawn in ``ring`` on its own ``VDDLO``, DC-coupled, the gate common mode set by the second stage's loads: 0.904 V or more in a pulse at every corner and crossing run, 318 mVpp at slow, 3.11 mA at tt (doc/ring.rst).
    * - 13
      - The preamplifier's 62 ps lag is a fixed delay and gives +2.3% on the ratio.
      - high
@@ -147,7 +147,7 @@ Review of the first drawn ring
      - The first ring drew 9.4 mA, 56 pJ of the 50 pJ stretch row.
      - high
      - A design target of 3 mA at tt for the three stages.
-     - The redrawn ring draws 4.37 mA at tt with its replica (``ring_ma``), about 4.2 mA in the stages; the target is open in the list, and doc/energy.rst carries the corrected table (68.3 pJ with the plan's other lines).
+     - The redrawn ring draws 4.36 mA at tt with its replica (``ring_ma``), about 4.2 mA in the stages, and its driver 3.11 mA; the target is open in the list, and doc/energy.rst carries the corrected table (63.0 pJ with the plan's other lines).
    * - 21
      - CI no longer closes with resistance extracted.
      - high
@@ -157,12 +157,12 @@ Review of the first drawn ring
      - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
      - high
      - Tails gated at their gates; the driver's first stage a DC-coupled quarter of a ring stage at the same current density.
-     - Headroom table in doc/ring.rst from ``studies/ring_gain.py``: the pair stands, but the tails work in triode at slow and ss, -40 C (tail Vds 0.15 V and 0.09 V under Vdsat), open in the list. The driver is not built.
+     - Headroom tables in doc/ring.rst from ``studies/ring_gain.py`` and ``studies/driver_headroom.py``: the pairs stand, but the tails work in triode at slow and ss, -40 C (ring tail Vds 0.15 V and 0.09 V, driver's first stage 0.08 V and 0.05 V, under Vdsat), open in the list. The driver's first stage is the DC-coupled quarter-stage pair with a tail three times a quarter, for swing.
    * - 23
      - The energy table could not reach 50 pJ with the plan's own driver.
      - medium
      - Driver at 4 mA, idle driver copies, replica at an eighth.
-     - Copies drawn with their tails held off and the replica at an eighth of a stage (``RingOscillator.replica_input`` and ``replica_tail``, tested in ``tests/test_records.py``); doc/energy.rst.
+     - Copies drawn with their tails held off and the replica at an eighth of a stage (``RingOscillator.replica_input`` and ``replica_tail``, tested in ``tests/test_records.py``). The driver draws 3.11 mA at tt, under the plan's 4 mA; doc/energy.rst.
    * - 24
      - The resistor string's ratio row is blind with capacitance-only extraction.
      - medium
@@ -172,7 +172,7 @@ Review of the first drawn ring
      - The 80% hold rule depends on the window.
      - medium
      - A fitted log decay of at most 2% a cycle, with a fixed window.
-     - ``tests/test_measure_tune.py``: 1.8% and 2.2% a cycle fall on each side, a steady and a growing ring read their frequency. The start-up bench is not built.
+     - ``tests/test_measure_tune.py``: 1.8% and 2.2% a cycle fall on each side, a steady and a growing ring read their frequency. The start-up bench applies the same fit to its last quarter (``tests/test_measure_startup.py``: 1.9% and 2.1% a cycle on each side); its window is the fixed 5 ns pulse.
    * - draw
      - A stage-2 tuning capacitor removed from the first ring still passed both tuning rows.
      - medium

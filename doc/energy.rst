@@ -9,9 +9,9 @@ part is drawn.
 Ring
 ----
 
-The tune bench prints ``ring_ma``, the supply current of the picked band's middle copy averaged
-over the measured window. At tt it is 4.367 mA (``signoff run signoff/pulsegen.toml`` at commit
-e9311a6). The copy's supply feeds the three stages, the replica and the enable logic, which draws
+The tune bench prints ``ring_ma``, the ``VDD`` current of the picked band's middle copy averaged
+over the measured window. At tt it is 4.359 mA (``signoff sim signoff/pulsegen.toml tune --corner
+tt`` at commit 6bc4189; it was 4.367 mA at commit e9311a6, before the driver). The copy's supply feeds the three stages, the replica and the enable logic, which draws
 no static current. Two other figures agree with it: the operating point of the extracted ring at
 balance gives 4.30 mA (``studies/ring_supply.py``, same layout), and the sum of three stage tails
 at 1.39 mA each (the schematic stage at balance in ``studies/ring_gain.py``) and the replica at an
@@ -28,19 +28,32 @@ only while ``en`` is high, taken as 5 ns for the narrow code, as in the architec
      - measured
    * - ring stages
      - 3 mA for 5 ns, 18.0 pJ
-     - 4.17 mA for 5 ns, 25.0 pJ
+     - 4.16 mA for 5 ns, 25.0 pJ
    * - ``vb_osc`` replica, always on
      - 125 uA for 25 ns, 3.8 pJ
      - 0.20 mA for 25 ns, 6.1 pJ
+   * - driver, two CML stages
+     - 1 mA and 3 mA for 5 ns, 24.0 pJ
+     - 3.11 mA for 5 ns, 18.7 pJ
    * - driver-input copies on stages 1 and 2
      - 0 pJ
      - 0 pJ (tails held off)
 
+Driver
+------
+
+The driver draws from its own port, ``VDDLO``, and the tune bench prints its current as
+``driver_ma`` (picked band's middle copy, over the measured window): 3.11 mA at tt, 2.41 mA at
+slow and 3.86 mA at fast (same runs). The first stage takes about 0.8 mA of it at tt and the
+second about 2.3 mA (``studies/driver_headroom.py`` at balance). It is on for the same 5 ns as the
+ring.
+
 Total
 -----
 
-With the ring's two measured lines in place of the plan's, the architecture's table totals
-59 - 18.0 - 3.8 + 25.0 + 6.1 = 68.3 pJ, against the stretch row's 50 pJ. The other lines (current
-reference, integrators, comparator, driver at 1 mA and 3 mA, mixer, logic) are still the plan's
+With the ring's and the driver's measured lines in place of the plan's, the architecture's table
+totals 59 - 18.0 - 3.8 - 24.0 + 25.0 + 6.1 + 18.7 = 63.0 pJ, against the stretch row's 50 pJ. Ring
+and driver together draw 7.3 mA at tt, against the 5.5 mA at which the plan reaches the row. The
+other lines (current reference, integrators, comparator, mixer, logic) are still the plan's
 estimates, because those parts are not drawn. The stretch row gates nothing, and the ring's
 current target of 3 mA stands open in the list with the reason in doc/ring.rst.

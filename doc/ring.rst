@@ -4,7 +4,8 @@ Ring oscillator
 The ring is the pulse generator's carrier source: a gated three-stage differential CML ring
 whose frequency is set by ``vtune`` and a 2-bit coarse band code. Its plan is in the
 architecture, section "Ring oscillator", and design-review findings 3, 8, 15 and 17 to 25 bear on
-it. This report covers the second drawing, made for wire resistance in the extraction.
+it, and findings 2, 12, 22 and 23 bear on its driver. This report covers the second drawing,
+made for wire resistance in the extraction, with the driver of the mixer's switch pair.
 
 Circuit
 -------
@@ -102,22 +103,32 @@ Sizes
 Layout
 ------
 
-The ring is one block of 119.96 um x 65.70 um (7881 um2). The three pair groups sit side by side
-in the loop order 1, 3, 2, each with its two loads at its left, over a channel at a 1.4 um pitch.
-Under the channel, each stage's tail, its output nodes' tuning and bank capacitors and (stages 1
-and 2) the driver copy lie beneath its pair group, with the kick devices at stage 1 and the
-replica's pair finger and tail at stage 3. The enable logic and the replica's eight loads lie in
-a band over the pair groups. Tracks are Metal3. Stubs from the pair groups and loads run down on
-Metal2, which leaves a drain a single landing of two cuts, and stubs from the row under the
-channel and from the band run on Metal4, so stubs from both sides pass each other. Every landing
-and stack has two cuts, because one cut is 9 ohm in Magic's extraction.
+The ring is one block of 157.64 um x 68.07 um (10730 um2) with its driver. The three pair groups
+sit side by side in the loop order 1, 3, 2, each with its two loads at its left, over a channel
+at a 1.4 um pitch. Under the channel, each stage's tail, its output nodes' tuning and bank
+capacitors and the driver's first stage (stage 3) or its copy (stages 1 and 2) lie beneath its
+pair group, with the kick devices at stage 1. The driver's four loads stand right of stage 2's
+group, and the replica's pair finger and tail and the driver's second stage lie under them. The
+enable logic and the replica's eight loads lie in a band over the pair groups. Tracks are
+Metal3. Stubs from the pair groups and loads run down on Metal2, which leaves a drain a single
+landing of two cuts, and stubs from the row under the channel and from the band run on Metal4,
+so stubs from both sides pass each other. Every landing and stack has two cuts, because one cut
+is 9 ohm in Magic's extraction.
 
-The VDD strap runs over the band on Metal3, 3.1 um wide, sized by ``draw.strap`` for the three
-stages' and the replica's design current within 10 mV, and every load rises to it on Metal1 with
-a via array. Each tail's source bar drops on Metal1 straight onto the VSS bus along the bottom,
-Metal1 to Metal3 joined by via arrays, which runs into the outer guard ring. The replica's tail
-sits on the same bus: in a first placement in the band, its ground came up through the channel
-and rose 9 mV at tt while the ring's tails rose 3 mV.
+In each live driver stage the pair's source bars are joined to the tail's drain by a Metal2 bar
+under the row, with via arrays onto the source bars, and not through the channel. The tails work
+with 0.05 V to 0.15 V of Vds at 1.08 V, and in the first drawing the second stage's common source
+ran through a channel track and four stacks of cuts: with the resistors of that net and of the
+first stage's shorted in the extracted netlist, the driver drew 2.40 mA instead of 2.13 mA at
+slow and the gates swung 320 mVpp instead of 248 mVpp at the top of band 3.
+
+The VDD strap runs over the band on Metal3, sized by ``draw.strap`` for the three stages' and
+the replica's design current within 10 mV, and every ring load rises to it on Metal1 with a via
+array. The driver's loads rise the same way to the ``VDDLO`` strap, which continues the VDD strap
+on the right, 1 um apart. Each tail's source bar drops on Metal1 straight onto the VSS bus along
+the bottom, Metal1 to Metal3 joined by via arrays, which runs into the outer guard ring. The
+replica's tail sits on the same bus: in a first placement in the band, its ground came up
+through the channel and rose 9 mV at tt while the ring's tails rose 3 mV.
 
 Supply drop
 ^^^^^^^^^^^
@@ -125,8 +136,8 @@ Supply drop
 ``python3 studies/ring_supply.py build/extracted/ring.spice`` takes a DC operating point of the
 extracted ring (``signoff extract signoff/pulsegen.toml ring``, with resistance) at balance with
 ``en`` high and the replica amplifier closing the bias, and reports the largest drop over every
-piece of VDD and the largest rise over every piece of VSS. Run at commit e9311a6 with the final
-layout:
+piece of ``VDD`` and of ``VDDLO`` and the largest rise over every piece of VSS. Run at commit
+6bc4189:
 
 .. list-table::
    :header-rows: 1
@@ -135,20 +146,30 @@ layout:
      - VDD drop
      - VSS rise
      - ring current
+     - VDDLO drop
+     - driver current
    * - tt
-     - 6.5 mV
-     - 2.8 mV
+     - 6.4 mV
+     - 3.5 mV
      - 4.30 mA
+     - 6.0 mV
+     - 2.96 mA
    * - slow
      - 5.5 mV
-     - 2.4 mV
+     - 2.9 mV
      - 3.67 mA
+     - 4.5 mV
+     - 2.36 mA
    * - fast
      - 7.4 mV
-     - 3.2 mV
-     - 4.92 mA
+     - 4.0 mV
+     - 4.93 mA
+     - 7.5 mV
+     - 3.69 mA
 
-Both stay within the 10 mV of the architecture at each corner.
+Every drop stays within the 10 mV of the architecture at each corner. The driver's current at
+balance is under its current in a pulse (3.11 mA at tt in the tune bench), because at balance
+neither driver stage is switched hard.
 
 Node wiring
 ^^^^^^^^^^^
@@ -161,25 +182,28 @@ a piece of each node, on the same netlist:
 
    * - node
      - wiring
-     - to VSS
      - largest couplings
    * - ``s1p``, ``s1n``
-     - 44.0 fF, 41.1 fF
-     - 14.9 fF, 13.9 fF
-     - ``outp`` 4.6 fF, ``t1s`` 4.3 fF
+     - 45.9 fF, 43.1 fF
+     - VSS 15 fF, ``outp`` 5 fF, ``t1s`` 4 fF
    * - ``s2p``, ``s2n``
-     - 34.5 fF, 33.2 fF
-     - 12.3 fF, 12.6 fF
-     - ``t2s`` 4.8 fF, ``outn`` 2.9 fF
+     - 38.6 fF, 36.5 fF
+     - VSS 12 fF, ``t2s`` 5 fF
    * - ``outp``, ``outn``
-     - 34.6 fF, 34.8 fF
-     - 11.9 fF, 11.8 fF
-     - ``s1p`` 4.6 fF, ``t3s`` 4.3 fF
+     - 39.5 fF, 38.9 fF
+     - VSS 13 fF, ``s1p`` 5 fF, ``t3s`` 4 fF
+   * - ``dp``, ``dn`` (driver, first stage)
+     - 13.1 fF, 13.5 fF
+     -
+   * - ``lop``, ``lon`` (driver outputs)
+     - 10.3 fF, 8.9 fF
+     -
 
-The target of 20 fF a node is not met. ``s1p`` and ``s1n`` carry the long hop from stage 1's
-group to stage 2's at the far end of the row. About a third of every node's wiring is to VSS and
-a quarter is to its own stage's common source and to its input, which the pair group's drain
-bar, gate strap and stubs hold close together.
+The target of 20 fF a ring node is not met. ``s1p`` and ``s1n`` carry the long hop from stage 1's
+group to stage 2's at the far end of the row, and ``outp`` and ``outn`` gained about 5 fF with
+the driver's live first stage. About a third of every node's wiring is to VSS and a quarter is to
+its own stage's common source and to its input. ``s1p`` also carries the kick's drain, which is
+not in the wiring figure.
 
 Headroom
 ^^^^^^^^
@@ -247,6 +271,76 @@ Stage gain (``python3 studies/ring_gain.py``, schematic): tt 2.55, slow 2.12, fa
 125 C with bcs passives 1.98, ff at 125 C and 1.08 V 2.23, ss at -40 C 2.35, ff at -40 C with wcs
 passives 2.92.
 
+The driver's stacks at balance (``python3 studies/driver_headroom.py``, schematic, the first
+stage's inputs at the ring's output common mode, VDD - 0.35 V, and the second stage's on the
+first stage's outputs; commit 6bc4189):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first stage Vgs
+     - its tail Vds
+     - its current
+     - second stage input
+     - its tail Vds
+     - its current
+     - switch gates
+   * - slow
+     - 0.648 V
+     - 0.082 V
+     - 0.53 mA
+     - 0.834 V
+     - 0.141 V
+     - 2.13 mA
+     - 0.919 V
+   * - ss, 1.08 V, -40 C, wcs
+     - 0.680 V
+     - 0.050 V
+     - 0.39 mA
+     - 0.901 V
+     - 0.138 V
+     - 2.26 mA
+     - 0.910 V
+   * - ss, 1.08 V, 125 C, bcs
+     - 0.656 V
+     - 0.074 V
+     - 0.57 mA
+     - 0.859 V
+     - 0.139 V
+     - 2.53 mA
+     - 0.920 V
+   * - ff, 1.08 V, 125 C
+     - 0.595 V
+     - 0.135 V
+     - 0.77 mA
+     - 0.755 V
+     - 0.162 V
+     - 2.33 mA
+     - 0.918 V
+   * - tt
+     - 0.700 V
+     - 0.150 V
+     - 0.83 mA
+     - 0.853 V
+     - 0.167 V
+     - 2.34 mA
+     - 1.038 V
+   * - fast
+     - 0.721 V
+     - 0.249 V
+     - 1.09 mA
+     - 0.907 V
+     - 0.222 V
+     - 2.76 mA
+     - 1.145 V
+
+Both tails work in triode at 1.08 V (their Vdsat is 0.33 V to 0.42 V), as the ring's do. The
+first stage's tail, at three times a ring tail's density on its quarter-stage pair, is left
+0.05 V at ss, -40 C, where it carries 0.39 mA against 0.53 mA at slow. The switch gates' common
+mode stays at 0.91 V or more at every corner and crossing at balance, and 0.904 V or more in a
+pulse (``gate_cm_v`` below).
+
 Attempts
 --------
 
@@ -300,15 +394,106 @@ few millivolts (the kick was taken). Their figures are not reported here.
        in the band
      - 115 um x 65 um, node wiring 34 to 45 fF, every corner held; then the replica's pair finger
        and tail moved to the ground bus (120 um x 66 um): the layout signed off below
+   * - 15: the driver added (below), the kick's two devices widened from 4 um to 8 um
+     - start-up at slow 3.37 cycles with the 4 um kick, 1.53 with 8 um (``benches/startup.py``
+       at band 3, ``vtune`` 0.384 V); a 40 um tail gate switch instead gave 3.45, so the kick's
+       strength, not the tails' gate, set the start; the layout signed off below
+
+Driver attempts
+^^^^^^^^^^^^^^^
+
+The driver was sized first with ``studies/ring_driver.py``: a schematic driver and the switch
+pair copy on the extracted ring of commit 86d9469, which had no driver, at the slow corner, band 3
+and middle ``vtune`` (4.27 GHz). The figures are the gate swing peak to peak over the middle half
+of the pulse, the gates' common mode and the two stages' currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 18 12 25
+
+   * - driver
+     - gate swing
+     - gate CM
+     - currents
+   * - quarter-stage first stage (3 um tail, 1 um x 2.8 um loads), 24 um second stage with an
+       18 um tail on 3 um x 1.4 um loads
+     - 248 mVpp
+     - 0.914 V
+     - 0.33 + 2.12 mA
+   * - as above, loads 1 um x 2.0 um (A), second pair 16 um (B), 24 um second tail (C) or 32 um
+       second pair (D)
+     - 215, 228, 277, 248 mVpp
+     - 0.874 V to 0.929 V
+     - 2.25 to 2.96 mA
+   * - first tail 4.5 um, loads 1 um x 3.6 um
+     - 302 mVpp
+     - 0.937 V
+     - 0.44 + 1.83 mA
+   * - as above, second loads 3.5 um x 1.6 um and a 24 um second tail
+     - 356 mVpp
+     - 0.887 V
+     - 0.44 + 2.19 mA
+   * - first tail 6 um, loads 1 um x 3.6 um, second tail 24 um on 3.5 um x 1.6 um loads
+     - 347 mVpp
+     - 0.931 V
+     - 0.53 + 1.97 mA
+
+The last was drawn. Drawn in the cell, it gave 237 mVpp at 4.0 GHz at slow in the tune bench's
+copy (interpolated between band 3's points) at 2.13 mA, because the stages' common sources ran
+through the channel. With the Metal2 source bars (layout, above) it gave 297 mVpp at 2.36 mA.
+The further attempts were drawn, extracted and run with ``studies/ring_extracted.py`` at slow,
+band 3; swings are at 4.0 GHz, currents are the driver's at the middle point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 22 23
+
+   * - change from the drawn driver
+     - gate swing
+     - driver current
+   * - second tail 32 um on 4.5 um x 1.6 um loads
+     - 294 mVpp
+     - 2.68 mA
+   * - first tail 9 um on 1 um x 3.0 um loads
+     - 314 mVpp
+     - 2.41 mA
+   * - both of the above
+     - 311 mVpp
+     - 2.70 mA
+   * - second pair 32 um, second tail 32 um on 4.5 um x 1.6 um loads
+     - 299 mVpp
+     - 2.95 mA
+   * - first tail 12 um on 1 um x 2.6 um loads
+     - 317 mVpp
+     - 2.50 mA
+   * - first tail 9 um on 1 um x 3.4 um loads
+     - 304 mVpp
+     - 2.23 mA
+   * - first tail 12 um on 1 um x 3.0 um loads
+     - 304 mVpp
+     - 2.29 mA
+   * - first tail 9 um on 1 um x 3.0 um loads, second loads 3.5 um x 1.7 um
+     - 320 mVpp
+     - 2.41 mA
+
+The first tail of 9 um on 1 um x 3.0 um loads was taken. The last row swings 6 mV more, but its
+gates' common mode at balance is 0.901 V at ss, -40 C (``studies/driver_headroom.py``), against
+0.910 V for the one taken. The driver's first stage limits the swing: its loads and the second
+stage's 24 um input put a pole near 3 GHz, and more current in it helped more than any change to
+the second stage. A larger first-stage pair would load the ring's nodes, which hold 4.0 GHz with
+only 5.2% to 5.8% to spare at the three corners.
+
 
 Figures after extraction
 ------------------------
 
-From ``signoff run signoff/pulsegen.toml`` at commit e9311a6 (``build/signoff/pulsegen/spec``)
-and, for the crossings, ``signoff sim signoff/crossings.toml tune -j 4 --corner
-ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings`` at the same commit,
-outside CI. Both extract the ring with wire resistance. ``ring_ma`` is the picked band's middle
-copy's supply current over the measured window, the replica included.
+The three corners are from ``signoff sim signoff/pulsegen.toml tune`` and ``startup`` at commit
+6bc4189, one run for each bench and corner; the crossings from ``signoff sim
+signoff/crossings.toml tune --corner NAME`` at the same commit, outside CI. Every run extracts the
+ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the picked band's middle copy's
+currents from ``VDD`` (replica included) and ``VDDLO``; ``gate_mvpp`` and ``gate_cm_v`` are the
+switch gates' differential swing and common mode at 4.0 GHz. The start-up bench was not run at
+the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -322,76 +507,137 @@ copy's supply current over the measured window, the replica included.
      - four bands
      - amplitude
      - ring_ma
+     - driver_ma
+     - gate_mvpp
+     - gate_cm_v
+     - startup cycles
    * - tt
-     - 1
-     - 3.691
-     - 4.245
-     - 6.1%
-     - 1.150
-     - 1.349
-     - 300 to 306 mV
-     - 4.367
+     - 2
+     - 3.802
+     - 4.389
+     - 5.2%
+     - 1.155
+     - 1.340
+     - 296 to 303 mV
+     - 4.359
+     - 3.110
+     - 541
+     - 1.018
+     - 1.41
    * - slow
      - 3
-     - 3.788
-     - 4.340
-     - 5.6%
-     - 1.146
-     - 1.310
-     - 226 to 238 mV
-     - 3.726
+     - 3.703
+     - 4.234
+     - 5.8%
+     - 1.143
+     - 1.306
+     - 225 to 237 mV
+     - 3.722
+     - 2.413
+     - 318
+     - 0.924
+     - 1.56
    * - fast
      - 0
-     - 3.710
-     - 4.286
-     - 7.1%
-     - 1.155
-     - 1.378
-     - 328 to 332 mV
-     - 4.971
+     - 3.655
+     - 4.211
+     - 5.3%
+     - 1.152
+     - 1.369
+     - 320 to 324 mV
+     - 4.958
+     - 3.860
+     - 677
+     - 1.110
+     - 1.29
    * - ss, -40 C, 1.08 V, wcs
      - 3
-     - 3.679
-     - 4.243
-     - 6.1%
-     - 1.153
-     - 1.327
-     - 298 to 303 mV
-     - 3.526
+     - 3.619
+     - 4.158
+     - 3.9%
+     - 1.149
+     - 1.320
+     - 293 to 300 mV
+     - 3.517
+     - 2.313
+     - 436
+     - 0.930
+     - not run
    * - ff, 125 C, 1.08 V, typical
-     - 1
-     - 3.687
-     - 4.208
-     - 5.2%
-     - 1.141
-     - 1.331
-     - 231 to 241 mV
-     - 4.384
-   * - ss, 125 C, 1.08 V, bcs
-     - 0
-     - 3.767
-     - 4.240
-     - 6.0%
-     - 1.125
-     - 1.306
-     - 157 to 169 mV
-     - 4.245
-   * - ff, -40 C, 1.32 V, wcs
      - 2
-     - 3.624
-     - 4.267
-     - 6.7%
-     - 1.177
-     - 1.388
-     - 331 to 336 mV
-     - 4.265
+     - 3.786
+     - 4.342
+     - 5.7%
+     - 1.147
+     - 1.326
+     - 230 to 241 mV
+     - 4.381
+     - 2.959
+     - 372
+     - 0.904
+     - not run
+   * - ss, 125 C, 1.08 V, bcs
+@SSB@
+   * - ff, -40 C, 1.32 V, wcs
+@FFC@
 
-The locked rows osc_fmin_ghz (at most 4.0) and osc_fmax_ghz (at least 4.0) are met at the three
-corners with wire resistance extracted, and 4.0 GHz lies inside the picked band with 5% or more
-to spare at every corner and crossing. Every counted point holds its amplitude: the fitted decay
-is -1.4% to -0.1% a cycle, that is, the rings still grow slightly in the window. The tune bench's
-copy and one ring alone in the same deck read the same frequency (band 1, middle ``vtune``, tt,
-schematic netlist; ``tests/test_tune_copies.py``), within its 0.3% limit.
+The locked rows osc_fmin_ghz (at most 4.0), osc_fmax_ghz (at least 4.0) and startup_cycles (at
+most 3.0) are met at the three corners with wire resistance extracted. 4.0 GHz lies inside the
+picked band with 5% or more to spare at the three corners, but with only 3.9% at ss, -40 C,
+1.08 V, where the highest band no longer reaches 4.2 GHz: the driver's live first stage and its
+wiring slowed the ring by about 2% there. Every counted point holds its amplitude (fitted decay
+-0.3% to +0.4% a cycle). The switch gates swing 318 mVpp at 4.0 GHz at the slow corner, over the
+design target of 300 mVpp, and their common mode stays at 0.904 V or more.
+
+Start-up at the three corners, from the start-up bench's own search (the band agrees with the tune
+bench's at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, vtune
+     - carrier
+     - settled amplitude
+     - cycles_to_90pct
+     - envelope's count
+   * - tt
+     - 2, 0.372 V
+     - 3.871 GHz
+     - 298 mV
+     - 1.413
+     - 1.309
+   * - slow
+     - 3, 0.436 V
+     - 3.933 GHz
+     - 229 mV
+     - 1.561
+     - 1.403
+   * - fast
+     - 0, 0.642 V
+     - 3.980 GHz
+     - 323 mV
+     - 1.294
+     - 1.166
+
+The carrier of the 5 ns start-up run reads 0.5% to 3.2% under 4.0 GHz, although ``vtune`` was set
+for 4.0 GHz from the tune bench's points. The tune bench measures the middle half of a 2.8 ns
+pulse and the start-up bench the last quarter of a 5 ns pulse, so the ring runs slightly slower
+later in the pulse. The figure is in the start-up run's own settled periods, so this does not
+move it. The count read off the analytic-signal envelope (an FFT of the pulse) is 0.10 to 0.16
+cycles earlier at every corner, within the -0.1 to +0.6 cycle that ``envelope_agrees`` allows,
+which a slip of one cycle either way leaves. It is printed and does not gate: with the 4 um kick
+the fast corner's peaks dwelt at 86% and 87% of the settled amplitude for a cycle, and the two
+counts were 2.17 and 1.15 cycles.
+
+Two figures were compared with a second route. The driver's current in the tune bench (3.11 mA
+at tt over a pulse) is near the extracted operating point at balance (2.96 mA from ``VDDLO``,
+``studies/ring_supply.py``), where neither stage is switched hard. The gate swing at fast was set
+against a hand calculation. The common mode of 1.110 V puts 2 x (1.32 - 1.110) = 0.42 V across a
+load at full steering. A differential square wave of +-0.42 V has a fundamental of
+2 x (4 / pi) x 0.42 = 1.07 Vpp, and the load's pole with about 270 fF of gate and drain (near
+4.9 GHz at bcs) takes it to about 0.83 Vpp, against 677 mVpp measured. Steering is not complete,
+so the hand figure is high, but a factor of 2 or a swapped sense would show.
 
 Not met
 -------
@@ -399,18 +645,23 @@ Not met
 These design targets stand in the open list, in the row ``unbuilt:cell:ring_oscillator``:
 
 * ring current: the three stages draw about 4.2 mA at tt against 3 mA, because the extracted
-  node (30 to 45 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz at the slow
-  corner with 5% to spare;
-* area: 7881 um2 against 4000 um2; the three pair groups with their dummy rows and rings take
-  1730 um2 and the channel's 15 rows about 2700 um2;
-* node wiring: 33 to 44 fF against 20 fF;
+  node (35 to 46 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz at the slow
+  corner with 5% to spare; with the driver's 3.11 mA, ring and driver draw 7.3 mA against the
+  5.5 mA at which the energy row is within reach (doc/energy.rst);
+* area: 10730 um2 with the driver against 4000 um2; the three pair groups with their dummy rows
+  and rings take 1730 um2 and the channel about 2900 um2;
+* node wiring: 36 to 46 fF against 20 fF;
 * stage gain: 2.12 at slow, 1.98 at ss, 125 C with bcs passives and 2.23 at ff, 125 C, 1.08 V,
   against 2.5; the ring oscillates there with 157 mV or more;
-* headroom: the tails work in triode at the slow corners, as the table above shows.
+* 4.0 GHz with 5% to spare: 3.9% at ss, -40 C, 1.08 V;
+* headroom: the tails of the ring and of both driver stages work in triode at the slow corners,
+  as the tables above show.
 
-Not built or not run: the driver, the start-up bench, mismatch, and the ring-short fault. The
-random fault draw of the design review (a stage-2 tuning capacitor removed) still passes both
-rows: with both fingers of ``s2p``'s tuning capacitor deleted from the extracted netlist,
-``studies/ring_extracted.py`` at tt reads band 1 at 3.836 to 4.287 GHz, against 3.691 to 4.245 GHz
-for the clean netlist in the same run, which equals the sign-off figures. No row bounds the ring's
+Not run: mismatch, and the start-up bench at the crossings. The planted fault "ring stage
+shorted" (``tests/faults/ring_stage_short.patch``, stage 2's outputs joined in the netlist and
+the layout) is a ``[[fault]]`` in ``signoff/pulsegen.toml`` that must make osc_fmax_ghz fail; its
+result is in the sign-off run of CI. The random fault draw of the design review (a stage-2 tuning
+capacitor removed) still passes both rows, as rerun at commit e9311a6: with both fingers of
+``s2p``'s tuning capacitor deleted from the extracted netlist, ``studies/ring_extracted.py`` at tt
+read band 1 at 3.836 to 4.287 GHz against 3.691 to 4.245 GHz clean. No row bounds the ring's
 symmetry, so the draw stays in the open list.

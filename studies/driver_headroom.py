@@ -11,15 +11,12 @@ outputs. Each stack is printed with its tail's Vds against its Vdsat (the model'
 
 Runs lie in build/studies/driver_headroom/CORNER.
 """
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import CORNERS, pdk_root  # noqa: E402
+from inucell.kit import CORNERS, run_deck  # noqa: E402
 from inucell import records as rec  # noqa: E402
 from inucell.measure.tune import MeasureError  # noqa: E402
 
@@ -93,14 +90,7 @@ def read_headroom(path):
 
 def run(corner):
     run_dir = ROOT / "build" / "studies" / "driver_headroom" / corner
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / "deck.sp").write_text(deck(corner))
-    root = pdk_root()
-    shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
-    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+    result = run_deck(run_dir, deck(corner))
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed at {corner}: {result.stderr.strip()[-200:]}")
     return read_headroom(run_dir / "headroom.txt")

@@ -18,9 +18,6 @@ Runs lie in build/studies/ring_driver/CORNER.
 """
 import argparse
 import json
-import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,7 +26,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import CORNERS, pdk_root  # noqa: E402
+from inucell.kit import CORNERS, pdk_root, run_deck  # noqa: E402
 from inucell.measure.tune import (  # noqa: E402
     MeasureError, frequency, middle_half, pulse_window, read_wrdata, supply_current)
 
@@ -139,14 +136,7 @@ def measure(run_dir):
 
 def run(netlist, corner, design, tag):
     run_dir = ROOT / "build" / "studies" / "ring_driver" / f"{corner}{tag}"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / "deck.sp").write_text(deck(netlist, corner, design))
-    root = pdk_root()
-    shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
-    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+    result = run_deck(run_dir, deck(netlist, corner, design))
     out = {"corner": corner}
     try:
         out.update(measure(run_dir))

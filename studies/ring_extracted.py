@@ -15,8 +15,6 @@ thread each.
 """
 import json
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import pdk_root  # noqa: E402
+from inucell.kit import pdk_root, run_deck  # noqa: E402
 from inucell.measure.tune import (  # noqa: E402
     MeasureError, band_margin, peak_to_peak, pulse_window, read_wrdata, supply_current, tune_figures)
 
@@ -67,14 +65,7 @@ def deck(netlist, corner, band):
 
 def run(netlist, corner, band, tag):
     run_dir = ROOT / "build" / "studies" / "ring_extracted" / f"{tag}_{corner}_b{band}"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / "deck.sp").write_text(deck(netlist, corner, band))
-    root = pdk_root()
-    shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
-    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+    result = run_deck(run_dir, deck(netlist, corner, band))
     out = {"corner": corner, "band": band}
 
     # measure; a run that cannot be measured is reported, never counted as a figure

@@ -11,9 +11,6 @@ through the points within +-2 mV of zero.
 
 Runs lie in build/studies/ring_gain/CORNER. One ngspice thread each, one run at a time.
 """
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +18,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import CORNERS, pdk_root  # noqa: E402
+from inucell.kit import CORNERS, run_deck  # noqa: E402
 from inucell import records as rec  # noqa: E402
 from inucell.measure.tune import MeasureError, read_wrdata  # noqa: E402
 
@@ -85,14 +82,7 @@ wrdata sweep.dat v(outp)-v(outn)
 
 def gain(corner):
     run_dir = ROOT / "build" / "studies" / "ring_gain" / corner
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / "deck.sp").write_text(deck(corner))
-    root = pdk_root()
-    shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
-    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+    result = run_deck(run_dir, deck(corner))
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed at {corner}: {result.stderr.strip()[-200:]}")
     vin, (vout,) = read_wrdata(run_dir / "sweep.dat", vectors=1)

@@ -78,7 +78,7 @@ def test_missing_kit_stops_the_study(monkeypatch, root):
     else:
         monkeypatch.setenv("PDK_ROOT", root)
     with pytest.raises(SystemExit, match="PDK_ROOT"):
-        ring_gain.pdk_root()
+        ring_gain.gain("tt")
 
 
 def test_headroom_line(tmp_path):

@@ -81,6 +81,14 @@ signoff sim signoff/pulsegen.toml tune --corner slow
 signoff sim signoff/crossings.toml tune -j 2 --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
 ```
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults` that `signoff run` applies to a copy of the project, rebuilds and checks: the fault must turn a passing item into a failing one. The patch's first lines say that it is a deliberate test bug.
+
+| fault | patch | must fail |
+|---|---|---|
+| ring stage shorted | `tests/faults/ring_stage_short.patch`: stage 2's outputs joined in the netlist and the layout | `osc_fmax_ghz`, which reads 0 when the ring does not oscillate |
+
 ## Layout
 
 The layout generators draw into a KLayout layout with the kit's PCells. Every transistor gets a poly gate strap with contacts, a Metal1 source bar and a Metal2 drain bar, and each terminal is a stack of two cuts at every level, because one cut is 9 ohm in the extraction. In the example cells each terminal rises on a Metal3 stub to a horizontal Metal2 track of its net. Tracks whose spans do not overlap share a row, and the two sides of a differential node never share a neighbouring row over the same span. Every port is labelled on its track's pin-text layer, and VSS on the guard ring's Metal1.
