@@ -96,14 +96,14 @@ Sizes
    * - tail gate switch
      - PMOS 20 um (4 fingers), NMOS 4 um, pull-down 1 um
    * - kick
-     - two NMOS of 8 um (2 fingers) in series
+     - two NMOS of 5 um (one finger) in series
    * - swing
      - 0.7 V across the load, held by the replica
 
 Layout
 ------
 
-The ring is one block of 157.64 um x 68.07 um (10730 um2) with its driver. The three pair groups
+The ring is one block of 156.62 um x 66.67 um (10442 um2) with its driver. The three pair groups
 sit side by side in the loop order 1, 3, 2, each with its two loads at its left, over a channel
 at a 1.4 um pitch. Under the channel, each stage's tail, its output nodes' tuning and bank
 capacitors and the driver's first stage (stage 3) or its copy (stages 1 and 2) lie beneath its
@@ -137,7 +137,7 @@ Supply drop
 extracted ring (``signoff extract signoff/pulsegen.toml ring``, with resistance) at balance with
 ``en`` high and the replica amplifier closing the bias, and reports the largest drop over every
 piece of ``VDD`` and of ``VDDLO`` and the largest rise over every piece of VSS. Run at commit
-6bc4189:
+d8156e1:
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ piece of ``VDD`` and of ``VDDLO`` and the largest rise over every piece of VSS. 
      - 7.4 mV
      - 4.0 mV
      - 4.93 mA
-     - 7.5 mV
+     - 7.4 mV
      - 3.69 mA
 
 Every drop stays within the 10 mV of the architecture at each corner. The driver's current at
@@ -184,19 +184,19 @@ a piece of each node, on the same netlist:
      - wiring
      - largest couplings
    * - ``s1p``, ``s1n``
-     - 45.9 fF, 43.1 fF
+     - 45.6 fF, 42.1 fF
      - VSS 15 fF, ``outp`` 5 fF, ``t1s`` 4 fF
    * - ``s2p``, ``s2n``
-     - 38.6 fF, 36.5 fF
+     - 38.3 fF, 36.4 fF
      - VSS 12 fF, ``t2s`` 5 fF
    * - ``outp``, ``outn``
-     - 39.5 fF, 38.9 fF
+     - 38.5 fF, 38.1 fF
      - VSS 13 fF, ``s1p`` 5 fF, ``t3s`` 4 fF
    * - ``dp``, ``dn`` (driver, first stage)
-     - 13.1 fF, 13.5 fF
+     - 13.2 fF, 14.1 fF
      -
    * - ``lop``, ``lon`` (driver outputs)
-     - 10.3 fF, 8.9 fF
+     - 10.0 fF, 8.9 fF
      -
 
 The target of 20 fF a ring node is not met. ``s1p`` and ``s1n`` carry the long hop from stage 1's
@@ -397,7 +397,15 @@ few millivolts (the kick was taken). Their figures are not reported here.
    * - 15: the driver added (below), the kick's two devices widened from 4 um to 8 um
      - start-up at slow 3.37 cycles with the 4 um kick, 1.53 with 8 um (``benches/startup.py``
        at band 3, ``vtune`` 0.384 V); a 40 um tail gate switch instead gave 3.45, so the kick's
-       strength, not the tails' gate, set the start; the layout signed off below
+       strength, not the tails' gate, set the start. The three corners then met every row
+       (commit 6bc4189), but at ss, 125 C, 1.08 V with bcs passives the 8 um kick threw the ring
+       to 242 mV, over its settled 158 mV, and the peaks were still falling by more than 2% a
+       cycle in the window, so bands 0 to 2 read 0 at low ``vtune`` and no band held 4.0 GHz
+   * - 16: kick of 6 um (2 fingers) or 5 um (one finger)
+     - 6 um: start-up 1.54 cycles at slow, but band 0 still reads 0 at low ``vtune`` at ss, 125 C
+       with bcs passives; 5 um: start-up 2.44 cycles at slow (``vtune`` 0.436 V), and band 0 holds
+       4.0 GHz there with 4.9% to spare (3.725 to 4.194 GHz). The 5 um kick is drawn: the layout
+       signed off below
 
 Driver attempts
 ^^^^^^^^^^^^^^^
@@ -648,9 +656,9 @@ These design targets stand in the open list, in the row ``unbuilt:cell:ring_osci
   node (35 to 46 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz at the slow
   corner with 5% to spare; with the driver's 3.11 mA, ring and driver draw 7.3 mA against the
   5.5 mA at which the energy row is within reach (doc/energy.rst);
-* area: 10730 um2 with the driver against 4000 um2; the three pair groups with their dummy rows
+* area: 10442 um2 with the driver against 4000 um2; the three pair groups with their dummy rows
   and rings take 1730 um2 and the channel about 2900 um2;
-* node wiring: 36 to 46 fF against 20 fF;
+* node wiring: 36 to 46 fF against 20 fF (``s2n`` to ``s1p``);
 * stage gain: 2.12 at slow, 1.98 at ss, 125 C with bcs passives and 2.23 at ff, 125 C, 1.08 V,
   against 2.5; the ring oscillates there with 157 mV or more;
 * 4.0 GHz with 5% to spare: 3.9% at ss, -40 C, 1.08 V;
