@@ -94,4 +94,23 @@ on the whole extracted block dominate it, and closing it needs a change to the p
 a lighter netlist for the long benches), which is not among the plan's cuts and is not decided
 here. The measuring windows are not shortened.
 
-Not measured: every bench but tune, since none is built.
+With the driver
+---------------
+
+Each tune copy now carries the driver and a transistor copy of the switch pair, and the start-up
+bench runs the whole tune deck again for its band search before its own 5 ns run. Measured on
+the 8-core machine at commit 6bc4189 and the commit before it, with six or eight runs sharing
+it: one tune run took 15.4 to 15.5 minutes (``time signoff sim signoff/pulsegen.toml tune
+--corner tt`` and ``slow``), and one start-up run about 1.5 minutes more than a tune run. In the
+CI run at commit 6bc4189 (stopped during the fault step, when the kick was changed), the spec
+step of ``pulsegen`` took 1452 s with the tune and start-up benches at three corners on parallel
+workers and two crossing runs beside it. The fault step reruns the tune bench at three corners.
+
+On two cores this comes to about 3 x 15.5 (tune) + 3 x 17 (start-up) + 3 x 15.5 (the
+ring-short fault) = 144 minutes of simulation, about 72 minutes on two workers before the
+build, tests and ``primitives``, over the 60 minutes. This was estimated from the runs above
+and not run with ``taskset``. The start-up bench's repeated search is a third of it. The plan's
+first cut, the tune bench at each corner only in the band picked at tt and its neighbours, does
+not apply as written, because tt picks band 2 and the fast corner band 0.
+
+Not measured: every bench but tune and start-up, since none is built.

@@ -24,7 +24,7 @@ First and second rounds
      - The ring cannot slew the switch pair's 170 to 235 fF a gate, so the swing is 92 to 145 mVpp.
      - high
      - CML driver between ring and mixer, dummy driver inputs on the other stages.
-     - The two-stage driver is drawn in ``ring`` with copies of its first stage on stages 1 and 2. The tune bench loads it with a transistor copy of the 200 um switch pair: 318 mVpp on the gates at 4.0 GHz at the slow corner, 541 at tt (doc/ring.rst, commit 6bc4189). The mixer's output swing belongs to the pulse bench, not built yet.
+     - The two-stage driver is drawn in ``ring`` with copies of its first stage on stages 1 and 2. The tune bench loads it with a transistor copy of the 200 um switch pair: 312 mVpp on the gates at 4.0 GHz at the slow corner, 541 at tt (doc/ring.rst, commit da4a478). The mixer's output swing belongs to the pulse bench, not built yet.
    * - 3
      - PMOS-load tuning reverses the sense, and at the fast corner the stage gain falls to 0.9 to 1.7.
      - high
@@ -74,7 +74,7 @@ First and second rounds
      - One CML buffer gives 136 mVpp on the switch gates at the slow corner.
      - high
      - Two-stage CML driver with the gate common mode at 0.9 V or more.
-     - Drawn in ``ring`` on its own ``VDDLO``, DC-coupled, the gate common mode set by the second stage's loads: 0.904 V or more in a pulse at every corner and crossing run, 318 mVpp at slow, 3.11 mA at tt (doc/ring.rst).
+     - Drawn in ``ring`` on its own ``VDDLO``, DC-coupled, the gate common mode set by the second stage's loads: 0.904 V or more in a pulse at every corner and crossing run, 312 mVpp at slow, 3.11 mA at tt (doc/ring.rst).
    * - 13
      - The preamplifier's 62 ps lag is a fixed delay and gives +2.3% on the ratio.
      - high

@@ -11,7 +11,7 @@ Ring
 
 The tune bench prints ``ring_ma``, the ``VDD`` current of the picked band's middle copy averaged
 over the measured window. At tt it is 4.359 mA (``signoff sim signoff/pulsegen.toml tune --corner
-tt`` at commit 6bc4189; it was 4.367 mA at commit e9311a6, before the driver). The copy's supply feeds the three stages, the replica and the enable logic, which draws
+tt`` at commit da4a478; it was 4.367 mA at commit e9311a6, before the driver). The copy's supply feeds the three stages, the replica and the enable logic, which draws
 no static current. Two other figures agree with it: the operating point of the extracted ring at
 balance gives 4.30 mA (``studies/ring_supply.py``, same layout), and the sum of three stage tails
 at 1.39 mA each (the schematic stage at balance in ``studies/ring_gain.py``) and the replica at an

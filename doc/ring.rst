@@ -96,14 +96,14 @@ Sizes
    * - tail gate switch
      - PMOS 20 um (4 fingers), NMOS 4 um, pull-down 1 um
    * - kick
-     - two NMOS of 5 um (one finger) in series
+     - two NMOS of 5 um (2 fingers) in series
    * - swing
      - 0.7 V across the load, held by the replica
 
 Layout
 ------
 
-The ring is one block of 156.62 um x 66.67 um (10442 um2) with its driver. The three pair groups
+The ring is one block of 157.64 um x 68.07 um (10731 um2) with its driver. The three pair groups
 sit side by side in the loop order 1, 3, 2, each with its two loads at its left, over a channel
 at a 1.4 um pitch. Under the channel, each stage's tail, its output nodes' tuning and bank
 capacitors and the driver's first stage (stage 3) or its copy (stages 1 and 2) lie beneath its
@@ -137,7 +137,7 @@ Supply drop
 extracted ring (``signoff extract signoff/pulsegen.toml ring``, with resistance) at balance with
 ``en`` high and the replica amplifier closing the bias, and reports the largest drop over every
 piece of ``VDD`` and of ``VDDLO`` and the largest rise over every piece of VSS. Run at commit
-d8156e1:
+da4a478:
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ d8156e1:
      - 7.4 mV
      - 4.0 mV
      - 4.93 mA
-     - 7.4 mV
+     - 7.5 mV
      - 3.69 mA
 
 Every drop stays within the 10 mV of the architecture at each corner. The driver's current at
@@ -184,19 +184,19 @@ a piece of each node, on the same netlist:
      - wiring
      - largest couplings
    * - ``s1p``, ``s1n``
-     - 45.6 fF, 42.1 fF
+     - 45.7 fF, 43.1 fF
      - VSS 15 fF, ``outp`` 5 fF, ``t1s`` 4 fF
    * - ``s2p``, ``s2n``
-     - 38.3 fF, 36.4 fF
+     - 38.6 fF, 36.5 fF
      - VSS 12 fF, ``t2s`` 5 fF
    * - ``outp``, ``outn``
-     - 38.5 fF, 38.1 fF
+     - 39.5 fF, 38.9 fF
      - VSS 13 fF, ``s1p`` 5 fF, ``t3s`` 4 fF
    * - ``dp``, ``dn`` (driver, first stage)
-     - 13.2 fF, 14.1 fF
+     - 13.1 fF, 13.5 fF
      -
    * - ``lop``, ``lon`` (driver outputs)
-     - 10.0 fF, 8.9 fF
+     - 10.3 fF, 8.9 fF
      -
 
 The target of 20 fF a ring node is not met. ``s1p`` and ``s1n`` carry the long hop from stage 1's
@@ -404,8 +404,11 @@ few millivolts (the kick was taken). Their figures are not reported here.
    * - 16: kick of 6 um (2 fingers) or 5 um (one finger)
      - 6 um: start-up 1.54 cycles at slow, but band 0 still reads 0 at low ``vtune`` at ss, 125 C
        with bcs passives; 5 um: start-up 2.44 cycles at slow (``vtune`` 0.436 V), and band 0 holds
-       4.0 GHz there with 4.9% to spare (3.725 to 4.194 GHz). The 5 um kick is drawn: the layout
-       signed off below
+       4.0 GHz there with 4.9% to spare (3.725 to 4.194 GHz), but the single finger's stubs broke
+       the Metal3 space rule (M3.b)
+   * - 17: kick of 5 um as 2 fingers
+     - start-up 2.52 cycles at slow (``vtune`` 0.436 V); band 0 holds 4.0 GHz at ss, 125 C with
+       bcs passives with 4.1% to spare (3.702 to 4.163 GHz); the layout signed off below
 
 Driver attempts
 ^^^^^^^^^^^^^^^
@@ -496,12 +499,13 @@ Figures after extraction
 ------------------------
 
 The three corners are from ``signoff sim signoff/pulsegen.toml tune`` and ``startup`` at commit
-6bc4189, one run for each bench and corner; the crossings from ``signoff sim
-signoff/crossings.toml tune --corner NAME`` at the same commit, outside CI. Every run extracts the
-ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the picked band's middle copy's
-currents from ``VDD`` (replica included) and ``VDDLO``; ``gate_mvpp`` and ``gate_cm_v`` are the
-switch gates' differential swing and common mode at 4.0 GHz. The start-up bench was not run at
-the crossings.
+da4a478, one run for each bench and corner. The crossings are from ``signoff sim
+signoff/crossings.toml tune --corner NAME``, outside CI: ss at -40 C and ss at 125 C with bcs
+passives at commit da4a478, the two ff crossings at commit 6bc4189, which differs only in its
+8 um kick. Every run extracts the ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the
+picked band's middle copy's currents from ``VDD`` (replica included) and ``VDDLO``;
+``gate_mvpp`` and ``gate_cm_v`` are the switch gates' differential swing and common mode at
+4.0 GHz. The start-up bench was not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -521,57 +525,70 @@ the crossings.
      - startup cycles
    * - tt
      - 2
-     - 3.802
-     - 4.389
-     - 5.2%
+     - 3.813
+     - 4.403
+     - 4.9%
      - 1.155
-     - 1.340
-     - 296 to 303 mV
+     - 1.339
+     - 295 to 302 mV
      - 4.359
-     - 3.110
+     - 3.109
      - 541
      - 1.018
-     - 1.41
+     - 2.36
    * - slow
      - 3
-     - 3.703
-     - 4.234
-     - 5.8%
-     - 1.143
-     - 1.306
-     - 225 to 237 mV
-     - 3.722
-     - 2.413
-     - 318
-     - 0.924
-     - 1.56
+     - 3.731
+     - 4.258
+     - 6.4%
+     - 1.141
+     - 1.302
+     - 219 to 233 mV
+     - 3.720
+     - 2.411
+     - 312
+     - 0.925
+     - 2.51
    * - fast
      - 0
-     - 3.655
-     - 4.211
-     - 5.3%
+     - 3.663
+     - 4.221
+     - 5.5%
      - 1.152
-     - 1.369
-     - 320 to 324 mV
+     - 1.370
+     - 319 to 324 mV
      - 4.958
-     - 3.860
-     - 677
+     - 3.859
+     - 676
      - 1.110
-     - 1.29
+     - 1.24
    * - ss, -40 C, 1.08 V, wcs
      - 3
-     - 3.619
-     - 4.158
-     - 3.9%
+     - 3.630
+     - 4.169
+     - 4.2%
      - 1.149
-     - 1.320
-     - 293 to 300 mV
+     - 1.319
+     - 292 to 299 mV
      - 3.517
-     - 2.313
-     - 436
+     - 2.314
+     - 433
      - 0.930
      - not run
-   * - ff, 125 C, 1.08 V, typical
+   * - ss, 125 C, 1.08 V, bcs
+     - 0
+     - 3.702
+     - 4.163
+     - 4.1%
+     - 1.125
+     - 1.302
+     - 151 to 162 mV
+     - 4.242
+     - 2.745
+     - 234
+     - 0.926
+     - not run
+   * - ff, 125 C, 1.08 V, typical (8 um kick)
      - 2
      - 3.786
      - 4.342
@@ -584,21 +601,31 @@ the crossings.
      - 372
      - 0.904
      - not run
-   * - ss, 125 C, 1.08 V, bcs
-@SSB@
-   * - ff, -40 C, 1.32 V, wcs
-@FFC@
+   * - ff, -40 C, 1.32 V, wcs (8 um kick)
+     - 3
+     - 3.770
+     - 4.462
+     - 6.1%
+     - 1.184
+     - 1.379
+     - 324 to 330 mV
+     - 4.257
+     - 3.333
+     - 628
+     - 1.111
+     - not run
 
 The locked rows osc_fmin_ghz (at most 4.0), osc_fmax_ghz (at least 4.0) and startup_cycles (at
 most 3.0) are met at the three corners with wire resistance extracted. 4.0 GHz lies inside the
-picked band with 5% or more to spare at the three corners, but with only 3.9% at ss, -40 C,
-1.08 V, where the highest band no longer reaches 4.2 GHz: the driver's live first stage and its
-wiring slowed the ring by about 2% there. Every counted point holds its amplitude (fitted decay
--0.3% to +0.4% a cycle). The switch gates swing 318 mVpp at 4.0 GHz at the slow corner, over the
-design target of 300 mVpp, and their common mode stays at 0.904 V or more.
+picked band at every corner and crossing, but with less than the design target's 5% to spare at
+tt (4.9%), at ss, -40 C, 1.08 V (4.2%) and at ss, 125 C with bcs passives (4.1%): the driver's
+live first stage and its wiring slowed the ring by 1% to 2%. Every counted point holds its
+amplitude (fitted decay -1.7% to +0.8% a cycle). The switch gates swing 312 mVpp at 4.0 GHz at
+the slow corner, over the design target of 300 mVpp, and their common mode stays at 0.904 V or
+more.
 
-Start-up at the three corners, from the start-up bench's own search (the band agrees with the tune
-bench's at each corner):
+Start-up at the three corners, from the start-up bench's own search (its band agrees with the
+tune bench's at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -610,33 +637,39 @@ bench's at each corner):
      - cycles_to_90pct
      - envelope's count
    * - tt
-     - 2, 0.372 V
-     - 3.871 GHz
+     - 2, 0.363 V
+     - 3.872 GHz
      - 298 mV
-     - 1.413
-     - 1.309
+     - 2.358
+     - 1.379
    * - slow
-     - 3, 0.436 V
-     - 3.933 GHz
-     - 229 mV
-     - 1.561
-     - 1.403
+     - 3, 0.417 V
+     - 3.906 GHz
+     - 228 mV
+     - 2.511
+     - 1.540
    * - fast
-     - 0, 0.642 V
-     - 3.980 GHz
+     - 0, 0.632 V
+     - 3.967 GHz
      - 323 mV
-     - 1.294
-     - 1.166
+     - 1.242
+     - 1.177
 
-The carrier of the 5 ns start-up run reads 0.5% to 3.2% under 4.0 GHz, although ``vtune`` was set
-for 4.0 GHz from the tune bench's points. The tune bench measures the middle half of a 2.8 ns
-pulse and the start-up bench the last quarter of a 5 ns pulse, so the ring runs slightly slower
-later in the pulse. The figure is in the start-up run's own settled periods, so this does not
-move it. The count read off the analytic-signal envelope (an FFT of the pulse) is 0.10 to 0.16
-cycles earlier at every corner, within the -0.1 to +0.6 cycle that ``envelope_agrees`` allows,
-which a slip of one cycle either way leaves. It is printed and does not gate: with the 4 um kick
-the fast corner's peaks dwelt at 86% and 87% of the settled amplitude for a cycle, and the two
-counts were 2.17 and 1.15 cycles.
+The first half-cycles after the kick reach 85% of the settled amplitude at tt (252 mV and
+254 mV of 298 mV) and the third 93%, so the count lands on the third; the slow corner is alike
+(195, 195 and 205 mV of 228 mV). The carrier of the 5 ns start-up run reads 0.8% to 3.2% under
+4.0 GHz, although ``vtune`` was set for 4.0 GHz from the tune bench's points. The tune bench
+measures the middle half of a 2.8 ns pulse and the start-up bench the last quarter of a 5 ns
+pulse, so the ring runs slightly slower later in the pulse. The figure is in the start-up run's
+own settled periods, so this does not move it.
+
+The count read off the analytic-signal envelope (an FFT of the pulse) is printed beside the
+figure and does not gate. At fast it is 0.06 cycles earlier, inside the -0.1 to +0.6 cycle that
+``envelope_agrees`` allows and that a slip of one cycle either way leaves, so that figure is held
+by the second method. At tt and slow it is about one cycle earlier: the envelope passes 90% on the
+dwelling half-cycles at 85%, whose instantaneous envelope runs above their peaks while the
+amplitude still grows. The same happened at fast with the 4 um kick (2.17 and 1.15 cycles). The
+second method therefore holds the figure only where the amplitude does not dwell near 90%.
 
 Two figures were compared with a second route. The driver's current in the tune bench (3.11 mA
 at tt over a pulse) is near the extracted operating point at balance (2.96 mA from ``VDDLO``,
@@ -644,7 +677,7 @@ at tt over a pulse) is near the extracted operating point at balance (2.96 mA fr
 against a hand calculation. The common mode of 1.110 V puts 2 x (1.32 - 1.110) = 0.42 V across a
 load at full steering. A differential square wave of +-0.42 V has a fundamental of
 2 x (4 / pi) x 0.42 = 1.07 Vpp, and the load's pole with about 270 fF of gate and drain (near
-4.9 GHz at bcs) takes it to about 0.83 Vpp, against 677 mVpp measured. Steering is not complete,
+4.9 GHz at bcs) takes it to about 0.83 Vpp, against 676 mVpp measured. Steering is not complete,
 so the hand figure is high, but a factor of 2 or a swapped sense would show.
 
 Not met
@@ -656,12 +689,13 @@ These design targets stand in the open list, in the row ``unbuilt:cell:ring_osci
   node (35 to 46 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz at the slow
   corner with 5% to spare; with the driver's 3.11 mA, ring and driver draw 7.3 mA against the
   5.5 mA at which the energy row is within reach (doc/energy.rst);
-* area: 10442 um2 with the driver against 4000 um2; the three pair groups with their dummy rows
+* area: 10731 um2 with the driver against 4000 um2; the three pair groups with their dummy rows
   and rings take 1730 um2 and the channel about 2900 um2;
 * node wiring: 36 to 46 fF against 20 fF (``s2n`` to ``s1p``);
 * stage gain: 2.12 at slow, 1.98 at ss, 125 C with bcs passives and 2.23 at ff, 125 C, 1.08 V,
   against 2.5; the ring oscillates there with 157 mV or more;
-* 4.0 GHz with 5% to spare: 3.9% at ss, -40 C, 1.08 V;
+* 4.0 GHz with 5% to spare: 4.9% at tt, 4.2% at ss, -40 C, 1.08 V and 4.1% at ss, 125 C, 1.08 V with
+  bcs passives;
 * headroom: the tails of the ring and of both driver stages work in triode at the slow corners,
   as the tables above show.
 
