@@ -61,8 +61,9 @@ def _run(folder, text):
     (folder / "deck.sp").write_text(text)
     kit = os.environ.get("PDK_ROOT", "")
     spiceinit = Path(kit) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if spiceinit.is_file():
-        shutil.copy(spiceinit, folder)
+    if not kit or not spiceinit.is_file():
+        raise BenchError(f"no kit .spiceinit under PDK_ROOT={kit!r}; the models' OSDI files load from it")
+    shutil.copy(spiceinit, folder)
     env = dict(os.environ, PDK="ihp-sg13g2")
     print(f"startup: running {folder.name}", file=sys.stderr, flush=True)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
@@ -98,7 +99,7 @@ def startup_deck(header, netlist, band, vtune):
     return (_preamble(f"start-up bench: band {band}, vtune {vtune:.4f} V", header, netlist) + body
             + f"Vts vts 0 {vtune:.6f}\n"
             + f"xc en vts {codes[0]} {codes[1]} outp outn lop lon isup idrv copy\n"
-            + ".options method=gear rshunt=1e9\n.control\nset num_threads=1\n"
+            + ".options method=gear rshunt=1e9 klu\n.control\nset num_threads=1\n"
             + f"tran 1p {stop:.2f}n 0 2p\nwrdata startup.dat v(outp)-v(outn) v(en)\n.endc\n.end\n")
 
 

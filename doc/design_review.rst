@@ -177,7 +177,7 @@ Review of the first drawn ring
      - A stage-2 tuning capacitor removed from the first ring still passed both tuning rows.
      - medium
      - None yet.
-     - Rerun on the redrawn ring at commit d5e4af2: with both fingers of that capacitor deleted from the extracted netlist, ``studies/ring_extracted.py`` at tt reads band 1 at 3.836 to 4.287 GHz (3.691 to 4.245 GHz clean), so both rows still pass. Open in the list.
+     - Rerun on the ring with its driver (extracted netlist of commit da4a478): with both fingers of that capacitor deleted, ``studies/ring_extracted.py`` at tt reads band 2 at 3.966 to 4.446 GHz, 0.8% to spare (3.813 to 4.403 GHz and 4.9% clean), so both rows still pass. Open in the list.
 
 Trial of the converter
 ----------------------

@@ -703,7 +703,8 @@ Not run: mismatch, and the start-up bench at the crossings. The planted fault "r
 shorted" (``tests/faults/ring_stage_short.patch``, stage 2's outputs joined in the netlist and
 the layout) is a ``[[fault]]`` in ``signoff/pulsegen.toml`` that must make osc_fmax_ghz fail; its
 result is in the sign-off run of CI. The random fault draw of the design review (a stage-2 tuning
-capacitor removed) still passes both rows, as rerun at commit e9311a6: with both fingers of
-``s2p``'s tuning capacitor deleted from the extracted netlist, ``studies/ring_extracted.py`` at tt
-read band 1 at 3.836 to 4.287 GHz against 3.691 to 4.245 GHz clean. No row bounds the ring's
-symmetry, so the draw stays in the open list.
+capacitor removed) still passes both rows. It was rerun on the ring with its driver, on the
+extracted netlist of the tt sign-off run at commit da4a478 with both fingers of ``s2p``'s tuning
+capacitor deleted: ``studies/ring_extracted.py`` at tt reads band 2 at 3.966 to 4.446 GHz, with
+0.8% to spare, against 3.813 to 4.403 GHz and 4.9% clean. The spare shrinks but no row bounds it
+or the ring's symmetry, so the draw stays in the open list.

@@ -22,24 +22,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import pdk_root, run_deck  # noqa: E402
+from inucell.kit import CORNERS, pdk_root, run_deck  # noqa: E402
 from inucell.measure.tune import (  # noqa: E402
     MeasureError, band_margin, peak_to_peak, pulse_window, read_wrdata, supply_current, tune_figures)
 
-# name: process, VDD, temperature, rppd, cap_cmim
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ", "typ"),
-    "slow": ("ss", 1.08, 125, "wcs", "wcs"),
-    "fast": ("ff", 1.32, -40, "bcs", "bcs"),
-    "ss_cold": ("ss", 1.08, -40, "wcs", "wcs"),
-    "ff_hot_low": ("ff", 1.08, 125, "typ", "typ"),
-    "ss_hot_bcs": ("ss", 1.08, 125, "bcs", "bcs"),
-    "ff_cold_wcs": ("ff", 1.32, -40, "wcs", "wcs"),
-}
-
 
 def deck(netlist, corner, band):
-    process, vdd, temp, res, cap = CORNERS[corner]
+    process, vdd, temp, passives = CORNERS[corner]
     models = Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/models"
     bench = (ROOT / "benches" / "tune.sp").read_text()
 
@@ -48,8 +37,8 @@ def deck(netlist, corner, band):
     codes = ("bhi" if band & 1 else "blo", "bhi" if band & 2 else "blo")
     text = f"""* ring on an extracted netlist ({corner}, band {band})
 .lib {models}/cornerMOSlv.lib mos_{process}
-.lib {models}/cornerRES.lib res_{res}
-.lib {models}/cornerCAP.lib cap_{cap}
+.lib {models}/cornerRES.lib res_{passives}
+.lib {models}/cornerCAP.lib cap_{passives}
 .temp {temp}
 .param vdd={vdd}
 .include {Path(netlist).resolve()}

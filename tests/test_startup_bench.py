@@ -80,3 +80,11 @@ def test_search_interpolates_vtune(monkeypatch, tmp_path):
 def test_search_outside_the_band(monkeypatch, tmp_path):
     with pytest.raises(bench.BenchError, match="does not tune through 4.0 GHz"):
         _search(monkeypatch, tmp_path, (4.1, 4.3, 4.6))
+
+
+@pytest.mark.parametrize("kit", ["", "nokit"])
+def test_run_without_the_kit(monkeypatch, tmp_path, kit):
+    # a deck run without the kit's .spiceinit would load no models, so it must stop first
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / kit) if kit else "")
+    with pytest.raises(bench.BenchError, match="no kit .spiceinit"):
+        bench._run(tmp_path / "run", "* deck\n.end\n")

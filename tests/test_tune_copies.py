@@ -54,7 +54,7 @@ def test_one_copy_reads_as_the_bench(tmp_path):
     copy = next(line for line in bench.splitlines() if line.startswith("xc11 "))
     write = next(line for line in bench.splitlines() if line.startswith("wrdata tune_1_1.dat "))
     assert re.search(r"^xc11 en vt1 bhi blo ", copy)
-    alone += copy + "\n.options method=gear rshunt=1e9\n"
+    alone += copy + "\n.options method=gear rshunt=1e9 klu\n"
     alone += f".control\nset num_threads=1\ntran 1p 3.3n 0 2p\n{write}\n.endc\n.end\n"
 
     # run both at tt on the schematic netlist
