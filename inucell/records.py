@@ -1,5 +1,6 @@
 # Parameter records
 
+import math
 from dataclasses import dataclass, field
 from typing import Tuple
 
@@ -9,7 +10,21 @@ MIN_FINGER_UM = 0.15
 FINE_FINGER_UM = 0.3
 FINE_FINGER_STEP_UM = 0.01
 RPPD_MIN_UM = 0.5
+GUARD_MIN_UM = 0.3
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# transistor maxima of the kit's PCells (sg13g2_tech.json: nmos_maxW applied per finger, nmos_maxL, nmos_maxNG)
+MAX_FINGER_UM = 10.0
+MAX_LENGTH_UM = 10.0
+MAX_FINGERS = 100
+
+# The maxima below are the library's own. The generators in inucell/layout/ and the row placer draw
+# past every one of them, and the kit takes rppd bodies up to 1 mm (rppd_maxW, rppd_maxL).
+MAX_WIDTH_UM = 500.0  # over the envelope path's 400 um converter source
+RPPD_MAX_UM = 50.0
+GUARD_MAX_UM = 5.0
+MAX_UNITS = 32  # units, dummies and ratios in one row
+MAX_CURRENT_UA = 5000.0  # the ring's whole supply is about 5 mA
 
 
 class RecordError(ValueError):
@@ -26,18 +41,42 @@ def _on_grid(value, step):
     return abs(value / step - round(value / step)) < 1e-6
 
 
-def _positive(record, name, value):
+def _required(record, name, value):
+    if value is None:
+        raise RecordError(record, name, "is required")
+
+
+def _number(record, name, value):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise RecordError(record, name, f"must be a number, got {value!r}")
+    if isinstance(value, float) and not math.isfinite(value):
+        raise RecordError(record, name, f"must be finite, got {value}")
+
+
+def _positive(record, name, value):
+    _number(record, name, value)
     if value <= 0:
         raise RecordError(record, name, f"must be positive, got {value}")
 
 
-def _count(record, name, value, least=1):
+def _size(record, name, value, least, most, unit="um"):
+    """Range check, to be run before _grid, because a huge value overflows the grid's division."""
+    _positive(record, name, value)
+    if value < least - 1e-9:
+        raise RecordError(record, name, f"{value} {unit} is under the {least} {unit} minimum")
+    if value > most + 1e-9:
+        raise RecordError(record, name, f"{value} {unit} is over the {most} {unit} maximum")
+
+
+def _count(record, name, value, least=1, most=None):
+    if isinstance(value, float) and not math.isfinite(value):
+        raise RecordError(record, name, f"must be finite, got {value}")
     if not isinstance(value, int) or isinstance(value, bool):
         raise RecordError(record, name, f"must be a whole number, got {value!r}")
     if value < least:
         raise RecordError(record, name, f"must be at least {least}, got {value}")
+    if most is not None and value > most:
+        raise RecordError(record, name, f"must be at most {most}, got {value}")
 
 
 def _grid(record, name, value):
@@ -45,29 +84,47 @@ def _grid(record, name, value):
         raise RecordError(record, name, f"{value} um is off the {GRID_UM} um grid")
 
 
+def _record(record, name, value, kind, rule):
+    _required(record, name, value)
+    if not isinstance(value, kind):
+        raise RecordError(record, name, rule)
+
+
+def _combined(record, name, part, build):
+    """Build a device lumped from several units; a rule that it breaks is reported on field name."""
+    try:
+        return build()
+    except RecordError as error:
+        rule = f"{part} as one device breaks {error.record}.{error.field}: {error.rule}"
+        raise RecordError(record, name, rule) from None
+
+
 @dataclass(frozen=True)
 class Mos:
     """One transistor: total width over all fingers, in um."""
 
-    model: str
-    w: float
-    l: float
+    model: str = None
+    w: float = None
+    l: float = None
     fingers: int = 1
 
     def __post_init__(self):
         name = "Mos"
+        _required(name, "model", self.model)
         if self.model not in MOS_MODELS:
             raise RecordError(name, "model", f"must be one of {', '.join(MOS_MODELS)}, got {self.model!r}")
-        _positive(name, "w", self.w)
-        _positive(name, "l", self.l)
-        _count(name, "fingers", self.fingers)
+        _required(name, "w", self.w)
+        _required(name, "l", self.l)
+        _size(name, "w", self.w, MIN_FINGER_UM, MAX_WIDTH_UM)
+        _size(name, "l", self.l, MIN_LENGTH_UM, MAX_LENGTH_UM)
+        _count(name, "fingers", self.fingers, most=MAX_FINGERS)
         _grid(name, "w", self.w)
         _grid(name, "l", self.l)
-        if self.l < MIN_LENGTH_UM - 1e-9:
-            raise RecordError(name, "l", f"{self.l} um is under the {MIN_LENGTH_UM} um minimum")
         finger = self.finger_w
         if finger < MIN_FINGER_UM - 1e-9:
             raise RecordError(name, "fingers", f"finger of {finger:.4g} um is under {MIN_FINGER_UM} um")
+        if finger > MAX_FINGER_UM + 1e-9:
+            raise RecordError(name, "fingers", f"finger of {finger:.4g} um is over {MAX_FINGER_UM} um")
         if finger < FINE_FINGER_UM - 1e-9 and not _on_grid(finger, FINE_FINGER_STEP_UM):
             raise RecordError(name, "fingers", f"finger of {finger:.4g} um under {FINE_FINGER_UM} um must be a multiple of 10 nm")
         if not _on_grid(finger, GRID_UM):
@@ -94,16 +151,15 @@ def pmos(w, l, fingers=1):
 class Rppd:
     """One straight rppd resistor body, in um."""
 
-    w: float
-    l: float
+    w: float = None
+    l: float = None
 
     def __post_init__(self):
         for name in ("w", "l"):
             value = getattr(self, name)
-            _positive("Rppd", name, value)
+            _required("Rppd", name, value)
+            _size("Rppd", name, value, RPPD_MIN_UM, RPPD_MAX_UM)
             _grid("Rppd", name, value)
-            if value < RPPD_MIN_UM - 1e-9:
-                raise RecordError("Rppd", name, f"{value} um is under the {RPPD_MIN_UM} um minimum")
 
 
 @dataclass(frozen=True)
@@ -115,13 +171,17 @@ class GuardRing:
 
     def __post_init__(self):
         for name in ("width", "gap"):
-            _positive("GuardRing", name, getattr(self, name))
-            _grid("GuardRing", name, getattr(self, name))
+            value = getattr(self, name)
+            _positive("GuardRing", name, value)
+            if value > GUARD_MAX_UM + 1e-9:
+                raise RecordError("GuardRing", name, f"{value} um is over the {GUARD_MAX_UM} um maximum")
+            _grid("GuardRing", name, value)
+
         # one contact row with its diffusion enclosure
-        if self.width < 0.3 - 1e-9:
-            raise RecordError("GuardRing", "width", f"{self.width} um cannot hold a contact row (0.3 um at least)")
-        if self.gap < 0.3 - 1e-9:
-            raise RecordError("GuardRing", "gap", f"{self.gap} um is under the 0.3 um implant spacing")
+        if self.width < GUARD_MIN_UM - 1e-9:
+            raise RecordError("GuardRing", "width", f"{self.width} um cannot hold a contact row ({GUARD_MIN_UM} um at least)")
+        if self.gap < GUARD_MIN_UM - 1e-9:
+            raise RecordError("GuardRing", "gap", f"{self.gap} um is under the {GUARD_MIN_UM} um implant spacing")
 
 
 @dataclass(frozen=True)
@@ -131,13 +191,13 @@ class DummyRow:
     The example cell puts one such row above and one below a working device.
     """
 
-    device: Mos
-    count: int
+    device: Mos = None
+    count: int = None
 
     def __post_init__(self):
-        if not isinstance(self.device, Mos):
-            raise RecordError("DummyRow", "device", "must be a Mos record")
-        _count("DummyRow", "count", self.count)
+        _record("DummyRow", "device", self.device, Mos, "must be a Mos record")
+        _required("DummyRow", "count", self.count)
+        _count("DummyRow", "count", self.count, most=MAX_UNITS)
 
 
 def centroid_pattern(units):
@@ -152,18 +212,20 @@ class DifferentialPair:
     Dummy units close the row at both ends, and dummy rows lie above and below it.
     """
 
-    unit: Mos
+    unit: Mos = None
     units: int = 2
     ring: GuardRing = field(default_factory=GuardRing)
 
     def __post_init__(self):
-        if not isinstance(self.unit, Mos):
-            raise RecordError("DifferentialPair", "unit", "must be a Mos record")
-        _count("DifferentialPair", "units", self.units, least=2)
+        name = "DifferentialPair"
+        _record(name, "unit", self.unit, Mos, "must be a Mos record")
+        _count(name, "units", self.units, least=2, most=MAX_UNITS)
         if self.units % 2:
-            raise RecordError("DifferentialPair", "units", f"must be even for a one-row common centroid, got {self.units}")
-        if not isinstance(self.ring, GuardRing):
-            raise RecordError("DifferentialPair", "ring", "must be a GuardRing record")
+            raise RecordError(name, "units", f"must be even for a one-row common centroid, got {self.units}")
+        _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
+
+        # the netlist takes each side as one device
+        _combined(name, "units", "one side", lambda: self.side)
 
     @property
     def pattern(self):
@@ -175,6 +237,82 @@ class DifferentialPair:
         return Mos(self.unit.model, round(self.unit.w * self.units, 6), self.unit.l, self.unit.fingers * self.units)
 
 
+def mirror_pattern(first, second):
+    """A one-row palindrome of two groups' units, so that both groups share one centroid.
+
+    Each half takes half of each group's units, spread evenly; a group with an odd count puts
+    its odd unit in the middle. At most one of the two counts may be odd.
+    """
+    halves = {"A": first // 2, "B": second // 2}
+    length = halves["A"] + halves["B"]
+    half, placed = [], {"A": 0, "B": 0}
+    for index in range(length):
+        # the group furthest behind its even share takes the next place
+        kind = max("AB", key=lambda k: (halves[k] * (index + 1) / length - placed[k], k == "B"))
+        half.append(kind)
+        placed[kind] += 1
+    middle = "A" * (first % 2) + "B" * (second % 2)
+    return "".join(half) + middle + "".join(reversed(half))
+
+
+@dataclass(frozen=True)
+class CurrentMirror:
+    """A 1:ratio mirror of `input_units` diode units and ratio times as many output units.
+
+    Every unit is `unit`, with its source on VSS; the input's drain and every gate are on iin and
+    the output's drains on iout. The units lie in one common-centroid row (mirror_pattern) with
+    dummy ends, dummy rows above and below, and a guard ring. current_ua is the input's design
+    current.
+    """
+
+    unit: Mos = None
+    ratio: int = 2
+    input_units: int = 2
+    current_ua: float = 50.0
+    ring: GuardRing = field(default_factory=GuardRing)
+
+    def __post_init__(self):
+        name = "CurrentMirror"
+        _record(name, "unit", self.unit, Mos, "must be a Mos record")
+        _count(name, "ratio", self.ratio, most=MAX_UNITS)
+        _count(name, "input_units", self.input_units, most=MAX_UNITS)
+        if self.input_units % 2 and self.output_units % 2:
+            raise RecordError(name, "input_units", f"{self.input_units} input and {self.output_units} output "
+                              "units are both odd, so they cannot share one centroid in a row")
+        _positive(name, "current_ua", self.current_ua)
+        if self.current_ua > MAX_CURRENT_UA + 1e-9:
+            raise RecordError(name, "current_ua", f"{self.current_ua} uA is over the {MAX_CURRENT_UA} uA maximum")
+        _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
+
+        # the netlist takes each side as one device
+        _combined(name, "input_units", "the input", lambda: self.input)
+        _combined(name, "ratio", "the output", lambda: self.output)
+
+    @property
+    def output_units(self):
+        return self.input_units * self.ratio
+
+    @property
+    def pattern(self):
+        return mirror_pattern(self.input_units, self.output_units)
+
+    def _units(self, count):
+        return Mos(self.unit.model, round(self.unit.w * count, 6), self.unit.l, self.unit.fingers * count)
+
+    @property
+    def input(self):
+        """The diode side as a single device."""
+        return self._units(self.input_units)
+
+    @property
+    def output(self):
+        return self._units(self.output_units)
+
+    @property
+    def ports(self):
+        return ("iin", "iout", "VSS")
+
+
 @dataclass(frozen=True)
 class RingDriver:
     """Two CML stages from the ring's last stage to the mixer's switch gates.
@@ -184,14 +322,16 @@ class RingDriver:
     they stay small enough to hold it at 0.9 V or more at 1.08 V.
     """
 
-    first_tail: Mos
-    first_load: Rppd
-    second_input: Mos
-    second_tail: Mos
-    second_load: Rppd
+    first_tail: Mos = None
+    first_load: Rppd = None
+    second_input: Mos = None
+    second_tail: Mos = None
+    second_load: Rppd = None
 
     def __post_init__(self):
         name = "RingDriver"
+        for field_name in ("first_tail", "first_load", "second_input", "second_tail", "second_load"):
+            _required(name, field_name, getattr(self, field_name))
         for field_name in ("first_tail", "second_input", "second_tail"):
             value = getattr(self, field_name)
             if not isinstance(value, Mos) or value.is_pmos:
@@ -199,6 +339,10 @@ class RingDriver:
         for field_name in ("first_load", "second_load"):
             if not isinstance(getattr(self, field_name), Rppd):
                 raise RecordError(name, field_name, "must be an Rppd record")
+
+
+RING_PARTS = ("pair", "load", "tail", "tune", "bank", "inverter_n", "inverter_p", "bias_switch", "bias_switch_n",
+              "bias_off", "sense_n", "sense_p", "kick", "driver", "ring")
 
 
 @dataclass(frozen=True)
@@ -218,20 +362,20 @@ class RingOscillator:
     the tail gate on VSS, so that the copies draw no current.
     """
 
-    pair: DifferentialPair
-    load: Rppd
-    tail: Mos
-    tune: Mos
-    bank: Mos
-    inverter_n: Mos
-    inverter_p: Mos
-    bias_switch: Mos
-    bias_switch_n: Mos
-    bias_off: Mos
-    sense_n: Mos
-    sense_p: Mos
-    kick: Mos
-    driver: RingDriver
+    pair: DifferentialPair = None
+    load: Rppd = None
+    tail: Mos = None
+    tune: Mos = None
+    bank: Mos = None
+    inverter_n: Mos = None
+    inverter_p: Mos = None
+    bias_switch: Mos = None
+    bias_switch_n: Mos = None
+    bias_off: Mos = None
+    sense_n: Mos = None
+    sense_p: Mos = None
+    kick: Mos = None
+    driver: RingDriver = None
     band_bits: int = 2
     replica_ratio: int = 8
     driver_ratio: int = 4
@@ -240,6 +384,8 @@ class RingOscillator:
 
     def __post_init__(self):
         name = "RingOscillator"
+        for field_name in RING_PARTS:
+            _required(name, field_name, getattr(self, field_name))
         if not isinstance(self.pair, DifferentialPair) or self.pair.unit.is_pmos:
             raise RecordError(name, "pair", "must be an NMOS DifferentialPair record")
         for field_name in ("tail", "tune", "bank", "inverter_n", "bias_switch_n", "bias_off", "sense_n", "kick"):
@@ -254,20 +400,26 @@ class RingOscillator:
             raise RecordError(name, "load", "must be an Rppd record")
         if not isinstance(self.driver, RingDriver):
             raise RecordError(name, "driver", "must be a RingDriver record")
+        _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
         _count(name, "band_bits", self.band_bits)
         if self.band_bits > 3:
             raise RecordError(name, "band_bits", f"at most 3 bits are drawn, got {self.band_bits}")
+        _count(name, "stages", self.stages)
         if self.stages != 3:
             raise RecordError(name, "stages", f"only three stages are drawn, got {self.stages}")
 
         # the replica and the driver copy are whole fingers of a stage's devices
         for field_name, parts in (("replica_ratio", ("pair side", "tail")), ("driver_ratio", ("pair side",))):
             ratio = getattr(self, field_name)
-            _count(name, field_name, ratio, least=2)
+            _count(name, field_name, ratio, least=2, most=MAX_UNITS)
             for part, device in (("pair side", self.pair.side), ("tail", self.tail)):
                 if part in parts and device.fingers % ratio:
                     raise RecordError(name, field_name,
                                       f"the {part}'s {device.fingers} fingers do not divide by {ratio}")
+
+        # each band bit's capacitor is drawn as one device of 2**bit bank units
+        for bit in range(self.band_bits):
+            _combined(name, "bank", f"band bit {bit}'s capacitor", lambda: self.bank_device(bit))
 
     @property
     def ports(self):
@@ -309,6 +461,7 @@ DIFFPAIR = DifferentialPair(unit=nmos(4.0, 0.13, 2), units=2)
 GUARDRING = GuardRing()
 GUARDED_RESISTOR = Rppd(1.0, 2.0)
 DUMMYROW = DummyRow(device=nmos(1.0, 0.13, 1), count=4)
+MIRROR = CurrentMirror(unit=nmos(2.0, 0.5, 2), ratio=2, input_units=2, current_ua=50.0)
 
 RING = RingOscillator(
     pair=DifferentialPair(unit=nmos(16.0, 0.13, 4), units=2),
@@ -337,5 +490,6 @@ CELLS = {
     "diffpair": DIFFPAIR,
     "guardring": GUARDRING,
     "dummyrow": DUMMYROW,
+    "mirror": MIRROR,
     "ring": RING,
 }

@@ -1,5 +1,8 @@
 # Record validation
 
+import dataclasses
+import math
+
 import pytest
 
 from inucell import records as rec
@@ -176,3 +179,240 @@ def test_driver_fields(field, value):
 
 def test_ring_needs_a_driver():
     check_error("driver", lambda: rec.RingOscillator(**{**rec.RING.__dict__, "driver": rec.RING.driver.__dict__}))
+
+
+# bad values of every field
+def fields_of(record):
+    return {item.name: getattr(record, item.name) for item in dataclasses.fields(record)}
+
+
+RECORDS = {
+    "Mos": (rec.Mos, {"model": "sg13_lv_nmos", "w": 4.0, "l": 0.13, "fingers": 2}),
+    "Rppd": (rec.Rppd, {"w": 1.0, "l": 2.0}),
+    "GuardRing": (rec.GuardRing, {"width": 0.5, "gap": 0.8}),
+    "DummyRow": (rec.DummyRow, fields_of(rec.DUMMYROW)),
+    "DifferentialPair": (rec.DifferentialPair, fields_of(rec.DIFFPAIR)),
+    "CurrentMirror": (rec.CurrentMirror, fields_of(rec.MIRROR)),
+    "RingDriver": (rec.RingDriver, fields_of(rec.RING.driver)),
+    "RingOscillator": (rec.RingOscillator, fields_of(rec.RING)),
+}
+
+# a ring whose pair sides and tail have 32 fingers each, so that either ratio may be 32
+RING_32 = {"pair": rec.DifferentialPair(rec.nmos(32.0, 0.13, 16)), "tail": rec.nmos(32.0, 0.13, 32)}
+
+OMIT = object()
+NUMBER = "must be a number"
+WHOLE = "must be a whole number"
+FINITE = "must be finite"
+REQUIRED = "is required"
+
+
+def case(record, field, label, value, rule, changes=None):
+    return pytest.param(record, field, value, rule, changes or {}, id=f"{record}.{field}.{label}")
+
+
+def number_cases(record, field, required=True):
+    yield case(record, field, "string", "1u", NUMBER)
+    yield case(record, field, "none", None, REQUIRED if required else NUMBER)
+    yield case(record, field, "bool", True, NUMBER)
+    yield case(record, field, "list", [1.0], NUMBER)
+    for label, value in (("nan", math.nan), ("inf", math.inf), ("minus_inf", -math.inf)):
+        yield case(record, field, label, value, FINITE)
+    if required:
+        yield case(record, field, "missing", OMIT, REQUIRED)
+
+
+def count_cases(record, field, required=False):
+    yield case(record, field, "string", "2", WHOLE)
+    yield case(record, field, "none", None, REQUIRED if required else WHOLE)
+    yield case(record, field, "bool", True, WHOLE)
+    yield case(record, field, "list", [2], WHOLE)
+    yield case(record, field, "float", 2.0, WHOLE)
+    for label, value in (("nan", math.nan), ("inf", math.inf), ("minus_inf", -math.inf)):
+        yield case(record, field, label, value, FINITE)
+    if required:
+        yield case(record, field, "missing", OMIT, REQUIRED)
+
+
+def part_cases(record, field, rule, wrong, required=True):
+    yield case(record, field, "string", "nmos", rule)
+    yield case(record, field, "none", None, REQUIRED)
+    yield case(record, field, "bool", True, rule)
+    yield case(record, field, "list", [wrong], rule)
+    yield case(record, field, "wrong_kind", wrong, rule)
+    if required:
+        yield case(record, field, "missing", OMIT, REQUIRED)
+
+
+MOS_RULE = "must be a Mos record"
+RING_RULE = "must be a GuardRing record"
+RPPD = rec.Rppd(1.0, 2.0)
+NMOS = rec.nmos(1.0, 0.13)
+
+
+def bad_types():
+    yield case("Mos", "model", "none", None, REQUIRED)
+    yield case("Mos", "model", "missing", OMIT, REQUIRED)
+    yield case("Mos", "model", "number", 5, "must be one of")
+    yield case("Mos", "model", "list", ["sg13_lv_nmos"], "must be one of")
+    yield case("Mos", "model", "nan", math.nan, "must be one of")
+    for field in ("w", "l"):
+        yield from number_cases("Mos", field)
+        yield from number_cases("Rppd", field)
+    yield from count_cases("Mos", "fingers")
+    for field in ("width", "gap"):
+        yield from number_cases("GuardRing", field, required=False)
+    yield from part_cases("DummyRow", "device", MOS_RULE, RPPD)
+    yield from count_cases("DummyRow", "count", required=True)
+    for record in ("DifferentialPair", "CurrentMirror"):
+        yield from part_cases(record, "unit", MOS_RULE, RPPD)
+        yield from part_cases(record, "ring", RING_RULE, RPPD, required=False)
+    yield from count_cases("DifferentialPair", "units")
+    yield from count_cases("CurrentMirror", "ratio")
+    yield from count_cases("CurrentMirror", "input_units")
+    yield from number_cases("CurrentMirror", "current_ua", required=False)
+    for field in ("first_tail", "second_input", "second_tail"):
+        yield from part_cases("RingDriver", field, "must be an NMOS record", RPPD)
+    for field in ("first_load", "second_load"):
+        yield from part_cases("RingDriver", field, "must be an Rppd record", NMOS)
+    ring = "RingOscillator"
+    yield from part_cases(ring, "pair", "must be an NMOS DifferentialPair record", NMOS)
+    yield from part_cases(ring, "load", "must be an Rppd record", NMOS)
+    for field in ("tail", "tune", "bank", "inverter_n", "bias_switch_n", "bias_off", "sense_n", "kick"):
+        yield from part_cases(ring, field, "must be an NMOS record", RPPD)
+    for field in ("inverter_p", "bias_switch", "sense_p"):
+        yield from part_cases(ring, field, "must be a PMOS record", RPPD)
+    yield from part_cases(ring, "driver", "must be a RingDriver record", rec.GUARDRING)
+    yield from part_cases(ring, "ring", RING_RULE, RPPD, required=False)
+    for field in ("band_bits", "replica_ratio", "driver_ratio", "stages"):
+        yield from count_cases(ring, field)
+
+
+def bad_ranges():
+    # just under the least value and just over the largest
+    yield case("Mos", "w", "under", 0.145, "under the 0.15 um minimum", {"fingers": 1})
+    yield case("Mos", "w", "over", 500.005, "over the 500.0 um maximum", {"fingers": 50})
+    yield case("Mos", "w", "huge", 1e308, "over the 500.0 um maximum")
+    yield case("Mos", "l", "under", 0.125, "under the 0.13 um minimum")
+    yield case("Mos", "l", "over", 10.005, "over the 10.0 um maximum")
+    yield case("Mos", "fingers", "under", 0, "at least 1")
+    yield case("Mos", "fingers", "over", 101, "at most 100", {"w": 101.0})
+    yield case("Mos", "fingers", "finger_over", 1, "over 10.0 um", {"w": 10.005})
+    for field in ("w", "l"):
+        yield case("Rppd", field, "under", 0.495, "under the 0.5 um minimum")
+        yield case("Rppd", field, "over", 50.005, "over the 50.0 um maximum")
+    yield case("GuardRing", "width", "under", 0.295, "contact row")
+    yield case("GuardRing", "gap", "under", 0.295, "implant spacing")
+    for field in ("width", "gap"):
+        yield case("GuardRing", field, "over", 5.005, "over the 5.0 um maximum")
+    yield case("DummyRow", "count", "under", 0, "at least 1")
+    yield case("DummyRow", "count", "over", 33, "at most 32")
+    yield case("DifferentialPair", "units", "under", 1, "at least 2")
+    yield case("DifferentialPair", "units", "over", 33, "at most 32")
+    yield case("DifferentialPair", "units", "side_over", 32, "one side", {"unit": rec.nmos(16.0, 0.13, 4)})
+    for field in ("ratio", "input_units"):
+        yield case("CurrentMirror", field, "under", 0, "at least 1")
+        yield case("CurrentMirror", field, "over", 33, "at most 32")
+    yield case("CurrentMirror", "ratio", "output_over", 32, "the output")
+    yield case("CurrentMirror", "input_units", "input_over", 32, "the input", {"unit": rec.nmos(16.0, 0.5, 2), "ratio": 1})
+    yield case("CurrentMirror", "current_ua", "under", 0.0, "must be positive")
+    yield case("CurrentMirror", "current_ua", "over", 5000.001, "over the 5000.0 uA maximum")
+    ring = "RingOscillator"
+    yield case(ring, "band_bits", "under", 0, "at least 1")
+    yield case(ring, "band_bits", "over", 4, "at most 3")
+    for field in ("replica_ratio", "driver_ratio"):
+        yield case(ring, field, "under", 1, "at least 2")
+        yield case(ring, field, "over", 33, "at most 32", RING_32)
+    yield case(ring, "stages", "under", 2, "three stages")
+    yield case(ring, "stages", "over", 4, "three stages")
+    yield case(ring, "bank", "band_over", rec.nmos(200.0, 0.5, 20), "band bit 2", {"band_bits": 3})
+
+
+def limits():
+    # the least and the largest value of each field, both accepted
+    yield case("Mos", "w", "least", 0.15, None, {"fingers": 1})
+    yield case("Mos", "w", "largest", 500.0, None, {"fingers": 50})
+    yield case("Mos", "l", "least", 0.13, None)
+    yield case("Mos", "l", "largest", 10.0, None)
+    yield case("Mos", "fingers", "least", 1, None)
+    yield case("Mos", "fingers", "largest", 100, None, {"w": 100.0})
+    yield case("Mos", "fingers", "finger_largest", 1, None, {"w": 10.0})
+    for field in ("w", "l"):
+        yield case("Rppd", field, "least", 0.5, None)
+        yield case("Rppd", field, "largest", 50.0, None)
+    for field in ("width", "gap"):
+        yield case("GuardRing", field, "least", 0.3, None)
+        yield case("GuardRing", field, "largest", 5.0, None)
+    yield case("DummyRow", "count", "least", 1, None)
+    yield case("DummyRow", "count", "largest", 32, None)
+    yield case("DifferentialPair", "units", "least", 2, None)
+    yield case("DifferentialPair", "units", "largest", 32, None)
+    yield case("CurrentMirror", "ratio", "least", 1, None)
+    yield case("CurrentMirror", "ratio", "largest", 32, None, {"unit": rec.nmos(1.0, 0.5, 1)})
+    yield case("CurrentMirror", "input_units", "least", 1, None)
+    yield case("CurrentMirror", "input_units", "largest", 32, None, {"ratio": 1})
+    yield case("CurrentMirror", "current_ua", "largest", 5000.0, None)
+    ring = "RingOscillator"
+    yield case(ring, "band_bits", "least", 1, None)
+    yield case(ring, "band_bits", "largest", 3, None)
+    for field in ("replica_ratio", "driver_ratio"):
+        yield case(ring, field, "least", 2, None)
+        yield case(ring, field, "largest", 32, None, RING_32)
+    yield case(ring, "stages", "only", 3, None)
+
+
+def build(record, field, value, changes):
+    kind, base = RECORDS[record]
+    values = {**base, **changes}
+    if value is OMIT:
+        del values[field]
+    else:
+        values[field] = value
+    return kind(**values)
+
+
+@pytest.fixture
+def finite_grid(monkeypatch):
+    """Fail the test if a grid check is ever handed a value that is not finite."""
+    on_grid = rec._on_grid
+
+    def checked(value, step):
+        assert math.isfinite(value), f"_on_grid was given {value}"
+        return on_grid(value, step)
+
+    monkeypatch.setattr(rec, "_on_grid", checked)
+
+
+@pytest.mark.parametrize("record, field, value, rule, changes", list(bad_types()) + list(bad_ranges()))
+def test_bad_field(finite_grid, record, field, value, rule, changes):
+    with pytest.raises(rec.RecordError) as caught:
+        build(record, field, value, changes)
+    error = caught.value
+    print(f"rejected: {error}")
+    assert (error.record, error.field) == (record, field)
+    assert str(error).startswith(f"{record}.{field}: ")
+    assert rule in error.rule
+
+
+@pytest.mark.parametrize("record, field, value, rule, changes", list(limits()))
+def test_field_at_limit(finite_grid, record, field, value, rule, changes):
+    built = build(record, field, value, changes)
+    print(f"accepted: {record}.{field} = {value}")
+    assert getattr(built, field) == value
+
+
+# example cells
+def test_example_cells_build_unchanged():
+    def rebuild(record):
+        values = {}
+        for name, value in fields_of(record).items():
+            values[name] = rebuild(value) if dataclasses.is_dataclass(value) else value
+        return type(record)(**values)
+
+    for name, record in {**rec.CELLS, "guarded_resistor": rec.GUARDED_RESISTOR}.items():
+        print(f"rebuilding {name}")
+        assert rebuild(record) == record
+    assert rec.DIFFPAIR == rec.DifferentialPair(unit=rec.nmos(4.0, 0.13, 2), units=2)
+    assert rec.MIRROR.output == rec.nmos(8.0, 0.5, 8)
+    assert rec.RING.pair.side == rec.nmos(32.0, 0.13, 8)
+    assert rec.RING.bank_device(1) == rec.nmos(4.0, 0.5, 2)

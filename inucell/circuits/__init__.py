@@ -10,6 +10,7 @@ PORTS = {
     "diffpair": ("inp", "inn", "outp", "outn", "tail", "VSS"),
     "guardring": ("a", "b", "VSS"),
     "dummyrow": ("d", "g", "s", "VSS"),
+    "mirror": rec.MIRROR.ports,
 }
 
 
@@ -55,6 +56,13 @@ def dummyrow(record: rec.DummyRow, name="dummyrow"):
     module.add(device(d=module.d, g=module.g, s=module.s, b=module.VSS), name="m0")
     for index in range(2 * record.count):
         module.add(device(d=module.VSS, g=module.VSS, s=module.VSS, b=module.VSS), name=f"md{index}")
+    return module
+
+
+def mirror(record: rec.CurrentMirror, name="mirror"):
+    module = _module(name, record.ports)
+    module.add(mos(record.input)(d=module.iin, g=module.iin, s=module.VSS, b=module.VSS), name="min")
+    module.add(mos(record.output)(d=module.iout, g=module.iin, s=module.VSS, b=module.VSS), name="mout")
     return module
 
 
@@ -149,7 +157,7 @@ def ring(record: rec.RingOscillator, name="ring"):
     return module
 
 
-GENERATORS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "ring": ring}
+GENERATORS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror, "ring": ring}
 
 
 def build(name):

@@ -15,21 +15,17 @@ def _tie_down(canvas, sheet, ring_box, width):
     canvas.box(draw.METAL1, sheet.left, ring_box.bottom + width // 2, sheet.left + 300, sheet.bottom + 10)
 
 
-def pair_group(canvas, record, nets, x0=0, y0=0):
-    """Common-centroid row of a differential pair with dummy ends, dummy rows and its own ring.
+def matched_row(canvas, unit, pattern, sides, ring_record, x0=0, y0=0):
+    """One row of unit devices in the given pattern, with dummy ends, dummy rows and a ring.
 
-    nets maps inp, inn, outp, outn, tail to net names. Side A is the device with its gate on inp.
+    sides maps each letter of pattern to the unit's d, g and s nets; every dummy has all its
+    terminals on one Metal1 sheet tied to the ring. Returns the pins and the ring's box.
     """
-    unit = record.unit
-    pattern = "D" + record.pattern + "D"
-    sides = {
-        "A": {"g": nets["inp"], "d": nets["outn"], "s": nets["tail"]},
-        "B": {"g": nets["inn"], "d": nets["outp"], "s": nets["tail"]},
-    }
+    pattern = "D" + pattern + "D"
 
     # probe one unit's height for the row pitch
     probe = Canvas(canvas.layout, canvas.cell.name + "_probe")
-    _, probe_box = draw.mos_device(probe, unit, sides["A"])
+    _, probe_box = draw.mos_device(probe, unit, next(iter(sides.values())))
     probe.layout.delete_cell(probe.cell.cell_index())
     row_pitch = snap(probe_box.height() + 800)
 
@@ -53,8 +49,8 @@ def pair_group(canvas, record, nets, x0=0, y0=0):
     inner = pya.Box()
     for box in sheets_low + sheets_high:
         inner += box
-    ring = draw.guard_ring(canvas, record.ring, inner)
-    width = nm(record.ring.width)
+    ring = draw.guard_ring(canvas, ring_record, inner)
+    width = nm(ring_record.width)
     for sheet in sheets_high:
         _tie_up(canvas, sheet, ring, width)
     for sheet in sheets_low:
@@ -63,6 +59,18 @@ def pair_group(canvas, record, nets, x0=0, y0=0):
     canvas.box(draw.METAL1, ring.left + width // 2, left.bottom, left.right, left.bottom + 300)
     canvas.box(draw.METAL1, right.left, right.bottom, ring.right - width // 2, right.bottom + 300)
     return pins, ring
+
+
+def pair_group(canvas, record, nets, x0=0, y0=0):
+    """Common-centroid row of a differential pair with dummy ends, dummy rows and its own ring.
+
+    nets maps inp, inn, outp, outn, tail to net names. Side A is the device with its gate on inp.
+    """
+    sides = {
+        "A": {"g": nets["inp"], "d": nets["outn"], "s": nets["tail"]},
+        "B": {"g": nets["inn"], "d": nets["outp"], "s": nets["tail"]},
+    }
+    return matched_row(canvas, record.unit, record.pattern, sides, record.ring, x0, y0)
 
 
 EXAMPLE_SUPPLY_MA = 1.0
@@ -87,6 +95,27 @@ def diffpair(layout, record, name="diffpair"):
     canvas.label(draw.METAL1, "VSS", label_x, (ring.bottom + ring.top) // 2)
     draw.route(canvas, pins, ["outp", "outn", "inp", "inn", "tail"], ring.top + 800, ports=nets)
     _ring_strap(canvas, ring, nm(record.ring.width))
+    return canvas.cell
+
+
+def mirror(layout, record, name="mirror"):
+    """The mirror's row inside its ring, with the sources' track tied to the ring's top corners."""
+    canvas = Canvas(layout, name)
+    sides = {
+        "A": {"g": "iin", "d": "iin", "s": "VSS"},
+        "B": {"g": "iin", "d": "iout", "s": "VSS"},
+    }
+    pins, ring = matched_row(canvas, record.unit, record.pattern, sides, record.ring)
+    width = nm(record.ring.width)
+
+    # tie the source track to both top corners of the ring, so the row's drop is symmetric
+    tie_y = ring.top - width // 2
+    for tie_x in (ring.left + width // 2, ring.right - width // 2):
+        canvas.via_stack(tie_x, tie_y)
+        pins.append(("VSS", tie_x, tie_y))
+    canvas.label(draw.METAL1, "VSS", ring.left + width // 2, tie_y)
+    draw.route(canvas, pins, ["iout", "iin", "VSS"], ring.top + 800, ports=("iin", "iout"))
+    _ring_strap(canvas, ring, width)
     return canvas.cell
 
 
@@ -418,4 +447,4 @@ def ring(layout, record, name="ring"):
     return canvas.cell
 
 
-BUILDERS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "ring": ring}
+BUILDERS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror, "ring": ring}
