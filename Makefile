@@ -11,9 +11,9 @@ PY = $(VENV)/bin/python
 DESIGNS = primitives pulsegen
 SOURCES = $(wildcard inucell/*.py inucell/*/*.py)
 
-.PHONY: all venv netlists update-netlists gds test pytest signoff clean
+.PHONY: all venv netlists update-netlists gds test pytest check-layout signoff clean
 
-all: netlists gds signoff
+all: netlists gds check-layout signoff
 
 # venv with hdl21; a failed install leaves the committed netlists in use
 $(VENV)/stamp: requirements.txt
@@ -44,13 +44,17 @@ gds: $(SOURCES)
 pytest: venv
 	$(PY) -m pytest -q
 
+# project geometry and label check of every cell in inucell.records.CELLS
+check-layout: venv gds
+	$(PY) -m inucell.checks.layout $$($(PY) -c "from inucell.records import CELLS; print(*CELLS)")
+
 signoff: netlists gds
 	@status=0; for design in $(DESIGNS); do \
 		echo "== signoff run signoff/$$design.toml"; \
 		signoff run signoff/$$design.toml || status=1; \
 	done; exit $$status
 
-test: netlists gds pytest signoff
+test: netlists gds pytest check-layout signoff
 
 clean:
 	rm -rf build
