@@ -30,9 +30,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-os.environ.setdefault("PDK", "ihp-sg13g2")
-os.environ.setdefault("KLAYOUT_PATH", os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout")
 from inucell.kit import CORNERS, pdk_root, run_deck  # noqa: E402
 from inucell.measure.wiring import WiringError, read_subckt, unit_subckt, unit_wiring  # noqa: E402
 from inucell.records import DIFFPAIR, MIRROR  # noqa: E402
@@ -109,7 +106,9 @@ def extract(folder):
     """Extract both cells into folder/extracted, as sign-off does."""
     command = ["signoff", "extract", str(CONFIG), *CELLS, "--out", str(folder / "extract"),
                "--to", str(folder / "extracted")]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    root = pdk_root()
+    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2", KLAYOUT_PATH=f"{root}/ihp-sg13g2/libs.tech/klayout")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
     if result.returncode != 0:
         raise CheckError(f"signoff extract failed (exit {result.returncode}): {result.stdout.strip()[-300:]} "
                          f"{result.stderr.strip()[-300:]}")

@@ -21,9 +21,9 @@ import check_layout_cases as cases  # noqa: E402
 # rows of transistor instances in diffpair and mirror, bottom first
 BOTTOM, MIDDLE, TOP = 0, 1, 2
 
-# Counts read by hand from the generator's pattern: diffpair is DABBAD with a dummy row of six
+# Counts taken from the generator's pattern: diffpair is DABBAD with a dummy row of six
 # units above and one below, mirror is DBABBABD with rows of eight. Every unit has two fingers.
-HAND_COUNTS = {
+PATTERN_COUNTS = {
     "diffpair": {"rings": 1, "dummy_units": 14, "fingers": 2},
     "mirror": {"rings": 1, "dummy_units": 18, "fingers": 2},
 }
@@ -80,19 +80,19 @@ def test_ring_outer_ring_holds_the_groups():
     assert not any(device.is_dummy for device in outer[0].devices)
 
 
-@pytest.mark.parametrize("name", list(HAND_COUNTS))
+@pytest.mark.parametrize("name", list(PATTERN_COUNTS))
 def test_counts_against_second_route(name):
     path = built(name)
-    hand = HAND_COUNTS[name]
+    pattern = PATTERN_COUNTS[name]
     report = run(name, path)
     rings = cases.count_closed_rings(path)
     fingers, units = cases.count_dummies(path)
-    print(f"{name}: rings {len(report.rings)} checker, {rings} region, {hand['rings']} hand; dummy fingers "
-          f"{len(report.dummies)} checker, {fingers} region, {hand['dummy_units'] * hand['fingers']} hand; "
-          f"dummy units {units} region, {hand['dummy_units']} hand")
-    assert len(report.rings) == rings == hand["rings"]
-    assert units == hand["dummy_units"]
-    assert len(report.dummies) == fingers == hand["dummy_units"] * hand["fingers"]
+    print(f"{name}: rings {len(report.rings)} checker, {rings} region, {pattern['rings']} pattern; dummy fingers "
+          f"{len(report.dummies)} checker, {fingers} region, {pattern['dummy_units'] * pattern['fingers']} pattern; "
+          f"dummy units {units} region, {pattern['dummy_units']} pattern")
+    assert len(report.rings) == rings == pattern["rings"]
+    assert units == pattern["dummy_units"]
+    assert len(report.dummies) == fingers == pattern["dummy_units"] * pattern["fingers"]
     (array,) = report.arrays
     assert sum(array.sides.counts.values()) == len(report.dummies)
 
@@ -175,12 +175,11 @@ def test_ring_inner_gap_fails(tmp_path):
     assert_fails(run("ring", cut), "open ring")
 
 
-@pytest.mark.xfail(strict=True, reason="a ring holding other rings is checked for enclosure only, so a pair "
-                   "group whose own ring is deleted is seen as plain devices of the outer ring")
 def test_ring_deleted_inner_ring_fails(tmp_path):
+    # the pair group's dummies then lie in the outer ring, which holds the other two rings
     deleted = cases.delete_ring(built("ring"), tmp_path / "ring.gds", ring_index=1)
     assert cases.count_closed_rings(deleted) == 3
-    assert not run("ring", deleted).passed
+    assert_fails(run("ring", deleted), "dummies, which belong in a matched array's own ring")
 
 
 def test_innermost_ring_either_order():

@@ -86,7 +86,7 @@ def test_garbled_value_fails(text):
         parse_value(text)
 
 
-# reduction on hand-made networks
+# reduction on small networks with closed-form answers
 
 def test_series():
     print("1 + 2 ohm in series")

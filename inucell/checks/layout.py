@@ -28,11 +28,11 @@ the polygon has a hole. A cell passes when all of these hold:
   texts in the GDS top cell are the same set.
 * Where the netlist has MOS instances, the drawing has MOS devices.
 
-Devices of a ring that holds other rings, such as the ring oscillator's outer ring, are only
-checked for lying in a closed ring. This is a known weakness. When a pair group's own ring is
-deleted inside ``ring``, its devices become devices of the outer ring, their centroids and
-dummies are no longer checked, and the cell passes. A cut in such a ring is still caught as
-an open ring.
+Devices of a ring that holds other rings, such as the ring oscillator's outer ring, are checked
+for lying in a closed ring, and no dummy may lie there: dummies belong to a matched array, and
+every array has its own innermost ring. So a pair group whose own ring is deleted inside
+``ring`` fails by its dummies, although its centroids are then not checked. A cut in such a
+ring is caught as an open ring.
 
 A missing, empty or unreadable GDS or netlist, and any error during the check, fails the cell.
 """
@@ -577,6 +577,10 @@ def _check_rings(report, layout, top):
             numbers = ", ".join(str(other.number) for other in ring.inner)
             report.say(f"ring {ring.number} hole {hole} holds ring(s) {numbers} and {len(ring.devices)} "
                        "devices, checked for enclosure only")
+            stray = [device for device in ring.devices if device.is_dummy]
+            if stray:
+                report.fail(f"ring {ring.number} holds other rings and {len(stray)} dummies, which belong in "
+                            f"a matched array's own ring: first at {_box_um(stray[0].box)}")
             continue
         array = check_array(ring)
         if array is None:
