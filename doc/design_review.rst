@@ -44,7 +44,7 @@ First and second rounds
      - CI does not close in 60 minutes on 2 cores.
      - high
      - Budget from measured run times, short searches, two-pulse energy train.
-     - doc/ci_time.rst: with resistance extracted, the whole CI took 1545 s on two cores (``taskset -c 0,1``, commit d5e4af2) and one tune bench run about 700 s, 17.7 s a ring-nanosecond. The restated table projects about 230 minutes for the whole pulse generator, over the 60; the plan's cuts do not close it, and the step is open.
+     - doc/ci_time.rst: with the driver and KLU, the whole CI took 2138 s on two cores (commit b7d7e46), against 5058 s with the default solver (commit 9d4c3d4); one tune run is 9.0 s a ring-nanosecond. The restated table projects about 82 minutes for the whole pulse generator, over the 60; the plan's cuts do not close it, and the step is open.
    * - 7
      - The slope-based ratio misses the comparators' delay and offset.
      - medium
@@ -74,7 +74,7 @@ First and second rounds
      - One CML buffer gives 136 mVpp on the switch gates at the slow corner.
      - high
      - Two-stage CML driver with the gate common mode at 0.9 V or more.
-     - Drawn in ``ring`` on its own ``VDDLO``, DC-coupled, the gate common mode set by the second stage's loads: 0.904 V or more in a pulse at every corner and crossing run, 312 mVpp at slow, 3.11 mA at tt (doc/ring.rst).
+     - Drawn in ``ring`` on its own ``VDDLO``, DC-coupled, the gate common mode set by the second stage's loads: 0.905 V or more in a pulse at every corner and crossing run, 312 mVpp at slow, 3.11 mA at tt (doc/ring.rst).
    * - 13
      - The preamplifier's 62 ps lag is a fixed delay and gives +2.3% on the ratio.
      - high
@@ -152,7 +152,7 @@ Review of the first drawn ring
      - CI no longer closes with resistance extracted.
      - high
      - Measure the compact ring's rate and restate the table; cut in the plan's order.
-     - doc/ci_time.rst: the compact ring simulates at 17.7 s a ring-nanosecond, not faster than the first ring, and the projection is about 230 minutes. The first cut (fewer tune copies) is named for the driver's issue; the plan's cuts do not close the table.
+     - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46), and the projection is about 82 minutes. The tune bench cannot skip bands (tt, slow and fast pick bands 2, 3 and 0), so the first cut is taken on the start-up bench's band search when the pulse and ratio benches land; the plan's cuts do not close the table.
    * - 22
      - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
      - high

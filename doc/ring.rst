@@ -338,7 +338,7 @@ first stage's outputs; commit 6bc4189):
 Both tails work in triode at 1.08 V (their Vdsat is 0.33 V to 0.42 V), as the ring's do. The
 first stage's tail, at three times a ring tail's density on its quarter-stage pair, is left
 0.05 V at ss, -40 C, where it carries 0.39 mA against 0.53 mA at slow. The switch gates' common
-mode stays at 0.91 V or more at every corner and crossing at balance, and 0.904 V or more in a
+mode stays at 0.91 V or more at every corner and crossing at balance, and 0.905 V or more in a
 pulse (``gate_cm_v`` below).
 
 Attempts
@@ -501,8 +501,8 @@ Figures after extraction
 The three corners are from ``signoff sim signoff/pulsegen.toml tune`` and ``startup`` at commit
 da4a478, one run for each bench and corner. The crossings are from ``signoff sim
 signoff/crossings.toml tune --corner NAME``, outside CI: ss at -40 C and ss at 125 C with bcs
-passives at commit da4a478, the two ff crossings at commit 6bc4189, which differs only in its
-8 um kick. Every run extracts the ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the
+passives at commit da4a478, the two ff crossings at commit 9d4c3d4, whose design is that of
+da4a478. Every run extracts the ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the
 picked band's middle copy's currents from ``VDD`` (replica included) and ``VDDLO``;
 ``gate_mvpp`` and ``gate_cm_v`` are the switch gates' differential swing and common mode at
 4.0 GHz. The start-up bench was not run at the crossings.
@@ -588,29 +588,29 @@ picked band's middle copy's currents from ``VDD`` (replica included) and ``VDDLO
      - 234
      - 0.926
      - not run
-   * - ff, 125 C, 1.08 V, typical (8 um kick)
+   * - ff, 125 C, 1.08 V, typical
      - 2
-     - 3.786
-     - 4.342
-     - 5.7%
-     - 1.147
-     - 1.326
-     - 230 to 241 mV
+     - 3.801
+     - 4.355
+     - 5.2%
+     - 1.146
+     - 1.324
+     - 228 to 241 mV
      - 4.381
-     - 2.959
-     - 372
-     - 0.904
+     - 2.956
+     - 367
+     - 0.905
      - not run
-   * - ff, -40 C, 1.32 V, wcs (8 um kick)
+   * - ff, -40 C, 1.32 V, wcs
      - 3
-     - 3.770
-     - 4.462
-     - 6.1%
+     - 3.778
+     - 4.473
+     - 5.9%
      - 1.184
      - 1.379
-     - 324 to 330 mV
-     - 4.257
-     - 3.333
+     - 323 to 330 mV
+     - 4.256
+     - 3.330
      - 628
      - 1.111
      - not run
@@ -621,7 +621,7 @@ picked band at every corner and crossing, but with less than the design target's
 tt (4.9%), at ss, -40 C, 1.08 V (4.2%) and at ss, 125 C with bcs passives (4.1%): the driver's
 live first stage and its wiring slowed the ring by 1% to 2%. Every counted point holds its
 amplitude (fitted decay -1.7% to +0.8% a cycle). The switch gates swing 312 mVpp at 4.0 GHz at
-the slow corner, over the design target of 300 mVpp, and their common mode stays at 0.904 V or
+the slow corner, over the design target of 300 mVpp, and their common mode stays at 0.905 V or
 more.
 
 Start-up at the three corners, from the start-up bench's own search (its band agrees with the
