@@ -16,9 +16,9 @@ What was run
 ------------
 
 Each whole CI below ran in a fresh clone with an empty HOME and two cores (``HOME=$(mktemp -d)
-taskset -c 0,1 bash .ci/run``, or cores 2 and 3 where the first two were busy). The two runs on
-2026-12-23 ran side by side on the 8-core machine, with up to four other simulations on the
-remaining cores.
+taskset -c 0,1 bash .ci/run``, or cores 2 and 3 where the first two were busy). The runs at
+9d4c3d4 and b7d7e46 ran side by side on the 8-core machine, with up to four other simulations on
+the remaining cores, and the run at ca76c98 ran alone.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +40,17 @@ remaining cores.
      - as 9d4c3d4, with KLU
      - 2138 s (36 min)
      - spec 1239 s, faults 709 s
+   * - ca76c98
+     - as b7d7e46, with the mirror, its benches, the layout check and the guard-ring fault
+     - 1835 s (31 min)
+     - spec 1101 s, faults 566 s
 
 In the run at b7d7e46, the tune bench took 356 s (tt), 341 s (slow) and 405 s (fast), and the
 start-up bench 412 s, 384 s and 462 s, of which its band search (the whole tune deck again) took
 334 s to 410 s and its 5 ns pulse 40 s to 52 s. The install, netlists, layouts, pytest (447 tests,
-83 s) and the sign-off of ``primitives`` took about 3 minutes. Later commits add
-``make check-layout`` (5 s), the mirror and pair benches (seconds), the guard-ring fault (40 s)
-and about 490 pytest cases; the 938 cases at commit e49d883 took 116 s on four cores.
+83 s) and the sign-off of ``primitives`` took about 3 minutes. In the run at ca76c98,
+pytest (939 tests) took 85 s, ``make check-layout`` 2 s and the sign-off of ``primitives``, with
+its benches and the guard-ring fault, about 1 minute, and the tune runs 341 s to 359 s.
 
 Rate
 ----
@@ -72,7 +76,7 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are the archite
      - minutes on 2 cores
    * - install, build, pytest, layout check, ``primitives``
      -
-     - 5 (about 3 measured, plus the later additions)
+     - 3 (measured at ca76c98)
    * - tune, three corners
      - 119
      - 9 (measured)
@@ -96,7 +100,7 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are the archite
      - 20 (12 measured for the ring short, three tune runs in two rounds)
    * - total
      -
-     - about 82
+     - about 80
 
 The projection passes 45 minutes and the limit of 60. The plan's first cut is fewer copies in one
 run. The tune bench as written cannot skip bands, because tt picks band 2, the fast corner band 0

@@ -44,7 +44,7 @@ First and second rounds
      - CI does not close in 60 minutes on 2 cores.
      - high
      - Budget from measured run times, short searches, two-pulse energy train.
-     - doc/ci_time.rst: with the driver and KLU, the whole CI took 2138 s on two cores (commit b7d7e46), against 5058 s with the default solver (commit 9d4c3d4); one tune run is 9.0 s a ring-nanosecond. The restated table projects about 82 minutes for the whole pulse generator, over the 60; the plan's cuts do not close it, and the step is open.
+     - doc/ci_time.rst: with the driver and KLU, the whole CI took 2138 s on two cores (commit b7d7e46) and 1835 s with the mirror and the layout check (commit ca76c98), against 5058 s with the default solver (commit 9d4c3d4); one tune run is 9.0 s a ring-nanosecond. The restated table projects about 80 minutes for the whole pulse generator, over the 60; the plan's cuts do not close it, and the step is open.
    * - 7
      - The slope-based ratio misses the comparators' delay and offset.
      - medium
@@ -152,7 +152,7 @@ Review of the first drawn ring
      - CI no longer closes with resistance extracted.
      - high
      - Measure the compact ring's rate and restate the table; cut in the plan's order.
-     - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46), and the projection is about 82 minutes. The tune bench cannot skip bands (tt, slow and fast pick bands 2, 3 and 0), so the first cut is taken on the start-up bench's band search when the pulse and ratio benches land; the plan's cuts do not close the table.
+     - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46), and the projection is about 80 minutes. The tune bench cannot skip bands (tt, slow and fast pick bands 2, 3 and 0), so the first cut is taken on the start-up bench's band search when the pulse and ratio benches land; the plan's cuts do not close the table.
    * - 22
      - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
      - high
