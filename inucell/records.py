@@ -138,6 +138,10 @@ class Mos:
     def is_pmos(self):
         return self.model == "sg13_lv_pmos"
 
+    def times(self, count):
+        """count of these devices in parallel, drawn as the fingers of one device."""
+        return Mos(self.model, round(self.w * count, 6), self.l, self.fingers * count)
+
 
 def nmos(w, l, fingers=1):
     return Mos("sg13_lv_nmos", w, l, fingers)
@@ -234,7 +238,7 @@ class DifferentialPair:
     @property
     def side(self):
         """One side of the pair as a single device."""
-        return Mos(self.unit.model, round(self.unit.w * self.units, 6), self.unit.l, self.unit.fingers * self.units)
+        return self.unit.times(self.units)
 
 
 def mirror_pattern(first, second):
@@ -279,9 +283,7 @@ class CurrentMirror:
         if self.input_units % 2 and self.output_units % 2:
             raise RecordError(name, "input_units", f"{self.input_units} input and {self.output_units} output "
                               "units are both odd, so they cannot share one centroid in a row")
-        _positive(name, "current_ua", self.current_ua)
-        if self.current_ua > MAX_CURRENT_UA + 1e-9:
-            raise RecordError(name, "current_ua", f"{self.current_ua} uA is over the {MAX_CURRENT_UA} uA maximum")
+        _size(name, "current_ua", self.current_ua, 0, MAX_CURRENT_UA, unit="uA")
         _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
 
         # the netlist takes each side as one device
@@ -296,17 +298,14 @@ class CurrentMirror:
     def pattern(self):
         return mirror_pattern(self.input_units, self.output_units)
 
-    def _units(self, count):
-        return Mos(self.unit.model, round(self.unit.w * count, 6), self.unit.l, self.unit.fingers * count)
-
     @property
     def input(self):
         """The diode side as a single device."""
-        return self._units(self.input_units)
+        return self.unit.times(self.input_units)
 
     @property
     def output(self):
-        return self._units(self.output_units)
+        return self.unit.times(self.output_units)
 
     @property
     def ports(self):
@@ -432,7 +431,7 @@ class RingOscillator:
         if not 0 <= bit < self.band_bits:
             raise RecordError("RingOscillator", "band_bits", f"there is no band bit {bit}")
         units = 2 ** bit
-        return Mos(self.bank.model, round(self.bank.w * units, 6), self.bank.l, self.bank.fingers * units)
+        return self.bank.times(units)
 
     def _fraction(self, device, ratio):
         fingers = device.fingers // ratio

@@ -1,7 +1,6 @@
 # Ring wiring capacitance and resistance study
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -13,25 +12,12 @@ BIAS_NODES = ("vbg", "t1s", "t2s", "t3s", "vb_osc")
 DRIVER_NODES = ("dp", "dn", "lop", "lon", "d3s", "d4s")
 PARTNERS = 3
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+sys.path.insert(0, str(ROOT))
+from inucell.spice import net_of as node_of, parse_value  # noqa: E402
 
 
 class WiringError(Exception):
     pass
-
-
-def parse_value(text):
-    match = VALUE.match(text)
-    if not match:
-        raise ValueError(f"not a SPICE value: {text!r}")
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def node_of(piece):
-    return piece.split("__", 1)[0]
 
 
 def read_elements(path):

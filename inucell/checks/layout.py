@@ -45,6 +45,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from inucell import spice
+
 ROOT = Path(__file__).resolve().parents[2]
 GDS_DIR = ROOT / "build" / "gds"
 NETLIST_DIR = ROOT / "netlist"
@@ -245,17 +247,10 @@ def read_subckt(path, name):
         raise CheckError(f"{path} is missing")
 
     # join continuation lines into statements
-    statements = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise CheckError(f"{path}:{number}: continuation line with nothing to continue")
-            statements[-1][1].extend(line[1:].split())
-        else:
-            statements.append((number, line.split()))
+    try:
+        statements = spice.cards(path)
+    except spice.SpiceError as error:
+        raise CheckError(str(error)) from None
 
     found = [index for index, (_, tokens) in enumerate(statements)
              if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1] == name]

@@ -1,15 +1,13 @@
 # Wiring resistance of extracted cells
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+from inucell import spice
+from inucell.spice import net_of
 
 # Conductances under this are opens at ngspice's own gmin, so the reduced mesh leaves them out
 OPEN_SIEMENS = 1e-12
@@ -77,32 +75,17 @@ class Wiring:
 
 def parse_value(text):
     """A SPICE number with an optional scale suffix; quotes around it are dropped."""
-    match = VALUE.match(text.strip().strip("'\""))
-    if not match:
-        raise WiringError(f"not a SPICE value: {text!r}")
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def net_of(piece):
-    return piece.split("__", 1)[0]
+    try:
+        return spice.parse_value(text)
+    except spice.SpiceError as error:
+        raise WiringError(str(error)) from None
 
 
 def _cards(path):
-    """Lines of a netlist with continuations joined, as (line number, fields)."""
-    cards = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].startswith("+"):
-            if not cards:
-                raise WiringError(f"{path.name} line {number} continues nothing")
-            rest = [fields[0][1:]] if len(fields[0]) > 1 else []
-            cards[-1][1].extend(rest + fields[1:])
-            continue
-        cards.append((number, fields))
-    return cards
+    try:
+        return spice.cards(path)
+    except spice.SpiceError as error:
+        raise WiringError(str(error)) from None
 
 
 def read_subckt(path, name):

@@ -118,6 +118,7 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `inucell/layout/` | KLayout generators and the build script |
 | `inucell/checks/` | the own layout check (`layout.py`), which reads the GDS with the `klayout` module |
 | `inucell/measure/` | bench measurements, numpy only: `tune.py` for the tune bench, `startup.py` for the start-up bench (the half-cycle count and the analytic-signal envelope's count), `pulse.py` for the pulse bench (swing, sidelobe from the measured base, carrier, speed figure and rest current), `wiring.py` for the extracted wiring reduced onto device terminals |
+| `inucell/spice.py` | SPICE netlist text: values with scale suffixes, continuation lines, extracted wire pieces' nets; standard library only, for the layout check, the wiring reduction and the studies |
 | `inucell/sizing.py` | hand sizing: levels, charge currents, slopes and times of both codes, the comparators' share of the ratio budget and the ideal sidelobes over the carrier's phase (`python3 -m inucell.sizing`) |
 | `netlist/` | generated netlists, committed |
 | `benches/` | ngspice decks and their post scripts |
