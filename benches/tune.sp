@@ -1,10 +1,10 @@
-* ring oscillator tuning range: a copy of the ring at each band code and vtune point
+* ring oscillator band search: one copy of the ring a band code, at the middle of vtune
 
-* Twelve copies of `ring` run together: band codes 0 to 3 (band1 band0 from 0 V for "on" to VDD
-* for "off"), each at the low, middle and high vtune point. tune_post.py measures every copy and
-* picks the band whose range holds 4.0 GHz with the most to spare, as the band search will.
-* Each copy has its own supplies, its own replica amplifier and its own switch pair, so no copy's
-* kick at enable reaches another.
+* Four copies of `ring` run together, band codes 0 to 3 (band1 band0 from 0 V for "on" to VDD
+* for "off"). benches/tune.py runs this deck first and then the end points of the bands around
+* 4.0 GHz from the same subcircuits; benches/startup.py runs it with a 5 ns pulse. Each copy has
+* its own supplies, its own replica amplifier and its own switch pair, so no copy's kick at enable
+* reaches another.
 
 .param vsw = 0.7
 .param vtlow = 0.2
@@ -64,25 +64,11 @@ xamp vdd vrep vb replica_amp
 xmix 0 lop lon switch_pair
 .ends
 
-* band 0: band1 band0 = 0 0
-xc00 en vt0 blo blo outp00 outn00 lop00 lon00 i00 d00 copy
+* copies: band b at vtune point k is xc<b><k>, with outputs and currents suffixed <b><k>
 xc01 en vt1 blo blo outp01 outn01 lop01 lon01 i01 d01 copy
-xc02 en vt2 blo blo outp02 outn02 lop02 lon02 i02 d02 copy
-
-* band 1: band1 band0 = 0 1
-xc10 en vt0 bhi blo outp10 outn10 lop10 lon10 i10 d10 copy
 xc11 en vt1 bhi blo outp11 outn11 lop11 lon11 i11 d11 copy
-xc12 en vt2 bhi blo outp12 outn12 lop12 lon12 i12 d12 copy
-
-* band 2: band1 band0 = 1 0
-xc20 en vt0 blo bhi outp20 outn20 lop20 lon20 i20 d20 copy
 xc21 en vt1 blo bhi outp21 outn21 lop21 lon21 i21 d21 copy
-xc22 en vt2 blo bhi outp22 outn22 lop22 lon22 i22 d22 copy
-
-* band 3: band1 band0 = 1 1
-xc30 en vt0 bhi bhi outp30 outn30 lop30 lon30 i30 d30 copy
 xc31 en vt1 bhi bhi outp31 outn31 lop31 lon31 i31 d31 copy
-xc32 en vt2 bhi bhi outp32 outn32 lop32 lon32 i32 d32 copy
 
 * KLU solves the extracted copies 2.2 times faster than the default solver, with equal figures
 .options method=gear rshunt=1e9 klu
@@ -90,19 +76,9 @@ xc32 en vt2 bhi bhi outp32 outn32 lop32 lon32 i32 d32 copy
 .control
 set num_threads=1
 tran 1p 3.3n 0 2p
-wrdata tune_0_0.dat v(outp00)-v(outn00) v(en) v(i00) v(lop00)-v(lon00) v(lop00)+v(lon00) v(d00)
 wrdata tune_0_1.dat v(outp01)-v(outn01) v(en) v(i01) v(lop01)-v(lon01) v(lop01)+v(lon01) v(d01)
-wrdata tune_0_2.dat v(outp02)-v(outn02) v(en) v(i02) v(lop02)-v(lon02) v(lop02)+v(lon02) v(d02)
-wrdata tune_1_0.dat v(outp10)-v(outn10) v(en) v(i10) v(lop10)-v(lon10) v(lop10)+v(lon10) v(d10)
 wrdata tune_1_1.dat v(outp11)-v(outn11) v(en) v(i11) v(lop11)-v(lon11) v(lop11)+v(lon11) v(d11)
-wrdata tune_1_2.dat v(outp12)-v(outn12) v(en) v(i12) v(lop12)-v(lon12) v(lop12)+v(lon12) v(d12)
-wrdata tune_2_0.dat v(outp20)-v(outn20) v(en) v(i20) v(lop20)-v(lon20) v(lop20)+v(lon20) v(d20)
 wrdata tune_2_1.dat v(outp21)-v(outn21) v(en) v(i21) v(lop21)-v(lon21) v(lop21)+v(lon21) v(d21)
-wrdata tune_2_2.dat v(outp22)-v(outn22) v(en) v(i22) v(lop22)-v(lon22) v(lop22)+v(lon22) v(d22)
-wrdata tune_3_0.dat v(outp30)-v(outn30) v(en) v(i30) v(lop30)-v(lon30) v(lop30)+v(lon30) v(d30)
 wrdata tune_3_1.dat v(outp31)-v(outn31) v(en) v(i31) v(lop31)-v(lon31) v(lop31)+v(lon31) v(d31)
-wrdata tune_3_2.dat v(outp32)-v(outn32) v(en) v(i32) v(lop32)-v(lon32) v(lop32)+v(lon32) v(d32)
-meas tran vb_v find v(xc11.vb) at=2n
-meas tran vrep_v find v(xc11.vrep) at=2n
 .endc
 .end

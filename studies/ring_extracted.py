@@ -2,7 +2,7 @@
 # Extracted ring trial
 """Runs the tune bench's copy of the ring, three vtune points per deck, on an extracted netlist.
 
-Not a sign-off. The deck is benches/tune.sp cut down to one band code at a time, with the kit's
+Not a sign-off. The deck holds benches/tune.sp's subcircuits and one band code at a time, with the kit's
 corner libraries and the given netlist included, so a size change can be judged after extraction
 in a minute instead of a whole sign-off run. Make the netlist with the record changed, then
 `make gds` and `signoff extract signoff/pulsegen.toml ring`.
@@ -22,6 +22,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from ring_decks import band_codes, subcircuits  # noqa: E402
 from inucell.kit import CORNERS, pdk_root, run_deck  # noqa: E402
 from inucell.measure.tune import (  # noqa: E402
     MeasureError, band_margin, peak_to_peak, pulse_window, read_wrdata, supply_current, tune_figures)
@@ -30,11 +32,8 @@ from inucell.measure.tune import (  # noqa: E402
 def deck(netlist, corner, band):
     process, vdd, temp, passives = CORNERS[corner]
     models = Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/models"
-    bench = (ROOT / "benches" / "tune.sp").read_text()
-
-    # keep the bench's sources and subcircuits, drop its copies
-    body = bench.split("* band 0:")[0].split("\n", 1)[1]
-    codes = ("bhi" if band & 1 else "blo", "bhi" if band & 2 else "blo")
+    body = subcircuits()
+    codes = band_codes(band)
     text = f"""* ring on an extracted netlist ({corner}, band {band})
 .lib {models}/cornerMOSlv.lib mos_{process}
 .lib {models}/cornerRES.lib res_{passives}

@@ -72,23 +72,24 @@ def pedestal_ft(f, base, pedestal):
     return pedestal * base * np.sinc(f * base) + (1 - pedestal) * triangle_ft(f, base)
 
 
-def closed_form_levels(envelope_ft, phase, band_base, points=200001):
+def closed_form_levels(envelope_ft, phase, band_base, points=200001, centre=FC):
     """(lower, upper) dB under the main lobe of a carrier at FC with both images, on a dense grid.
 
     cos(2*pi*FC*t + phase) under an envelope E puts E(f - FC) * exp(j*phase) and
-    E(f + FC) * exp(-j*phase) into the spectrum.
+    E(f + FC) * exp(-j*phase) into the spectrum. The main lobe and the bands are taken around
+    centre, the carrier that the measurement is given.
     """
     image = np.exp(-2j * phase)
 
     def level(f):
         return np.abs(envelope_ft(f - FC) + image * envelope_ft(f + FC))
 
-    main = np.linspace(FC - 2 / band_base, FC + 2 / band_base, points)[1:-1]
-    lower = np.linspace(max(FC - 4 / band_base, 0.0), FC - 2 / band_base, points)
-    upper = np.linspace(FC + 2 / band_base, min(FC + 4 / band_base, 2 * FC), points)
+    main = np.linspace(centre - 2 / band_base, centre + 2 / band_base, points)[1:-1]
+    lower = np.linspace(max(centre - 4 / band_base, 0.0), centre - 2 / band_base, points)
+    upper = np.linspace(centre + 2 / band_base, min(centre + 4 / band_base, 2 * centre), points)
     peak = np.max(level(main))
     return (20 * np.log10(peak / np.max(level(lower[lower > 0]))),
-            20 * np.log10(peak / np.max(level(upper[upper < 2 * FC]))))
+            20 * np.log10(peak / np.max(level(upper[upper < 2 * centre]))))
 
 
 def lagged_triangle(time, tau, peak=TAIL_AMPS):
@@ -174,6 +175,21 @@ def test_sidelobe_against_closed_form(base, phase):
     assert levels == pytest.approx(expected, abs=0.2)
     figure = sidelobe_db(time, vdiff, T_START, T_START + base, base, FC)
     assert figure == pytest.approx(min(expected), abs=0.2)
+
+
+@pytest.mark.parametrize("shift", [1.5, -1.5])
+def test_main_lobe_search_width(shift):
+    # Given a carrier 1.5/T off the spectrum's peak, the main lobe is still found within 2/T of
+    # it. A search of 1/T would miss the peak and read the lobe's flank at 0.5/T, 1.8 dB lower.
+    base = 4e-9
+    time, vdiff, _ = make_pulse(base)
+    centre = FC + shift / base
+    levels = sidelobe_levels(time, vdiff, T_START, T_START + base, base, centre)
+    expected = closed_form_levels(lambda f: triangle_ft(f, base), COSINE, base, centre=centre)
+    print(f"carrier given {shift:+.1f}/T off: {levels[0]:.2f}, {levels[1]:.2f} dB")
+    assert levels == pytest.approx(expected, abs=0.2)
+    flank = 20 * math.log10(np.sinc(0.25) ** 2)
+    assert flank == pytest.approx(-1.83, abs=0.01)
 
 
 def test_uneven_steps():
@@ -357,10 +373,43 @@ BAD_WINDOWS = [
 ]
 
 
-@pytest.mark.parametrize("measure, window", MEASURES)
-def test_measures_read(measure, window):
-    time, vdiff, _ = make_pulse(1e-9)
-    measure(time, vdiff, *window)
+def tail_current(time):
+    """The lagged tail on a rest current of 0.1 mA."""
+    return 1e-4 + lagged_triangle(time, TAU)
+
+
+# Lagged tail's peak: the ramp's top less the lag's undershoot, tau*log(2 - exp(-RAMP/tau))
+TAIL_PEAK = 1e-4 + TAIL_AMPS * (RAMP - TAU * math.log(2 - math.exp(-RAMP / TAU))) / RAMP
+
+# Each measure's reading on its stand-in: the triangle of make_pulse(1 ns) or the lagged tail
+READS = [
+    pytest.param(swing_mvpp, "pulse", 350.0, 0.005, id="swing_mvpp"),
+    pytest.param(carrier_hz, "pulse", FC, 0.005, id="carrier_hz"),
+    pytest.param(lambda *args: float(np.max(spectrum(*args)[1])), "pulse", 0.5 * AMPLITUDE * 0.5e-9, 0.01,
+                 id="spectrum"),
+    pytest.param(lambda *args: sidelobe_levels(*args, 1e-9, FC)[0], "pulse", 24.12, 0.01,
+                 id="sidelobe_levels"),
+    pytest.param(lambda *args: sidelobe_db(*args, 1e-9, FC), "pulse", 24.12, 0.01, id="sidelobe_db"),
+    pytest.param(rest_current, "tail", 1e-4, 1e-9, id="rest_current"),
+    pytest.param(peak_current, "tail", TAIL_PEAK, 0.002, id="peak_current"),
+    pytest.param(lambda time, signal, *_: speed_figure(time, signal, T_START, T_START + RAMP, REST_FROM, REST_TO),
+                 "tail", lagged_speed(TAU), 0.01, id="speed_figure"),
+]
+
+
+@pytest.mark.parametrize("measure, stand_in, expected, tolerance", READS)
+def test_measures_read(measure, stand_in, expected, tolerance):
+    # The spectrum's peak is the carrier's half amplitude times the triangle's area, T/2
+    if stand_in == "pulse":
+        time, signal, _ = make_pulse(1e-9)
+        window = (T_START, T_START + 1e-9)
+    else:
+        time = np.arange(3001) * STEP
+        signal = tail_current(time)
+        window = (REST_FROM, REST_TO) if measure is rest_current else (T_START, T_START + RAMP)
+    value = measure(time, signal, *window)
+    print(f"read {value:.6g}, expected {expected:.6g}")
+    assert value == pytest.approx(expected, rel=tolerance)
 
 
 @pytest.mark.parametrize("window", BAD_WINDOWS)

@@ -308,3 +308,30 @@ def test_no_samples_in_the_last_quarter():
         startup_figures(time, np.zeros_like(time), en)
     with pytest.raises(MeasureError, match="last quarter"):
         envelope_cycles(time, np.zeros_like(time), en)
+
+
+def off_zero(point, offset):
+    """The stand-in moved off zero by offset inside the pulse, as a mismatched ring settles."""
+    time, vdiff, en = point
+    return time, np.where((time >= ENABLE) & (en > 0), vdiff + offset, 0.0), en
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.25, 0.5, 0.75])
+@pytest.mark.parametrize("offset", [0.03, -0.03, 0.06, -0.06])
+def test_settled_ring_off_zero(offset, lag):
+    # the settled figures read as a centred ring's at every phase; the count may move by half a
+    # cycle, because the half-cycles of one sign reach 90% first
+    figures, reason = figure(off_zero(make_start(2.4 + lag), offset))
+    assert reason is None
+    assert figures["carrier_ghz"] == pytest.approx(4.0, rel=0.003)
+    assert figures["settled_mv"] == pytest.approx(1e3 * AMPLITUDE, rel=0.003)
+    assert figures["decay_pct"] == pytest.approx(0.0, abs=0.1)
+    assert 2.4 + lag - 0.05 <= figures["cycles_to_90pct"] <= 2.4 + lag + 0.55
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.06, -0.06])
+@pytest.mark.parametrize("decay, holds", [(0.021, False), (0.019, True), (0.04, False)])
+def test_decay_limit_off_zero(offset, decay, holds):
+    figures, reason = figure(off_zero(make_start(2.4, decay=decay), offset))
+    assert figures["decay_pct"] == pytest.approx(100 * decay, abs=0.1)
+    assert ("cycles_to_90pct" in figures) == holds

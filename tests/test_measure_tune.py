@@ -1,20 +1,14 @@
 # Tune bench measurement tests
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from inucell.measure.tune import (
-    MAX_DECAY_PER_CYCLE, MeasureError, at_target, band_margin, decay_per_cycle, frequency, peak_to_peak,
-    pick_band, pulse_window, read_wrdata, supply_current, tune_figures, window_mean)
+    MAX_DECAY_PER_CYCLE, MeasureError, at_target, band_margin, bands_to_run, decay_per_cycle, frequency,
+    nearest_copy, peak_to_peak, pick_band, pulse_window, read_wrdata, supply_current, tune_figures,
+    whole_cycles, window_mean)
 
-ROOT = Path(__file__).resolve().parent.parent
-POST = ROOT / "benches" / "tune_post.py"
 STEP = 1e-12
 EDGE = 20e-12
 VDD = 1.2
@@ -23,28 +17,34 @@ ENABLE = 0.3e-9
 PULSE = 2.8e-9
 RING_AMPS = 2.5e-3
 IDLE_AMPS = 0.1e-3
+PERIOD = 0.25e-9
 
 
-def make_point(freq, amplitude, t_start=1e-9, t_stop=5e-9, first_zero=None):
-    """Stand-in (time, vdiff, en) with a sine of known frequency inside the pulse."""
+def make_point(freq, amplitude, t_start=1e-9, t_stop=5e-9, first_zero=None, offset=0.0):
+    """Stand-in (time, vdiff, en) with a sine of known frequency inside the pulse, offset from zero."""
     time = np.arange(int(round((t_stop + 1e-9) / STEP))) * STEP
     if first_zero is None:
         first_zero = t_start + 37e-12
     envelope = amplitude(time) if callable(amplitude) else np.full_like(time, amplitude)
 
     # Shape the output and the enable pulse
-    vdiff = envelope * np.sin(2 * np.pi * freq * (time - first_zero))
+    vdiff = envelope * np.sin(2 * np.pi * freq * (time - first_zero)) + offset
     vdiff[(time < t_start) | (time > t_stop)] = 0.0
     rise = np.clip((time - t_start) / EDGE + 0.5, 0, 1)
     fall = np.clip((t_stop - time) / EDGE + 0.5, 0, 1)
     return time, vdiff, VDD * rise * fall
 
 
-def make_ring(decay, freq=4.0 * GHZ, start=0.33):
-    """Stand-in on the bench's pulse whose amplitude changes by `decay` a cycle from enable."""
+def make_ring(decay, freq=4.0 * GHZ, start=0.33, offset=0.0, phase=0.0):
+    """Stand-in on the bench's pulse whose amplitude changes by `decay` a cycle from enable.
+
+    phase moves the first zero crossing by that fraction of a cycle.
+    """
     def amplitude(time):
         return start * (1.0 - decay) ** (freq * np.maximum(time - ENABLE, 0))
-    return make_point(freq, amplitude, t_start=ENABLE, t_stop=ENABLE + PULSE)
+    first_zero = ENABLE + 37e-12 + (phase / freq if phase else 0.0)
+    return make_point(freq, amplitude, t_start=ENABLE, t_stop=ENABLE + PULSE, first_zero=first_zero,
+                      offset=offset)
 
 
 def supply_stand_in(en, amps=RING_AMPS):
@@ -57,51 +57,18 @@ def measure(point):
     return frequency(time, vdiff, *pulse_window(time, en))
 
 
-def write_points(folder, points, band=None, currents=None, loads=None):
-    """One stand-in file per point: two vectors, three with currents, six with loads as well.
-
-    loads holds each point's driver current (A), gate swing (Vpp) and gate common mode (V).
-    """
+def write_points(folder, points, currents=None):
+    """One stand-in file a point, tune_<k>.dat: two vectors, three with supply currents."""
     for k, (time, vdiff, en) in enumerate(points):
-        name = f"tune_{k}.dat" if band is None else f"tune_{band}_{k}.dat"
         columns = [time, vdiff, time, en]
         if currents is not None:
             columns += [time, supply_stand_in(en, currents[k])]
-        if loads is not None:
-            driver, swing, common = loads[k]
-            gates = 0.5 * swing * np.sin(2 * np.pi * 4.1 * GHZ * time) * en / VDD
-            columns += [time, gates, time, np.full_like(time, 2 * common), time, supply_stand_in(en, driver)]
-        np.savetxt(folder / name, np.column_stack(columns))
-
-
-def band_amps(band, k):
-    """Stand-in supply current of one copy: 2.0 mA up by 0.5 mA a band and 0.1 mA a point."""
-    return 2.0e-3 + 0.5e-3 * band + 0.1e-3 * k
-
-
-def band_loads(band, k):
-    """Stand-in driver current (1.0 mA up by 0.2 mA a band and 0.05 mA a point), gate swing
-    (300 mVpp up by 5 mV a band and 20 mV a point) and gate common mode (0.9 V up by 10 mV a point)."""
-    return 1.0e-3 + 0.2e-3 * band + 0.05e-3 * k, 0.300 + 0.005 * band + 0.020 * k, 0.9 + 0.01 * k
-
-
-def write_bands(folder, bands):
-    """One stand-in file per band code and vtune point, as the bench writes them."""
-    for band, freqs in enumerate(bands):
-        currents = [band_amps(band, k) for k in range(len(freqs))]
-        loads = [band_loads(band, k) for k in range(len(freqs))]
-        write_points(folder, [make_point(f * GHZ, 0.3) for f in freqs], band, currents, loads)
+        np.savetxt(folder / f"tune_{k}.dat", np.column_stack(columns))
 
 
 def band_figures(fmin, fmax):
     """tune_figures of a band that oscillates and rises, without waveforms."""
     return {"fmin_ghz": fmin, "fmax_ghz": fmax}
-
-
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
 
 
 def test_pulse_window():
@@ -364,20 +331,20 @@ def test_pick_band_most_to_spare(order):
     bands = [band_figures(3.9, 4.3), band_figures(3.7, 4.5)]
     if order:
         bands.reverse()
-    assert pick_band(bands) == 1 - order
+    assert pick_band(dict(enumerate(bands))) == 1 - order
 
 
 @pytest.mark.parametrize("fmax", [4.01, 3.99])
 def test_pick_band_just_past_the_target(fmax):
     # band 0 misses 4.0 GHz by 2.5%; band 1 ends just above or just below it and is nearer
     bands = [band_figures(3.5, 3.9), band_figures(3.7, fmax)]
-    assert pick_band(bands) == 1
+    assert pick_band(dict(enumerate(bands))) == 1
     assert (band_margin(bands[1]) > 0) == (fmax > 4.0)
 
 
 def test_pick_band_passes_over_a_band_without_fmin():
     bands = [band_figures(3.2, 3.6), {"fmax_ghz": 4.3}, band_figures(3.9, 4.5)]
-    assert pick_band(bands) == 2
+    assert pick_band(dict(enumerate(bands))) == 2
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -385,140 +352,16 @@ def test_pick_band_without_any_fmin(order):
     bands = [{"fmax_ghz": 4.2}, {"fmax_ghz": 0.0}]
     if order:
         bands.reverse()
-    assert pick_band(bands) == order
+    assert pick_band(dict(enumerate(bands))) == order
 
 
 def test_pick_band_tie_goes_low():
-    assert pick_band([band_figures(3.6, 4.4), band_figures(3.6, 4.4)]) == 0
+    assert pick_band({2: band_figures(3.6, 4.4), 1: band_figures(3.6, 4.4)}) == 1
 
 
 def test_pick_band_empty():
     with pytest.raises(MeasureError):
-        pick_band([])
-
-
-def test_post_missing_file(tmp_path):
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "tune_0_0.dat" in result.stderr
-
-
-def test_post_missing_band(tmp_path):
-    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 3)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "tune_3_0.dat" in result.stderr
-
-
-def test_post_figures(tmp_path):
-    # band 2 holds 4.0 GHz with the most to spare (3.7 to 4.35 GHz)
-    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.3, 3.6, 3.95), (3.7, 4.0, 4.35), (4.1, 4.5, 4.9)])
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert figures["band"] == "2"
-    assert float(figures["fmax_ghz"]) == pytest.approx(4.35, rel=0.005)
-    assert float(figures["fmin_ghz"]) == pytest.approx(3.7, rel=0.005)
-    assert float(figures["margin_pct"]) == pytest.approx(100 * (4.0 / 3.7 - 1), abs=0.3)
-    assert float(figures["range_ratio"]) == pytest.approx(4.9 / 3.0, rel=0.01)
-    assert float(figures["b0_f0_ghz"]) == pytest.approx(3.0, rel=0.005)
-
-
-def test_post_reversed(tmp_path):
-    write_bands(tmp_path, [(4.2, 3.5, 3.0)] * 4)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert re.search(r"^fmax_ghz = 3\.0\d\d$", result.stdout, re.MULTILINE)
-    assert "fmin_ghz" not in result.stdout
-    assert "no fmin in any band" in result.stdout
-
-
-def test_post_garbled_file(tmp_path):
-    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
-    (tmp_path / "tune_1_2.dat").write_text("0 0.1 0 0\n1e-12 abc 1e-12 0\n")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "tune_1_2.dat" in result.stderr
-
-
-def test_post_supply_current(tmp_path):
-    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.3, 3.6, 3.95), (3.7, 4.0, 4.35), (4.1, 4.5, 4.9)])
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert figures["band"] == "2"
-    assert figures["ring_ma"] == "3.100"
-    assert [figures[f"b{band}_ma1"] for band in range(4)] == ["2.100", "2.600", "3.100", "3.600"]
-
-
-def test_post_decay(tmp_path):
-    # Every band's low point is dead, so it has no fit and prints no decay
-    write_bands(tmp_path, [(0.0, 3.5, 4.2)] * 4)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "decay0_pct" not in result.stdout
-    assert re.search(r"^decay1_pct = -?0\.00$", result.stdout, re.MULTILINE)
-    assert re.search(r"^decay2_pct = -?0\.00$", result.stdout, re.MULTILINE)
-
-
-def test_post_two_vectors(tmp_path):
-    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
-    write_points(tmp_path, [make_point(f * GHZ, 0.3) for f in (3.0, 3.5, 4.2)], band=2)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "tune_2_0.dat" in result.stderr
-    assert "ring_ma" not in result.stdout
-
-
-def test_post_garbled_current(tmp_path):
-    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
-    path = tmp_path / "tune_3_1.dat"
-    lines = path.read_text().splitlines()
-    fields = lines[1500].split()
-    lines[1500] = " ".join(fields[:5] + ["abc"] + fields[6:])
-    path.write_text("\n".join(lines) + "\n")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "tune_3_1.dat, line 1501" in result.stderr
-
-
-def test_post_empty_window(tmp_path):
-    # A copy saved so coarsely that no sample falls between 2 ns and 4 ns
-    write_bands(tmp_path, [(3.0, 3.5, 4.2)] * 4)
-    time = np.array([0.0, 0.99, 1.01, 4.99, 5.01, 6.0]) * 1e-9
-    en = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
-    np.savetxt(tmp_path / "tune_1_1.dat", np.column_stack(
-        [time, np.zeros_like(time), time, en, time, supply_stand_in(en)] + [time, np.zeros_like(time)] * 3))
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "tune_1_1.dat" in result.stderr
-    assert "middle half of the pulse" in result.stderr
-
-
-def test_post_driver_and_gates(tmp_path):
-    # band 2 (3.8 to 4.4 GHz) is picked; 4.0 GHz lies a fifth of the way from its middle point up
-    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.3, 3.6, 3.95), (3.8, 3.9, 4.4), (4.3, 4.5, 4.9)])
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert figures["band"] == "2"
-    assert figures["ring_ma"] == "3.100"
-    assert figures["driver_ma"] == "1.450"
-    assert float(figures["gate_mvpp"]) == pytest.approx(310 + 20 * 1.2, abs=0.5)
-    assert float(figures["gate_cm_v"]) == pytest.approx(0.912, abs=0.0005)
-    assert [figures[f"b{band}_driver_ma1"] for band in range(4)] == ["1.050", "1.250", "1.450", "1.650"]
-
-
-def test_post_no_gate_figure_outside_the_band(tmp_path):
-    # no band reaches 4.0 GHz, so the picked band has no gate figure at it
-    write_bands(tmp_path, [(3.0, 3.2, 3.4), (3.1, 3.3, 3.5), (3.2, 3.4, 3.6), (3.3, 3.5, 3.7)])
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "gate_mvpp" not in result.stdout
-    assert "no gate figures" in result.stdout
+        pick_band({})
 
 
 def test_window_mean_hand_value():
@@ -579,3 +422,168 @@ def test_at_target_outside_or_not_rising(frequencies):
 def test_at_target_bad_input(frequencies, values):
     with pytest.raises(MeasureError):
         at_target(frequencies, values)
+
+
+# A ring sitting off zero, in the bench's own window
+PHASES = [0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875]
+
+
+@pytest.mark.parametrize("phase", PHASES)
+@pytest.mark.parametrize("offset", [0.03, -0.03, 0.06, -0.06])
+def test_steady_ring_off_zero(offset, phase):
+    value, amplitude, count, decay = measure(make_ring(0.0, start=0.3, offset=offset, phase=phase))
+    print(f"offset {1e3 * offset:+.0f} mV, phase {phase}: {value / GHZ:.4f} GHz, {count} half-cycles, "
+          f"decay {decay:+.5f}")
+    assert value == pytest.approx(4.0 * GHZ, rel=0.003)
+    assert decay == pytest.approx(0.0, abs=1e-3)
+    assert amplitude == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.5, 0.75])
+@pytest.mark.parametrize("offset", [0.0, 0.03, -0.03, 0.06, -0.06])
+def test_decaying_ring_off_zero(offset, phase):
+    value, amplitude, _, decay = measure(make_ring(0.04, offset=offset, phase=phase))
+    assert (value, amplitude) == (0.0, 0.0)
+    assert decay == pytest.approx(0.04, abs=2e-3)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.5, 0.75])
+@pytest.mark.parametrize("decay, holds", [(0.022, False), (0.018, True)])
+def test_hold_rule_off_zero(decay, holds, phase):
+    value, _, _, fitted = measure(make_ring(decay, offset=-0.05, phase=phase))
+    assert fitted == pytest.approx(decay, abs=1e-3)
+    assert (value > 0) == holds
+    if holds:
+        assert value == pytest.approx(4.0 * GHZ, rel=0.003)
+
+
+def test_whole_cycles_hand_values():
+    # half-cycles of 0.36 V and 0.24 V, 140 ps and 110 ps: a 300 mV ring 60 mV off zero
+    peaks = np.array([0.36, 0.24, 0.36, 0.24, 0.36])
+    durations = np.array([140, 110, 140, 110, 140]) * 1e-12
+    counted = np.array([True, True, True, False, True])
+    positions, swings, periods = whole_cycles(peaks, durations, counted)
+    assert positions.tolist() == [0.25, 0.75]
+    assert swings == pytest.approx([0.6, 0.6])
+    assert periods == pytest.approx([250e-12, 250e-12])
+
+
+def test_no_whole_cycle_reads_zero():
+    # every other half-cycle under the 100 mV floor: no two counted ones sit side by side
+    time, vdiff, en = make_point(4.0 * GHZ, 0.16, offset=0.07)
+    value, _, count, decay = frequency(time, vdiff, *pulse_window(time, en))
+    assert count >= 4
+    assert (value, decay) == (0.0, None)
+
+
+@pytest.mark.parametrize("carriers, picked", [
+    ([3.86, 4.06, 4.27, 4.52], 1), ([4.52, 4.27, 4.06, 3.86], 2),
+    ([3.90, 4.12], 0), ([4.12, 3.90], 1), ([3.95, 0.0, 4.03], 2), ([0.0, 4.9], 1)])
+def test_nearest_copy(carriers, picked):
+    # by ratio, 3.90 GHz (2.6% under) is nearer than 4.12 GHz (3.0% over)
+    assert nearest_copy(carriers) == picked
+
+
+def test_nearest_copy_tie():
+    assert nearest_copy([3.8, 4.1, 4.1]) == 1
+    assert nearest_copy([4.1, 4.1, 3.8]) == 0
+    assert nearest_copy([4.0 * 1.05, 4.0 / 1.05]) == nearest_copy([4.0 * 1.05, 4.0 / 1.05])
+
+
+@pytest.mark.parametrize("carriers", [[0.0, 0.0, 0.0, 0.0], [None, 0.0], []])
+def test_nearest_copy_none_oscillates(carriers):
+    assert nearest_copy(carriers) is None
+
+
+@pytest.mark.parametrize("carriers", [[4.0, float("nan")], [-4.0, 3.9], [float("inf")]])
+def test_nearest_copy_bad_carrier(carriers):
+    with pytest.raises(MeasureError):
+        nearest_copy(carriers)
+
+
+# Band ranges as (fmin, fmax) in GHz, in the shape the drawn ring's bands have at tt
+TT_BANDS = [(3.48, 3.96), (3.64, 4.18), (3.81, 4.40), (4.01, 4.66)]
+TT_MIDDLES = [3.86, 4.06, 4.27, 4.52]
+
+
+def settle(middles, ranges):
+    """The search's bands run and its pick, on band ranges known beforehand."""
+    measured, runs = {}, []
+    while True:
+        pending = bands_to_run(middles, measured)
+        if not pending:
+            return measured, runs, (pick_band(measured) if measured else None)
+        assert not set(pending) & set(measured)
+        runs.append(pending)
+        measured.update({band: band_figures(*ranges[band]) for band in pending})
+
+
+def full_pick(ranges):
+    return pick_band({band: band_figures(*limits) for band, limits in enumerate(ranges)})
+
+
+def test_search_at_tt():
+    # band 1's middle is nearest 4.0 GHz, but band 2 has the most to spare (4.9% against 4.4%)
+    measured, runs, band = settle(TT_MIDDLES, TT_BANDS)
+    assert runs == [[1, 2]]
+    assert band == full_pick(TT_BANDS) == 2
+
+
+def test_search_widens_up():
+    # band 2 is still short of room above 4.0 GHz, so band 3 runs too
+    ranges = [(3.20, 3.60), (3.35, 3.78), (3.50, 3.96), (3.66, 4.15)]
+    measured, runs, band = settle([3.50, 3.68, 3.86, 4.04], ranges)
+    assert runs == [[2, 3]]
+    assert band == full_pick(ranges) == 3
+
+    ranges = [(3.20, 3.60), (3.35, 3.78), (3.50, 4.02), (3.90, 4.40)]
+    measured, runs, band = settle([3.50, 3.70, 3.98, 4.25], ranges)
+    assert runs == [[2, 3]]
+    assert band == full_pick(ranges) == 3
+
+
+def test_search_widens_down():
+    # the middles sit low in each band: band 1's is nearest 4.0 GHz, but band 1 is short of room
+    # below it (3.9%), and band 0 holds 6.25%
+    ranges = [(3.40, 4.25), (3.85, 4.60), (4.05, 4.85), (4.30, 5.10)]
+    measured, runs, band = settle([3.60, 4.02, 4.25, 4.50], ranges)
+    assert runs == [[1, 2], [0]]
+    assert band == full_pick(ranges) == 0
+
+
+@pytest.mark.parametrize("shift", [0.9, 0.95, 1.0, 1.05, 1.1])
+@pytest.mark.parametrize("skew", [0.85, 0.9, 0.95])
+def test_search_equals_the_whole_search(shift, skew):
+    # bands 5% apart whose middle sits anywhere from 0.85 to 0.95 of the way up in log frequency
+    ranges, middles = [], []
+    for band in range(4):
+        low = 3.5 * shift * 1.05 ** band
+        ranges.append((low, 1.16 * low))
+        middles.append(low * 1.16 ** skew)
+    measured, runs, band = settle(middles, ranges)
+    print(f"shift {shift}, skew {skew}: runs {runs}, band {band}")
+    assert band == full_pick(ranges)
+
+
+def test_search_falls_back_without_fmin():
+    # band 2 reverses its sense, so nothing can be reasoned from the others and every band runs
+    ranges = [(3.48, 3.96), (3.64, 4.18), None, (4.01, 4.66)]
+    measured = {}
+    pending = bands_to_run(TT_MIDDLES, measured)
+    measured.update({band: band_figures(*ranges[band]) if ranges[band] else {"fmax_ghz": 3.7}
+                     for band in pending})
+    assert bands_to_run(TT_MIDDLES, measured) == [0, 3]
+
+
+def test_search_falls_back_out_of_order():
+    measured = {1: band_figures(3.80, 4.30), 2: band_figures(3.70, 4.50)}
+    assert bands_to_run(TT_MIDDLES, measured) == [0, 3]
+
+
+def test_search_of_a_dead_ring():
+    assert bands_to_run([0.0, 0.0, 0.0, 0.0], {}) == []
+
+
+def test_search_at_the_top_band():
+    assert bands_to_run([3.1, 3.3, 3.5, 3.9], {}) == [2, 3]
+    assert bands_to_run([4.0], {}) == [0]

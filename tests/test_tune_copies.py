@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,9 @@ import pytest
 from inucell.measure.tune import pulse_window, frequency, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import ring_decks  # noqa: E402
+
 BENCH = ROOT / "benches" / "tune.sp"
 NETLIST = ROOT / "netlist" / "ring.spice"
 LIMIT = 0.003
@@ -45,20 +49,15 @@ def _ghz(path):
 
 def test_one_copy_reads_as_the_bench(tmp_path):
     kit = _kit()
-    bench = BENCH.read_text()
     header = _header(kit)
 
-    # whole bench, and the band 1 middle copy alone in the same deck
-    whole = header + bench.split("\n", 1)[1]
-    alone = header + bench.split("* band 0:")[0].split("\n", 1)[1]
-    copy = next(line for line in bench.splitlines() if line.startswith("xc11 "))
-    write = next(line for line in bench.splitlines() if line.startswith("wrdata tune_1_1.dat "))
-    assert re.search(r"^xc11 en vt1 bhi blo ", copy)
-    alone += copy + "\n.options method=gear rshunt=1e9 klu\n"
-    alone += f".control\nset num_threads=1\ntran 1p 3.3n 0 2p\n{write}\n.endc\n.end\n"
+    # the band search's four copies, and band 1's middle copy alone in the same deck
+    whole = header + BENCH.read_text().split("\n", 1)[1]
+    alone = header + ring_decks.subcircuits() + "\n" + ring_decks.copies([(1, 1)])
+    assert re.search(r"^xc11 en vt1 bhi blo ", whole, re.MULTILINE)
 
     # run both at tt on the schematic netlist
-    print("running the bench and the lone copy at tt")
+    print("running the band search and the lone copy at tt")
     runs = [_run(tmp_path / "whole", whole, kit), _run(tmp_path / "alone", alone, kit)]
     for run in runs:
         _, errors = run.communicate(timeout=600)

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 from inucell import records as rec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +15,8 @@ SPEC = importlib.util.spec_from_file_location("envelope_path", ROOT / "studies" 
 study = importlib.util.module_from_spec(SPEC)
 sys.modules["envelope_path"] = study
 SPEC.loader.exec_module(study)
+sys.path.insert(0, str(ROOT / "benches"))
+import ring_decks  # noqa: E402
 
 
 def _subckt(name):
@@ -49,15 +53,28 @@ def test_switch_pair_tail_mirror():
     assert re.search(r"^Idiode vmix xd 375u$", body, re.MULTILINE)
 
 
-def test_every_band_and_point_is_written():
+def test_deck_is_the_band_search():
+    # the committed deck is the bench's first run, one copy a band code at the middle of vtune
+    settings = [(band, 1) for band in range(2 ** rec.RING.band_bits)]
     text = DECK.read_text()
-    for band in range(2 ** rec.RING.band_bits):
-        for point in range(3):
-            copy = f"{band}{point}"
-            assert (f"wrdata tune_{band}_{point}.dat v(outp{copy})-v(outn{copy}) v(en) v(i{copy}) "
-                    f"v(lop{copy})-v(lon{copy}) v(lop{copy})+v(lon{copy}) v(d{copy})") in text
-            assert re.search(rf"^xc{copy} en vt{point} \w+ \w+ outp{copy} outn{copy} lop{copy} lon{copy} i{copy} d{copy} copy$",
-                             text, re.MULTILINE)
+    assert text.split("\n", 1)[1] == ring_decks.subcircuits() + "\n" + ring_decks.copies(settings)
+
+
+@pytest.mark.parametrize("band, point", [(0, 0), (1, 2), (2, 1), (3, 0)])
+def test_each_setting_is_written(band, point):
+    text = ring_decks.copies([(3, 1), (band, point)])
+    copy = f"{band}{point}"
+    low, high = ring_decks.band_codes(band)
+    assert re.search(rf"^xc{copy} en vt{point} {low} {high} outp{copy} outn{copy} lop{copy} lon{copy} "
+                     rf"i{copy} d{copy} copy$", text, re.MULTILINE)
+    assert (f"wrdata tune_{band}_{point}.dat v(outp{copy})-v(outn{copy}) v(en) v(i{copy}) "
+            f"v(lop{copy})-v(lon{copy}) v(lop{copy})+v(lon{copy}) v(d{copy})") in text
+
+
+def test_band_codes():
+    # band0 is the low bit, and a bit at VDD removes its capacitors
+    assert [ring_decks.band_codes(band) for band in range(4)] == [
+        ("blo", "blo"), ("bhi", "blo"), ("blo", "bhi"), ("bhi", "bhi")]
 
 
 def test_each_copy_has_its_own_supplies_and_amplifier():

@@ -6,7 +6,8 @@ import numpy as np
 
 from inucell.measure.pulse import RESAMPLE_STEP, _waveform
 from inucell.measure.tune import (
-    MAX_DECAY_PER_CYCLE, MIN_HALF_CYCLES, MIN_PEAK_V, MeasureError, decay_per_cycle, pulse_window)
+    MAX_DECAY_PER_CYCLE, MIN_HALF_CYCLES, MIN_PEAK_V, MeasureError, decay_per_cycle, pulse_window,
+    whole_cycles)
 
 __all__ = [
     "ENVELOPE_LEAD", "SETTLED_FRACTION", "SETTLED_FROM", "MeasureError", "envelope_agrees",
@@ -62,8 +63,9 @@ def _half_cycles(time, vdiff, t_start, t_stop):
 def startup_figures(time, vdiff, en):
     """Start-up figures of a ring enabled by a pulse on en, from its differential output.
 
-    The settled amplitude and period come from the whole half-cycles in the last quarter of the
-    enable pulse. cycles_to_90pct runs from the enable's 50% rise to the first half-cycle peak of
+    The settled amplitude (half the mean peak-to-peak), period and decay come from whole cycles,
+    each two neighbouring half-cycles in the last quarter of the enable pulse, so that an output
+    sitting off zero reads them as a centred one would. cycles_to_90pct runs from the enable's 50% rise to the first half-cycle peak of
     at least SETTLED_FRACTION of the settled amplitude, in settled periods.
 
     Returns (figures, reason). figures holds half_cycles and, with four or more of them,
@@ -84,10 +86,11 @@ def startup_figures(time, vdiff, en):
         return figures, (f"no start-up figure: {count} whole half-cycles in the last quarter "
                          f"of the pulse, {MIN_HALF_CYCLES} needed")
 
-    # Settle the amplitude, period and decay
-    amplitude = float(np.mean(peaks[settled]))
-    period = 2.0 * float(np.mean(ends[settled] - starts[settled]))
-    decay = decay_per_cycle(np.arange(count) / 2.0, peaks[settled])
+    # Settle the amplitude, period and decay on whole cycles
+    positions, swings, periods = whole_cycles(peaks, ends - starts, settled)
+    amplitude = 0.5 * float(np.mean(swings))
+    period = float(np.mean(periods))
+    decay = decay_per_cycle(positions, swings)
     figures.update(settled_mv=1e3 * amplitude, period_ps=1e12 * period,
                    carrier_ghz=1e-9 / period, decay_pct=100.0 * decay)
 

@@ -104,13 +104,25 @@ def decay_per_cycle(cycles, peaks):
     return 1.0 - math.exp(slope)
 
 
+def whole_cycles(peaks, durations, counted):
+    """Whole cycles made of two neighbouring counted half-cycles, one of each sign.
+
+    Returns (position in cycles, peak-to-peak in V, period in s) of each, overlapping pairs
+    included. A ring whose output sits off zero has unequal positive and negative half-cycles,
+    and a pair holds one of each, so the offset cancels in both figures.
+    """
+    first = np.flatnonzero(counted[:-1] & counted[1:])
+    return (first + 0.5) / 2.0, peaks[first] + peaks[first + 1], durations[first] + durations[first + 1]
+
+
 def frequency(time, vdiff, t_start, t_stop):
     """Oscillation frequency in the middle half of the pulse window.
 
-    Returns (frequency in Hz, mean counted peak in V, counted half-cycles, decay per cycle).
-    The frequency and amplitude are 0 when fewer than four half-cycles count, and when the
-    counted peaks decay by more than MAX_DECAY_PER_CYCLE. The decay is None when fewer than
-    four half-cycles count.
+    Returns (frequency in Hz, amplitude in V, counted half-cycles, decay per cycle). The
+    frequency, the amplitude (half the mean peak-to-peak) and the decay come from whole cycles
+    of counted half-cycles. The frequency and amplitude are 0 when fewer than four half-cycles
+    count, when fewer than two whole cycles are left, and when the cycles' peak-to-peak decays
+    by more than MAX_DECAY_PER_CYCLE. The decay is None when it cannot be fitted.
     """
     # Keep the middle half of the window
     keep = middle_half(time, t_start, t_stop)
@@ -136,12 +148,14 @@ def frequency(time, vdiff, t_start, t_stop):
     if count < MIN_HALF_CYCLES:
         return 0.0, 0.0, count, None
 
-    # Fit the decay against each peak's index among all half-cycles, so a skipped one leaves its gap
-    decay = decay_per_cycle(np.flatnonzero(counted) / 2.0, peaks[counted])
+    # Pair them into whole cycles, placed by their index among all half-cycles
+    positions, swings, periods = whole_cycles(peaks, durations, counted)
+    if np.unique(positions).size < 2:
+        return 0.0, 0.0, count, None
+    decay = decay_per_cycle(positions, swings)
     if decay > MAX_DECAY_PER_CYCLE:
         return 0.0, 0.0, count, decay
-    return (1.0 / (2.0 * float(np.mean(durations[counted]))), float(np.mean(peaks[counted])),
-            count, decay)
+    return 1.0 / float(np.mean(periods)), 0.5 * float(np.mean(swings)), count, decay
 
 
 def supply_current(time, isupply, t_start, t_stop):
@@ -249,20 +263,80 @@ def band_margin(figures, target_ghz=TARGET_GHZ):
     return min(figures["fmax_ghz"] / target_ghz, target_ghz / figures["fmin_ghz"]) - 1.0
 
 
-def pick_band(bands, target_ghz=TARGET_GHZ):
-    """Index of the band a search picks: the one that holds the target with the most to spare.
+def nearest_copy(carriers_ghz, target_ghz=TARGET_GHZ):
+    """Index of the copy whose carrier lies nearest the target, by ratio.
 
-    bands lists each band's tune_figures, band code 0 first. Bands without fmin are passed over;
-    a tie goes to the lower code. When no band has fmin, the band with the highest fmax is picked,
-    so that the row that fails shows the best the ring reached.
+    A carrier of 0 or None is a copy that does not oscillate, and is never picked. A tie goes to
+    the lower index. None when no copy oscillates.
+    """
+    distances = {}
+    for k, carrier in enumerate(carriers_ghz):
+        if carrier is None or carrier == 0:
+            continue
+        if not math.isfinite(carrier) or carrier < 0:
+            raise MeasureError(f"copy {k} has a carrier of {carrier!r} GHz")
+        distances[k] = abs(math.log(carrier / target_ghz))
+    if not distances:
+        return None
+    return min(distances, key=lambda k: (distances[k], k))
+
+
+def _bottom_limited(figures, target_ghz):
+    return target_ghz / figures["fmin_ghz"] <= figures["fmax_ghz"] / target_ghz
+
+
+def bands_to_run(middles_ghz, measured, target_ghz=TARGET_GHZ):
+    """Bands whose end points the band search must still run, lowest first; empty once it is settled.
+
+    middles_ghz holds every band's frequency at the middle of vtune, band code 0 first (0 where
+    it does not oscillate), and measured the tune_figures of each band already run at both ends.
+    The first two bands run are the one whose middle lies nearest the target and the next one up.
+    Both ends rise with the band code, so the spare room below the target falls and that above it
+    grows, and the band with the most to spare lies where the two cross. The search goes down
+    while its lowest band is short of room below, and up while its highest is short above. A band
+    without fmin, or ends that do not rise with the code, leave nothing to reason from, so every
+    band that is left runs.
+    """
+    last = len(middles_ghz) - 1
+    left = [band for band in range(last + 1) if band not in measured]
+    if not measured:
+        first = nearest_copy(middles_ghz, target_ghz)
+        if first is None:
+            return []
+        return [first, first + 1] if first < last else [band for band in (first - 1, first) if band >= 0]
+
+    # Fall back to the whole search where the ordering cannot be relied on
+    bands = sorted(measured)
+    if any("fmin_ghz" not in measured[band] for band in bands):
+        return left
+    for name in ("fmin_ghz", "fmax_ghz"):
+        ends = [measured[band][name] for band in bands]
+        if not all(low < high for low, high in zip(ends, ends[1:])):
+            return left
+
+    # Widen towards the side where the crossing lies
+    low, high = bands[0], bands[-1]
+    if low > 0 and low - 1 not in measured and _bottom_limited(measured[low], target_ghz):
+        return [low - 1]
+    if high < last and high + 1 not in measured and not _bottom_limited(measured[high], target_ghz):
+        return [high + 1]
+    return []
+
+
+def pick_band(bands, target_ghz=TARGET_GHZ):
+    """Band code a search picks: the one that holds the target with the most to spare.
+
+    bands maps each band code run to its tune_figures. Bands without fmin are passed over; a tie
+    goes to the lower code. When no band has fmin, the band with the highest fmax is picked, so
+    that the row that fails shows the best the ring reached.
     """
     if not bands:
         raise MeasureError("no band was measured")
-    margins = [band_margin(figures, target_ghz) for figures in bands]
-    usable = [k for k, margin in enumerate(margins) if margin is not None]
+    margins = {band: band_margin(figures, target_ghz) for band, figures in bands.items()}
+    usable = [band for band, margin in margins.items() if margin is not None]
     if usable:
-        return max(usable, key=lambda k: (margins[k], -k))
-    return max(range(len(bands)), key=lambda k: (bands[k]["fmax_ghz"], -k))
+        return max(usable, key=lambda band: (margins[band], -band))
+    return max(bands, key=lambda band: (bands[band]["fmax_ghz"], -band))
 
 
 def format_figure(name, value, digits=None):

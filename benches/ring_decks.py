@@ -1,0 +1,101 @@
+# Ring bench decks
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from inucell.measure.tune import read_wrdata  # noqa: E402
+from inucell.records import RING  # noqa: E402
+
+TUNE_DECK = ROOT / "benches" / "tune.sp"
+BANDS = 2 ** RING.band_bits
+POINTS = 3
+MIDDLE = 1
+ENABLE_NS = 0.3
+WINDOW_NS = 2.8
+VECTORS = ("v(outp{c})-v(outn{c})", "v(en)", "v(i{c})", "v(lop{c})-v(lon{c})", "v(lop{c})+v(lon{c})",
+           "v(d{c})")
+OPTIONS = ".options method=gear rshunt=1e9 klu"
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run, or a deck that cannot be written."""
+
+
+def environment():
+    """Header, netlist and VDD that sign-off hands a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by sign-off: {', '.join(missing)} unset")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
+def band_codes(band):
+    """Sources on the copy's band0 and band1 ports; band0 is the low bit."""
+    return ("bhi" if band & 1 else "blo", "bhi" if band & 2 else "blo")
+
+
+def subcircuits(deck=TUNE_DECK):
+    """The tune deck's parameters, sources and subcircuits: all between its title and its copies."""
+    text = Path(deck).read_text()
+    if "\n* copies" not in text:
+        raise BenchError(f"{deck}: no '* copies' section to cut at")
+    return text.split("\n", 1)[1].split("\n* copies", 1)[0].rstrip("\n") + "\n"
+
+
+def copies(settings, pulse_ns=WINDOW_NS, deck=TUNE_DECK):
+    """The copies section and control block for (band, vtune point) settings, pulse_ns long."""
+    lines = ["* copies: band b at vtune point k is xc<b><k>, with outputs and currents suffixed <b><k>"]
+    for band, point in settings:
+        code = f"{band}{point}"
+        low, high = band_codes(band)
+        lines.append(f"xc{code} en vt{point} {low} {high} outp{code} outn{code} lop{code} lon{code} "
+                     f"i{code} d{code} copy")
+    lines += ["", "* KLU solves the extracted copies 2.2 times faster than the default solver, with equal figures",
+              OPTIONS, "", ".control", "set num_threads=1", f"tran 1p {ENABLE_NS + pulse_ns + 0.2:.1f}n 0 2p"]
+    for band, point in settings:
+        code = f"{band}{point}"
+        lines.append(f"wrdata tune_{band}_{point}.dat " + " ".join(vector.format(c=code) for vector in VECTORS))
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def deck(title, header, netlist, settings, pulse_ns=WINDOW_NS, source=TUNE_DECK):
+    """A whole deck: title, corner and cells, the tune deck's subcircuits and the copies."""
+    body = subcircuits(source)
+    enable = f"Ven en 0 pulse(0 {{vdd}} {ENABLE_NS}n 20p 20p {pulse_ns}n 20n)"
+    body, count = re.subn(r"^Ven en 0 pulse\(.*\)$", enable, body, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{source}: no single Ven line to set the pulse on")
+    lines = [f"* {title}"]
+    for part in (header, netlist):
+        lines.append(f".include {part}" if Path(part).is_file() else part)
+    return "\n".join(lines) + "\n" + body + "\n" + copies(settings, pulse_ns)
+
+
+def run(folder, text):
+    """Run one deck in its own folder beside the kit's .spiceinit; a failed run stops the bench."""
+    folder = Path(folder)
+    kit = os.environ.get("PDK_ROOT", "")
+    spiceinit = Path(kit) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit or not spiceinit.is_file():
+        raise BenchError(f"no kit .spiceinit under PDK_ROOT={kit!r}; the models' OSDI files load from it")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    shutil.copy(spiceinit, folder)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    print(f"{Path(sys.argv[0]).stem}: running {folder.name}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", result.stdout + result.stderr, re.M):
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see ngspice.out there")
+
+
+def read_copy(folder, band, point):
+    """One copy's file: time and its vdiff, en, supply current, gate swing, gate sum and driver current."""
+    return read_wrdata(Path(folder) / f"tune_{band}_{point}.dat", vectors=len(VECTORS))
