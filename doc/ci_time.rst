@@ -10,7 +10,7 @@ the tune bench.
 The tune and start-up decks solve with ngspice's KLU solver (``.options ... klu``). The default
 solver, Sparse 1.3, took 16.0 minutes for one tune run and KLU took 7.3 minutes, each alone on one
 core of the 8-core machine with other runs on the other cores, at the design of commit da4a478.
-Both runs printed the same tune figures to every digit that ``benches/tune_post.py`` prints.
+Both runs printed the same tune figures to every digit that the tune bench's post script of that commit printed.
 
 What was run
 ------------
@@ -44,6 +44,44 @@ the remaining cores, and the run at ca76c98 ran alone.
      - as b7d7e46, with the mirror, its benches, the layout check and the guard-ring fault
      - 1835 s (31 min)
      - spec 1101 s, faults 566 s
+   * - 129ea82, rerun
+     - as ca76c98, on the machine of the next two rows
+     - 1150 s (19 min)
+     - spec 690 s, faults 335 s
+   * - b8fe2ac
+     - the tune bench as a band search (eight copies), the start-up bench on one run of four copies
+     - 565 s (9.4 min)
+     - spec 382 s, faults 100 s
+
+The last two rows ran one after the other on a later machine of the same kind, each alone on
+cores 0 and 1 or 2 and 3, and that machine runs the same decks about 1.7 times as fast as the one
+before: the twelve-copy tune run took 213 s there against 356 s. Only these two rows compare the
+cuts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, a corner
+     - 129ea82
+     - b8fe2ac
+     - saved on three corners
+   * - tune
+     - 213 to 214 s (twelve copies)
+     - 135 to 139 s (four copies, then four)
+     - about 230 s
+   * - start-up
+     - 228 to 244 s (tune deck 210 to 222 s, then one copy for 5 ns)
+     - 99 to 115 s (four copies for 5 ns)
+     - about 400 s
+   * - ring-short fault
+     - 335 s (its tune runs)
+     - 100 s (four dead copies each, no end points)
+     - 235 s
+
+The first cut, the start-up bench's own search, saved about 400 s of simulation, the second, the
+tune bench's, about 230 s, and the fault's reruns 235 s more, because a ring that oscillates in no
+band stops after the first run. The spec step fell from 690 s to 382 s and the whole CI from
+1150 s to 565 s. pytest took 60 s at 129ea82 and 30 s at b8fe2ac.
 
 In the run at b7d7e46, the tune bench took 356 s (tt), 341 s (slow) and 405 s (fast), and the
 start-up bench 412 s, 384 s and 462 s, of which its band search (the whole tune deck again) took
@@ -55,10 +93,12 @@ its benches and the guard-ring fault, about 1 minute, and the tune runs 341 s to
 Rate
 ----
 
-One tune run holds twelve copies of the ring with its driver and the switch pair's transistor
-copy for 3.3 ns, 39.6 ring-nanoseconds. At the 356 s of the tt run above, the rate is 9.0 s a
-ring-nanosecond on one core with KLU. With Sparse 1.3 it was 24.3 s for the ring with its driver
-(962 s a run) and 17.7 s for the ring alone at commit d5e4af2.
+One tune run held twelve copies of the ring with its driver and the switch pair's transistor
+copy for 3.3 ns, 39.6 ring-nanoseconds. At the 356 s of the tt run at b7d7e46, the rate is 9.0 s
+a ring-nanosecond on one core with KLU. With Sparse 1.3 it was 24.3 s for the ring with its driver
+(962 s a run) and 17.7 s for the ring alone at commit d5e4af2. On the later machine the twelve
+copies took 213 s, 5.4 s a ring-nanosecond, and the band search's 26.4 ring-nanoseconds 135 s to
+139 s, 5.2 s. The table below keeps 9.0 s, the slower machine's rate.
 
 The architecture's table, restated
 ----------------------------------
@@ -77,12 +117,12 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are the archite
    * - install, build, pytest, layout check, ``primitives``
      -
      - 3 (measured at ca76c98)
-   * - tune, three corners
-     - 119
-     - 9 (measured)
-   * - start-up, three corners, band search and 5 ns
-     - 135
-     - 10 (measured)
+   * - tune, three corners, four middles and two bands' ends
+     - 79
+     - 6
+   * - start-up, three corners, four copies for 5 ns
+     - 66
+     - 5
    * - ratio, three corners, 6 ns, whole block
      - 27
      - 2
@@ -95,20 +135,19 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are the archite
    * - ratio mismatch, 30 samples of 6 ns, integrators alone
      - 90
      - 7
-   * - faults: ring short (tune), tail at a quarter (pulse at one code), reference unit (ratio)
-     - 227
-     - 20 (12 measured for the ring short, three tune runs in two rounds)
+   * - faults: ring short (the tune bench's first run), tail at a quarter (pulse at one code), reference unit (ratio)
+     - 148
+     - 11
    * - total
      -
-     - about 80
+     - about 63
 
-The projection passes 45 minutes and the limit of 60. The plan's first cut is fewer copies in one
-run. The tune bench as written cannot skip bands, because tt picks band 2, the fast corner band 0
-and the slow corner band 3. The start-up bench's band search repeats the whole tune deck, about 9
-minutes of the table, and it is the first cut to take when the pulse and ratio benches land: a
-search of the two end points of each band (eight copies) and one run at the chosen band's middle
-would save about 3 minutes. The plan's second cut (benches split so that both workers stay
-busy) is in effect already, because sign-off runs every bench and corner as its own job. The third
-(the integrators alone for the mismatch samples) is in the estimate. The energy and pulse benches
-on the whole extracted block are then the largest rows, and closing the table needs a change to
-the plan for them, which is not decided here. The measuring windows are not shortened.
+The projection was about 80 minutes before the two cuts and is about 63 after them, still over
+the limit of 60 at the slower machine's rate (about 40 at the later machine's). The two cuts
+saved about 17 minutes of the table: 3 on the tune bench, 5 on the start-up bench and 9 on the
+ring-short fault. The plan's third and fourth cuts (the pulse bench's search on the ring alone,
+the ratio and its mismatch samples on the integrators alone) are in the estimate already, and the
+fifth (benches split so that both workers stay busy) is in effect, because sign-off runs every
+bench and corner as its own job. The energy and pulse benches on the whole extracted block are
+the largest rows left, and closing the table needs a change to the plan for them, which is not
+decided here. The measuring windows are not shortened.

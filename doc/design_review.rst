@@ -113,7 +113,7 @@ Cases from a second reading
      - Holds by reasoning. ``iref`` is not built yet, and the rule stands in its row of the open list.
    * - S2
      - In the wide code the envelope peaks 0.5 ns after ``trig``, while the ring may take up to 3 cycles (0.75 ns) and the driver about 0.15 ns more. A carrier that is 0.25 ns late cuts the triangle's start.
-     - Start the ring and driver first and the envelope after a fixed delay, and delay the reference integrator's start by K matched copies of that delay.
+     - Start the ring and driver first and the envelope after a fixed delay. Finding 40 replaced the second half: the reference integrator is released by ``cal`` itself, with no copies of the delay, and the ratio is taken from ``envstart`` to ``envdone`` against ``cal`` to ``refdone``.
      - Holds. An ideal 1 ns triangle on a 4 GHz sine, measured with the specification's bands, gives 27.1 dB with the full envelope, 23.3 dB with the first 0.1 ns cut and 17.6 dB with the first 0.25 ns cut (``python3 -m inucell.sizing``, both images in one real FFT). The envelope is not built yet, and the rule stands in its row of the open list.
 
 Review of the first drawn ring
@@ -152,7 +152,7 @@ Review of the first drawn ring
      - CI no longer closes with resistance extracted.
      - high
      - Measure the compact ring's rate and restate the table; cut in the plan's order.
-     - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46), and the projection is about 80 minutes. The tune bench cannot skip bands (tt, slow and fast pick bands 2, 3 and 0), so the first cut is taken on the start-up bench's band search when the pulse and ratio benches land; the plan's cuts do not close the table.
+     - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46). The first two cuts are taken (commit b8fe2ac): the start-up bench runs four copies once, and the tune bench runs four middles and then two bands' end points. The whole CI on two cores fell from 1150 s to 565 s on one machine, and the projection from about 80 to about 63 minutes at 9.0 s a ring-nanosecond, so the table still does not close. Open in the list.
    * - 22
      - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
      - high
@@ -226,3 +226,84 @@ Trial of the converter
      - medium
      - (I_mid - I_rest)/(I_peak - I_rest) and a rest limit of 2% of the wide code's peak.
      - ``inucell/measure/pulse.py`` subtracts the rest current (tested with a 30% pedestal) and holds the rest against 2%, with cases on and just past the limit. The study reads 9.9% to 15.6% in attempt A6 (2.1% to 9.4% in A5, which misses the swing), open in the list.
+
+Review of the driver, the envelope-path study and the mirror
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 33
+     - A steady ring whose output sits 50 mV off zero read as decaying by 2.0% a cycle in the tune bench's window, and one 60 mV off zero was counted at 3.954 to 4.047 GHz by its phase.
+     - medium
+     - The decay fitted and the frequency counted on whole cycles.
+     - ``inucell/measure/tune.py`` and ``inucell/measure/startup.py`` take both from pairs of neighbouring half-cycles. ``tests/test_measure_tune.py``: steady stand-ins 30 mV and 60 mV off zero on either side, at eight phases in the bench's 2.8 ns window, read 4.0 GHz within 0.3% and no decay; a ring losing 4% a cycle reads 0 at every offset and four phases; 1.8% and 2.2% a cycle fall on their sides 50 mV off zero. ``tests/test_measure_startup.py`` holds the settled carrier, amplitude and decay alike. On the code before the fix the start-up cases failed 20 of 25 and a probe of the tune measurement read 0 GHz at half the phases 50 mV off zero. The drawn ring's figures moved by at most 1 MHz (doc/ring.rst).
+   * - 34
+     - The speed figure read at mid-ramp measured the chain's delay, not its shape.
+     - medium
+     - The figure taken at mid-ramp plus a delay from a fit of the whole rise (finding 41).
+     - Not built yet: the fitted delay is not in ``inucell/measure/pulse.py``, and the mixer is not drawn. Open in the list as ``target:mixer:shape``.
+   * - 35
+     - An ungated envelope path spends 11 pJ a pulse between pulses.
+     - medium
+     - The converter's sources, its replica and the tail mirror gated with the ring's enable, under 1 uA between pulses.
+     - Not built yet: the envelope path and the energy bench are not drawn.
+   * - 36
+     - A random draw on the ring with its driver: the band-1 capacitor of stage 3's positive output removed survives at three corners.
+     - medium
+     - None in the design.
+     - In the open list as ``draw:ring:band_capacitor_removed`` with the review's figures; not rerun here.
+   * - 37
+     - The wide code's swing has 5% of margin at schematic level, before extraction.
+     - medium
+     - Each converter attempt judged against 170 mVpp at schematic level; the tail-quarter fault run on the design as drawn.
+     - Not built yet: the second envelope-path study and the mixer are later issues.
+
+A reader on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 38
+     - The gated tail mirror starts again 0.2 to 0.34 ns late, and a review trial lost the swing (100 mVpp) and the sidelobe.
+     - high
+     - The mirror's gate held near rest between pulses, the sources gated at their gates, or the path enabled earlier; judged on the first pulse after 25 ns off.
+     - Not built yet (second envelope-path study).
+   * - 39
+     - The converter's replicas on the reference node switch in the middle of its ramp, and ``cal`` alone was never run.
+     - high
+     - Replicas biased from the reference integration's own window, or gate-only replicas; the ratio also run with ``cal`` alone and with ``trig`` 8 ns after ``cal``.
+     - Not built yet (integrators and ratio bench).
+   * - 40
+     - The ratio counted the ring's 1.0 ns lead on the envelope's side only, +50% at every corner.
+     - high
+     - t_env from ``envstart``, the reference released by ``cal`` itself, the delay printed beside the figure.
+     - Not built yet. Case S2's row and the open list's row for the reference integrator now follow this fix.
+   * - 41
+     - A shape figure read at the tail's own 50% delay is 0.5 by construction.
+     - medium
+     - The delay from a least-squares fit of the tail's rise; a square-law stand-in must fail.
+     - Not built yet, as finding 34.
+   * - 42
+     - Cp was budgeted from two loads and not from the extracted node.
+     - medium
+     - Cp from the charge over the ramp after extraction, held under 200 fF; the fault run on the design as drawn.
+     - Not built yet. Open in the list as ``target:envelope:parasitic``.
+   * - 43
+     - The first and fourth CI cuts leave about 62 minutes; the energy table's window and the comparator's line; the converter's rows at the node's real peak; the start-up copies' own bias.
+     - medium
+     - The tune bench's own search cut too; the table and rows corrected in the plan.
+     - The start-up bench runs four copies of the tune deck, each with its own replica amplifier, once for 5 ns; the tune bench runs four middles and then the end points of two bands (eight copies where it ran twelve), and its pick equals the whole search's at the three corners and four crossings (doc/ring.rst). CI time in doc/ci_time.rst. The energy and converter corrections wait for their parts.

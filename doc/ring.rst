@@ -3,7 +3,7 @@ Ring oscillator
 
 The ring is the pulse generator's carrier source: a gated three-stage differential CML ring
 whose frequency is set by ``vtune`` and a 2-bit coarse band code. Its plan is in the
-architecture, section "Ring oscillator", and design-review findings 3, 8, 15 and 17 to 25 bear on
+architecture, section "Ring oscillator", and design-review findings 3, 8, 15, 17 to 25 and 33 bear on
 it, and findings 2, 12, 22 and 23 bear on its driver. This report covers the second drawing,
 made for wire resistance in the extraction, with the driver of the mixer's switch pair.
 
@@ -498,14 +498,37 @@ only 5.2% to 5.8% to spare at the three corners.
 Figures after extraction
 ------------------------
 
-The three corners are from ``signoff sim signoff/pulsegen.toml tune`` and ``startup`` at commit
-da4a478, one run for each bench and corner. The crossings are from ``signoff sim
-signoff/crossings.toml tune --corner NAME``, outside CI: ss at -40 C and ss at 125 C with bcs
-passives at commit da4a478, the two ff crossings at commit 9d4c3d4, whose design is that of
-da4a478. Every run extracts the ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the
-picked band's middle copy's currents from ``VDD`` (replica included) and ``VDDLO``;
-``gate_mvpp`` and ``gate_cm_v`` are the switch gates' differential swing and common mode at
-4.0 GHz. The start-up bench was not run at the crossings.
+The tune bench is a band search, as the PLL's band calibration will be. Its first run is
+``benches/tune.sp``: four copies of the ring, one a band code, at the middle of ``vtune``. The
+band whose middle lies nearest 4.0 GHz and the next one up then run at both ends of ``vtune``.
+Both ends rise with the band code, so the room below 4.0 GHz falls from band to band and the room
+above it grows, and the band with the most to spare lies where the two cross. The search widens
+one band at a time until that crossing lies inside the bands run. A band whose frequency does not
+rise with ``vtune`` leaves nothing to reason from, and then every band runs. The middle point is
+never a good guess on its own, because the tuning curve flattens at the top: at tt band 1's
+middle is nearest 4.0 GHz (4.060 GHz), but band 2 holds 4.0 GHz with 4.9% to spare against
+4.4%, and at slow band 2's middle is nearest but its top is only 1.0% over 4.0 GHz. At every
+corner and crossing below, one run of two bands' end points settled the search, eight copies in
+all where the whole search ran twelve. On the twelve-copy runs of the seven corners (this
+session's reruns of the deck of commit 129ea82) the search picks the band that the whole search
+picked.
+
+The start-up bench runs the same four copies once, for a 5 ns pulse, and reads the figure on the
+copy whose settled carrier lies nearest 4.0 GHz among those that hold their amplitude. It no
+longer sets ``vtune`` for 4.0 GHz, so its carrier is that of a band's middle point, 3.930 to
+4.075 GHz below.
+
+Both benches measure whole cycles. A ring whose differential output sits off zero has positive
+and negative half-cycles of unequal peak and length, and a fit across the alternating peaks read
+that as decay (design review, finding 33). The frequency, the amplitude and the fitted decay now
+come from pairs of neighbouring half-cycles, one of each sign, so the offset cancels.
+
+The figures are from ``signoff sim signoff/pulsegen.toml tune startup`` at the three corners and
+``signoff sim signoff/crossings.toml tune startup`` at the four crossings, run outside CI on the
+benches of commit b8fe2ac and the layout of commit 129ea82 (unchanged since da4a478). Every run
+extracts the ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the picked band's
+middle copy's currents from ``VDD`` (replica included) and ``VDDLO``; ``gate_mvpp`` and
+``gate_cm_v`` are the switch gates' differential swing and common mode at 4.0 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -516,160 +539,166 @@ picked band's middle copy's currents from ``VDD`` (replica included) and ``VDDLO
      - fmax_ghz
      - to spare
      - band's ratio
-     - four bands
      - amplitude
      - ring_ma
      - driver_ma
      - gate_mvpp
      - gate_cm_v
-     - startup cycles
+     - start-up band, cycles
    * - tt
      - 2
-     - 3.813
-     - 4.403
+     - 3.812
+     - 4.402
      - 4.9%
      - 1.155
-     - 1.339
-     - 295 to 302 mV
+     - 295 to 303 mV
      - 4.359
      - 3.109
      - 541
      - 1.018
-     - 2.36
+     - 1, 2.423
    * - slow
      - 3
-     - 3.731
-     - 4.258
+     - 3.729
+     - 4.257
      - 6.4%
      - 1.141
-     - 1.302
      - 219 to 233 mV
      - 3.720
      - 2.411
      - 312
      - 0.925
-     - 2.51
+     - 2, 2.522
    * - fast
      - 0
-     - 3.663
+     - 3.664
      - 4.221
      - 5.5%
      - 1.152
-     - 1.370
      - 319 to 324 mV
      - 4.958
      - 3.859
      - 676
      - 1.110
-     - 1.24
+     - 0, 1.260
    * - ss, -40 C, 1.08 V, wcs
      - 3
-     - 3.630
-     - 4.169
+     - 3.628
+     - 4.170
      - 4.2%
      - 1.149
-     - 1.319
      - 292 to 299 mV
      - 3.517
      - 2.314
      - 433
      - 0.930
-     - not run
+     - 2, 2.511
    * - ss, 125 C, 1.08 V, bcs
      - 0
-     - 3.702
-     - 4.163
+     - 3.703
+     - 4.165
      - 4.1%
      - 1.125
-     - 1.302
      - 151 to 162 mV
      - 4.242
      - 2.745
      - 234
      - 0.926
-     - not run
+     - 0, 1.447
    * - ff, 125 C, 1.08 V, typical
      - 2
      - 3.801
-     - 4.355
+     - 4.354
      - 5.2%
      - 1.146
-     - 1.324
      - 228 to 241 mV
      - 4.381
      - 2.956
      - 367
      - 0.905
-     - not run
+     - 1, 1.224
    * - ff, -40 C, 1.32 V, wcs
      - 3
-     - 3.778
+     - 3.779
      - 4.473
      - 5.9%
      - 1.184
-     - 1.379
      - 323 to 330 mV
      - 4.256
      - 3.330
      - 628
      - 1.111
-     - not run
+     - 2, 1.318
 
 The locked rows osc_fmin_ghz (at most 4.0), osc_fmax_ghz (at least 4.0) and startup_cycles (at
-most 3.0) are met at the three corners with wire resistance extracted. 4.0 GHz lies inside the
-picked band at every corner and crossing, but with less than the design target's 5% to spare at
-tt (4.9%), at ss, -40 C, 1.08 V (4.2%) and at ss, 125 C with bcs passives (4.1%): the driver's
-live first stage and its wiring slowed the ring by 1% to 2%. Every counted point holds its
-amplitude (fitted decay -1.7% to +0.8% a cycle). The switch gates swing 312 mVpp at 4.0 GHz at
-the slow corner, over the design target of 300 mVpp, and their common mode stays at 0.905 V or
-more.
+most 3.0) are met at the three corners and at the four crossings. 4.0 GHz lies inside the picked
+band everywhere, but with less than the design target's 5% to spare at tt (4.9%), at ss, -40 C,
+1.08 V (4.2%) and at ss, 125 C with bcs passives (4.1%). Every counted point holds its amplitude
+(fitted decay -1.6% to +0.8% a cycle). The switch gates swing 312 mVpp at 4.0 GHz at the slow
+corner and their common mode stays at 0.905 V or more. The start-up bench was run at the
+crossings for the first time, and it reads 1.22 to 2.51 cycles there.
 
-Start-up at the three corners, from the start-up bench's own search (its band agrees with the
-tune bench's at each corner):
+Before and after this change, at the three corners. "Before" is the sign-off run of commit
+129ea82 (twelve copies, fits across alternating half-cycles, start-up at the ``vtune`` set for
+4.0 GHz); "after" is the runs above.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - band, vtune
-     - carrier
-     - settled amplitude
-     - cycles_to_90pct
-     - envelope's count
+     - fmin / fmax GHz before
+     - after
+     - to spare before
+     - after
+     - start-up band, vtune before
+     - cycles before
+     - start-up band, vtune after
+     - cycles after
    * - tt
+     - 3.813 / 4.403
+     - 3.812 / 4.402
+     - 4.906%
+     - 4.923%
      - 2, 0.363 V
-     - 3.872 GHz
-     - 298 mV
      - 2.358
-     - 1.379
+     - 1, 0.600 V
+     - 2.423
    * - slow
+     - 3.731 / 4.258
+     - 3.729 / 4.257
+     - 6.438%
+     - 6.426%
      - 3, 0.417 V
-     - 3.906 GHz
-     - 228 mV
      - 2.511
-     - 1.540
+     - 2, 0.540 V
+     - 2.522
    * - fast
+     - 3.663 / 4.221
+     - 3.664 / 4.221
+     - 5.523%
+     - 5.534%
      - 0, 0.632 V
-     - 3.967 GHz
-     - 323 mV
      - 1.242
-     - 1.177
+     - 0, 0.660 V
+     - 1.260
 
-The first half-cycles after the kick reach 85% of the settled amplitude at tt (252 mV and
-254 mV of 298 mV) and the third 93%, so the count lands on the third; the slow corner is alike
-(195, 195 and 205 mV of 228 mV). The carrier of the 5 ns start-up run reads 0.8% to 3.2% under
-4.0 GHz, although ``vtune`` was set for 4.0 GHz from the tune bench's points. The tune bench
-measures the middle half of a 2.8 ns pulse and the start-up bench the last quarter of a 5 ns
-pulse, so the ring runs slightly slower later in the pulse. The figure is in the start-up run's
-own settled periods, so this does not move it.
+The tuning figures move by at most 1 MHz: the search picks the same band, and the whole-cycle
+measurement differs from the half-cycle one by up to 0.06% on these rings, which sit within a
+few millivolts of zero. Rerun on the twelve-copy files of commit 129ea82's deck, the new
+measurement reads the same band and the same ends as the eight-copy search to the last digit at
+every corner. The start-up figure moves by 0.01 to 0.07 cycles, because its copy now runs at the
+middle of ``vtune`` in the band nearest 4.0 GHz (bands 1 and 2 at tt and slow, where the tune
+bench's band with ``vtune`` interpolated was taken before).
 
-The count read off the analytic-signal envelope (an FFT of the pulse) is printed beside the
-figure and does not gate. At fast it is 0.06 cycles earlier, inside the -0.1 to +0.6 cycle that
-``envelope_agrees`` allows and that a slip of one cycle either way leaves, so that figure is held
-by the second method. At tt and slow it is about one cycle earlier: the envelope passes 90% on the
-dwelling half-cycles at 85%, whose instantaneous envelope runs above their peaks while the
-amplitude still grows. The same happened at fast with the 4 um kick (2.17 and 1.15 cycles). The
-second method therefore holds the figure only where the amplitude does not dwell near 90%.
+The first half-cycles after the kick reach 85% of the settled amplitude at tt and slow and the
+third reaches 93%, so the count lands on the third. The count read off the analytic-signal
+envelope (an FFT of the pulse) is printed beside the figure and does not gate. At fast and at
+the four crossings it lies 0.07 to 0.14 cycles earlier, inside the -0.1 to +0.6 cycle that
+``envelope_agrees`` allows and that a slip of one cycle either way leaves, so those figures are
+held by the second method. At tt and slow it is about one cycle earlier (1.432 and 1.540
+cycles): the envelope passes 90% on the dwelling half-cycles at 85%, whose instantaneous
+envelope runs above their peaks while the amplitude still grows. The second method therefore
+holds the figure only where the amplitude does not dwell near 90%.
 
 Two figures were compared with a second route. The driver's current in the tune bench (3.11 mA
 at tt over a pulse) is near the extracted operating point at balance (2.96 mA from ``VDDLO``,
@@ -683,23 +712,23 @@ so the hand figure is high, but a factor of 2 or a swapped sense would show.
 Not met
 -------
 
-These design targets stand in the open list, in the row ``unbuilt:cell:ring_oscillator``:
+These design targets stand in the open list, each in its own row:
 
-* ring current: the three stages draw about 4.2 mA at tt against 3 mA, because the extracted
-  node (35 to 46 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz at the slow
-  corner with 5% to spare; with the driver's 3.11 mA, ring and driver draw 7.3 mA against the
-  5.5 mA at which the energy row is within reach (doc/energy.rst);
-* area: 10731 um2 with the driver against 4000 um2; the three pair groups with their dummy rows
-  and rings take 1730 um2 and the channel about 2900 um2;
-* node wiring: 36 to 46 fF against 20 fF (``s2n`` to ``s1p``);
-* stage gain: 2.12 at slow, 1.98 at ss, 125 C with bcs passives and 2.23 at ff, 125 C, 1.08 V,
-  against 2.5; the ring oscillates there with 157 mV or more;
-* 4.0 GHz with 5% to spare: 4.9% at tt, 4.2% at ss, -40 C, 1.08 V and 4.1% at ss, 125 C, 1.08 V with
-  bcs passives;
-* headroom: the tails of the ring and of both driver stages work in triode at the slow corners,
-  as the tables above show.
+* ``target:ring:current``: the three stages draw 4.359 mA at tt against 3 mA, because the
+  extracted node (36 to 46 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz
+  at the slow corner with 5% to spare; with the driver's 3.109 mA, ring and driver draw 7.5 mA
+  against the 5.5 mA at which the energy row is within reach (doc/energy.rst);
+* ``target:ring:area``: 10731 um2 with the driver against 4000 um2; the three pair groups with
+  their dummy rows and rings take 1730 um2 and the channel about 2900 um2;
+* ``target:ring:node_wiring``: 36 to 46 fF against 20 fF (``s2n`` to ``s1p``);
+* ``target:ring:stage_gain``: 2.12 at slow, 1.98 at ss, 125 C with bcs passives and 2.23 at ff,
+  125 C, 1.08 V, against 2.5; the ring oscillates there with 150 mV or more;
+* ``target:ring:tuning_margin``: 4.9% at tt, 4.2% at ss, -40 C, 1.08 V and 4.1% at ss, 125 C,
+  1.08 V with bcs passives, against 5%;
+* ``target:ring:tail_headroom``: the tails of the ring and of both driver stages work in triode at
+  the slow corners, as the tables above show.
 
-Not run: mismatch, and the start-up bench at the crossings. The planted fault "ring stage
+Not run: mismatch. The planted fault "ring stage
 shorted" (``tests/faults/ring_stage_short.patch``, stage 2's outputs joined in the netlist and
 the layout) is a ``[[fault]]`` in ``signoff/pulsegen.toml`` that must make osc_fmax_ghz fail; its
 result is in the sign-off run of CI. The random fault draw of the design review (a stage-2 tuning
@@ -708,3 +737,6 @@ extracted netlist of the tt sign-off run at commit da4a478 with both fingers of 
 capacitor deleted: ``studies/ring_extracted.py`` at tt reads band 2 at 3.966 to 4.446 GHz, with
 0.8% to spare, against 3.813 to 4.403 GHz and 4.9% clean. The spare shrinks but no row bounds it
 or the ring's symmetry, so the draw stays in the open list.
+The review's second draw (seed 20261223), the band-1 capacitor of stage 3's positive output
+removed, passed both rows at tt, slow and fast in the review's run; it was not rerun here, and it
+stands in the open list as ``draw:ring:band_capacitor_removed``.

@@ -58,20 +58,20 @@ The ring starts from a kick, not from a preset that draws current between pulses
 
 ## Testbenches
 
-The benches are plain ngspice decks in `benches/`, run by `signoff` on the extracted netlists. Their measurements are in `inucell/measure/` and are tested on stand-in waveforms in `tests/`.
+The benches are plain ngspice decks in `benches/`, run by `signoff` on the extracted netlists. The ring's two benches are Python scripts (`tune.py`, `startup.py`) that write and run their decks from `tune.sp` through `ring_decks.py`, because the tune bench's later runs depend on its first. Their measurements are in `inucell/measure/` and are tested on stand-in waveforms in `tests/`.
 
 | bench | deck | figures |
 |---|---|---|
-| `tune` | `benches/tune.sp` | `band`, `fmin_ghz`, `fmax_ghz`, `tuning_ratio`, `margin_pct`, `range_ratio`, `ring_ma`, `driver_ma`, `gate_mvpp` and `gate_cm_v` at 4.0 GHz, the frequency, amplitude, gate swing and fitted decay at each point, and each band's supply currents at its middle point |
-| `startup` | `benches/startup.py` | `cycles_to_90pct`, `settled_mv`, `carrier_ghz`, `decay_pct`, `envelope_cycles`, `band`, `vtune_v` |
+| `tune` | `benches/tune.py`, first run `benches/tune.sp` | `band`, `fmin_ghz`, `fmax_ghz`, `tuning_ratio`, `margin_pct`, `ring_ma`, `driver_ma`, `gate_mvpp` and `gate_cm_v` at 4.0 GHz, the frequency, amplitude and fitted decay at each point of the picked band, every band's middle point with its supply currents, each band run at its ends, and `end_point_runs` |
+| `startup` | `benches/startup.py` | `cycles_to_90pct`, `settled_mv`, `carrier_ghz`, `decay_pct`, `envelope_cycles` and `band` of the copy read, `vtune_v`, and each band's settled carrier, amplitude and decay |
 | `mirror` | `benches/mirror.sp` | `err_pct` at 50 uA with equal drain voltages, both currents and drain voltages |
 | `diffpair` | `benches/diffpair.sp` | `offset_mv`, the differential input that balances the outputs on matched loads |
 
-The tune bench runs twelve copies of the ring, one at each band code and `vtune` point, for one enable pulse of 2.8 ns. Each copy has its own supply, its own replica amplifier on `vrep` and `vb_osc`, and its own load, so that no copy's kick at enable reaches another. A band search then picks the band whose range holds 4.0 GHz with the most to spare, as the PLL's band calibration will, and `fmin_ghz` and `fmax_ghz` are that band's. The frequency is counted from the zero crossings of the differential output in the middle half of the pulse, and only half-cycles whose peak is above 100 mV and above half the window's first peak count. A point with fewer than four such half-cycles reads 0, and so does a point whose counted peaks, fitted on a log scale against the cycle count, fall by more than 2% a cycle. `fmin_ghz` is printed only when all three points oscillate and the frequency rises with `vtune`. `ring_ma` and `driver_ma` are the mean currents from `VDD` and `VDDLO` of the picked band's middle copy over the measured window. `gate_mvpp` is the peak-to-peak differential swing on `lop` and `lon` over the middle half of the pulse, and `gate_cm_v` their mean common mode, both interpolated to 4.0 GHz between the picked band's points.
+The tune bench is a band search, as the PLL's band calibration will be. Its first run, `benches/tune.sp`, holds four copies of the ring, one at each band code, at the middle of `vtune`, for one enable pulse of 2.8 ns. Each copy has its own supply, its own replica amplifier on `vrep` and `vb_osc`, and its own load, so that no copy's kick at enable reaches another. The band whose middle lies nearest 4.0 GHz and the next one up then run at the low and high `vtune` points. Both ends rise with the band code, so the search widens one band at a time until the band that holds 4.0 GHz with the most to spare lies inside the bands run; a band whose frequency does not rise with `vtune` makes every band run. `fmin_ghz` and `fmax_ghz` are the picked band's. A ring that oscillates in no band at the middle reads `fmax_ghz = 0` after the first run. The frequency is counted from the zero crossings of the differential output in the middle half of the pulse, and only half-cycles whose peak is above 100 mV and above half the window's first peak count. The frequency, amplitude and decay are taken on whole cycles, each two neighbouring counted half-cycles, so that an output sitting off zero reads as a centred one. A point with fewer than four counted half-cycles or fewer than two whole cycles reads 0, and so does a point whose cycles' peak-to-peak, fitted on a log scale against the cycle count, falls by more than 2% a cycle. `fmin_ghz` is printed only when all three points oscillate and the frequency rises with `vtune`. `ring_ma` and `driver_ma` are the mean currents from `VDD` and `VDDLO` of the picked band's middle copy over the measured window. `gate_mvpp` is the peak-to-peak differential swing on `lop` and `lon` over the middle half of the pulse, and `gate_cm_v` their mean common mode, both interpolated to 4.0 GHz between the picked band's points. `python3 benches/tune.py --measure FOLDER` measures a finished run again without simulating.
 
 The driver of each copy drives a transistor-level copy of the mixer's switch pair, 200/0.13 um a side on ~100 ohm rppd loads and the external 100 ohm, as the envelope-path study chose it, with a 1:8 tail mirror carrying 3 mA. `tests/test_tune_deck.py` holds its sizes against the study. The replica amplifier and the current into the switch pair's mirror are the ideal elements of the bench, until the current reference exists. The replica amplifier is a behavioural source with a 50 pF output capacitor.
 
-The start-up bench is a script that sign-off runs once a corner. It first runs the tune deck unchanged and lets the tune measurement pick the band, then sets `vtune` for 4.0 GHz by linear interpolation between that band's points and runs one copy for a 5 ns pulse. `cycles_to_90pct` is counted from the enable's 50% crossing to the first half-cycle peak of at least 90% of the settled amplitude, in settled periods, where the settled amplitude is taken over the last quarter of the pulse. No figure is printed when the settled amplitude is under 100 mV or falls by more than 2% a cycle (fitted), and the bench fails when the count read off the analytic-signal envelope (`envelope_cycles`, from an FFT) disagrees by more than the half-cycle that the peak count can lag it.
+The start-up bench runs the tune deck's four copies once, for a 5 ns pulse, and reads `cycles_to_90pct` on the copy whose settled carrier lies nearest 4.0 GHz by ratio, among the copies that hold their amplitude (a tie goes to the lower band). `cycles_to_90pct` is counted from the enable's 50% crossing to the first half-cycle peak of at least 90% of the settled amplitude, in settled periods, where the settled amplitude, period and decay are taken on the whole cycles of the last quarter of the pulse. A copy whose settled amplitude is under 100 mV or falls by more than 2% a cycle (fitted) is never read, and no figure is printed when no copy holds. The count read off the analytic-signal envelope (`envelope_cycles`, from an FFT) and whether it agrees with the peak count are printed beside the figure and do not gate.
 
 You can run a bench alone while designing:
 
@@ -82,7 +82,7 @@ signoff sim signoff/pulsegen.toml tune --corner slow
 `signoff/crossings.toml` adds the architecture's four corner crossings to the specification's corners, for a run outside CI:
 
 ```
-signoff sim signoff/crossings.toml tune -j 2 --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
+signoff sim signoff/crossings.toml tune startup -j 2 --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
 ```
 
 ## Planted faults
@@ -121,7 +121,7 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `inucell/spice.py` | SPICE netlist text: values with scale suffixes, continuation lines, extracted wire pieces' nets; standard library only, for the layout check, the wiring reduction and the studies |
 | `inucell/sizing.py` | hand sizing: levels, charge currents, slopes and times of both codes, the comparators' share of the ratio budget and the ideal sidelobes over the carrier's phase (`python3 -m inucell.sizing`) |
 | `netlist/` | generated netlists, committed |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks, and the scripts that run the ring's decks |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | pytest, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the planted faults that sign-off applies to a copy of the project |
 | `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `ring_driver.py` (driver sizes against the switch pair, with a schematic driver on a ring netlist without one), `driver_headroom.py` (the driver's stacks at balance), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level), `matching_check.py` (the mirror's and pair's figures by a second route) |
