@@ -49,7 +49,7 @@ def subcircuits(deck=TUNE_DECK):
     return text.split("\n", 1)[1].split("\n* copies", 1)[0].rstrip("\n") + "\n"
 
 
-def copies(settings, pulse_ns=WINDOW_NS, deck=TUNE_DECK):
+def copies(settings, pulse_ns=WINDOW_NS):
     """The copies section and control block for (band, vtune point) settings, pulse_ns long."""
     lines = ["* copies: band b at vtune point k is xc<b><k>, with outputs and currents suffixed <b><k>"]
     for band, point in settings:
