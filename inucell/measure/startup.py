@@ -65,8 +65,9 @@ def startup_figures(time, vdiff, en):
 
     The settled amplitude (half the mean peak-to-peak), period and decay come from whole cycles,
     each two neighbouring half-cycles in the last quarter of the enable pulse, so that an output
-    sitting off zero reads them as a centred one would. cycles_to_90pct runs from the enable's 50% rise to the first half-cycle peak of
-    at least SETTLED_FRACTION of the settled amplitude, in settled periods.
+    sitting off zero reads them as a centred one would. cycles_to_90pct runs from the enable's
+    50% rise to the first half-cycle peak of at least SETTLED_FRACTION of the settled amplitude,
+    in settled periods.
 
     Returns (figures, reason). figures holds half_cycles and, with four or more of them,
     settled_mv, period_ps, carrier_ghz and decay_pct. cycles_to_90pct is added only when the
