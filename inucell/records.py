@@ -26,6 +26,12 @@ GUARD_MAX_UM = 5.0
 MAX_UNITS = 32  # units, dummies and ratios in one row
 MAX_CURRENT_UA = 5000.0  # the ring's whole supply is about 5 mA
 
+# cap_cmim: the kit's least MIM side (Mim.a) and its PCell's largest capacitance (Cmax, 8 pF, near 73 um a side)
+CMIM_MIN_UM = 1.14
+CMIM_MAX_UM = 70.0
+MAX_ARRAY_UNITS = 144  # units of one capacitor array or resistor string, dummies left out
+GROUP_LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"  # D marks a dummy
+
 
 class RecordError(ValueError):
     """A record field that breaks a rule; names the record, the field and the rule."""
@@ -164,6 +170,21 @@ class Rppd:
             _required("Rppd", name, value)
             _size("Rppd", name, value, RPPD_MIN_UM, RPPD_MAX_UM)
             _grid("Rppd", name, value)
+
+
+@dataclass(frozen=True)
+class Cmim:
+    """One cap_cmim unit: the MIM's sides in um."""
+
+    w: float = None
+    l: float = None
+
+    def __post_init__(self):
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            _required("Cmim", name, value)
+            _size("Cmim", name, value, CMIM_MIN_UM, CMIM_MAX_UM)
+            _grid("Cmim", name, value)
 
 
 @dataclass(frozen=True)
@@ -310,6 +331,308 @@ class CurrentMirror:
     @property
     def ports(self):
         return ("iin", "iout", "VSS")
+
+
+def _net_name(record, name, value, reserved=("VSS",)):
+    if not isinstance(value, str) or not value or not (value[0].isalpha() and value.replace("_", "").isalnum()):
+        raise RecordError(record, name, f"net name {value!r} must start with a letter and hold only letters, digits and _")
+    if value in reserved:
+        raise RecordError(record, name, f"{value} is a supply of the cell and cannot name a {name.rstrip('s')} net")
+
+
+def _letters(record, name, entries, least, most):
+    """Group or segment entries (letter, ..., count): distinct letters from GROUP_LETTERS, whole counts."""
+    if not isinstance(entries, tuple) or not all(isinstance(entry, tuple) for entry in entries):
+        raise RecordError(record, name, "must be a tuple of tuples")
+    if not least <= len(entries) <= most:
+        count = f"exactly {least}" if least == most else f"{least} to {most}"
+        raise RecordError(record, name, f"must hold {count} entries, got {len(entries)}")
+    letters = []
+    for entry in entries:
+        if not entry:
+            raise RecordError(record, name, "an entry is empty")
+        letter = entry[0]
+        if not isinstance(letter, str) or len(letter) != 1 or letter not in GROUP_LETTERS:
+            raise RecordError(record, name, f"letter {letter!r} must be one capital letter other than D")
+        if letter in letters:
+            raise RecordError(record, name, f"letter {letter} is used twice")
+        letters.append(letter)
+        _count(record, name, entry[-1], most=MAX_ARRAY_UNITS)
+    return letters
+
+
+def _centred(record, name, cells, letter, rows, columns, kind="group"):
+    """A group's centroid on the array's centre, in half-pitch steps, or a RecordError."""
+    places = [(row, column) for row, column, kind in cells if kind == letter]
+    dy = sum(2 * row - (rows - 1) for row, _ in places)
+    dx = sum(2 * column - (columns - 1) for _, column in places)
+    if dx or dy:
+        raise RecordError(record, name, f"{kind} {letter}'s centroid is {dx / (2 * len(places)):+g} columns and "
+                          f"{-dy / (2 * len(places)):+g} rows off the centre, so it is not common-centroid")
+
+
+def centre_pattern(rows, columns, inner, outer, inner_rows, inner_columns):
+    """Rows (top first) of a rows x columns pattern: inner_rows x inner_columns of inner at the centre,
+    outer everywhere else."""
+    top, left = (rows - inner_rows) // 2, (columns - inner_columns) // 2
+    pattern = []
+    for row in range(rows):
+        line = ""
+        for column in range(columns):
+            inside = top <= row < top + inner_rows and left <= column < left + inner_columns
+            line += inner if inside else outer
+        pattern.append(line)
+    return tuple(pattern)
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """Two groups of cap_cmim units in one common-centroid array.
+
+    groups holds (letter, net, units) for each group; pattern holds the rows of letters, top row
+    first. Every bottom plate is on VSS, as one Metal5 sheet; each group's top plates are joined on
+    TopMetal1 by bridges between neighbours of the group. The rows pair up about a centre line,
+    along which each group leaves the array on one lead: the first group's to the left, the
+    second's to the right. Each lead is the shortest from its edge that joins every unit of its
+    group through such bridges, the second group's taken first, and it may pass the other
+    group's units. `dummies` rings of dummy units, top plate and
+    bottom plate on VSS, close the array on all sides, inside a guard ring.
+    """
+
+    unit: Cmim = None
+    groups: tuple = None
+    pattern: tuple = None
+    dummies: int = 1
+    ring: GuardRing = field(default_factory=GuardRing)
+
+    def __post_init__(self):
+        name = "CapArray"
+        _record(name, "unit", self.unit, Cmim, "must be a Cmim record")
+        _required(name, "groups", self.groups)
+        letters = _letters(name, "groups", self.groups, 2, 2)
+        for entry in self.groups:
+            if len(entry) != 3:
+                raise RecordError(name, "groups", f"entry {entry!r} must be (letter, net, units)")
+            _net_name(name, "groups", entry[1])
+        if self.groups[0][1] == self.groups[1][1]:
+            raise RecordError(name, "groups", f"both groups are on net {self.groups[0][1]}")
+        _required(name, "pattern", self.pattern)
+        if not isinstance(self.pattern, tuple) or not self.pattern or not all(isinstance(row, str) for row in self.pattern):
+            raise RecordError(name, "pattern", "must be a tuple of strings, one a row")
+        rows, columns = len(self.pattern), len(self.pattern[0])
+        if any(len(row) != columns for row in self.pattern):
+            raise RecordError(name, "pattern", "rows differ in length")
+        if rows % 2:
+            raise RecordError(name, "pattern", f"needs an even number of rows to pair about the centre line, got {rows}")
+        cells = [(row, column, kind) for row, line in enumerate(self.pattern) for column, kind in enumerate(line)]
+        stray = sorted({kind for _, _, kind in cells} - set(letters))
+        if stray:
+            raise RecordError(name, "pattern", f"letters {''.join(stray)} name no group")
+        if len(cells) > MAX_ARRAY_UNITS:
+            raise RecordError(name, "pattern", f"{len(cells)} units are over the {MAX_ARRAY_UNITS} unit maximum")
+        for letter, net, units in self.groups:
+            drawn = sum(kind == letter for _, _, kind in cells)
+            if drawn != units:
+                raise RecordError(name, "pattern", f"group {letter} ({net}) has {units} units but the pattern draws {drawn}")
+            _centred(name, "pattern", cells, letter, rows, columns)
+        _count(name, "dummies", self.dummies, most=3)
+        _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
+        self.leads()
+
+    @property
+    def letters(self):
+        return tuple(entry[0] for entry in self.groups)
+
+    @property
+    def nets(self):
+        return {entry[0]: entry[1] for entry in self.groups}
+
+    @property
+    def ports(self):
+        return tuple(entry[1] for entry in self.groups) + ("VSS",)
+
+    @property
+    def centre_rows(self):
+        """The two pattern rows beside the centre line, upper first."""
+        half = len(self.pattern) // 2
+        return half - 1, half
+
+    def leads(self):
+        """Column span (first, last) of each group's lead along the centre line; raises
+        RecordError where a group cannot reach its lead.
+
+        Each lead is the shortest from its edge of the array that joins every unit of its group,
+        through neighbours of the group that never cross the centre line.
+        """
+        name = "CapArray"
+        left, right = self.letters
+        upper, lower = self.centre_rows
+        columns = len(self.pattern[0])
+        beside = lambda letter: [c for c in range(columns) if letter in (self.pattern[upper][c], self.pattern[lower][c])]
+        if not beside(right):
+            raise RecordError(name, "pattern", f"group {right} has no unit beside the centre line for its lead")
+        right_span = self._shortest(right, [(c, columns - 1) for c in sorted(beside(right), reverse=True)])
+        reach = [c for c in beside(left) if c < right_span[0]]
+        if not reach:
+            raise RecordError(name, "pattern", f"group {left} has no unit beside the centre line left of group {right}'s lead")
+        left_span = self._shortest(left, [(0, c) for c in sorted(reach)])
+        return {left: left_span, right: right_span}
+
+    def _shortest(self, letter, spans):
+        """The first of spans whose lead joins all of the group's units."""
+        upper, lower = self.centre_rows
+        columns = len(self.pattern[0])
+        units = self.unit_count(letter)
+        for first, last in spans:
+            seeds = {(row, c) for row in (upper, lower) for c in range(first, last + 1) if self.pattern[row][c] == letter}
+            joined, queue = set(seeds), list(seeds)
+            while queue:
+                row, column = queue.pop()
+                for dr, dc in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    r, c = row + dr, column + dc
+                    if {row, r} == {upper, lower}:
+                        continue
+                    if 0 <= r < len(self.pattern) and 0 <= c < columns and self.pattern[r][c] == letter and (r, c) not in joined:
+                        joined.add((r, c))
+                        queue.append((r, c))
+            if len(joined) == units:
+                return first, last
+        raise RecordError("CapArray", "pattern", f"some units of group {letter} are not joined to its lead through "
+                          "neighbours of their group")
+
+    def unit_count(self, letter):
+        return sum(line.count(letter) for line in self.pattern)
+
+
+@dataclass(frozen=True)
+class ResistorString:
+    """Segments of rppd units in one common-centroid row, the segments in series along the string.
+
+    segments holds (letter, units) in string order and taps the k + 1 nets at their ends, so that
+    segment i runs from taps[i] to taps[i + 1]. Within a segment the units are in series (series
+    true) or in parallel. pattern is the row's letters, each segment's centroid on the row's
+    centre. `dummies` dummy units close each end of the row, and dummy rows lie above and below
+    it, every dummy with both ends on VSS, inside a guard ring.
+    """
+
+    unit: Rppd = None
+    segments: tuple = None
+    taps: tuple = None
+    pattern: str = None
+    series: bool = True
+    dummies: int = 1
+    ring: GuardRing = field(default_factory=GuardRing)
+
+    def __post_init__(self):
+        name = "ResistorString"
+        _record(name, "unit", self.unit, Rppd, "must be an Rppd record")
+        _required(name, "segments", self.segments)
+        letters = _letters(name, "segments", self.segments, 1, 8)
+        for entry in self.segments:
+            if len(entry) != 2:
+                raise RecordError(name, "segments", f"entry {entry!r} must be (letter, units)")
+        _required(name, "taps", self.taps)
+        if not isinstance(self.taps, tuple) or len(self.taps) != len(self.segments) + 1:
+            raise RecordError(name, "taps", f"must be a tuple of {len(self.segments) + 1} nets, one at each end of every segment")
+        for tap in self.taps:
+            _net_name(name, "taps", tap)
+        if len(set(self.taps)) != len(self.taps):
+            raise RecordError(name, "taps", "a net names two taps")
+        _required(name, "pattern", self.pattern)
+        if not isinstance(self.pattern, str) or not self.pattern:
+            raise RecordError(name, "pattern", "must be a string of segment letters")
+        if len(self.pattern) > MAX_ARRAY_UNITS:
+            raise RecordError(name, "pattern", f"{len(self.pattern)} units are over the {MAX_ARRAY_UNITS} unit maximum")
+        stray = sorted(set(self.pattern) - set(letters))
+        if stray:
+            raise RecordError(name, "pattern", f"letters {''.join(stray)} name no segment")
+        cells = [(0, column, kind) for column, kind in enumerate(self.pattern)]
+        for letter, units in self.segments:
+            drawn = self.pattern.count(letter)
+            if drawn != units:
+                raise RecordError(name, "pattern", f"segment {letter} has {units} units but the pattern draws {drawn}")
+            _centred(name, "pattern", cells, letter, 1, len(self.pattern), "segment")
+        if not isinstance(self.series, bool):
+            raise RecordError(name, "series", f"must be true or false, got {self.series!r}")
+        _count(name, "dummies", self.dummies, most=4)
+        _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
+
+    @property
+    def ports(self):
+        return tuple(self.taps) + ("VSS",)
+
+    def segment_of(self, letter):
+        index = [entry[0] for entry in self.segments].index(letter)
+        return index, self.taps[index], self.taps[index + 1]
+
+
+@dataclass(frozen=True)
+class SourceArray:
+    """PMOS current sources on one shared gate, in two common-centroid rows about a VDD bus.
+
+    groups holds (letter, net, sub-units) for each output; every sub-unit is `unit`, with its
+    source on VDD, its gate on `gate` and its drain on its group's net. pattern holds the two
+    rows, top first; the lower row is drawn mirrored, so that both rows' sources drop onto the
+    bus between them. Dummy sub-units, every terminal on VDD, close both ends of each row, and
+    dummy rows lie above and below, in one NWell with its ties, inside a p+ guard ring.
+    """
+
+    unit: Mos = None
+    groups: tuple = None
+    pattern: tuple = None
+    gate: str = "vg"
+    ring: GuardRing = field(default_factory=GuardRing)
+
+    def __post_init__(self):
+        name = "SourceArray"
+        _record(name, "unit", self.unit, Mos, "must be a Mos record")
+        if not self.unit.is_pmos:
+            raise RecordError(name, "unit", "must be a PMOS record")
+        _required(name, "groups", self.groups)
+        letters = _letters(name, "groups", self.groups, 2, 6)
+        nets = []
+        for entry in self.groups:
+            if len(entry) != 3:
+                raise RecordError(name, "groups", f"entry {entry!r} must be (letter, net, sub-units)")
+            _net_name(name, "groups", entry[1], ("VSS", "VDD"))
+            nets.append(entry[1])
+        _net_name(name, "gate", self.gate, ("VSS", "VDD"))
+        if len(set(nets + [self.gate, "VDD"])) != len(nets) + 2:
+            raise RecordError(name, "groups", "the outputs, the gate and VDD must all be different nets")
+        _required(name, "pattern", self.pattern)
+        if not isinstance(self.pattern, tuple) or len(self.pattern) != 2 or not all(isinstance(r, str) for r in self.pattern):
+            raise RecordError(name, "pattern", "must be a tuple of two strings, the upper row first")
+        if len(self.pattern[0]) != len(self.pattern[1]):
+            raise RecordError(name, "pattern", "the two rows differ in length")
+        if len(self.pattern[0]) > MAX_UNITS:
+            raise RecordError(name, "pattern", f"{len(self.pattern[0])} sub-units a row are over the {MAX_UNITS} maximum")
+        cells = [(row, column, kind) for row, line in enumerate(self.pattern) for column, kind in enumerate(line)]
+        stray = sorted({kind for _, _, kind in cells} - set(letters))
+        if stray:
+            raise RecordError(name, "pattern", f"letters {''.join(stray)} name no group")
+        for letter, net, units in self.groups:
+            drawn = sum(kind == letter for _, _, kind in cells)
+            if drawn != units:
+                raise RecordError(name, "pattern", f"group {letter} ({net}) has {units} sub-units but the pattern draws {drawn}")
+            _centred(name, "pattern", cells, letter, 2, len(self.pattern[0]))
+        _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
+
+        # the netlist takes each group as one device
+        for letter, _, _ in self.groups:
+            _combined(name, "groups", f"group {letter}", lambda: self.group_device(letter))
+
+    @property
+    def nets(self):
+        return {entry[0]: entry[1] for entry in self.groups}
+
+    @property
+    def ports(self):
+        return tuple(entry[1] for entry in self.groups) + (self.gate, "VDD", "VSS")
+
+    def group_device(self, letter):
+        """A group's sub-units as one device."""
+        units = [entry[2] for entry in self.groups if entry[0] == letter][0]
+        return self.unit.times(units)
 
 
 @dataclass(frozen=True)
@@ -485,10 +808,41 @@ RING = RingOscillator(
     ),
 )
 
+CAPARRAY = CapArray(
+    unit=Cmim(10.0, 10.0),
+    groups=(("B", "cb", 12), ("A", "ca", 4)),
+    pattern=centre_pattern(4, 4, "A", "B", 2, 2),
+)
+RESSTRING = ResistorString(
+    unit=Rppd(1.0, 4.0),
+    segments=(("A", 2), ("B", 4)),
+    taps=("ta", "tm", "tb"),
+    pattern=mirror_pattern(2, 4),
+)
+
+# the integrators' capacitors: envelope group E at the centre, reference group R (K = 8 times E) round it
+INTCAP = CapArray(
+    unit=Cmim(10.0, 10.0),
+    groups=(("R", "cref", 32), ("E", "cenv", 4)),
+    pattern=centre_pattern(6, 6, "E", "R", 2, 2),
+)
+
+# the integrators' sources at gm/I near 9 for 100 uA a unit, a unit being four 9 um / 0.6 um sub-units:
+# the reference unit R, the envelope's always-on unit E and its three wide-code units W
+INTSRC = SourceArray(
+    unit=pmos(9.0, 0.6, 1),
+    groups=(("R", "ir", 4), ("E", "ie", 4), ("W", "iw", 12)),
+    pattern=("WRWEWWEWRW", "WEWRWWRWEW"),
+)
+
 CELLS = {
     "diffpair": DIFFPAIR,
     "guardring": GUARDRING,
     "dummyrow": DUMMYROW,
     "mirror": MIRROR,
+    "caparray": CAPARRAY,
+    "resstring": RESSTRING,
     "ring": RING,
+    "intcap": INTCAP,
+    "intsrc": INTSRC,
 }

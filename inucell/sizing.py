@@ -3,9 +3,12 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
+from inucell import spice
 from inucell.measure import pulse
 
 SAMPLE_RATE = 400e9
@@ -23,6 +26,21 @@ PARASITIC_F = 150e-15
 NARROW_BASE_S = 4e-9
 WIDE_UNITS = 4
 
+
+# cap_cmim as the kit's capacitors_mod.lib models it: cap_carea (cap_typ) per um2, CJSW per um of
+# side, and the temperature coefficients of cmim_core
+CAP_CAREA_F = 1.5e-15
+CMIM_CJSW_F = 40e-18
+CMIM_TC1 = 3.6e-6
+CMIM_TC2 = 2e-9
+CMIM_TNOM = 27.0
+CAP_CORNER_SCALES = {"cap_bcs": 0.9, "cap_typ": 1.0, "cap_wcs": 1.1}
+
+# the integrators' capacitor array (INTCAP in inucell/records.py)
+ARRAY_CELL = "intcap"
+ENVELOPE_NET = "cenv"
+REFERENCE_NET = "cref"
+GROUND_NET = "VSS"
 
 COMPARATOR_SIGMA_V = 1.5e-3
 RATIO_SIGMA_PCT = 0.75
@@ -74,6 +92,202 @@ def unit_removed_step(parasitic_f=PARASITIC_F):
     return full / (full - UNIT_CAP_F) - 1
 
 
+def cmim_cap(w_um, l_um, carea=CAP_CAREA_F, temp=CMIM_TNOM):
+    """Capacitance (F) of one cap_cmim of w_um x l_um at cap_carea and temp (C)."""
+    delta = temp - CMIM_TNOM
+    drift = 1 + CMIM_TC1 * delta + CMIM_TC2 * delta ** 2
+    return (carea * w_um * l_um + 2 * CMIM_CJSW_F * (w_um + l_um)) * drift
+
+
+class ArrayError(ValueError):
+    """An array netlist that the capacitor-weight model cannot read."""
+
+    def __init__(self, path, problem):
+        super().__init__(f"{path}: {problem}")
+        self.path = path
+        self.problem = problem
+
+
+@dataclass(frozen=True)
+class Group:
+    """One group's cap_cmim units and the extracted capacitance from its net to VSS."""
+
+    net: str
+    units: int
+    w_um: float
+    l_um: float
+    wire_f: float
+
+
+@dataclass(frozen=True)
+class ArrayCaps:
+    """What an extracted two-group array holds: units, wires to VSS and the coupling between groups."""
+
+    path: Path
+    ports: tuple
+    envelope: Group
+    reference: Group
+    coupling_f: float
+    dummies: int
+
+    def unit_f(self, carea=CAP_CAREA_F, temp=CMIM_TNOM):
+        return cmim_cap(self.envelope.w_um, self.envelope.l_um, carea, temp)
+
+    def group_f(self, group, carea=CAP_CAREA_F, temp=CMIM_TNOM):
+        """A group's capacitance with the other group held: units, wire to VSS and coupling."""
+        return group.units * self.unit_f(carea, temp) + group.wire_f + self.coupling_f
+
+    def envelope_f(self, carea=CAP_CAREA_F, temp=CMIM_TNOM):
+        return self.group_f(self.envelope, carea, temp)
+
+    def reference_f(self, carea=CAP_CAREA_F, temp=CMIM_TNOM):
+        return self.group_f(self.reference, carea, temp)
+
+    def envelope_wire_f(self):
+        return self.envelope.wire_f + self.coupling_f
+
+
+def _cmim_card(path, number, fields):
+    """Plates, size in um and count of one cap_cmim card."""
+    text = " ".join(fields)
+    if len(fields) < 4 or any("=" in field for field in fields[1:4]) or any("=" not in field for field in fields[4:]):
+        raise ArrayError(path, f"line {number} is not NAME PLUS MINUS MODEL PARAMS: {text!r}")
+    if fields[3].lower() != "cap_cmim":
+        raise ArrayError(path, f"line {number} is a {fields[3]}, not a cap_cmim: {text!r}")
+    params = dict(field.lower().split("=", 1) for field in fields[4:])
+    if not {"w", "l"} <= set(params) <= {"w", "l", "m"}:
+        raise ArrayError(path, f"line {number} needs w and l, and takes only m besides: {text!r}")
+
+    # read w, l and the multiplier
+    try:
+        width, length = (spice.parse_value(params[name]) * 1e6 for name in ("w", "l"))
+        count = spice.parse_value(params.get("m", "1"))
+    except spice.SpiceError as error:
+        raise ArrayError(path, f"line {number}: {error}") from None
+    if not (width > 0 and length > 0 and math.isfinite(width * length)):
+        raise ArrayError(path, f"line {number} has no positive size: {text!r}")
+    if count < 1 or count != int(count):
+        raise ArrayError(path, f"line {number} has m that is not a whole number of units: {text!r}")
+    return spice.net_of(fields[1]), spice.net_of(fields[2]), (round(width, 6), round(length, 6)), int(count)
+
+
+def _two_terminal(path, number, fields, kind):
+    """Nets and value of one extracted wire resistance or capacitance."""
+    text = " ".join(fields)
+    if len(fields) != 4:
+        raise ArrayError(path, f"line {number} is not NAME A B VALUE: {text!r}")
+    try:
+        value = spice.parse_value(fields[3])
+    except spice.SpiceError as error:
+        raise ArrayError(path, f"line {number}: {error}") from None
+    if not math.isfinite(value) or value < 0 or (kind == "resistance" and value == 0):
+        raise ArrayError(path, f"line {number} has no usable {kind}: {text!r}")
+    return spice.net_of(fields[1]), spice.net_of(fields[2]), value
+
+
+def read_array(path, cell=ARRAY_CELL, envelope=ENVELOPE_NET, reference=REFERENCE_NET, ground=GROUND_NET):
+    """Units, wire capacitance and coupling of an extracted (or schematic) array netlist.
+
+    Units have their top plate (PLUS) on a group net and their bottom plate on ground; dummies
+    have both on ground and are counted apart. A Cw between a group's pieces and ground is that
+    group's wire, one between the two groups is their coupling.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ArrayError(path, "no such netlist")
+    try:
+        cards = spice.cards(path)
+    except spice.SpiceError as error:
+        raise ArrayError(path, str(error)) from None
+    if not cards:
+        raise ArrayError(path, "the netlist is empty")
+
+    # find the cell and its ports
+    subckts = [index for index, (_, fields) in enumerate(cards) if fields[0].lower() == ".subckt"]
+    if not subckts:
+        raise ArrayError(path, "holds no .subckt")
+    start = next((index for index in subckts if cards[index][1][1:2] == [cell]), None)
+    if start is None:
+        raise ArrayError(path, f"holds no .subckt {cell}")
+    ports = tuple(cards[start][1][2:])
+    for net in (envelope, reference, ground):
+        if net not in ports:
+            raise ArrayError(path, f".subckt {cell} has no port {net}")
+
+    # sort the cell's cards
+    sizes = {envelope: {}, reference: {}}
+    wires = {envelope: 0.0, reference: 0.0}
+    coupling, dummies = 0.0, 0
+    for number, fields in cards[start + 1:]:
+        letter = fields[0][0].lower()
+        if fields[0].lower() == ".ends":
+            break
+        if letter == "x":
+            plus, minus, size, count = _cmim_card(path, number, fields)
+            if plus == minus == ground:
+                dummies += count
+            elif plus in sizes and minus == ground:
+                sizes[plus][size] = sizes[plus].get(size, 0) + count
+            else:
+                raise ArrayError(path, f"line {number} is a cap_cmim from {plus} to {minus}; a unit runs from "
+                                       f"{envelope} or {reference} to {ground}, a dummy from {ground} to {ground}")
+        elif letter == "c":
+            first, second, farads = _two_terminal(path, number, fields, "capacitance")
+            nets = {first, second}
+            if nets == {envelope, reference}:
+                coupling += farads
+            elif len(nets) == 2 and ground in nets and nets - {ground} <= set(wires):
+                wires[(nets - {ground}).pop()] += farads
+            elif len(nets) == 2:
+                raise ArrayError(path, f"line {number} is a capacitance from {first} to {second}, "
+                                       f"which the model does not place")
+        elif letter == "r":
+            first, second, _ = _two_terminal(path, number, fields, "resistance")
+            if first != second:
+                raise ArrayError(path, f"line {number} is a resistance from net {first} to net {second}")
+        else:
+            raise ArrayError(path, f"line {number} is not a cap_cmim, wire resistance or wire capacitance: "
+                                   f"{' '.join(fields)!r}")
+    else:
+        raise ArrayError(path, f".subckt {cell} has no .ends")
+
+    # check unit counts and sizes
+    for net, found in sizes.items():
+        if not found:
+            raise ArrayError(path, f"no cap_cmim unit on {net}")
+    every = {size for found in sizes.values() for size in found}
+    if len(every) > 1:
+        listing = "; ".join(f"{net}: " + ", ".join(f"{count} of {w:g} x {l:g} um" for (w, l), count in found.items())
+                            for net, found in sizes.items())
+        raise ArrayError(path, f"units of unequal size ({listing})")
+    (width, length), = every
+
+    groups = {net: Group(net, sum(sizes[net].values()), width, length, wires[net]) for net in sizes}
+    return ArrayCaps(path, ports, groups[envelope], groups[reference], coupling, dummies)
+
+
+def array_figures(caps, carea=CAP_CAREA_F, temp=CMIM_TNOM, parasitic_f=0.0, k=K):
+    """The capacitor-weight model of an array read by read_array.
+
+    E and R (F) count units, wire to VSS and coupling, since the integrators hold one node while
+    the other ramps. ratio_err_pct is 100*(K*(E + Cp)/(R + K*Cp) - 1) with Cp on the envelope node
+    and K replicas of it on the reference node; unit_removed_step is the ratio's step, as a
+    fraction, when one reference unit is left out.
+    """
+    unit = caps.unit_f(carea, temp)
+    envelope, reference = caps.envelope_f(carea, temp), caps.reference_f(carea, temp)
+    loaded_envelope = envelope + parasitic_f
+    loaded_reference = reference + k * parasitic_f
+    return {
+        "unit_f": unit,
+        "e_f": envelope,
+        "r_f": reference,
+        "ratio": envelope / reference,
+        "ratio_err_pct": 100 * (k * loaded_envelope / loaded_reference - 1),
+        "unit_removed_step": loaded_reference / (loaded_reference - unit) - 1,
+    }
+
+
 def comparator_share(vdd, sigma_v=COMPARATOR_SIGMA_V):
     """Ratio error sigma in percent from the offsets of the two comparators."""
     _, _, dv = levels(vdd)
@@ -122,6 +336,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="hand sizing of the envelope path")
     parser.add_argument("--carrier-ghz", type=float, default=4.0)
     parser.add_argument("--parasitic-ff", type=float, default=PARASITIC_F * 1e15)
+    parser.add_argument("--array", metavar="NETLIST", help="capacitor-weight model of an extracted intcap")
     args = parser.parse_args(argv)
     carrier = args.carrier_ghz * 1e9
     parasitic = args.parasitic_ff * 1e-15
@@ -146,6 +361,24 @@ def main(argv=None):
     for delay_ps in (100, 250):
         _, pulse = triangle_pulse(1e-9, carrier, delay_ps * 1e-12)
         print(f"wide_late{delay_ps}ps_sidelobe_db = {sidelobe_db(pulse, 1e-9, carrier):.1f}")
+
+    # weigh an extracted array at each cap corner
+    if args.array:
+        try:
+            caps = read_array(args.array)
+        except ArrayError as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
+        print(f"{caps.path}: {caps.envelope.units} units on {caps.envelope.net}, {caps.reference.units} on "
+              f"{caps.reference.net}, {caps.dummies} dummies, {1e15 * caps.envelope_wire_f():.2f} fF of wire "
+              f"and coupling on {caps.envelope.net}")
+        for section, scale in CAP_CORNER_SCALES.items():
+            plain = array_figures(caps, scale * CAP_CAREA_F)
+            loaded = array_figures(caps, scale * CAP_CAREA_F, parasitic_f=parasitic)
+            print(f"  {section}: E {1e15 * plain['e_f']:.2f} fF, R {1e15 * plain['r_f']:.2f} fF, "
+                  f"ratio error {plain['ratio_err_pct']:+.3f}% ({loaded['ratio_err_pct']:+.3f}% at "
+                  f"Cp = {args.parasitic_ff:.0f} fF), reference unit removed +{100 * plain['unit_removed_step']:.2f}% "
+                  f"(+{100 * loaded['unit_removed_step']:.2f}%)")
     return 0
 
 

@@ -28,6 +28,19 @@ PATTERN_COUNTS = {
     "mirror": {"rings": 1, "dummy_units": 18, "fingers": 2},
 }
 
+# Counts taken from the records: caparray is a 4 x 4 pattern in one ring of dummy units, 6 x 6 in
+# all; resstring is BABBAB with a dummy at each end and a dummy row of eight above and below.
+UNIT_COUNTS = {
+    "caparray": {"family": check.CMIM, "units": 36, "dummies": 20, "count": cases.count_capacitors},
+    "resstring": {"family": check.RPPD, "units": 24, "dummies": 18, "count": cases.count_resistors},
+}
+
+# Rows of unit instances, bottom first: caparray's row 2 is DBAABD, resstring's row 1 is DBABBABD
+UNIT_ARRAYS = {
+    "caparray": {"cells": cases.CAPACITORS, "middle": 2},
+    "resstring": {"cells": cases.RESISTORS, "middle": 1},
+}
+
 
 def built(name):
     path = GDS / f"{name}.gds"
@@ -55,6 +68,11 @@ def group_centroid(report, gate):
     return array.centroids[key]
 
 
+def unit_centroid(report, key):
+    (array,) = report.arrays
+    return array.centroids[key]
+
+
 # drawn cells
 @pytest.mark.parametrize("name", list(records.CELLS))
 def test_drawn_cell_passes(name):
@@ -64,13 +82,35 @@ def test_drawn_cell_passes(name):
 
 
 def test_drawn_arrays():
-    expected = {"diffpair": (1, 1), "guardring": (1, 0), "dummyrow": (1, 0), "mirror": (1, 1), "ring": (4, 3)}
+    expected = {"diffpair": (1, 1), "guardring": (1, 0), "dummyrow": (1, 0), "mirror": (1, 1), "caparray": (1, 1),
+                "resstring": (1, 1), "ring": (4, 3)}
     for name, (rings, arrays) in expected.items():
         report = run(name)
         assert (len(report.rings), len(report.arrays)) == (rings, arrays), name
         for array in report.arrays:
             assert len(array.groups) == 2
             assert array.offset.worst == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drawn_unit_groups():
+    # caparray's groups are its top plate nets; resstring's are its segments, keyed by their taps
+    expected = {"caparray": {"cb": 12, "ca": 4}, "resstring": {("ta", "tm"): 2, ("tb", "tm"): 4}}
+    for name, groups in expected.items():
+        (array,) = run(name).arrays
+        print(f"{name}: {array.family} groups {({key: len(members) for key, members in array.groups.items()})}")
+        assert array.family == UNIT_COUNTS[name]["family"]
+        assert {key: len(members) for key, members in array.groups.items()} == groups
+        assert all(side > 0 for side in array.sides.counts.values())
+
+
+def test_ring_resistors_in_outer_ring():
+    # the ring's loads and replica string lie beside the arrays, checked for enclosure only
+    report = run("ring")
+    resistors = [device for device in report.devices if device.family == check.RPPD]
+    outer = [ring for ring in report.rings if ring.inner]
+    print(f"ring: {len(resistors)} rppd units")
+    assert len(resistors) == 18 and not any(unit.is_dummy for unit in resistors)
+    assert all(unit in outer[0].devices for unit in resistors)
 
 
 def test_ring_outer_ring_holds_the_groups():
@@ -97,6 +137,22 @@ def test_counts_against_second_route(name):
     assert sum(array.sides.counts.values()) == len(report.dummies)
 
 
+@pytest.mark.parametrize("name", list(UNIT_COUNTS))
+def test_unit_counts_against_second_route(name):
+    path = built(name)
+    expected = UNIT_COUNTS[name]
+    report = run(name, path)
+    units = [device for device in report.devices if device.family == expected["family"]]
+    dummies = [unit for unit in units if unit.is_dummy]
+    region_units, region_dummies = expected["count"](path)
+    print(f"{name}: units {len(units)} checker, {region_units} region, {expected['units']} pattern; dummies "
+          f"{len(dummies)} checker, {region_dummies} region, {expected['dummies']} pattern")
+    assert len(units) == region_units == expected["units"]
+    assert len(dummies) == region_dummies == expected["dummies"]
+    (array,) = report.arrays
+    assert sum(array.sides.counts.values()) == len(dummies)
+
+
 # centroids
 def test_centroid_one_step_off_passes(tmp_path):
     # Column 1 of diffpair's middle row is a unit of group A (gate inp). Group A has two units,
@@ -116,6 +172,39 @@ def test_centroid_two_steps_off_fails(tmp_path):
     report = run("diffpair", moved)
     assert report.arrays[0].offset.worst == pytest.approx(10.0)
     assert_fails(report, "10.0 nm apart")
+
+
+# Moves for one unit of the smaller group: caparray's group ca has four units, so 20 nm on one
+# moves its centroid by 5 nm; resstring's segment ta/tm has two, so 10 nm does. Each unit moves
+# towards the array's middle, where its bridge or via stack still overlaps it.
+UNIT_MOVES = {
+    "caparray": {"row": 2, "column": 2, "step": 20, "key": "ca", "other": "cb"},
+    "resstring": {"row": 1, "column": 2, "step": 10, "key": ("ta", "tm"), "other": ("tb", "tm")},
+}
+
+
+@pytest.mark.parametrize("name", list(UNIT_MOVES))
+def test_unit_centroid_one_step_off_passes(tmp_path, name):
+    move = UNIT_MOVES[name]
+    moved = cases.move_unit(built(name), tmp_path / f"{name}.gds", move["row"], move["column"], move["step"],
+                            UNIT_ARRAYS[name]["cells"])
+    report = run(name, moved)
+    base = run(name)
+    assert report.passed, report.failures
+    assert unit_centroid(report, move["key"])[0] - unit_centroid(base, move["key"])[0] == pytest.approx(5.0)
+    assert unit_centroid(report, move["other"]) == pytest.approx(unit_centroid(base, move["other"]))
+    assert report.arrays[0].offset.worst == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("name", list(UNIT_MOVES))
+def test_unit_centroid_two_steps_off_fails(tmp_path, name):
+    move = UNIT_MOVES[name]
+    moved = cases.move_unit(built(name), tmp_path / f"{name}.gds", move["row"], move["column"], 2 * move["step"],
+                            UNIT_ARRAYS[name]["cells"])
+    report = run(name, moved)
+    assert report.arrays[0].offset.worst == pytest.approx(10.0)
+    assert_fails(report, "10.0 nm apart")
+    assert len(report.failures) == 1
 
 
 @pytest.mark.parametrize("first, second, worst", [((0, 0), (3, 8), 8), ((0, 0), (8, 3), 8),
@@ -158,6 +247,20 @@ def test_ring_gap_fails(tmp_path, side):
     assert cases.count_closed_rings(cut) == 0
     report = run("diffpair", cut)
     assert_fails(report, "no closed guard ring", "has no hole (open ring)", "lie in no closed ring")
+
+
+@pytest.mark.parametrize("name", ["caparray", "intcap", "resstring"])
+def test_unit_guard_ring_deleted_fails(tmp_path, name):
+    cleared = cases.clear_guard_ring(built(name), tmp_path / f"{name}.gds")
+    assert cases.count_closed_rings(cleared) == 0
+    assert_fails(run(name, cleared), "no closed guard ring", "lie in no closed ring")
+
+    # the planted fault's sign-off reads this from the command's last line
+    result = subprocess.run([sys.executable, "-m", "inucell.checks.layout", name, "--gds-dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(result.stdout)
+    assert result.returncode == 1
+    assert f"{name}: no closed guard ring" in result.stdout.splitlines()[-1]
 
 
 def test_guardring_gap_fails(tmp_path):
@@ -208,10 +311,29 @@ def test_missing_dummy_fails(tmp_path, name, side, row, column):
     assert all(f"no {side} dummy" in text for text in report.failures)
 
 
+@pytest.mark.parametrize("name", list(UNIT_ARRAYS))
+@pytest.mark.parametrize("side, row, column", [("left", "middle", 0), ("right", "middle", -1),
+                                               ("top", -1, 2), ("bottom", 0, 3)])
+def test_missing_unit_dummy_fails(tmp_path, name, side, row, column):
+    layout = UNIT_ARRAYS[name]
+    row = layout["middle"] if row == "middle" else row
+    missing = cases.delete_unit(built(name), tmp_path / f"{name}.gds", row, column, layout["cells"])
+    report = run(name, missing)
+    assert_fails(report, f"no {side} dummy")
+    assert all(f"no {side} dummy" in text for text in report.failures)
+
+
 # pins
 def test_renamed_label_fails(tmp_path):
     renamed = cases.rename_label(built("diffpair"), tmp_path / "diffpair.gds", "inp", "inq")
     assert_fails(run("diffpair", renamed), "inp is missing from layout", "inq is missing from netlist and module")
+
+
+def test_renamed_topmetal1_label_fails(tmp_path):
+    renamed = cases.rename_label(built("caparray"), tmp_path / "caparray.gds", "ca", "cx", specs=((126, 25),))
+    report = run("caparray", renamed)
+    assert_fails(report, "ca is missing from layout", "cx is missing from netlist and module")
+    assert len(report.failures) == 2
 
 
 def test_label_netlist_lacks_fails(tmp_path):
@@ -265,6 +387,23 @@ def test_no_devices_fails(tmp_path):
     assert_fails(run("diffpair", bare), "no MOS devices drawn")
 
 
+@pytest.mark.parametrize("name, cells, text", [
+    ("caparray", cases.CAPACITORS, "no cap_cmim units drawn, but the netlist has 16 cap_cmim instances"),
+    ("resstring", cases.RESISTORS, "no rppd units drawn, but the netlist has 6 rppd instances"),
+])
+def test_no_units_fails(tmp_path, name, cells, text):
+    bare = cases.delete_all_units(built(name), tmp_path / f"{name}.gds", cells)
+    assert_fails(run(name, bare), text)
+
+
+def test_stray_mim_fails(tmp_path):
+    # a MIM with no Metal5 under it is no capacitor, so its place would go unchecked
+    import klayout.db as db
+
+    stray = cases.add_box(built("caparray"), tmp_path / "caparray.gds", cases.MIM, db.Box(-60000, 0, -50000, 10000))
+    assert_fails(run("caparray", stray), "MIM polygon at (-60.000, 0.000; -50.000, 10.000) um forms no cap_cmim device")
+
+
 def test_missing_netlist_fails(tmp_path):
     assert_fails(run("diffpair", netlist=tmp_path / "diffpair.spice"), "is missing")
 
@@ -284,7 +423,37 @@ def test_netlist_without_ends_fails(tmp_path):
 def test_subckt_ports_with_continuations(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* test\n.SUBCKT cell a b\n+ c\n+ d PARAMS: w=1\nxm1 a b c d sg13_lv_nmos w=1u\n.ENDS\n")
-    assert check.read_subckt(netlist, "cell") == (["a", "b", "c", "d"], 1)
+    assert check.read_subckt(netlist, "cell") == (["a", "b", "c", "d"], {"MOS": 1, "cap_cmim": 0, "rppd": 0})
+
+
+def test_subckt_counts_by_kind(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* test\n.SUBCKT cell a b VSS\nxc1 a VSS\n+ cap_cmim w='10u' l='10u'\n"
+                       "xr1 a b VSS rppd w='1u' l='4u'\nxr2 b VSS VSS\n+ rppd\n+ w='1u' l='4u'\n"
+                       "xm1 a b VSS VSS sg13_lv_pmos w=1u\n.ENDS\n.SUBCKT other a\nxc2 a a cap_cmim\n.ENDS\n")
+    assert check.read_subckt(netlist, "cell") == (["a", "b", "VSS"], {"MOS": 1, "cap_cmim": 1, "rppd": 2})
+    for name, counts in (("caparray", {"MOS": 0, "cap_cmim": 16, "rppd": 0}),
+                         ("resstring", {"MOS": 0, "cap_cmim": 0, "rppd": 6})):
+        assert check.read_subckt(NETLIST / f"{name}.spice", name)[1] == counts
+
+
+# resistor segments
+def resistor(name, first, second):
+    return check.Unit(name, check.RPPD, (first, second), (0, 0, 1, 1), (0.5, 0.5), 1.0)
+
+
+def test_segments_of_a_series_string():
+    # ta -r1- n1 -r2- tm -r3- n2 -r4- n3 -r5- tb, a parallel pair between tb and tc, and a dummy
+    units = [resistor("r1", "n1", "ta"), resistor("r2", "n1", "tm"), resistor("r3", "tm", "n2"),
+             resistor("r4", "n3", "n2"), resistor("r5", "tb", "n3"), resistor("p1", "tb", "tc"),
+             resistor("p2", "tc", "tb"), resistor("d1", "VSS", "VSS")]
+    expected = {"r1": ("ta", "tm"), "r2": ("ta", "tm"), "r3": ("tb", "tm"), "r4": ("tb", "tm"), "r5": ("tb", "tm"),
+                "p1": ("tb", "tc"), "p2": ("tb", "tc"), "d1": None}
+    for order in (units, units[::-1], units[2:] + units[:2]):
+        for unit in order:
+            unit.segment = None
+        check.group_segments(order, {"n1", "n2", "n3"})
+        assert {unit.name: unit.segment for unit in order} == expected
 
 
 def test_exception_fails(tmp_path):

@@ -195,6 +195,10 @@ RECORDS = {
     "CurrentMirror": (rec.CurrentMirror, fields_of(rec.MIRROR)),
     "RingDriver": (rec.RingDriver, fields_of(rec.RING.driver)),
     "RingOscillator": (rec.RingOscillator, fields_of(rec.RING)),
+    "Cmim": (rec.Cmim, {"w": 10.0, "l": 10.0}),
+    "CapArray": (rec.CapArray, fields_of(rec.CAPARRAY)),
+    "ResistorString": (rec.ResistorString, fields_of(rec.RESSTRING)),
+    "SourceArray": (rec.SourceArray, fields_of(rec.INTSRC)),
 }
 
 # a ring whose pair sides and tail have 32 fingers each, so that either ratio may be 32
@@ -361,6 +365,161 @@ def limits():
     yield case(ring, "stages", "only", 3, None)
 
 
+# arrays: field table
+CMIM = rec.Cmim(10.0, 10.0)
+TUPLES = "must be a tuple of tuples"
+
+
+def array_bad_types():
+    for field in ("w", "l"):
+        yield from number_cases("Cmim", field)
+
+    caps = "CapArray"
+    yield from part_cases(caps, "unit", "must be a Cmim record", RPPD)
+    yield from part_cases(caps, "ring", RING_RULE, RPPD, required=False)
+    yield from count_cases(caps, "dummies")
+    yield case(caps, "groups", "none", None, REQUIRED)
+    yield case(caps, "groups", "missing", OMIT, REQUIRED)
+    yield case(caps, "groups", "list", [("B", "cb", 12), ("A", "ca", 4)], TUPLES)
+    yield case(caps, "groups", "string", "BA", TUPLES)
+    yield case(caps, "groups", "flat", ("B", "cb", 12), TUPLES)
+    yield case(caps, "groups", "short_entry", (("B", 12), ("A", "ca", 4)), "must be (letter, net, units)")
+    yield case(caps, "groups", "float_units", (("B", "cb", 12.0), ("A", "ca", 4)), WHOLE)
+    yield case(caps, "groups", "bool_units", (("B", "cb", 12), ("A", "ca", True)), WHOLE)
+    yield case(caps, "groups", "number_net", (("B", 5, 12), ("A", "ca", 4)), "net name 5")
+    yield case(caps, "groups", "bad_net", (("B", "1cb", 12), ("A", "ca", 4)), "must start with a letter")
+    yield case(caps, "groups", "vss_net", (("B", "VSS", 12), ("A", "ca", 4)), "VSS is a supply of the cell")
+    yield case(caps, "groups", "same_net", (("B", "ca", 12), ("A", "ca", 4)), "both groups are on net ca")
+    yield case(caps, "pattern", "none", None, REQUIRED)
+    yield case(caps, "pattern", "missing", OMIT, REQUIRED)
+    yield case(caps, "pattern", "string", "BBBBBAABBAABBBBB", "must be a tuple of strings")
+    yield case(caps, "pattern", "list", list(rec.CAPARRAY.pattern), "must be a tuple of strings")
+    yield case(caps, "pattern", "empty", (), "must be a tuple of strings")
+    yield case(caps, "pattern", "number_row", ("BBBB", 1001, "BAAB", "BBBB"), "must be a tuple of strings")
+
+    string = "ResistorString"
+    yield from part_cases(string, "unit", "must be an Rppd record", CMIM)
+    yield from part_cases(string, "ring", RING_RULE, RPPD, required=False)
+    yield from count_cases(string, "dummies")
+    yield case(string, "segments", "none", None, REQUIRED)
+    yield case(string, "segments", "missing", OMIT, REQUIRED)
+    yield case(string, "segments", "list", [("A", 2), ("B", 4)], TUPLES)
+    yield case(string, "segments", "flat", ("A", 2), TUPLES)
+    yield case(string, "segments", "long_entry", (("A", 2, 1), ("B", 4)), "must be (letter, units)")
+    yield case(string, "segments", "float_units", (("A", 2.0), ("B", 4)), WHOLE)
+    yield case(string, "taps", "none", None, REQUIRED)
+    yield case(string, "taps", "missing", OMIT, REQUIRED)
+    yield case(string, "taps", "list", ["ta", "tm", "tb"], "must be a tuple of 3 nets")
+    yield case(string, "taps", "string", "tatmtb", "must be a tuple of 3 nets")
+    yield case(string, "taps", "number", ("ta", 2, "tb"), "net name 2")
+    yield case(string, "pattern", "none", None, REQUIRED)
+    yield case(string, "pattern", "missing", OMIT, REQUIRED)
+    yield case(string, "pattern", "tuple", ("BABBAB",), "must be a string of segment letters")
+    yield case(string, "pattern", "empty", "", "must be a string of segment letters")
+    for label, value in (("int", 1), ("string", "yes"), ("none", None), ("float", 1.0)):
+        yield case(string, "series", label, value, "must be true or false")
+
+    sources = "SourceArray"
+    yield from part_cases(sources, "unit", MOS_RULE, RPPD)
+    yield from part_cases(sources, "ring", RING_RULE, RPPD, required=False)
+    yield case(sources, "groups", "none", None, REQUIRED)
+    yield case(sources, "groups", "missing", OMIT, REQUIRED)
+    yield case(sources, "groups", "list", list(rec.INTSRC.groups), TUPLES)
+    yield case(sources, "groups", "short_entry", (("R", 4), ("E", "ie", 4), ("W", "iw", 12)), "(letter, net, sub-units)")
+    yield case(sources, "groups", "number_net", (("R", 4, 4), ("E", "ie", 4), ("W", "iw", 12)), "net name 4")
+    for label, value in (("number", 5), ("none", None), ("empty", ""), ("digit_first", "1vg")):
+        yield case(sources, "gate", label, value, "must start with a letter")
+    yield case(sources, "gate", "vss", "VSS", "VSS is a supply of the cell")
+    yield case(sources, "pattern", "none", None, REQUIRED)
+    yield case(sources, "pattern", "missing", OMIT, REQUIRED)
+    yield case(sources, "pattern", "list", list(rec.INTSRC.pattern), "must be a tuple of two strings")
+    yield case(sources, "pattern", "string", "WRWEWWEWRW", "must be a tuple of two strings")
+    yield case(sources, "pattern", "number_row", ("WRWEWWEWRW", 10), "must be a tuple of two strings")
+
+
+def lettered(letters, units):
+    return tuple((letter, units) for letter in letters)
+
+
+def taps(count):
+    return tuple(f"t{index}" for index in range(count))
+
+
+def string_of(letters):
+    return {"segments": lettered(letters, 2), "taps": taps(len(letters) + 1), "pattern": letters + letters[::-1]}
+
+
+def sources_of(letters):
+    row = letters + letters[::-1]
+    groups = tuple((letter, f"i{letter.lower()}", 4) for letter in letters)
+    return {"groups": groups, "pattern": (row, row)}
+
+
+def array_bad_ranges():
+    for field in ("w", "l"):
+        yield case("Cmim", field, "zero", 0.0, "must be positive")
+        yield case("Cmim", field, "under", 1.135, "under the 1.14 um minimum")
+        yield case("Cmim", field, "over", 70.005, "over the 70.0 um maximum")
+        yield case("Cmim", field, "huge", 1e308, "over the 70.0 um maximum")
+        yield case("Cmim", field, "off_grid", 10.002, "off the 0.005 um grid")
+
+    caps = "CapArray"
+    yield case(caps, "dummies", "under", 0, "at least 1")
+    yield case(caps, "dummies", "over", 4, "at most 3")
+    yield case(caps, "groups", "one", (("B", "cb", 12),), "exactly 2")
+    yield case(caps, "groups", "three", (("B", "cb", 12), ("A", "ca", 4), ("C", "cc", 1)), "exactly 2")
+    yield case(caps, "groups", "no_units", (("B", "cb", 12), ("A", "ca", 0)), "at least 1")
+    yield case(caps, "groups", "units_over", (("B", "cb", 145), ("A", "ca", 4)), "at most 144")
+    wide = rec.centre_pattern(4, 37, "A", "B", 2, 19)
+    yield case(caps, "pattern", "over", wide, "148 units are over the 144 unit maximum",
+               {"groups": (("B", "cb", 110), ("A", "ca", 38))})
+
+    string = "ResistorString"
+    yield case(string, "dummies", "under", 0, "at least 1")
+    yield case(string, "dummies", "over", 5, "at most 4")
+    yield case(string, "segments", "none_held", (), "1 to 8 entries", {"taps": taps(1), "pattern": "A"})
+    yield case(string, "segments", "nine", lettered("ABCEFGHIJ", 2), "1 to 8 entries", string_of("ABCEFGHIJ"))
+    yield case(string, "segments", "no_units", (("A", 0), ("B", 4)), "at least 1")
+    yield case(string, "segments", "units_over", (("A", 145),), "at most 144", {"taps": taps(2)})
+    yield case(string, "pattern", "over", rec.mirror_pattern(73, 72), "145 units are over the 144 unit maximum",
+               {"segments": (("A", 73), ("B", 72))})
+
+    sources = "SourceArray"
+    yield case(sources, "groups", "one", (("R", "ir", 4),), "2 to 6 entries")
+    yield case(sources, "groups", "seven", sources_of("ABCEFGH")["groups"], "2 to 6 entries", sources_of("ABCEFGH"))
+    yield case(sources, "groups", "no_units", (("R", "ir", 0), ("E", "ie", 4), ("W", "iw", 12)), "at least 1")
+    yield case(sources, "groups", "units_over", (("R", "ir", 145), ("E", "ie", 4), ("W", "iw", 12)), "at most 144")
+    row = rec.mirror_pattern(17, 16)
+    yield case(sources, "pattern", "over", (row, row), "33 sub-units a row are over the 32 maximum",
+               {"groups": (("A", "ia", 34), ("B", "ib", 32))})
+
+
+def array_limits():
+    for field in ("w", "l"):
+        yield case("Cmim", field, "least", 1.14, None)
+        yield case("Cmim", field, "largest", 70.0, None)
+
+    caps = "CapArray"
+    yield case(caps, "dummies", "least", 1, None)
+    yield case(caps, "dummies", "largest", 3, None)
+    yield case(caps, "pattern", "largest", rec.centre_pattern(12, 12, "A", "B", 4, 4), None,
+               {"groups": (("B", "cb", 128), ("A", "ca", 16))})
+
+    string = "ResistorString"
+    yield case(string, "dummies", "least", 1, None)
+    yield case(string, "dummies", "largest", 4, None)
+    yield case(string, "segments", "least", (("A", 1),), None, {"taps": taps(2), "pattern": "A"})
+    yield case(string, "segments", "largest", lettered("ABCEFGHI", 2), None, string_of("ABCEFGHI"))
+    yield case(string, "segments", "units_largest", (("A", 144),), None, {"taps": taps(2), "pattern": "A" * 144})
+    yield case(string, "pattern", "largest", rec.mirror_pattern(72, 72), None, {"segments": (("A", 72), ("B", 72))})
+
+    sources = "SourceArray"
+    yield case(sources, "groups", "least", (("A", "ia", 4), ("B", "ib", 4)), None, {"pattern": ("ABBA", "BAAB")})
+    yield case(sources, "groups", "largest", sources_of("ABCEFG")["groups"], None, sources_of("ABCEFG"))
+    row = rec.mirror_pattern(16, 16)
+    yield case(sources, "pattern", "largest", (row, row), None, {"groups": (("A", "ia", 32), ("B", "ib", 32))})
+
+
 def build(record, field, value, changes):
     kind, base = RECORDS[record]
     values = {**base, **changes}
@@ -383,7 +542,8 @@ def finite_grid(monkeypatch):
     monkeypatch.setattr(rec, "_on_grid", checked)
 
 
-@pytest.mark.parametrize("record, field, value, rule, changes", list(bad_types()) + list(bad_ranges()))
+@pytest.mark.parametrize("record, field, value, rule, changes",
+                         list(bad_types()) + list(bad_ranges()) + list(array_bad_types()) + list(array_bad_ranges()))
 def test_bad_field(finite_grid, record, field, value, rule, changes):
     with pytest.raises(rec.RecordError) as caught:
         build(record, field, value, changes)
@@ -394,7 +554,7 @@ def test_bad_field(finite_grid, record, field, value, rule, changes):
     assert rule in error.rule
 
 
-@pytest.mark.parametrize("record, field, value, rule, changes", list(limits()))
+@pytest.mark.parametrize("record, field, value, rule, changes", list(limits()) + list(array_limits()))
 def test_field_at_limit(finite_grid, record, field, value, rule, changes):
     built = build(record, field, value, changes)
     print(f"accepted: {record}.{field} = {value}")
@@ -416,3 +576,354 @@ def test_example_cells_build_unchanged():
     assert rec.MIRROR.output == rec.nmos(8.0, 0.5, 8)
     assert rec.RING.pair.side == rec.nmos(32.0, 0.13, 8)
     assert rec.RING.bank_device(1) == rec.nmos(4.0, 0.5, 2)
+
+
+# arrays: shared checks
+def check_rule(record, field, rule, build):
+    with pytest.raises(rec.RecordError) as caught:
+        build()
+    error = caught.value
+    print(f"rejected: {error}")
+    assert (error.record, error.field) == (record, field)
+    assert str(error).startswith(f"{record}.{field}: ")
+    assert rule in error.rule
+    return error
+
+
+def drawn(pattern, letter):
+    return sum(row.count(letter) for row in pattern)
+
+
+def cap_array(pattern, order):
+    groups = tuple((letter, f"c{letter.lower()}", drawn(pattern, letter)) for letter in order)
+    return rec.CapArray(unit=CMIM, groups=groups, pattern=pattern)
+
+
+def res_string(pattern, order):
+    segments = tuple((letter, pattern.count(letter)) for letter in order)
+    return rec.ResistorString(unit=RPPD, segments=segments, taps=taps(len(order) + 1), pattern=pattern)
+
+
+def source_array(pattern, order):
+    groups = tuple((letter, f"i{letter.lower()}", drawn(pattern, letter)) for letter in order)
+    return rec.SourceArray(unit=rec.pmos(9.0, 0.6, 1), groups=groups, pattern=pattern)
+
+
+def swap(pattern, first, second):
+    """The pattern with the units at (row, column) first and second exchanged."""
+    rows = [list(row) for row in pattern]
+    (r1, c1), (r2, c2) = first, second
+    rows[r1][c1], rows[r2][c2] = rows[r2][c2], rows[r1][c1]
+    return tuple("".join(row) for row in rows)
+
+
+# pattern helpers
+def test_centre_pattern():
+    assert rec.centre_pattern(4, 4, "A", "B", 2, 2) == ("BBBB", "BAAB", "BAAB", "BBBB")
+    assert rec.centre_pattern(2, 5, "A", "B", 2, 1) == ("BBABB", "BBABB")
+    assert rec.centre_pattern(6, 6, "E", "R", 2, 2)[2] == "RREERR"
+
+
+@pytest.mark.parametrize("first, second", [(2, 4), (4, 2), (3, 4), (4, 3), (1, 6), (6, 1), (8, 8)])
+def test_mirror_pattern_shares_centroid(first, second):
+    pattern = rec.mirror_pattern(first, second)
+    print(f"mirror_pattern({first}, {second}) = {pattern}")
+    assert (pattern.count("A"), pattern.count("B")) == (first, second)
+    assert pattern == pattern[::-1]
+
+
+# capacitor arrays: examples
+def test_caparray_example():
+    array = rec.CAPARRAY
+    print(f"caparray {array.pattern}: leads {array.leads()}")
+    assert array.pattern == ("BBBB", "BAAB", "BAAB", "BBBB")
+    assert array.letters == ("B", "A")
+    assert array.ports == ("cb", "ca", "VSS")
+    assert (array.unit_count("B"), array.unit_count("A")) == (12, 4)
+    assert array.centre_rows == (1, 2)
+    assert array.leads() == {"B": (0, 0), "A": (2, 3)}
+
+
+def test_intcap_example():
+    array = rec.INTCAP
+    print(f"intcap {array.pattern}: leads {array.leads()}")
+    assert array.letters == ("R", "E")
+    assert array.nets == {"R": "cref", "E": "cenv"}
+    assert array.ports == ("cref", "cenv", "VSS")
+    assert (array.unit_count("R"), array.unit_count("E")) == (32, 4)
+    assert array.unit_count("R") == 8 * array.unit_count("E")
+    assert array.centre_rows == (2, 3)
+    assert array.leads() == {"R": (0, 0), "E": (3, 5)}
+
+
+# capacitor arrays: groups and pattern
+@pytest.mark.parametrize("groups, rule", [
+    ((("A", "cb", 12), ("A", "ca", 4)), "letter A is used twice"),
+    ((("b", "cb", 12), ("A", "ca", 4)), "one capital letter other than D"),
+    ((("D", "cb", 12), ("A", "ca", 4)), "one capital letter other than D"),
+    ((("B", "cb", 12), ("AA", "ca", 4)), "one capital letter other than D"),
+], ids=["twice", "lower", "dummy", "two_letters"])
+def test_caparray_bad_letter(groups, rule):
+    check_rule("CapArray", "groups", rule, lambda: rec.CapArray(unit=CMIM, groups=groups, pattern=rec.CAPARRAY.pattern))
+
+
+@pytest.mark.parametrize("pattern, stray", [
+    (("BBBB", "BACB", "BAAB", "BBBB"), "C"),
+    (("BBBB", "BADB", "BAAB", "BBBB"), "D"),
+    (("BBBB", "BaAB", "BAAB", "BBBB"), "a"),
+], ids=["other", "dummy", "lower"])
+def test_caparray_letter_names_no_group(pattern, stray):
+    check_rule("CapArray", "pattern", f"letters {stray} name no group", lambda: cap_array(pattern, "BA"))
+
+
+@pytest.mark.parametrize("index, change", [(0, 1), (0, -1), (1, 1), (1, -1)])
+def test_caparray_count_disagrees(index, change):
+    groups = [list(entry) for entry in rec.CAPARRAY.groups]
+    groups[index][2] += change
+    letter, net, units = groups[index]
+    rule = f"group {letter} ({net}) has {units} units but the pattern draws {units - change}"
+    check_rule("CapArray", "pattern", rule, lambda: rec.CapArray(unit=CMIM, groups=tuple(map(tuple, groups)),
+                                                                 pattern=rec.CAPARRAY.pattern))
+
+
+# one A unit moved a column right, then one moved a row up
+OFF_COLUMN = swap(rec.CAPARRAY.pattern, (1, 2), (1, 3))
+OFF_ROW = swap(rec.CAPARRAY.pattern, (1, 1), (0, 1))
+
+
+@pytest.mark.parametrize("pattern", [OFF_COLUMN, OFF_ROW], ids=["column", "row"])
+@pytest.mark.parametrize("order", ["BA", "AB"])
+def test_caparray_off_centre(pattern, order):
+    error = check_rule("CapArray", "pattern", "not common-centroid", lambda: cap_array(pattern, order))
+    assert f"group {order[0]}'s centroid" in error.rule
+
+
+@pytest.mark.parametrize("pattern", [("BBBB", "BAAB", "BBBB"), ("BAAB",), ("BBBB",) * 2 + ("BAAB",) + ("BBBB",) * 2],
+                         ids=["three", "one", "five"])
+def test_caparray_odd_rows(pattern):
+    rule = f"even number of rows to pair about the centre line, got {len(pattern)}"
+    check_rule("CapArray", "pattern", rule, lambda: cap_array(pattern, "BA"))
+
+
+@pytest.mark.parametrize("pattern", [("BBBB", "BAAB", "BAA", "BBBB"), ("BBBB", "BAAB", "BAAB", "BBBBB")],
+                         ids=["short", "long"])
+def test_caparray_rows_differ(pattern):
+    check_rule("CapArray", "pattern", "rows differ in length", lambda: cap_array(pattern, "BA"))
+
+
+# capacitor arrays: leads
+# NEAR: the inner A unit beside the line joins the whole of A; FAR: A's two columns are apart, so its lead
+# must reach the further one
+NEAR = ("BBBB", "BAAB", "BAAB", "BBBB")
+FAR = ("BBBBBB", "BABBAB", "BABBAB", "BBBBBB")
+
+
+@pytest.mark.parametrize("pattern, order, spans", [
+    (NEAR, "BA", {"B": (0, 0), "A": (2, 3)}),
+    (NEAR, "AB", {"A": (0, 1), "B": (3, 3)}),
+    (FAR, "BA", {"B": (0, 0), "A": (1, 5)}),
+    (FAR, "AB", {"A": (0, 4), "B": (5, 5)}),
+], ids=["near_BA", "near_AB", "far_BA", "far_AB"])
+def test_caparray_shortest_leads(pattern, order, spans):
+    array = cap_array(pattern, order)
+    print(f"{order} on {pattern}: leads {array.leads()}")
+    assert array.leads() == spans
+
+
+# A as a centre block and four corner units that touch no other A
+ISLANDS = ("ABBBBA", "BBAABB", "BBAABB", "ABBBBA")
+# A only in the corners, away from the centre line
+CORNERS = ("ABBA", "BBBB", "BBBB", "ABBA")
+
+
+@pytest.mark.parametrize("order", ["BA", "AB"])
+def test_caparray_group_in_islands(order):
+    check_rule("CapArray", "pattern", "some units of group A are not joined to its lead", lambda: cap_array(ISLANDS, order))
+
+
+@pytest.mark.parametrize("order, rule", [
+    ("BA", "group A has no unit beside the centre line for its lead"),
+    ("AB", "group A has no unit beside the centre line left of group B's lead"),
+])
+def test_caparray_group_off_centre_line(order, rule):
+    check_rule("CapArray", "pattern", rule, lambda: cap_array(CORNERS, order))
+
+
+def test_caparray_left_group_blocked_by_lead():
+    # B's units lie at opposite ends on either side of the line, so its lead takes the whole line
+    pattern = ("AAAA", "AAAB", "BAAA", "AAAA")
+    check_rule("CapArray", "pattern", "group A has no unit beside the centre line left of group B's lead",
+               lambda: cap_array(pattern, "AB"))
+    check_rule("CapArray", "pattern", "some units of group B are not joined to its lead", lambda: cap_array(pattern, "BA"))
+
+
+# resistor strings
+def test_resstring_example():
+    string = rec.RESSTRING
+    print(f"resstring {string.pattern}: ports {string.ports}")
+    assert string.pattern == "BABBAB"
+    assert string.ports == ("ta", "tm", "tb", "VSS")
+    assert (string.pattern.count("A"), string.pattern.count("B")) == (2, 4)
+    assert string.segment_of("A") == (0, "ta", "tm")
+    assert string.segment_of("B") == (1, "tm", "tb")
+    assert string.series is True
+
+
+def test_resstring_in_parallel():
+    string = dataclasses.replace(rec.RESSTRING, series=False)
+    print(f"parallel string: {string}")
+    assert string.series is False
+
+
+@pytest.mark.parametrize("segments, rule", [
+    ((("A", 2), ("A", 4)), "letter A is used twice"),
+    ((("a", 2), ("B", 4)), "one capital letter other than D"),
+    ((("A", 2), ("D", 4)), "one capital letter other than D"),
+], ids=["twice", "lower", "dummy"])
+def test_resstring_bad_letter(segments, rule):
+    check_rule("ResistorString", "segments", rule, lambda: dataclasses.replace(rec.RESSTRING, segments=segments))
+
+
+@pytest.mark.parametrize("pattern, stray", [("BAXBAB", "X"), ("BADBAB", "D"), ("BaBBAB", "a")],
+                         ids=["other", "dummy", "lower"])
+def test_resstring_letter_names_no_segment(pattern, stray):
+    rule = f"letters {stray} name no segment"
+    check_rule("ResistorString", "pattern", rule, lambda: dataclasses.replace(rec.RESSTRING, pattern=pattern))
+
+
+@pytest.mark.parametrize("index, change", [(0, 1), (0, -1), (1, 1), (1, -1)])
+def test_resstring_count_disagrees(index, change):
+    segments = [list(entry) for entry in rec.RESSTRING.segments]
+    segments[index][1] += change
+    letter, units = segments[index]
+    rule = f"segment {letter} has {units} units but the pattern draws {units - change}"
+    check_rule("ResistorString", "pattern", rule,
+               lambda: dataclasses.replace(rec.RESSTRING, segments=tuple(map(tuple, segments))))
+
+
+@pytest.mark.parametrize("order, shift", [("AB", "-0.5"), ("BA", "+0.25")])
+def test_resstring_off_centre(order, shift):
+    # the outer A unit and its B neighbour swapped
+    error = check_rule("ResistorString", "pattern", "not common-centroid", lambda: res_string("ABBBAB", order))
+    assert f"segment {order[0]}'s centroid is {shift} columns" in error.rule
+
+
+@pytest.mark.parametrize("tap_nets, rule", [
+    (("ta", "tb"), "must be a tuple of 3 nets"),
+    (("ta", "tm", "tn", "tb"), "must be a tuple of 3 nets"),
+    ((), "must be a tuple of 3 nets"),
+    (("ta", "tm", "ta"), "a net names two taps"),
+    (("ta", "VSS", "tb"), "VSS is a supply of the cell"),
+], ids=["short", "long", "empty", "repeated", "vss"])
+def test_resstring_bad_taps(tap_nets, rule):
+    check_rule("ResistorString", "taps", rule, lambda: dataclasses.replace(rec.RESSTRING, taps=tap_nets))
+
+
+# current source arrays
+def test_intsrc_example():
+    array = rec.INTSRC
+    print(f"intsrc {array.pattern}: ports {array.ports}")
+    assert array.ports == ("ir", "ie", "iw", "vg", "VDD", "VSS")
+    assert array.nets == {"R": "ir", "E": "ie", "W": "iw"}
+    assert {letter: drawn(array.pattern, letter) for letter in "REW"} == {"R": 4, "E": 4, "W": 12}
+    assert [len(row) for row in array.pattern] == [10, 10]
+    assert array.group_device("R") == rec.pmos(36.0, 0.6, 4)
+    assert array.group_device("W") == rec.pmos(108.0, 0.6, 12)
+
+
+def test_intsrc_needs_pmos():
+    check_rule("SourceArray", "unit", "must be a PMOS record", lambda: dataclasses.replace(rec.INTSRC, unit=rec.nmos(9.0, 0.6)))
+
+
+@pytest.mark.parametrize("groups, gate", [
+    ((("R", "vg", 4), ("E", "ie", 4), ("W", "iw", 12)), "vg"),
+    ((("R", "ir", 4), ("E", "ie", 4), ("W", "iw", 12)), "iw"),
+    ((("R", "ir", 4), ("E", "ir", 4), ("W", "iw", 12)), "vg"),
+], ids=["output_on_gate", "gate_on_output", "two_outputs"])
+def test_intsrc_shared_net(groups, gate):
+    rule = "the outputs, the gate and VDD must all be different nets"
+    check_rule("SourceArray", "groups", rule, lambda: dataclasses.replace(rec.INTSRC, groups=groups, gate=gate))
+
+
+def test_intsrc_output_on_vdd():
+    groups = (("R", "ir", 4), ("E", "VDD", 4), ("W", "iw", 12))
+    check_rule("SourceArray", "groups", "VDD is a supply of the cell",
+               lambda: dataclasses.replace(rec.INTSRC, groups=groups))
+
+
+@pytest.mark.parametrize("pattern, rule", [
+    (rec.INTSRC.pattern + ("WRWEWWEWRW",), "must be a tuple of two strings"),
+    (rec.INTSRC.pattern[:1], "must be a tuple of two strings"),
+    (("WRWEWWEWRW", "WEWRWWRWE"), "the two rows differ in length"),
+], ids=["three_rows", "one_row", "rows_differ"])
+def test_intsrc_bad_rows(pattern, rule):
+    check_rule("SourceArray", "pattern", rule, lambda: dataclasses.replace(rec.INTSRC, pattern=pattern))
+
+
+@pytest.mark.parametrize("groups, rule", [
+    ((("R", "ir", 4), ("R", "ie", 4), ("W", "iw", 12)), "letter R is used twice"),
+    ((("r", "ir", 4), ("E", "ie", 4), ("W", "iw", 12)), "one capital letter other than D"),
+    ((("R", "ir", 4), ("D", "ie", 4), ("W", "iw", 12)), "one capital letter other than D"),
+], ids=["twice", "lower", "dummy"])
+def test_intsrc_bad_letter(groups, rule):
+    check_rule("SourceArray", "groups", rule, lambda: dataclasses.replace(rec.INTSRC, groups=groups))
+
+
+@pytest.mark.parametrize("pattern, stray", [
+    (("WRWEWWEWRW", "WEWRWXRWEW"), "X"),
+    (("DRWEWWEWRW", "WEWRWWRWEW"), "D"),
+], ids=["other", "dummy"])
+def test_intsrc_letter_names_no_group(pattern, stray):
+    rule = f"letters {stray} name no group"
+    check_rule("SourceArray", "pattern", rule, lambda: dataclasses.replace(rec.INTSRC, pattern=pattern))
+
+
+@pytest.mark.parametrize("index, change", [(0, 1), (0, -1), (2, 1), (2, -1)])
+def test_intsrc_count_disagrees(index, change):
+    groups = [list(entry) for entry in rec.INTSRC.groups]
+    groups[index][2] += change
+    letter, net, units = groups[index]
+    rule = f"group {letter} ({net}) has {units} sub-units but the pattern draws {units - change}"
+    check_rule("SourceArray", "pattern", rule, lambda: dataclasses.replace(rec.INTSRC, groups=tuple(map(tuple, groups))))
+
+
+# R and W swapped along the upper row, then R and E swapped across the rows
+@pytest.mark.parametrize("places, order", [
+    (((0, 0), (0, 1)), "REW"),
+    (((0, 0), (0, 1)), "WER"),
+    (((0, 1), (1, 1)), "REW"),
+    (((0, 1), (1, 1)), "ERW"),
+], ids=["column_R", "column_W", "row_R", "row_E"])
+def test_intsrc_off_centre(places, order):
+    pattern = swap(rec.INTSRC.pattern, *places)
+    error = check_rule("SourceArray", "pattern", "not common-centroid", lambda: source_array(pattern, order))
+    assert f"group {order[0]}'s centroid" in error.rule
+
+
+# empty entries, a gate on VDD, a group too wide for one device
+@pytest.mark.parametrize("record, field, value", [
+    ("CapArray", "groups", ((), ("A", "ca", 4))),
+    ("ResistorString", "segments", ((), ("B", 4))),
+    ("SourceArray", "groups", ((), ("E", "ie", 4), ("W", "iw", 12))),
+])
+def test_empty_entry(record, field, value):
+    check_rule(record, field, "", lambda: build(record, field, value, {}))
+
+
+def test_intsrc_gate_on_vdd():
+    with pytest.raises(rec.RecordError) as caught:
+        dataclasses.replace(rec.INTSRC, gate="VDD")
+    print(f"rejected: {caught.value}")
+    assert (caught.value.record, caught.value.field) == ("SourceArray", "gate")
+
+
+def test_intsrc_group_too_wide():
+    # 32 sub-units of 16 um make a 512 um device, over the 500 um maximum
+    row = rec.mirror_pattern(16, 16)
+    wide = lambda: rec.SourceArray(unit=rec.pmos(16.0, 0.6, 2), groups=(("A", "ia", 32), ("B", "ib", 32)),
+                                   pattern=(row, row))
+    with pytest.raises(rec.RecordError) as caught:
+        wide()
+    print(f"rejected: {caught.value}")
+    assert caught.value.record == "SourceArray"
+    assert caught.value.field in ("groups", "unit")

@@ -5,28 +5,50 @@
 The check reads the shapes and labels drawn in a cell's GDS and never the generator, so a
 deleted ring, dummy or label is seen as drawn. Run it from the repository root as
 
-    python -m inucell.checks.layout diffpair mirror ring
+    python -m inucell.checks.layout diffpair mirror caparray resstring ring
 
-MOS devices are extracted with KLayout's LayoutToNetlist, one device a gate finger, with the
-gate on GatPoly & Activ and the source and drain on Activ - GatPoly. NMOS lie outside NWell and
-PMOS inside it. Nets are named by the texts on the pin-text layers. A device whose gate, source
-and drain are on one net is a dummy, and every other device is a working device.
+Devices are extracted from the flattened top cell with KLayout's LayoutToNetlist, one device a
+unit, in three kinds:
+
+* MOS: one device a gate finger, with the gate on GatPoly & Activ and the source and drain on
+  Activ - GatPoly. NMOS lie outside NWell and PMOS inside it. A device's group is its gate net
+  with its source/drain net pair, and it is a dummy when gate, source and drain share one net.
+* cap_cmim: one device a MIM polygon (36/0). The MIM is a dielectric, so its top plate reaches
+  TopMetal1 only through the cuts over it (Vmim, and TopVia1 where it lies over the MIM, as in the
+  kit's LVS) and its bottom plate is the Metal5 under it; TopVia1 joins Metal5 to TopMetal1 only
+  outside the MIM. A unit's group is the net of its top plate, and it is a dummy when both plates
+  share one net.
+* rppd: one device a resistor body, poly (GatPoly or PolyRes) under SalBlock and pSD. The kit's
+  PCell draws the body on PolyRes and its two heads on GatPoly. Bodies are cut out of the poly, so
+  the heads are joined only through the device, each to its Metal1 pad through Cont. A unit is a
+  dummy when both terminals share one net.
+
+Nets run through Cont, Metal1 to TopMetal1 and their vias, and are named by the texts on the
+pin-text layers.
+
+In a series string every rppd unit has an internal node of its own, so the terminal nets do not
+tell the segments apart. The units are grouped from the drawn nets instead: a net with no pin
+text that joins exactly two working rppd terminals and no other device terminal is internal to a
+segment. Units joined through internal nets form a chain, and the chains that end on the same pair
+of nets form one group, so parallel units between two taps are one group as well.
 
 A p+ substrate ring is a merged polygon of (Activ & pSD) outside NWell, and it is closed when
 the polygon has a hole. A cell passes when all of these hold:
 
-* The cell contains a closed ring, and every MOS device lies in the hole of a closed ring.
+* The cell contains a closed ring, and every device lies in the hole of a closed ring.
 * No p+ shape without a hole spans a device, because that is an open ring.
-* In every innermost ring (a ring whose hole holds no other ring) whose working devices form
-  two or more groups by gate net and source/drain net pair, the group centroids are within
-  one 5 nm grid step of each other in x and in y. A centroid is the mean of the gate-area
-  centres, weighted by gate area.
-* In such a ring, every working device has a dummy in its column above the topmost working
-  row and one below the bottommost, and the end devices of every working row have a dummy
-  beside them in the row, outside the working span.
+* In every innermost ring (a ring whose hole holds no other ring), the working devices of one
+  kind that form two or more groups are a matched array. Its group centroids are within one
+  5 nm grid step of each other in x and in y. A centroid is the area-weighted mean of the device
+  centres: of the gate areas, the MIM polygons or the resistor bodies.
+* In such an array every working device has a dummy of its kind in its column above the topmost
+  working row and one below the bottommost, and the end devices of every working row have a
+  dummy beside them in the row, outside the working span. The outer ring of dummy units round a
+  capacitor array meets this.
+* Every MIM polygon forms one capacitor, and every resistor body one resistor with two terminals.
 * The port names of the hdl21 module, of the .SUBCKT line in netlist/NAME.spice and of the pin
   texts in the GDS top cell are the same set.
-* Where the netlist has MOS instances, the drawing has MOS devices.
+* Where the netlist has MOS, cap_cmim or rppd instances, the drawing has devices of that kind.
 
 Devices of a ring that holds other rings, such as the ring oscillator's outer ring, are checked
 for lying in a closed ring, and no dummy may lie there: dummies belong to a matched array, and
@@ -40,6 +62,7 @@ A missing, empty or unreadable GDS or netlist, and any error during the check, f
 import argparse
 import sys
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -61,7 +84,11 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
+SALBLOCK = (28, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
+POLYRES = (128, 0)
+VMIM = (129, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
@@ -77,7 +104,16 @@ METAL_STACK = (METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, T
 PIN_TEXTS = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
              TOPMETAL1: (126, 25)}
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS = "MOS"
+CMIM = "cap_cmim"
+RPPD = "rppd"
+FAMILIES = (MOS, CMIM, RPPD)
+NOUNS = {MOS: "MOS devices", CMIM: "cap_cmim units", RPPD: "rppd units"}
+MODELS = {MOS: ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"), CMIM: ("cap_cmim",), RPPD: ("rppd",)}
+
+# The extracted values are never judged; these only keep the extractors' parameters sensible
+CMIM_F_PER_UM2 = 1.5e-15
+RPPD_OHM_PER_SQUARE = 260.0
 
 
 class CheckError(Exception):
@@ -98,6 +134,8 @@ class Device:
     area: float
     shape: db.Region = None
 
+    family = MOS
+
     @property
     def is_dummy(self):
         return self.gate == self.source == self.drain
@@ -105,6 +143,40 @@ class Device:
     @property
     def group(self):
         return (self.gate, tuple(sorted((self.source, self.drain))))
+
+    def region(self):
+        return self.shape if self.shape is not None else db.Region(db.Box(*self.box))
+
+
+@dataclass
+class Unit:
+    """One extracted cap_cmim or rppd unit, kind being the model name.
+
+    ends holds the top and bottom plate nets of a capacitor or the two terminal nets of a
+    resistor; box, centre and area are those of the MIM polygon or the resistor body, in nm.
+    segment is the pair of nets a resistor's chain ends on, set by group_segments.
+    """
+
+    name: str
+    kind: str
+    ends: tuple
+    box: tuple
+    centre: tuple
+    area: float
+    shape: db.Region = None
+    segment: tuple = None
+
+    @property
+    def family(self):
+        return self.kind
+
+    @property
+    def is_dummy(self):
+        return self.ends[0] == self.ends[1]
+
+    @property
+    def group(self):
+        return self.ends[0] if self.kind == CMIM else self.segment
 
     def region(self):
         return self.shape if self.shape is not None else db.Region(db.Box(*self.box))
@@ -162,10 +234,21 @@ class Sides:
 @dataclass
 class Array:
     ring: int
+    family: str
     groups: dict
     centroids: dict
     offset: Offset
     sides: Sides
+
+
+@dataclass
+class Extraction:
+    """Devices of a cell, the nets inside resistor segments, and messages for MIM polygons and
+    resistor bodies that form no device."""
+
+    devices: list
+    internal: set
+    unformed: list
 
 
 @dataclass
@@ -197,6 +280,10 @@ class CellReport:
 
 def _um(value_nm):
     return f"{value_nm / 1000:.3f}"
+
+
+def _box(box):
+    return (box.left, box.bottom, box.right, box.top)
 
 
 def _box_um(box):
@@ -241,7 +328,7 @@ def layout_pins(layout, top):
 
 
 def read_subckt(path, name):
-    """Port names and MOS instance count of subckt name in a SPICE netlist."""
+    """Port names of subckt name in a SPICE netlist, and its instance counts by family (MOS, cap_cmim, rppd)."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} is missing")
@@ -265,14 +352,16 @@ def read_subckt(path, name):
             break
         ports.append(token)
 
-    mos_count = 0
+    counts = dict.fromkeys(FAMILIES, 0)
     for number, tokens in statements[start + 1:]:
         if tokens[0].lower() == ".ends":
-            return ports, mos_count
+            return ports, counts
         if tokens[0].lower() == ".subckt":
             break
-        if any(token.lower() in MOS_MODELS for token in tokens):
-            mos_count += 1
+        models = {token.lower() for token in tokens}
+        for family in FAMILIES:
+            if models.intersection(MODELS[family]):
+                counts[family] += 1
     raise CheckError(f"{path}: .SUBCKT {name} has no .ENDS")
 
 
@@ -308,36 +397,82 @@ def region_centroid(region):
             cut = _moments(polygon.each_point_hole(hole))
             area, sx, sy = area - cut[0], sx - cut[1], sy - cut[2]
     if area <= 0:
-        raise CheckError("a gate with no area")
+        raise CheckError("a device shape with no area")
     return area, (sx / area, sy / area)
 
 
+def _terminal_shapes(l2n, device, net, terminal_id):
+    """The merged shapes of one device terminal."""
+    refs = [ref for ref in net.each_terminal() if ref.device().id() == device.id() and ref.terminal_id() == terminal_id]
+    if len(refs) != 1:
+        name = device.device_class().terminal_definitions()[terminal_id].name
+        raise CheckError(f"device {device.expanded_name()} has {len(refs)} {name} terminals")
+    shape = db.Region()
+    for region in l2n.shapes_of_terminal(refs[0]).values():
+        shape += region
+    return shape.merged()
+
+
+def _placed(shape):
+    """Geometry fields of a device from its shape, copied out of the extractor's store, which
+    is freed with it."""
+    shape = db.Region(list(shape.each()))
+    area, centre = region_centroid(shape)
+    box = shape.bbox()
+    return {"box": (box.left, box.bottom, box.right, box.top), "centre": centre, "area": area, "shape": shape}
+
+
+def _internal(net):
+    """Whether net is a node inside a resistor segment: no pin text, and two rppd terminals only."""
+    if net.name or net.terminal_count() != 2:
+        return False
+    return all(ref.device().device_class().name == RPPD for ref in net.each_terminal())
+
+
 def extract_devices(layout, top):
-    """MOS devices of the top cell, one a finger; flattens the top cell first."""
+    """MOS fingers, cap_cmim and rppd units of the top cell; flattens the top cell first."""
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def polygons(spec):
         return l2n.make_polygon_layer(layout.layer(*spec), f"{spec[0]}/{spec[1]}")
 
-    activ, poly, cont, nwell = polygons(ACTIV), polygons(GATPOLY), polygons(CONT), polygons(NWELL)
+    activ, gatpoly, cont, nwell = polygons(ACTIV), polygons(GATPOLY), polygons(CONT), polygons(NWELL)
+    polyres, salblock, psd = polygons(POLYRES), polygons(SALBLOCK), polygons(PSD)
+    mim, vmim = polygons(MIM), polygons(VMIM)
     stack = [polygons(spec) for spec in METAL_STACK]
     texts = {spec: l2n.make_text_layer(layout.layer(*PIN_TEXTS[spec]), f"{spec[0]}/25") for spec in PIN_TEXTS}
 
     # derive gates and diffusions by well
-    gate = poly & activ
-    diffusion = activ - poly
+    gate = gatpoly & activ
+    diffusion = activ - gatpoly
     derived = {"ngate": gate - nwell, "pgate": gate & nwell, "nsd": diffusion - nwell, "psd": diffusion & nwell}
+
+    # Cut the resistor bodies out of the poly: a body left in the poly would join its own two
+    # heads into one net, and the resistor would vanish as a short.
+    derived["body"] = ((gatpoly | polyres) & salblock & psd) - activ
+    derived["poly"] = (gatpoly | polyres) - derived["body"]
+
+    # Keep the MIM dielectric between the plates: the top plate reaches TopMetal1 only through the
+    # cuts over the MIM, and TopVia1 joins Metal5 to TopMetal1 only away from it.
+    topvia = METAL_STACK.index(TOPVIA1)
+    derived["plate_cuts"] = (vmim | stack[topvia]) & mim
+    derived["bottom"] = stack[METAL_STACK.index(METAL5)] & mim
+    stack[topvia] = stack[topvia] - mim
+    derived["topvia"] = stack[topvia]
     for name, region in derived.items():
         l2n.register(region, name)
+    poly = derived["poly"]
 
-    # Keep every finger a device of its own: combine_devices is never called, because the
-    # fingers' positions are what the array checks judge.
+    # Keep every finger and unit a device of its own: combine_devices is never called, because
+    # their positions are what the array checks judge.
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": derived["nsd"], "G": derived["ngate"], "P": poly})
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"), {"SD": derived["psd"], "G": derived["pgate"], "P": poly})
+    l2n.extract_devices(db.DeviceExtractorCapacitor(CMIM, CMIM_F_PER_UM2), {"P1": mim, "P2": derived["bottom"]})
+    l2n.extract_devices(db.DeviceExtractorResistor(RPPD, RPPD_OHM_PER_SQUARE), {"R": derived["body"], "C": poly})
 
-    # connect diffusion and poly through the metal stack
-    conductors = [poly, derived["nsd"], derived["psd"], cont] + stack
+    # connect diffusion and poly through the metal stack, and the plates
+    conductors = [poly, derived["nsd"], derived["psd"], cont, mim, derived["plate_cuts"], derived["bottom"]] + stack
     for layer in conductors:
         l2n.connect(layer)
     for layer in (poly, derived["nsd"], derived["psd"]):
@@ -345,13 +480,16 @@ def extract_devices(layout, top):
     l2n.connect(cont, stack[0])
     for lower, upper in zip(stack, stack[1:]):
         l2n.connect(lower, upper)
+    l2n.connect(mim, derived["plate_cuts"])
+    l2n.connect(derived["plate_cuts"], stack[METAL_STACK.index(TOPMETAL1)])
+    l2n.connect(derived["bottom"], stack[METAL_STACK.index(METAL5)])
     for spec, text in texts.items():
         l2n.connect(stack[METAL_STACK.index(spec)], text)
     l2n.extract_netlist()
 
     circuit = l2n.netlist().circuit_by_name(top.name)
     if circuit is None:
-        return []
+        return Extraction([], set(), [])
 
     # give nets that share a label name distinct keys
     names, seen = {}, set()
@@ -361,6 +499,7 @@ def extract_devices(layout, top):
             name = f"{name}#{net.cluster_id}"
         seen.add(name)
         names[net.cluster_id] = name
+    internal = {names[net.cluster_id] for net in circuit.each_net() if _internal(net)}
 
     devices = []
     for device in circuit.each_device():
@@ -371,28 +510,38 @@ def extract_devices(layout, top):
             if net is None:
                 raise CheckError(f"device {device.expanded_name()} has no net on {terminal.name}")
             nets[terminal.name] = net
-        gate_id = device_class.terminal_id("G")
-        refs = [ref for ref in nets["G"].each_terminal()
-                if ref.device().id() == device.id() and ref.terminal_id() == gate_id]
-        if len(refs) != 1:
-            raise CheckError(f"device {device.expanded_name()} has {len(refs)} gate terminals")
-        shape = db.Region()
-        for region in l2n.shapes_of_terminal(refs[0]).values():
-            shape += region
-        area, centre = region_centroid(shape)
-        box = shape.bbox()
-        devices.append(Device(
-            name=f"{device_class.name} {device.expanded_name()}",
-            kind=device_class.name,
-            gate=names[nets["G"].cluster_id],
-            source=names[nets["S"].cluster_id],
-            drain=names[nets["D"].cluster_id],
-            box=(box.left, box.bottom, box.right, box.top),
-            centre=centre,
-            area=area,
-            shape=shape,
-        ))
-    return devices
+        kind = device_class.name
+        label = f"{kind} {device.expanded_name()}"
+
+        def shape_of(terminal):
+            return _terminal_shapes(l2n, device, nets[terminal], device_class.terminal_id(terminal))
+
+        if kind in (CMIM, RPPD):
+            if kind == CMIM:
+                shape = mim.interacting(shape_of("A")).merged()
+            else:
+                shape = derived["body"].interacting(shape_of("A")).interacting(shape_of("B")).merged()
+            if shape.count() != 1:
+                raise CheckError(f"{label} at {_box_um(_box(shape.bbox()))} covers {shape.count()} bodies, "
+                                 "one is expected")
+            ends = (names[nets["A"].cluster_id], names[nets["B"].cluster_id])
+            devices.append(Unit(name=label, kind=kind, ends=ends, **_placed(shape)))
+            continue
+        devices.append(Device(name=label, kind=kind, gate=names[nets["G"].cluster_id],
+                              source=names[nets["S"].cluster_id], drain=names[nets["D"].cluster_id],
+                              **_placed(shape_of("G"))))
+
+    # find MIM polygons and bodies that no device took
+    unformed = []
+    for kind, region in ((CMIM, mim), (RPPD, derived["body"])):
+        taken = db.Region()
+        for unit in devices:
+            if unit.family == kind:
+                taken += unit.shape
+        for polygon in region.merged().not_interacting(taken).each():
+            what = "MIM polygon" if kind == CMIM else "resistor body"
+            unformed.append(f"{what} at {_box_um(_box(polygon.bbox()))} forms no {kind} device")
+    return Extraction(devices, internal, unformed)
 
 
 # Rings
@@ -423,10 +572,6 @@ def nest_rings(rings):
                       if other is not ring and ring.holds(db.Region(other.outline), _box(other.outline.bbox()))]
 
 
-def _box(box):
-    return (box.left, box.bottom, box.right, box.top)
-
-
 def assign_devices(rings, devices):
     """Put every device in the smallest hole that holds it; returns the devices in no ring."""
     outside = []
@@ -442,11 +587,43 @@ def assign_devices(rings, devices):
 
 # Arrays
 
+def group_segments(units, internal):
+    """Set each working rppd unit's segment: the sorted pair of nets its chain ends on.
+
+    A chain is a set of units joined through the internal nets, the nodes inside a segment.
+    """
+    resistors = [unit for unit in units if unit.kind == RPPD and not unit.is_dummy]
+    parent = list(range(len(resistors)))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    # join the units that meet on an internal net
+    first_on = {}
+    for index, unit in enumerate(resistors):
+        for net in unit.ends:
+            if net not in internal:
+                continue
+            if net in first_on:
+                parent[root(index)] = root(first_on[net])
+            else:
+                first_on[net] = index
+
+    # name each chain by its ends, the nets that lead out of it
+    ends = {}
+    for index, unit in enumerate(resistors):
+        ends.setdefault(root(index), []).extend(net for net in unit.ends if net not in internal)
+    for index, unit in enumerate(resistors):
+        unit.segment = tuple(sorted(ends[root(index)]))
+
+
 def centroid(devices):
-    """Gate-area weighted mean of the gate centres (nm)."""
+    """Area-weighted mean of the device centres (nm): gate areas, MIM polygons or resistor bodies."""
     total = sum(device.area for device in devices)
     if total <= 0:
-        raise CheckError("a group with no gate area")
+        raise CheckError("a group with no area")
     x = sum(device.area * device.centre[0] for device in devices) / total
     y = sum(device.area * device.centre[1] for device in devices) / total
     return x, y
@@ -512,22 +689,37 @@ def dummy_sides(working, dummies):
     return Sides(counts, missing)
 
 
-def _group_name(key):
+def _group_name(family, key):
+    if family == CMIM:
+        return f"top {key}"
+    if family == RPPD:
+        return f"ends {'/'.join(key) or 'none'}"
     gate, pair = key
     return f"g {gate} sd {'/'.join(pair)}"
 
 
-def check_array(ring):
-    """The matched array of an innermost ring, or None when its working devices form one group."""
-    working = [device for device in ring.devices if not device.is_dummy]
-    dummies = [device for device in ring.devices if device.is_dummy]
+def working_groups(devices, family):
+    """Working devices of one family by group key."""
     groups = {}
-    for device in working:
-        groups.setdefault(device.group, []).append(device)
-    if len(groups) < 2:
-        return None
-    centroids = {key: centroid(members) for key, members in groups.items()}
-    return Array(ring.number, groups, centroids, worst_offset(centroids), dummy_sides(working, dummies))
+    for device in devices:
+        if device.family == family and not device.is_dummy:
+            groups.setdefault(device.group, []).append(device)
+    return groups
+
+
+def check_arrays(ring):
+    """The matched arrays of an innermost ring, one a family whose working devices form two or more groups."""
+    arrays = []
+    for family in FAMILIES:
+        groups = working_groups(ring.devices, family)
+        if len(groups) < 2:
+            continue
+        working = [device for members in groups.values() for device in members]
+        dummies = [device for device in ring.devices if device.family == family and device.is_dummy]
+        centroids = {key: centroid(members) for key, members in groups.items()}
+        arrays.append(Array(ring.number, family, groups, centroids, worst_offset(centroids),
+                            dummy_sides(working, dummies)))
+    return arrays
 
 
 # Pins
@@ -545,15 +737,25 @@ def compare_pins(sources):
 
 # Cell check
 
+def _census(devices):
+    """Devices and dummies of each family drawn, MOS always."""
+    parts = []
+    for family in FAMILIES:
+        members = [device for device in devices if device.family == family]
+        if members or family == MOS:
+            dummies = sum(device.is_dummy for device in members)
+            parts.append(f"{len(members)} {NOUNS[family]} ({dummies} dummies)")
+    return ", ".join(parts)
+
+
 def _check_rings(report, layout, top):
     rings, open_shapes = find_rings(layout, top)
     nest_rings(rings)
     report.rings, report.open_shapes = rings, len(open_shapes)
     devices = report.devices
     outside = assign_devices(rings, devices)
-    dummies = sum(device.is_dummy for device in devices)
     report.say(f"{len(rings)} closed ring(s), {len(open_shapes)} p+ shape(s) without a hole; "
-               f"{len(devices)} MOS devices ({dummies} dummies), {len(devices) - len(outside)} in a closed ring")
+               f"{_census(devices)}; {len(devices) - len(outside)} in a closed ring")
     if not rings:
         report.fail("no closed guard ring")
     for polygon in open_shapes:
@@ -577,26 +779,30 @@ def _check_rings(report, layout, top):
                 report.fail(f"ring {ring.number} holds other rings and {len(stray)} dummies, which belong in "
                             f"a matched array's own ring: first at {_box_um(stray[0].box)}")
             continue
-        array = check_array(ring)
-        if array is None:
-            groups = len({device.group for device in ring.devices if not device.is_dummy})
+        arrays = check_arrays(ring)
+        if not arrays:
+            groups = sum(len(working_groups(ring.devices, family)) for family in FAMILIES)
             report.say(f"ring {ring.number} hole {hole}: {len(ring.devices)} devices, {groups} working group(s), "
                        "no matched array")
-            continue
-        report.arrays.append(array)
-        offset, sides = array.offset, array.sides
-        groups = ", ".join(f"{_group_name(key)} x{len(members)}" for key, members in array.groups.items())
-        report.say(f"ring {ring.number} hole {hole}: array of {len(array.groups)} groups ({groups})")
-        first, second = (_group_name(key) for key in offset.pair)
-        report.say(f"ring {ring.number}: worst centroid offset {offset.worst:.1f} nm (dx {offset.dx:.1f}, "
-                   f"dy {offset.dy:.1f}) between {first} and {second}")
-        counts = ", ".join(f"{side} {count}" for side, count in sides.counts.items())
-        report.say(f"ring {ring.number}: dummies {counts}")
-        if not offset.passes:
-            report.fail(f"ring {ring.number}: centroids of {first} and {second} are {offset.worst:.1f} nm apart "
-                        f"(dx {offset.dx:.1f}, dy {offset.dy:.1f}), more than {GRID_NM} nm")
-        for side, device in sides.missing:
-            report.fail(f"ring {ring.number}: no {side} dummy for {device.name} at {_box_um(device.box)}")
+        for array in arrays:
+            _report_array(report, array, hole)
+
+
+def _report_array(report, array, hole):
+    report.arrays.append(array)
+    number, family, offset, sides = array.ring, array.family, array.offset, array.sides
+    groups = ", ".join(f"{_group_name(family, key)} x{len(members)}" for key, members in array.groups.items())
+    report.say(f"ring {number} hole {hole}: array of {len(array.groups)} {family} groups ({groups})")
+    first, second = (_group_name(family, key) for key in offset.pair)
+    report.say(f"ring {number}: worst {family} centroid offset {offset.worst:.1f} nm (dx {offset.dx:.1f}, "
+               f"dy {offset.dy:.1f}) between {first} and {second}")
+    counts = ", ".join(f"{side} {count}" for side, count in sides.counts.items())
+    report.say(f"ring {number}: {family} dummies {counts}")
+    if not offset.passes:
+        report.fail(f"ring {number}: centroids of {first} and {second} are {offset.worst:.1f} nm apart "
+                    f"(dx {offset.dx:.1f}, dy {offset.dy:.1f}), more than {GRID_NM} nm")
+    for side, device in sides.missing:
+        report.fail(f"ring {number}: no {side} dummy for {device.name} at {_box_um(device.box)}")
 
 
 def _check_pins(report, name, layout_names, netlist_names):
@@ -616,14 +822,22 @@ def check_cell(name, gds=None, netlist=None):
     gds = Path(gds) if gds else GDS_DIR / f"{name}.gds"
     netlist = Path(netlist) if netlist else NETLIST_DIR / f"{name}.spice"
     try:
-        netlist_names, mos_expected = read_subckt(netlist, name)
+        netlist_names, expected = read_subckt(netlist, name)
         layout, top = read_layout(gds)
         if top.name != name:
             report.fail(f"{gds} has top cell {top.name}, not {name}")
         pins = layout_pins(layout, top)
-        report.devices = extract_devices(layout, top)
-        if mos_expected and not report.devices:
-            report.fail(f"no MOS devices drawn, but the netlist has {mos_expected} MOS instances")
+        extraction = extract_devices(layout, top)
+        report.devices = extraction.devices
+        group_segments(report.devices, extraction.internal)
+
+        # fail families the netlist has but the drawing lacks
+        drawn = Counter(device.family for device in report.devices)
+        for family, count in expected.items():
+            if count and not drawn[family]:
+                report.fail(f"no {NOUNS[family]} drawn, but the netlist has {count} {family} instances")
+        for text in extraction.unformed:
+            report.fail(text)
         _check_rings(report, layout, top)
         _check_pins(report, name, pins, set(netlist_names))
     except CheckError as error:

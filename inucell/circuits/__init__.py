@@ -11,6 +11,10 @@ PORTS = {
     "guardring": ("a", "b", "VSS"),
     "dummyrow": ("d", "g", "s", "VSS"),
     "mirror": rec.MIRROR.ports,
+    "caparray": rec.CAPARRAY.ports,
+    "resstring": rec.RESSTRING.ports,
+    "intcap": rec.INTCAP.ports,
+    "intsrc": rec.INTSRC.ports,
 }
 
 
@@ -26,6 +30,10 @@ def mos(record):
 
 def rppd(record):
     return ihp.ress["rppd"](ihp.IhpResParams(w=_um(record.w), l=_um(record.l)))
+
+
+def cmim(record):
+    return ihp.caps["cap_cmim"](ihp.IhpCapParams(w=_um(record.w), l=_um(record.l)))
 
 
 def _module(name, ports=None):
@@ -63,6 +71,45 @@ def mirror(record: rec.CurrentMirror, name="mirror"):
     module = _module(name, record.ports)
     module.add(mos(record.input)(d=module.iin, g=module.iin, s=module.VSS, b=module.VSS), name="min")
     module.add(mos(record.output)(d=module.iout, g=module.iin, s=module.VSS, b=module.VSS), name="mout")
+    return module
+
+
+def caparray(record: rec.CapArray, name="caparray"):
+    """One cap_cmim a unit, top plate on its group's net and bottom plate on VSS; the dummies,
+    both plates on VSS, are left out, as LVS drops them."""
+    module = _module(name, record.ports)
+    unit = cmim(record.unit)
+    for letter, net, units in record.groups:
+        for index in range(units):
+            module.add(unit(p=getattr(module, net), n=module.VSS), name=f"c{letter.lower()}{index}")
+    return module
+
+
+def resstring(record: rec.ResistorString, name="resstring"):
+    """One rppd a unit; in a series segment the units chain through nodes named after the
+    segment's letter. Dummies, both ends on VSS, are left out."""
+    module = _module(name, record.ports)
+    unit = rppd(record.unit)
+    for letter, units in record.segments:
+        _, start, end = record.segment_of(letter)
+        start, end = getattr(module, start), getattr(module, end)
+        for index in range(units):
+            if record.series:
+                low = start if index == 0 else module.get(f"{letter.lower()}{index}")
+                high = end if index == units - 1 else module.add(h.Signal(name=f"{letter.lower()}{index + 1}"))
+            else:
+                low, high = start, end
+            module.add(unit(p=high, n=low, b=module.VSS), name=f"r{letter.lower()}{index}")
+    return module
+
+
+def intsrc(record: rec.SourceArray, name="intsrc"):
+    """Each output's sub-units as one device; the dummies, every terminal on VDD, are left out."""
+    module = _module(name, record.ports)
+    gate = getattr(module, record.gate)
+    for letter, net, _ in record.groups:
+        device = mos(record.group_device(letter))
+        module.add(device(d=getattr(module, net), g=gate, s=module.VDD, b=module.VDD), name=f"m{letter.lower()}")
     return module
 
 
@@ -157,7 +204,9 @@ def ring(record: rec.RingOscillator, name="ring"):
     return module
 
 
-GENERATORS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror, "ring": ring}
+GENERATORS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror,
+              "caparray": caparray, "resstring": resstring, "ring": ring, "intcap": caparray,
+              "intsrc": intsrc}
 
 
 def build(name):

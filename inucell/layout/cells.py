@@ -164,6 +164,339 @@ def dummyrow(layout, record, name="dummyrow"):
     return canvas.cell
 
 
+# capacitor arrays: TopMetal1's least width and space (TM1.a, TM1.b), TopVia1's size (TV1.a) and
+# TopMetal1's enclosure of it (TV1.d), and the PCell's TopMetal1 and Metal5 margins round the MIM
+TM1_MIN = 1640
+TV1 = 420
+TV1_ENCLOSURE = 420
+CMIM_TM1_MARGIN = 40
+CMIM_M5_MARGIN = 600
+CAP_GAP = 3000  # between MIM edges, so the plates' TopMetal1 clears TM1.b
+CAP_LINE_GAP = 8000  # between MIM edges at the centre line: a lead with room on both sides
+CAP_BRIDGE = 4000
+CAP_TAB = 2000  # a dummy's TopMetal1 tab beyond its plate, over a TopVia1 to the Metal5 sheet
+CAP_SHEET_MARGIN = 2400  # Metal5 sheet past the outer MIM edges, under the dummies' tabs
+
+
+def cap_array(canvas, record, x0=0, y0=0):
+    """The array of record (a CapArray) with its dummy rings, Metal5 sheet, bridges, leads and guard ring.
+
+    Returns the ring's box and, for each group letter, the lead's outer end (x, y) on TopMetal1.
+    """
+    unit, extra = record.unit, record.dummies
+    pattern = ["D" * (len(record.pattern[0]) + 2 * extra)] * extra
+    pattern += ["D" * extra + line + "D" * extra for line in record.pattern]
+    pattern += ["D" * (len(record.pattern[0]) + 2 * extra)] * extra
+    rows, columns = len(pattern), len(pattern[0])
+    w, l = nm(unit.w), nm(unit.l)
+    pitch_x, pitch_y = w + CAP_GAP, l + CAP_GAP
+    half = rows // 2
+
+    def mim_box(row, column):
+        """MIM box of a unit; row counts from the top."""
+        level = rows - 1 - row
+        y = y0 + level * pitch_y + (CAP_LINE_GAP - CAP_GAP if level >= half else 0)
+        x = x0 + column * pitch_x
+        return pya.Box(x, y, x + w, y + l)
+
+    boxes = {}
+    for row in range(rows):
+        for column in range(columns):
+            box = mim_box(row, column)
+            found = draw.cmim_unit(canvas, unit, box.left, box.bottom)
+            if found != box:
+                raise RuntimeError(f"the cmim PCell drew its MIM at {found}, not {box}")
+            boxes[row, column] = box
+
+    def plate(row, column):
+        return boxes[row, column].enlarged(CMIM_TM1_MARGIN, CMIM_TM1_MARGIN)
+
+    # bridges between neighbours of one group, never across the centre line
+    for (row, column), box in boxes.items():
+        kind = pattern[row][column]
+        if kind == "D":
+            continue
+        if column + 1 < columns and pattern[row][column + 1] == kind:
+            left, right = plate(row, column), plate(row, column + 1)
+            middle = box.center().y
+            canvas.box(draw.TOPMETAL1, left.right - 10, middle - CAP_BRIDGE // 2, right.left + 10, middle + CAP_BRIDGE // 2)
+        if row + 1 < rows and row + 1 != half and pattern[row + 1][column] == kind:
+            upper, lower = plate(row, column), plate(row + 1, column)
+            middle = box.center().x
+            canvas.box(draw.TOPMETAL1, middle - CAP_BRIDGE // 2, lower.top - 10, middle + CAP_BRIDGE // 2, upper.bottom + 10)
+
+    # Metal5 sheet for the bottom plates, in two halves apart under the centre line
+    outer = pya.Box()
+    for box in boxes.values():
+        outer += box
+    line_y = (boxes[half - 1, 0].bottom + boxes[half, 0].top) // 2
+    sheet = outer.enlarged(CAP_SHEET_MARGIN, CAP_SHEET_MARGIN)
+    upper_sheet = pya.Box(sheet.left, boxes[half - 1, 0].bottom - CMIM_M5_MARGIN, sheet.right, sheet.top)
+    lower_sheet = pya.Box(sheet.left, sheet.bottom, sheet.right, boxes[half, 0].top + CMIM_M5_MARGIN)
+    for part in (upper_sheet, lower_sheet):
+        canvas.box(draw.METAL5, part.left, part.bottom, part.right, part.top)
+
+    # dummies: a tab outwards from each outer plate, with a TopVia1 onto the sheet
+    for (row, column), box in boxes.items():
+        if pattern[row][column] != "D":
+            continue
+        top_plate = plate(row, column)
+        centre = box.center()
+        if column in (0, columns - 1):
+            sign = -1 if column == 0 else 1
+            edge = top_plate.left if sign < 0 else top_plate.right
+            tab = pya.Box(edge, centre.y - TM1_MIN // 2, edge + sign * CAP_TAB, centre.y + TM1_MIN // 2)
+        else:
+            sign = 1 if row == 0 else -1
+            edge = top_plate.top if sign > 0 else top_plate.bottom
+            tab = pya.Box(centre.x - TM1_MIN // 2, edge, centre.x + TM1_MIN // 2, edge + sign * CAP_TAB)
+        canvas.box(draw.TOPMETAL1, tab.left, tab.bottom, tab.right, tab.top)
+        cut = tab.center()
+        canvas.centred(draw.TOPVIA1, cut.x + sign * (CAP_TAB // 2 - TV1_ENCLOSURE - TV1 // 2) * (column in (0, columns - 1)),
+                       cut.y + sign * (CAP_TAB // 2 - TV1_ENCLOSURE - TV1 // 2) * (column not in (0, columns - 1)), TV1)
+
+    # leads along the centre line: the first group's to the left, the second's to the right
+    spans = record.leads()
+    upper_row, lower_row = half - 1, half
+    ring_box = sheet.enlarged(nm(record.ring.gap) + nm(record.ring.width), nm(record.ring.gap) + nm(record.ring.width))
+    ends = {}
+    for index, letter in enumerate(record.letters):
+        first, last = (column + extra for column in spans[letter])
+        touching = [column for column in range(first, last + 1)
+                    if letter in (pattern[upper_row][column], pattern[lower_row][column])]
+        if index == 0:
+            x_start, x_end = ring_box.left, boxes[0, max(touching)].center().x + CAP_BRIDGE // 2
+        else:
+            x_start, x_end = boxes[0, min(touching)].center().x - CAP_BRIDGE // 2, ring_box.right
+        canvas.box(draw.TOPMETAL1, x_start, line_y - TM1_MIN // 2, x_end, line_y + TM1_MIN // 2)
+        for column in touching:
+            middle = boxes[0, column].center().x
+            for row in (upper_row, lower_row):
+                if pattern[row][column] == letter:
+                    edge = plate(row, column)
+                    y_from = edge.bottom + 10 if row == upper_row else edge.top - 10
+                    canvas.box(draw.TOPMETAL1, middle - CAP_BRIDGE // 2, y_from, middle + CAP_BRIDGE // 2, line_y)
+        ends[letter] = (x_start if index == 0 else x_end, line_y)
+
+    # guard ring, joined to both halves of the sheet by cut stacks on its left and right sides
+    ring = draw.guard_ring(canvas, record.ring, sheet)
+    if ring != ring_box:
+        raise RuntimeError(f"the guard ring lies at {ring}, not {ring_box}")
+    width = nm(record.ring.width)
+    for part in (upper_sheet, lower_sheet):
+        low, high = part.bottom + 1000, part.top - 1000
+        for x in (ring.left, ring.right - width):
+            side = pya.Box(x, low, x + width, high)
+            draw.via_array(canvas, side, draw.METAL1, draw.METAL5)
+            canvas.box(draw.METAL5, min(x, part.left), low, max(x + width, part.right) if x > part.left else part.left, high)
+    return ring, ends
+
+
+def caparray(layout, record, name="caparray"):
+    canvas = Canvas(layout, name)
+    ring, ends = cap_array(canvas, record)
+    for letter, (x, y) in ends.items():
+        canvas.label(draw.TOPMETAL1, record.nets[letter], x + (1000 if x < ring.center().x else -1000), y)
+    width = nm(record.ring.width)
+    canvas.label(draw.METAL1, "VSS", ring.left + width // 2, ring.bottom + 2000)
+    return canvas.cell
+
+
+RES_SPACE = 1000  # between rppd bodies in a row, over the SalBlock space (Sal.b)
+RES_ROW_GAP = 1000  # between the implant edges of neighbouring rows
+RES_PAD_REACH = 610  # the rppd PCell's implant past its body at each end
+
+
+def _string_ends(record):
+    """(net at the top pad, net at the bottom pad) of each working unit, left to right."""
+    ends = {}
+    side = "top"
+    for letter, units in record.segments:
+        _, start, end = record.segment_of(letter)
+        places = [column for column, kind in enumerate(record.pattern) if kind == letter]
+        for index, column in enumerate(places):
+            if record.series:
+                low = start if index == 0 else f"{letter.lower()}{index}"
+                high = end if index == units - 1 else f"{letter.lower()}{index + 1}"
+                low_side = side if index % 2 == 0 else ("bottom" if side == "top" else "top")
+            else:
+                low, high, low_side = start, end, side
+            ends[column] = (low, high) if low_side == "top" else (high, low)
+        if not record.series or units % 2:
+            side = "bottom" if side == "top" else "top"
+    return [ends[column] for column in range(len(record.pattern))]
+
+
+def resstring(layout, record, name="resstring"):
+    """The string's row with dummy ends, dummy rows above and below and a guard ring; the top pads'
+    nets run in a channel over the ring and the bottom pads' in one under it."""
+    canvas = Canvas(layout, name)
+    unit = record.unit
+    pitch_x = nm(unit.w) + RES_SPACE
+    pitch_y = nm(unit.l) + 2 * RES_PAD_REACH + RES_ROW_GAP
+    row = "D" * record.dummies + record.pattern + "D" * record.dummies
+    ends = _string_ends(record)
+    pins_top, pins_bottom = [], []
+    dummy_pads = {"top": [], "bottom": []}
+    for level, y in (("low", -pitch_y), ("work", 0), ("high", pitch_y)):
+        for column, kind in enumerate(row):
+            low, high = draw.rppd_pads(canvas, unit, column * pitch_x, y)
+            if level == "work" and kind != "D":
+                top_net, bottom_net = ends[column - record.dummies]
+                for pad, net, pins in ((high, top_net, pins_top), (low, bottom_net, pins_bottom)):
+                    centre = pad.center()
+                    canvas.via_stack(centre.x, centre.y)
+                    pins.append((net, centre.x, centre.y))
+            else:
+                dummy_pads["bottom"].append((level, low))
+                dummy_pads["top"].append((level, high))
+
+    # every dummy pad on a Metal1 bar to the ring: a dummy row's bar spans the ring, and an end
+    # dummy's bar reaches the nearer side
+    inner = pya.Box()
+    for pads in dummy_pads.values():
+        for _, pad in pads:
+            inner += pad
+    ring = draw.guard_ring(canvas, record.ring, inner.enlarged(1000, 0))
+    width = nm(record.ring.width)
+    left_x, right_x = ring.left + width // 2, ring.right - width // 2
+    middle = ring.center().x
+    for pads in dummy_pads.values():
+        for level, pad in pads:
+            if level != "work":
+                canvas.box(draw.METAL1, left_x, pad.bottom, right_x, pad.top)
+            elif pad.center().x < middle:
+                canvas.box(draw.METAL1, left_x, pad.bottom, pad.right, pad.top)
+            else:
+                canvas.box(draw.METAL1, pad.left, pad.bottom, right_x, pad.top)
+    canvas.label(draw.METAL1, "VSS", left_x, ring.center().y)
+
+    # channels for the working pads, over and under the ring
+    top_nets = sorted({net for net, _, _ in pins_top}, key=lambda net: min(x for n, x, _ in pins_top if n == net))
+    bottom_nets = sorted({net for net, _, _ in pins_bottom}, key=lambda net: min(x for n, x, _ in pins_bottom if n == net))
+    draw.route(canvas, pins_top, top_nets, ring.top + 800, ports=record.taps)
+    rows = draw.plan_channel(pins_bottom, bottom_nets, 0)[3]
+    draw.route(canvas, pins_bottom, bottom_nets, ring.bottom - 800 - rows * draw.TRACK_PITCH, ports=record.taps)
+    _ring_strap(canvas, ring, width)
+    return canvas.cell
+
+
+SOURCE_BUS = 2600  # the VDD bus between the two rows, Metal1 to Metal2, over an NWell tie strip
+SOURCE_BUS_GAP = 400  # from a row's source bar to the bus
+SOURCE_JOIN_PITCH = 1000
+
+
+def _source_row(canvas, unit, row, nets, gate, columns, y, bus_top):
+    """One row of sub-units at the given column x positions; returns the pins, the dummy sheets and
+    the extents. Dummies keep their Metal1 sheet for the caller to tie to VDD."""
+    pins, sheets, extents = [], [], []
+    for kind, xs in zip(row, columns):
+        if kind == "D":
+            _, sheet = draw.mos_device(canvas, unit, {}, xs, y, dummy=True)
+            sheets.append(sheet)
+            extents.append(sheet)
+        else:
+            unit_pins, extent = draw.mos_device(canvas, unit, {"d": nets[kind], "g": gate, "s": "VDD"}, xs, y,
+                                                source_bus=bus_top)
+            pins += unit_pins
+            extents.append(extent)
+    return pins, sheets, extents
+
+
+def intsrc(layout, record, name="intsrc"):
+    """Two rows of PMOS sub-units about a shared VDD bus, the lower row mirrored, with dummy ends,
+    dummy rows, NWell ties at both ends and a p+ guard ring. The upper row's gates and drains run
+    in a channel over the ring and the lower row's in one under it; both channels' tracks are
+    joined at the left."""
+    canvas = Canvas(layout, name)
+    unit = record.unit
+    nets = record.nets
+
+    # probe a sub-unit for its extent and pitch
+    probe = Canvas(layout, name + "_probe")
+    _, box = draw.mos_device(probe, unit, {"d": "d", "g": "g", "s": "s"}, 0, 0, source_bus=-1000)
+    layout.delete_cell(probe.cell.cell_index())
+    pitch_x = box.width() + draw.BLOCK_GAP
+    row_pitch = snap(box.height() + 800)
+    row = "D" + record.pattern[0] + "D"
+    columns = [draw.STACK_OFFSET + draw.PAD // 2 + index * pitch_x for index in range(len(row))]
+
+    # upper row over the bus, lower row drawn alike in a sub-cell and mirrored under it
+    y_upper = SOURCE_BUS // 2 + SOURCE_BUS_GAP - box.bottom
+    upper_pins, upper_sheets, upper_extents = _source_row(canvas, unit, row, nets, record.gate, columns, y_upper,
+                                                          SOURCE_BUS // 2)
+    lower = Canvas(layout, name + "_lower")
+    lower_row = "D" + record.pattern[1] + "D"
+    lower_pins, lower_sheets, lower_extents = _source_row(lower, unit, lower_row, nets, record.gate, columns, y_upper,
+                                                          SOURCE_BUS // 2)
+    canvas.cell.insert(pya.CellInstArray(lower.cell.cell_index(), pya.Trans(pya.Trans.M0, 0, 0)))
+    flip = lambda b: pya.Box(b.left, -b.top, b.right, -b.bottom)
+    lower_pins = [(net, x, -y) for net, x, y in lower_pins]
+    lower_sheets = [flip(b) for b in lower_sheets]
+    lower_extents = [flip(b) for b in lower_extents]
+
+    # dummy rows above and below
+    top_sheets, bottom_sheets = [], []
+    for xs in columns:
+        _, sheet = draw.mos_device(canvas, unit, {}, xs, y_upper + row_pitch, dummy=True)
+        top_sheets.append(sheet)
+        _, sheet = draw.mos_device(lower, unit, {}, xs, y_upper + row_pitch, dummy=True)
+        bottom_sheets.append(flip(sheet))
+
+    # Metal1 bars at both ends for the end dummies, and the bus with an NWell tie strip under it
+    inner = pya.Box()
+    for extent in upper_extents + lower_extents + top_sheets + bottom_sheets:
+        inner += extent
+    tie_size = 1000
+    ties = [pya.Box(x, inner.bottom, x + tie_size, inner.top) for x in (inner.left - 600 - tie_size, inner.right + 600)]
+    bus = pya.Box(ties[0].left, -SOURCE_BUS // 2, ties[1].right, SOURCE_BUS // 2)
+    draw.via_array(canvas, bus, draw.METAL1, draw.METAL2)
+    canvas.pcell("ntap1", {"w": f"{bus.width() / 1000}u", "l": f"{tie_size / 1000}u"}, bus.left, -tie_size // 2)
+
+    # dummies tied to VDD: end dummies to the ties, dummy rows to bars along their far side
+    for sheet in upper_sheets + lower_sheets:
+        tie = ties[0] if sheet.center().x < bus.center().x else ties[1]
+        canvas.box(draw.METAL1, min(sheet.left, tie.right - 10), sheet.bottom, max(sheet.right, tie.left + 10),
+                   sheet.bottom + 300)
+    # NWell tie strips beyond the dummy rows, so no sub-unit is far from a tie (LU.a); the dummy
+    # rows drop onto them
+    for sheets, sign in ((top_sheets, 1), (bottom_sheets, -1)):
+        edge = max(s.top for s in sheets) if sign > 0 else min(s.bottom for s in sheets)
+        y = edge + 600 if sign > 0 else edge - 600 - tie_size
+        length = snap(ties[1].right - ties[0].left + 160)
+        device = canvas.pcell("ntap1", {"w": f"{length / 1000}u", "l": f"{tie_size / 1000}u"}, ties[0].left - 80, y)
+        bar = [b.moved(ties[0].left - 80, y) for b in canvas.boxes(device, draw.METAL1)][0]
+        for sheet in sheets:
+            y0, y1 = (sheet.top - 10, bar.bottom + 10) if sign > 0 else (bar.top - 10, sheet.bottom + 10)
+            canvas.box(draw.METAL1, sheet.left, min(y0, y1), sheet.left + 300, max(y0, y1))
+        for tie in ties:
+            canvas.box(draw.METAL1, tie.left, min(tie.bottom, bar.bottom), tie.right, max(tie.top, bar.top))
+        inner += pya.Box(bar.left, y - 240, bar.right, y + tie_size + 240)
+
+    # one NWell over everything, then the p+ ring outside it
+    well = pya.Box(ties[0].left - 240, inner.bottom - draw.NWELL_MARGIN, ties[1].right + 240, inner.top + draw.NWELL_MARGIN)
+    canvas.box(draw.NWELL, well.left, well.bottom, well.right, well.top)
+    ring = draw.guard_ring(canvas, record.ring, well)
+    width = nm(record.ring.width)
+    canvas.label(draw.METAL1, "VSS", ring.left + width // 2, ring.center().y)
+    canvas.label(draw.METAL2, "VDD", bus.left + 600, 0)
+
+    # channels over and under the ring, joined at the left
+    outputs = [net for _, net, _ in record.groups] + [record.gate]
+    join_x = {net: ring.left - 1000 - index * SOURCE_JOIN_PITCH for index, net in enumerate(outputs)}
+    reach = {net: (x - 300, x + 300) for net, x in join_x.items()}
+    top_tracks = draw.route(canvas, upper_pins, outputs, ring.top + 800, ports=outputs, reach=reach)
+    rows = draw.plan_channel(lower_pins, outputs, 0, reach=reach)[3]
+    bottom_tracks = draw.route(canvas, lower_pins, outputs, ring.bottom - 800 - rows * draw.TRACK_PITCH, reach=reach)
+    for net, x in join_x.items():
+        y_top, y_bottom = top_tracks[net].center().y, bottom_tracks[net].center().y
+        canvas.box(draw.METAL3, x - draw.STUB // 2, y_bottom, x + draw.STUB // 2, y_top)
+        canvas.cut_pair(draw.METAL2, x, y_top, across=True)
+        canvas.cut_pair(draw.METAL2, x, y_bottom, across=True)
+    _ring_strap(canvas, ring, width)
+    return canvas.cell
+
+
 RING_TRACK_PITCH = 1400
 CML_BAR_EXTRA = 200
 RING_BLOCK_GAP = 300
@@ -447,4 +780,6 @@ def ring(layout, record, name="ring"):
     return canvas.cell
 
 
-BUILDERS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror, "ring": ring}
+BUILDERS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror,
+            "caparray": caparray, "resstring": resstring, "ring": ring, "intcap": caparray,
+            "intsrc": intsrc}

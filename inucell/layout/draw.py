@@ -17,8 +17,13 @@ METAL4 = (50, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
 NWELL = (31, 0)
-PIN_TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
-PIN_SHAPE = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2)}
+MIM = (36, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+PIN_TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
+            TOPMETAL1: (126, 25)}
+PIN_SHAPE = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2),
+             TOPMETAL1: (126, 2)}
 
 # metal stack, lowest first, with the cut above each metal
 METALS = (METAL1, METAL2, METAL3, METAL4, METAL5)
@@ -325,6 +330,15 @@ def resistor_string(canvas, record, count, x=0, y=0, pitch=2000):
     last = pads[-1][1] if count % 2 == 0 else pads[-1][0]
     extent = pya.Box(pads[0][0].left, pads[0][0].bottom, pads[-1][1].right, pads[-1][1].top)
     return pads[0][1], last, extent
+
+
+def cmim_unit(canvas, record, x=0, y=0):
+    """One cap_cmim with its MIM's lower left corner at (x, y); returns the MIM box (nm)."""
+    device = canvas.pcell("cmim", {"w": f"{record.w}u", "l": f"{record.l}u"}, x, y)
+    found = [b.moved(x, y) for b in canvas.boxes(device, MIM)]
+    if len(found) != 1:
+        raise RuntimeError(f"the cmim PCell drew {len(found)} MIM boxes")
+    return found[0]
 
 
 def ntap(canvas, x, y, size=1000):

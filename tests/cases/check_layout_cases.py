@@ -8,9 +8,19 @@ import klayout.db as db
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
+SALBLOCK = (28, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 METAL1 = (8, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+POLYRES = (128, 0)
 PIN_TEXTS = ((8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25))
+
+# PCell names of the unit instances
+TRANSISTORS = ("nmos", "pmos")
+CAPACITORS = ("cmim",)
+RESISTORS = ("rppd",)
 
 
 def load(path):
@@ -33,34 +43,45 @@ def region(layout, top, spec):
     return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
 
 
-def device_rows(layout, top):
-    """Transistor instances of the top cell as rows of increasing x, bottom row first."""
+def device_rows(layout, top, cells=TRANSISTORS):
+    """Unit instances of the top cell (transistors unless cells names other PCells) as rows of
+    increasing x, bottom row first."""
     rows = {}
     for instance in top.each_inst():
-        if instance.cell.name.split("$")[0] in ("nmos", "pmos"):
+        if instance.cell.name.split("$")[0] in cells:
             rows.setdefault(instance.trans.disp.y, []).append(instance)
     return [sorted(rows[y], key=lambda i: i.trans.disp.x) for y in sorted(rows)]
 
 
-def move_unit(source, target, row, column, dx_nm):
-    """Move one transistor instance along x by dx_nm."""
+def move_unit(source, target, row, column, dx_nm, cells=TRANSISTORS):
+    """Move one unit instance along x by dx_nm."""
     layout, top = load(source)
-    instance = device_rows(layout, top)[row][column]
+    instance = device_rows(layout, top, cells)[row][column]
     instance.transform(db.Trans(dx_nm, 0))
     return save(layout, target)
 
 
-def delete_unit(source, target, row, column):
+def delete_unit(source, target, row, column, cells=TRANSISTORS):
     layout, top = load(source)
-    device_rows(layout, top)[row][column].delete()
+    device_rows(layout, top, cells)[row][column].delete()
     return save(layout, target)
 
 
-def delete_all_units(source, target):
+def delete_all_units(source, target, cells=TRANSISTORS):
     layout, top = load(source)
-    for row in device_rows(layout, top):
+    rows = device_rows(layout, top, cells)
+    if not rows:
+        raise ValueError(f"{source} has no instances of {', '.join(cells)}")
+    for row in rows:
         for instance in row:
             instance.delete()
+    return save(layout, target)
+
+
+def add_box(source, target, spec, box):
+    """A copy with one more box on layer spec of the top cell."""
+    layout, top = load(source)
+    top.shapes(layout.layer(*spec)).insert(box)
     return save(layout, target)
 
 
@@ -99,6 +120,14 @@ def cut_ring(source, target, side, ring_index=0, slot_nm=5):
     return save(layout, target)
 
 
+def clear_guard_ring(source, target):
+    """Clear the top cell's own Activ and pSD, as the planted fault does to a ring."""
+    layout, top = load(source)
+    for spec in (ACTIV, PSD):
+        top.shapes(layout.layer(*spec)).clear()
+    return save(layout, target)
+
+
 def delete_ring(source, target, ring_index):
     """Remove one ring's diffusion, leaving its pSD and Metal1."""
     layout, top = load(source)
@@ -107,8 +136,8 @@ def delete_ring(source, target, ring_index):
     return save(layout, target)
 
 
-def _texts(layout, top):
-    for spec in PIN_TEXTS:
+def _texts(layout, top, specs=PIN_TEXTS):
+    for spec in specs:
         index = layout.find_layer(*spec)
         if index is None:
             continue
@@ -117,11 +146,11 @@ def _texts(layout, top):
                 yield index, shape
 
 
-def rename_label(source, target, old, new):
+def rename_label(source, target, old, new, specs=PIN_TEXTS):
     layout, top = load(source)
-    hits = [shape for _, shape in _texts(layout, top) if shape.text_string == old]
+    hits = [shape for _, shape in _texts(layout, top, specs) if shape.text_string == old]
     if not hits:
-        raise ValueError(f"{source} has no label {old}")
+        raise ValueError(f"{source} has no label {old} on {specs}")
     for shape in hits:
         shape.text_string = new
     return save(layout, target)
@@ -178,3 +207,30 @@ def count_dummies(path):
     gates = region(layout, top, GATPOLY) & activ
     units = (activ - region(layout, top, PSD)).merged()
     return gates.inside(metal1).count(), units.inside(metal1).count()
+
+
+def count_capacitors(path):
+    """MIM units, and dummy units: MIM under a TopMetal1 island that drops a TopVia1 onto Metal5."""
+    layout, top = load(path)
+    mim = region(layout, top, MIM).merged()
+    islands = region(layout, top, TOPMETAL1).merged().interacting(region(layout, top, TOPVIA1) - mim)
+    return mim.count(), mim.inside(islands).count()
+
+
+def count_resistors(path):
+    """Resistor bodies, and dummy bodies: those whose both ends meet the Metal1 that carries the VSS text."""
+    layout, top = load(path)
+    bodies = (region(layout, top, POLYRES) & region(layout, top, SALBLOCK) & region(layout, top, PSD)).merged()
+    vss = [text for _, text in _texts(layout, top, ((8, 25),)) if text.text_string == "VSS"]
+    if len(vss) != 1:
+        raise ValueError(f"{path} has {len(vss)} VSS texts on Metal1")
+    point = vss[0].text_pos
+    spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    sheet = region(layout, top, METAL1).merged().interacting(spot)
+
+    # the PCell's pads lie 130 nm past the body ends
+    dummies = 0
+    for body in bodies.each():
+        ends = db.Region(body).sized(0, 200, 2) - db.Region(body)
+        dummies += ends.interacting(sheet).count() == 2
+    return bodies.count(), dummies

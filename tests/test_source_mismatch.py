@@ -1,0 +1,40 @@
+# Source array mismatch study
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from inucell.records import INTSRC
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("source_mismatch", ROOT / "studies" / "source_mismatch.py")
+source_mismatch = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(source_mismatch)
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0], [3.0, 1.0]])
+def test_sigma_by_hand(values):
+    # mean 2, deviations of 1, n - 1 = 1
+    assert source_mismatch.sigma(values) == pytest.approx(math.sqrt(2))
+
+
+def test_sigma_needs_two_samples():
+    with pytest.raises(source_mismatch.StudyError):
+        source_mismatch.sigma([0.5])
+
+
+def test_figures_read_and_missing():
+    found = source_mismatch.figures("ratio_err_pct = -0.2177\nwide_err_pct = 0.0896\n", ("ratio_err_pct",), "seed 3")
+    assert found["ratio_err_pct"] == pytest.approx(-0.2177)
+    with pytest.raises(source_mismatch.StudyError, match="wide_err_pct"):
+        source_mismatch.figures("ratio_err_pct = -0.2177\n", ("ratio_err_pct", "wide_err_pct"), "seed 3")
+
+
+def test_pair_deck_uses_the_unit():
+    deck = source_mismatch.pair_deck(7)
+    unit = INTSRC.unit
+    print(deck)
+    assert ".option seed=7" in deck and "mos_tt_mismatch" in deck
+    assert deck.count(f"w={unit.w}u l={unit.l}u ng={unit.fingers}") == 2
