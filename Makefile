@@ -11,9 +11,9 @@ PY = $(VENV)/bin/python
 DESIGNS = primitives pulsegen
 SOURCES = $(wildcard inucell/*.py inucell/*/*.py)
 
-.PHONY: all venv netlists update-netlists gds test pytest check-layout signoff clean
+.PHONY: all venv netlists update-netlists gds test pytest check-layout check-arrays signoff clean
 
-all: netlists gds check-layout signoff
+all: netlists gds check-layout check-arrays signoff
 
 # venv with hdl21; a failed install leaves the committed netlists in use
 $(VENV)/stamp: requirements.txt
@@ -48,13 +48,18 @@ pytest: venv
 check-layout: venv gds
 	$(PY) -m inucell.checks.layout $$($(PY) -c "from inucell.records import CELLS; print(*CELLS)")
 
+# the integrators' arrays at the three corners: the capacitor-weight model against the intcap bench
+check-arrays: venv netlists gds
+	signoff sim signoff/pulsegen.toml intcap intsrc -j 2 --corner tt,slow,fast --out build/check-arrays
+	$(PY) -m inucell.checks.arrays build/check-arrays
+
 signoff: netlists gds
 	@status=0; for design in $(DESIGNS); do \
 		echo "== signoff run signoff/$$design.toml"; \
 		signoff run signoff/$$design.toml || status=1; \
 	done; exit $$status
 
-test: netlists gds pytest check-layout signoff
+test: netlists gds pytest check-layout check-arrays signoff
 
 clean:
 	rm -rf build

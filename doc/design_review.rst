@@ -19,7 +19,7 @@ First and second rounds
      - The converter's gate on the envelope node adds 56 to 81 fF against E = 606 fF, so the ratio error is +6% to +13%.
      - high
      - Small-input converter, K-times replicas of every envelope-node device on the reference node, unmatched load under 0.5% of E.
-     - Schematic study (doc/envelope_path.rst, attempt A6): the converter's input on the envelope node is a 60/0.13 um PMOS, and Cp from the charge over the ramp is 144 to 195 fF with the comparator's pair. The replicas and the ratio bench are not built yet.
+     - Schematic study (doc/envelope_path.rst, attempt A6): the converter's input on the envelope node is a 60/0.13 um PMOS, and Cp from the charge over the ramp is 144 to 195 fF with the comparator's pair. The drawn ``intcap`` adds 19.0 fF of wire and coupling on the envelope node, 5.2 fF of it the envelope group's lead, which is 0.83% of E and over the 0.5% left unreplicated; the array alone reads +0.75% to +0.91% (``intcap`` bench, commit 6d85032, doc/integrator_arrays.rst). The replicas, among them one of the lead, and the ratio bench are not built yet.
    * - 2
      - The ring cannot slew the switch pair's 170 to 235 fF a gate, so the swing is 92 to 145 mVpp.
      - high
@@ -64,7 +64,7 @@ First and second rounds
      - Four separate stages of 0.5% each give 1.0% ratio sigma with no margin.
      - medium
      - One common-centroid source array, budget of 0.75%.
-     - not built yet
+     - ``intsrc`` is one common-centroid array on one gate. Its systematic ratio after extraction is +0.0001%, but its mismatch is 0.64% sigma over 30 fixed-seed samples at tt (``studies/source_mismatch.py``, commit 6d85032) against the 0.3% share, with the plan's unit of 36/0.6 um; a unit of 4.7 times the area meets it in a schematic trial (doc/integrator_arrays.rst).
    * - 11
      - The pulse bench could take its figures at a wrong carrier.
      - medium
@@ -94,7 +94,7 @@ First and second rounds
      - Replicas dilute the reference-unit fault to 2.4% to 2.6%.
      - medium
      - Cp under 100 fF, clean-error target of -0.2% to +0.8%.
-     - ``inucell/sizing.py`` gives the step as 3.23% with no parasitic and 2.41% at 200 fF (``tests/test_sizing.py``). The study's Cp is 144 to 195 fF. The capacitor-weight model is not built yet.
+     - ``inucell/sizing.py`` gives the step as 3.23% with no parasitic and 2.41% at 200 fF (``tests/test_sizing.py``). The study's Cp is 144 to 195 fF. The capacitor-weight model (``inucell/sizing.py``) reads the extracted ``intcap`` and gives the step as 3.15% with the array's own wires and 2.30% to 2.42% with 200 fF more, and it holds the ``intcap`` bench's simulated ratio within 0.012% at every corner (commit 6d85032).
 
 Cases from a second reading
 ---------------------------
@@ -167,7 +167,7 @@ Review of the first drawn ring
      - The resistor string's ratio row is blind with capacitance-only extraction.
      - medium
      - Every cell extracted with resistance.
-     - ``signoff/primitives.toml`` sets ``parasitics = "rc"``; Magic extracted ``diffpair``, ``guardring`` and ``dummyrow`` with it. The resistor string is not built.
+     - ``signoff/primitives.toml`` sets ``parasitics = "rc"``; Magic extracted every cell with it. The ``resstring`` example's links add 27 ohm to each 1104 ohm unit, the same for every unit, and the row reads -0.09% to -0.10% (commit 6d85032).
    * - 25
      - The 80% hold rule depends on the window.
      - medium
