@@ -38,8 +38,11 @@ netlists: build/netlist/PATH
 update-netlists: netlists
 	cp build/netlist/*.spice netlist/
 
+# The kit's PCell library writes and deletes its preprocessed modules under $$TMPDIR as it loads, so
+# two builds at once (sign-off's fault copies) race on /tmp; each build gets a folder of its own.
 gds: $(SOURCES)
-	klayout -zz -r inucell/layout/build.py -rd out=build/gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r inucell/layout/build.py -rd out=build/gds; \
+		status=$$?; rm -rf $$tmp; exit $$status
 
 pytest: venv
 	$(PY) -m pytest -q
