@@ -52,6 +52,10 @@ the remaining cores, and the run at ca76c98 ran alone.
      - the tune bench as a band search (eight copies), the start-up bench on one run of four copies
      - 565 s (9.4 min)
      - spec 382 s, faults 100 s
+   * - ff1e82c
+     - as b8fe2ac, with the cap array, the resistor string, ``intcap``, ``intsrc``, ``make check-arrays`` and the guard-ring fault on ``intcap``
+     - 860 s (14.3 min)
+     - spec 517 s, faults 216 s
 
 The last two rows ran one after the other on a later machine of the same kind, each alone on
 cores 0 and 1 or 2 and 3, and that machine runs the same decks about 1.7 times as fast as the one
@@ -82,6 +86,15 @@ The first cut, the start-up bench's own search, saved about 400 s of simulation,
 tune bench's, about 230 s, and the fault's reruns 235 s more, because a ring that oscillates in no
 band stops after the first run. The spec step fell from 690 s to 382 s and the whole CI from
 1150 s to 565 s. pytest took 60 s at 129ea82 and 30 s at b8fe2ac.
+
+The run at ff1e82c ran alone on cores 0 and 1 of a machine that runs the ring's decks about 1.3
+times as slowly as the one of the two rows before it: the tune bench took 178 s to 196 s a corner
+and the start-up bench 130 s to 145 s, against 135 s to 139 s and 99 s to 115 s at b8fe2ac. The
+new parts cost little beside the ring. pytest (1433 tests) took 48 s, ``make check-arrays`` (the
+``intcap`` and ``intsrc`` benches at three corners) under half a minute, the sign-off of
+``primitives`` with the cap array's and resistor string's benches about 1 minute, and the fault on
+``intcap``, which rebuilds every layout and runs the layout check in a copy, about 1.5 minutes of
+the faults step.
 
 In the run at b7d7e46, the tune bench took 356 s (tt), 341 s (slow) and 405 s (fast), and the
 start-up bench 412 s, 384 s and 462 s, of which its band search (the whole tune deck again) took
@@ -114,9 +127,9 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are the archite
    * - step
      - ring-nanoseconds
      - minutes on 2 cores
-   * - install, build, pytest, layout check, ``primitives``
+   * - install, build, pytest, layout check, ``make check-arrays``, ``primitives``
      -
-     - 3 (measured at ca76c98)
+     - 4 (measured at ff1e82c)
    * - tune, three corners, four middles and two bands' ends
      - 79
      - 6
@@ -138,12 +151,16 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are the archite
    * - faults: ring short (the tune bench's first run), tail at a quarter (pulse at one code), reference unit (ratio)
      - 148
      - 11
+   * - fault: guard ring deleted in ``intcap`` (layouts and layout check in a copy)
+     -
+     - 2 (measured at ff1e82c)
    * - total
      -
-     - about 63
+     - about 66
 
-The projection was about 80 minutes before the two cuts and is about 63 after them, still over
-the limit of 60 at the slower machine's rate (about 40 at the later machine's). The two cuts
+The projection was about 80 minutes before the two cuts and about 63 after them. With the arrays'
+checks and the second guard-ring fault it is about 66, still over the limit of 60 at the slower
+machine's rate (about 42 at the later machine's). The two cuts
 saved about 17 minutes of the table: 3 on the tune bench, 5 on the start-up bench and 9 on the
 ring-short fault. The plan's third and fourth cuts (the pulse bench's search on the ring alone,
 the ratio and its mismatch samples on the integrators alone) are in the estimate already, and the
