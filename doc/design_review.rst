@@ -19,7 +19,7 @@ First and second rounds
      - The converter's gate on the envelope node adds 56 to 81 fF against E = 606 fF, so the ratio error is +6% to +13%.
      - high
      - Small-input converter, K-times replicas of every envelope-node device on the reference node, unmatched load under 0.5% of E.
-     - Schematic study (doc/envelope_path.rst, attempt A6): the converter's input on the envelope node is a 60/0.13 um PMOS, and Cp from the charge over the ramp is 144 to 195 fF with the comparator's pair. The drawn ``intcap`` adds 19.0 fF of wire and coupling on the envelope node, 5.2 fF of it the envelope group's lead, which is 0.83% of E and over the 0.5% left unreplicated; the array alone reads +0.75% to +0.91% (``intcap`` bench, commit 6d85032, doc/integrator_arrays.rst). The replicas, among them one of the lead, and the ratio bench are not built yet.
+     - Schematic study (doc/envelope_path.rst, attempt A6): the converter's input on the envelope node is a 60/0.13 um PMOS, and Cp from the charge over the ramp is 144 to 195 fF with the comparator's pair. The drawn ``intcap`` adds 19.0 fF of wire and coupling on the envelope node, 5.2 fF of it the envelope group's route, which is 0.83% of E and over the 0.5% of E that the fix leaves unreplicated; the array alone reads +0.75% to +0.91% (``intcap`` bench, commit 6d85032, doc/integrator_arrays.rst). The replicas, among them one of the route, and the ratio bench are not built yet.
    * - 2
      - The ring cannot slew the switch pair's 170 to 235 fF a gate, so the swing is 92 to 145 mVpp.
      - high

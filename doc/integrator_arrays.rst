@@ -20,15 +20,15 @@ bottom plate lies on VSS.
    * - port
      - description
    * - ``cref``
-     - top plates of R, leaving on a lead at the left end of the centre line
+     - top plates of R, leaving on a route at the left end of the centre line
    * - ``cenv``
-     - top plates of E, leaving on a lead at the right end of the centre line
+     - top plates of E, leaving on a route at the right end of the centre line
    * - ``VSS``
      - bottom plates, dummies and guard ring
 
 The cell is 108.5 um x 113.5 um (12,306 um² by sign-off), against the plan's 8,500 um². The unit
 pitch of 13 um and the 8 um centre line were widened from 11.8 um and 5.1 um to cut the coupling
-that E's lead and plate edges add to E (doc/primitives.rst gives the example cell's figures at
+that E's route and plate edges add to E (doc/primitives.rst gives the example cell's figures at
 each spacing).
 
 The ``intcap`` bench (``benches/intcap.py``) charges one node of the extracted array with an ideal
@@ -70,15 +70,15 @@ fails when the model and the simulation differ by more than 0.05% of ratio error
      - +3.14% (+2.30%)
 
 The model reads 0.010% to 0.012% higher than the simulation. The difference is the wire resistance
-of the two leads, through which the port reaches vref slightly before the plates do. It scales
+of the two routes, through which the port reaches vref slightly before the plates do. It scales
 with the current and vanishes when the wire resistors are shorted.
 
 The array alone leaves E 19.0 fF of wire and coupling (4.75 fF a unit), against 3.46 fF a unit on R. Of that, 5.2 fF
-is E's lead out through R and the dummies (the same extraction with the lead cut back at E's
-edge gives E 3.46 fF a unit, as R has). The lead is 0.83% of E, over the plan's 0.5% for what is
-not replicated, and it puts the array's own ratio error at +0.75% to +0.91%, at the top of the
+is E's route out through R and the dummies (the same extraction with the route cut back at E's
+edge gives E 3.46 fF a unit, as R has). The route is 0.83% of E, over the 0.5% of E that *inucell
+architecture*, section "Integrators", leaves unreplicated, and it puts the array's own ratio error at +0.75% to +0.91%, at the top of the
 clean-ratio target of -0.2% to +0.8%. The reference integrator therefore owes a K-times replica
-of the lead, about 40 fF on ``cref``, with the other replicas. With Cp = 200 fF on the envelope
+of the route, about 40 fF on ``cref``, with the other replicas. With Cp = 200 fF on the envelope
 node and its replicas, one missing reference unit still moves the ratio by 2.30% to 2.42%.
 
 Source array

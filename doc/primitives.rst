@@ -63,9 +63,9 @@ Capacitor array
 ``CapArray`` places two groups of cap_cmim units in one common-centroid array. Every bottom plate
 lies on one Metal5 sheet on VSS, so the array is a pair of capacitors to ground. The pattern gives
 the rows of letters, top row first. It must have an even number of rows, because the rows pair up
-about a centre line along which the groups leave the array: the first group's lead runs to the
+about a centre line along which the groups leave the array: the first group's route runs to the
 left edge, the second group's to the right edge. Each group's top plates are joined on TopMetal1
-by bridges between neighbours of the group, never across the centre line, and each lead is the
+by bridges between neighbours of the group, never across the centre line, and each route is the
 shortest one from its edge that reaches every unit of its group through those bridges. A ring of
 dummy units (both plates on VSS, the top plate dropped onto the sheet through a TopVia1) closes
 the array on all sides, inside a guard ring that is joined to both halves of the sheet.
@@ -84,7 +84,7 @@ the array on all sides, inside a guard ring that is joined to both halves of the
      - exactly two (letter, net, units); letters are capitals other than D, nets are not VSS
    * - ``pattern``
      - ``centre_pattern(4, 4, "A", "B", 2, 2)``: A in the centre 2 x 2, B around it
-     - rectangular, even rows, each group's centroid on the array's centre, every unit joined to its lead, at most 144 units
+     - rectangular, even rows, each group's centroid on the array's centre, every unit joined to its route, at most 144 units
    * - ``dummies``
      - 1
      - rings of dummy units, 1 to 3
@@ -94,8 +94,8 @@ the array on all sides, inside a guard ring that is joined to both halves of the
 
 The ports are the two group nets, in the order of ``groups``, and ``VSS``. The MIM edges are 3.0 um
 apart and 8.0 um apart at the centre line. The spacing is wide because each plate edge that faces
-another group's plate, and each micrometre of lead, adds capacitance that is not in proportion to
-the units. The centre group's lead crosses the other group and the dummy ring, so it costs the
+another group's plate, and each micrometre of route, adds capacitance that is not in proportion to
+the units. The centre group's route crosses the other group and the dummy ring, so it costs the
 centre group more per unit than the outer group pays. The example cell is 82.5 um x 87.5 um.
 
 Resistor string
@@ -210,7 +210,7 @@ less one.
      - 2051.7, 4099.1
 
 Both rows are met at every corner (limits of plus or minus 0.5%). The capacitor array's error is
-the centre group's lead and its plates' coupling to the outer group, which count in both groups'
+the centre group's route and its plates' coupling to the outer group, which count in both groups'
 capacitance when the other group is held. At a MIM spacing of 1.8 um and a centre line of 5.1 um
 the same example read -0.71% to -0.79%, at 1.8 um and 8.0 um -0.39% to -0.47%, and at 3.4 um and
 8.0 um -0.29% to -0.36% (extractions of this commit's generator with those two spacings changed).
@@ -220,8 +220,8 @@ The resistor string's error is the few ohms of track between the taps' stubs.
 counts. A capacitor group is its units at the kit's area and perimeter terms plus the wire and
 coupling capacitance that the extraction gives its net. A resistor segment is its units at the
 PCell's 260 ohm a square and 35 ohm um a head, plus the drawn links, which are three landings of
-two 9 ohm cuts at each end of every unit (27 ohm a unit). ``tests/test_array_check.py`` tests the
-calculation by hand and by its limit of 1%, which a factor of 2 or a swapped group exceeds.
+two 9 ohm cuts at each end of every unit (27 ohm a unit). ``tests/test_array_check.py`` holds the
+calculation to worked values and to its limit of 1%, which a factor of 2 or a swapped group exceeds.
 
 .. list-table:: ``python3 studies/array_check.py`` at commit 6d85032, tt
    :header-rows: 1

@@ -1,6 +1,7 @@
 # Kit location for the studies
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,14 @@ CORNERS = {
     "ss_cold": ("ss", 1.08, -40, "wcs"),
     "ff_cold_wcs": ("ff", 1.32, -40, "wcs"),
 }
+
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class StudyError(RuntimeError):
+    """A run, an extraction or a figure that a study cannot use."""
 
 
 def pdk_root():
@@ -37,3 +46,47 @@ def run_deck(run_dir, text):
     shutil.copy(Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
     env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2")
     return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+
+
+def corner_header(corner, mismatch=False, seed=None):
+    """Model sections, temperature and VDD of a corner; the MOS mismatch models and a seed on request."""
+    process, vdd, temp, passives = CORNERS[corner]
+    models = Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/models"
+    text = (f".lib {models}/cornerMOSlv.lib mos_{process}{'_mismatch' if mismatch else ''}\n"
+            f".lib {models}/cornerRES.lib res_{passives}\n"
+            f".lib {models}/cornerCAP.lib cap_{passives}\n")
+    if seed is not None:
+        text += f".option seed={seed}\n"
+    return text + f".temp {temp}\n.param vdd={vdd}\n"
+
+
+def extract(config, cells, folder):
+    """Extract cells from build/gds as sign-off does, into folder/extracted; returns that folder."""
+    folder = Path(folder)
+    root = pdk_root()
+    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2", KLAYOUT_PATH=f"{root}/ihp-sg13g2/libs.tech/klayout")
+    command = ["signoff", "extract", str(config), *cells, "--out", str(folder / "extract"),
+               "--to", str(folder / "extracted")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
+    if result.returncode != 0:
+        raise StudyError(f"signoff extract failed (exit {result.returncode}): {result.stdout.strip()[-300:]} "
+                         f"{result.stderr.strip()[-300:]}")
+    for cell in cells:
+        if not (folder / "extracted" / f"{cell}.spice").is_file():
+            raise StudyError(f"signoff extract wrote no {cell}.spice into {folder / 'extracted'}")
+    return folder / "extracted"
+
+
+def printed(result, where, names=()):
+    """The "name = number" lines of a run that ended cleanly, by lower-case name; each of names must be there."""
+    if result.returncode != 0:
+        raise StudyError(f"ngspice failed in {where} (exit {result.returncode}): {result.stderr.strip()[-300:]}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise StudyError(f"the run in {where} printed no {', '.join(missing)}")
+    return values

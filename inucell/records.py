@@ -361,14 +361,28 @@ def _letters(record, name, entries, least, most):
     return letters
 
 
-def _centred(record, name, cells, letter, rows, columns, kind="group"):
-    """A group's centroid on the array's centre, in half-pitch steps, or a RecordError."""
-    places = [(row, column) for row, column, kind in cells if kind == letter]
-    dy = sum(2 * row - (rows - 1) for row, _ in places)
-    dx = sum(2 * column - (columns - 1) for _, column in places)
-    if dx or dy:
-        raise RecordError(record, name, f"{kind} {letter}'s centroid is {dx / (2 * len(places)):+g} columns and "
-                          f"{-dy / (2 * len(places)):+g} rows off the centre, so it is not common-centroid")
+def _pattern_groups(record, rows, entries, word="group", units="units"):
+    """The pattern's rows hold exactly each entry's count of its letter, every letter names an
+    entry, and each entry's centroid lies on the pattern's centre (in half-pitch steps).
+
+    entries are (letter, units) or (letter, net, units); word names them in the messages.
+    """
+    cells = [(row, column, kind) for row, line in enumerate(rows) for column, kind in enumerate(line)]
+    height, width = len(rows), len(rows[0])
+    stray = sorted({kind for _, _, kind in cells} - {entry[0] for entry in entries})
+    if stray:
+        raise RecordError(record, "pattern", f"letters {''.join(stray)} name no {word}")
+    for entry in entries:
+        letter, count = entry[0], entry[-1]
+        label = f"{word} {letter}" + (f" ({entry[1]})" if len(entry) == 3 else "")
+        places = [(row, column) for row, column, kind in cells if kind == letter]
+        if len(places) != count:
+            raise RecordError(record, "pattern", f"{label} has {count} {units} but the pattern draws {len(places)}")
+        dy = sum(2 * row - (height - 1) for row, _ in places)
+        dx = sum(2 * column - (width - 1) for _, column in places)
+        if dx or dy:
+            raise RecordError(record, "pattern", f"{word} {letter}'s centroid is {dx / (2 * count):+g} columns and "
+                              f"{-dy / (2 * count):+g} rows off the centre, so it is not common-centroid")
 
 
 def centre_pattern(rows, columns, inner, outer, inner_rows, inner_columns):
@@ -392,8 +406,8 @@ class CapArray:
     groups holds (letter, net, units) for each group; pattern holds the rows of letters, top row
     first. Every bottom plate is on VSS, as one Metal5 sheet; each group's top plates are joined on
     TopMetal1 by bridges between neighbours of the group. The rows pair up about a centre line,
-    along which each group leaves the array on one lead: the first group's to the left, the
-    second's to the right. Each lead is the shortest from its edge that joins every unit of its
+    along which each group leaves the array on one route: the first group's to the left, the
+    second's to the right. Each route is the shortest from its edge that joins every unit of its
     group through such bridges, the second group's taken first, and it may pass the other
     group's units. `dummies` rings of dummy units, top plate and
     bottom plate on VSS, close the array on all sides, inside a guard ring.
@@ -409,7 +423,7 @@ class CapArray:
         name = "CapArray"
         _record(name, "unit", self.unit, Cmim, "must be a Cmim record")
         _required(name, "groups", self.groups)
-        letters = _letters(name, "groups", self.groups, 2, 2)
+        _letters(name, "groups", self.groups, 2, 2)
         for entry in self.groups:
             if len(entry) != 3:
                 raise RecordError(name, "groups", f"entry {entry!r} must be (letter, net, units)")
@@ -424,20 +438,12 @@ class CapArray:
             raise RecordError(name, "pattern", "rows differ in length")
         if rows % 2:
             raise RecordError(name, "pattern", f"needs an even number of rows to pair about the centre line, got {rows}")
-        cells = [(row, column, kind) for row, line in enumerate(self.pattern) for column, kind in enumerate(line)]
-        stray = sorted({kind for _, _, kind in cells} - set(letters))
-        if stray:
-            raise RecordError(name, "pattern", f"letters {''.join(stray)} name no group")
-        if len(cells) > MAX_ARRAY_UNITS:
-            raise RecordError(name, "pattern", f"{len(cells)} units are over the {MAX_ARRAY_UNITS} unit maximum")
-        for letter, net, units in self.groups:
-            drawn = sum(kind == letter for _, _, kind in cells)
-            if drawn != units:
-                raise RecordError(name, "pattern", f"group {letter} ({net}) has {units} units but the pattern draws {drawn}")
-            _centred(name, "pattern", cells, letter, rows, columns)
+        if rows * columns > MAX_ARRAY_UNITS:
+            raise RecordError(name, "pattern", f"{rows * columns} units are over the {MAX_ARRAY_UNITS} unit maximum")
+        _pattern_groups(name, self.pattern, self.groups)
         _count(name, "dummies", self.dummies, most=3)
         _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
-        self.leads()
+        self.routes()
 
     @property
     def letters(self):
@@ -457,11 +463,11 @@ class CapArray:
         half = len(self.pattern) // 2
         return half - 1, half
 
-    def leads(self):
-        """Column span (first, last) of each group's lead along the centre line; raises
-        RecordError where a group cannot reach its lead.
+    def routes(self):
+        """Column span (first, last) of each group's route along the centre line; raises
+        RecordError where a group cannot reach its route.
 
-        Each lead is the shortest from its edge of the array that joins every unit of its group,
+        Each route is the shortest from its edge of the array that joins every unit of its group,
         through neighbours of the group that never cross the centre line.
         """
         name = "CapArray"
@@ -470,16 +476,16 @@ class CapArray:
         columns = len(self.pattern[0])
         beside = lambda letter: [c for c in range(columns) if letter in (self.pattern[upper][c], self.pattern[lower][c])]
         if not beside(right):
-            raise RecordError(name, "pattern", f"group {right} has no unit beside the centre line for its lead")
+            raise RecordError(name, "pattern", f"group {right} has no unit beside the centre line for its route")
         right_span = self._shortest(right, [(c, columns - 1) for c in sorted(beside(right), reverse=True)])
         reach = [c for c in beside(left) if c < right_span[0]]
         if not reach:
-            raise RecordError(name, "pattern", f"group {left} has no unit beside the centre line left of group {right}'s lead")
+            raise RecordError(name, "pattern", f"group {left} has no unit beside the centre line left of group {right}'s route")
         left_span = self._shortest(left, [(0, c) for c in sorted(reach)])
         return {left: left_span, right: right_span}
 
     def _shortest(self, letter, spans):
-        """The first of spans whose lead joins all of the group's units."""
+        """The first of spans whose route joins all of the group's units."""
         upper, lower = self.centre_rows
         columns = len(self.pattern[0])
         units = self.unit_count(letter)
@@ -497,7 +503,7 @@ class CapArray:
                         queue.append((r, c))
             if len(joined) == units:
                 return first, last
-        raise RecordError("CapArray", "pattern", f"some units of group {letter} are not joined to its lead through "
+        raise RecordError("CapArray", "pattern", f"some units of group {letter} are not joined to its route through "
                           "neighbours of their group")
 
     def unit_count(self, letter):
@@ -527,7 +533,7 @@ class ResistorString:
         name = "ResistorString"
         _record(name, "unit", self.unit, Rppd, "must be an Rppd record")
         _required(name, "segments", self.segments)
-        letters = _letters(name, "segments", self.segments, 1, 8)
+        _letters(name, "segments", self.segments, 1, 8)
         for entry in self.segments:
             if len(entry) != 2:
                 raise RecordError(name, "segments", f"entry {entry!r} must be (letter, units)")
@@ -543,15 +549,7 @@ class ResistorString:
             raise RecordError(name, "pattern", "must be a string of segment letters")
         if len(self.pattern) > MAX_ARRAY_UNITS:
             raise RecordError(name, "pattern", f"{len(self.pattern)} units are over the {MAX_ARRAY_UNITS} unit maximum")
-        stray = sorted(set(self.pattern) - set(letters))
-        if stray:
-            raise RecordError(name, "pattern", f"letters {''.join(stray)} name no segment")
-        cells = [(0, column, kind) for column, kind in enumerate(self.pattern)]
-        for letter, units in self.segments:
-            drawn = self.pattern.count(letter)
-            if drawn != units:
-                raise RecordError(name, "pattern", f"segment {letter} has {units} units but the pattern draws {drawn}")
-            _centred(name, "pattern", cells, letter, 1, len(self.pattern), "segment")
+        _pattern_groups(name, (self.pattern,), self.segments, "segment")
         if not isinstance(self.series, bool):
             raise RecordError(name, "series", f"must be true or false, got {self.series!r}")
         _count(name, "dummies", self.dummies, most=4)
@@ -589,7 +587,7 @@ class SourceArray:
         if not self.unit.is_pmos:
             raise RecordError(name, "unit", "must be a PMOS record")
         _required(name, "groups", self.groups)
-        letters = _letters(name, "groups", self.groups, 2, 6)
+        _letters(name, "groups", self.groups, 2, 6)
         nets = []
         for entry in self.groups:
             if len(entry) != 3:
@@ -606,15 +604,7 @@ class SourceArray:
             raise RecordError(name, "pattern", "the two rows differ in length")
         if len(self.pattern[0]) > MAX_UNITS:
             raise RecordError(name, "pattern", f"{len(self.pattern[0])} sub-units a row are over the {MAX_UNITS} maximum")
-        cells = [(row, column, kind) for row, line in enumerate(self.pattern) for column, kind in enumerate(line)]
-        stray = sorted({kind for _, _, kind in cells} - set(letters))
-        if stray:
-            raise RecordError(name, "pattern", f"letters {''.join(stray)} name no group")
-        for letter, net, units in self.groups:
-            drawn = sum(kind == letter for _, _, kind in cells)
-            if drawn != units:
-                raise RecordError(name, "pattern", f"group {letter} ({net}) has {units} sub-units but the pattern draws {drawn}")
-            _centred(name, "pattern", cells, letter, 2, len(self.pattern[0]))
+        _pattern_groups(name, self.pattern, self.groups, units="sub-units")
         _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
 
         # the netlist takes each group as one device

@@ -15,16 +15,14 @@ extracts both cells from build/gds (run `make gds` first), runs their benches at
 the bench's and the calculation's figures. Runs lie in DIR (default build/studies/array_check).
 """
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from inucell import sizing  # noqa: E402
-from inucell.kit import pdk_root, run_deck  # noqa: E402
+from inucell import kit  # noqa: E402
+from inucell.kit import StudyError as CheckError, printed, run_deck  # noqa: E402
 from inucell.records import CAPARRAY, RESSTRING  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "primitives.toml"
@@ -36,11 +34,6 @@ RPPD_WIDTH_GAIN_UM = 0.006
 CUT_OHMS = 9.0
 CUTS_A_LANDING = 2
 LANDINGS_AN_END = 3
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-class CheckError(RuntimeError):
-    """A run or a figure that the check cannot use."""
 
 
 def rppd_unit_ohms(record):
@@ -76,41 +69,10 @@ def agreement_pct(bench, calc):
     return 100 * (bench / calc - 1)
 
 
-def printed(result, folder, names):
-    if result.returncode != 0:
-        raise CheckError(f"ngspice failed in {folder} (exit {result.returncode}): {result.stderr.strip()[-300:]}")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CheckError(f"the run in {folder} printed no {', '.join(missing)}")
-    return values
-
-
-def header():
-    models = Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return (f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
-            f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
-
-
-def extract(folder):
-    root = pdk_root()
-    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2", KLAYOUT_PATH=f"{root}/ihp-sg13g2/libs.tech/klayout")
-    command = ["signoff", "extract", str(CONFIG), "caparray", "resstring", "--out", str(folder / "extract"),
-               "--to", str(folder / "extracted")]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
-    if result.returncode != 0:
-        raise CheckError(f"signoff extract failed (exit {result.returncode}): {result.stdout.strip()[-300:]}")
-    return folder / "extracted"
-
-
 def bench(cell, netlist, folder, names):
     title, body = (ROOT / "benches" / f"{cell}.sp").read_text().split("\n", 1)
     run_dir = folder / f"{cell}_tt"
-    return printed(run_deck(run_dir, f"{title}\n{header()}.include {netlist}\n{body}"), run_dir, names)
+    return printed(run_deck(run_dir, f"{title}\n{kit.corner_header('tt')}.include {netlist}\n{body}"), run_dir, names)
 
 
 def main(argv=None):
@@ -121,7 +83,7 @@ def main(argv=None):
     rows = []
     try:
         print(f"extracting caparray and resstring into {folder / 'extracted'}", flush=True)
-        extracted = extract(folder)
+        extracted = kit.extract(CONFIG, ("caparray", "resstring"), folder)
 
         # capacitor groups, in fF
         values = bench("caparray", extracted / "caparray.spice", folder, ("ca_ff", "cb_ff", "err_pct"))

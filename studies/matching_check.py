@@ -22,15 +22,14 @@ pieces matter: with each terminal's own resistance to its port in place of the r
 mirror reads 0.0006 % and the pair +0.004 mV.
 """
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import CORNERS, pdk_root, run_deck  # noqa: E402
+from inucell import kit  # noqa: E402
+from inucell.kit import CORNERS, StudyError as CheckError, printed, run_deck  # noqa: E402
 from inucell.measure.wiring import WiringError, read_subckt, unit_subckt, unit_wiring  # noqa: E402
 from inucell.records import DIFFPAIR, MIRROR  # noqa: E402
 
@@ -44,12 +43,7 @@ CELLS = {
     "mirror": ("err_pct", MIRROR.unit.fingers),
     "diffpair": ("offset_mv", DIFFPAIR.unit.fingers),
 }
-PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-
-
-class CheckError(RuntimeError):
-    """A run or a figure that the check cannot use."""
 
 
 def agree(first, second, limit=RATIO_LIMIT):
@@ -74,54 +68,21 @@ def bench_params(cell):
     return params
 
 
-def printed(result, folder):
-    """The "name = number" lines of a run, which must have ended cleanly."""
-    if result.returncode != 0:
-        raise CheckError(f"ngspice failed in {folder} (exit {result.returncode}): {result.stderr.strip()[-300:]}")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
-
-
 def figure(values, name, folder):
     if name not in values:
         raise CheckError(f"the run in {folder} printed no {name}")
     return values[name]
 
 
-def header(corner):
-    process, vdd, temp, passives = CORNERS[corner]
-    models = Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
-            f".lib {models}/cornerRES.lib res_{passives}\n"
-            f".lib {models}/cornerCAP.lib cap_{passives}\n"
-            f".temp {temp}\n"
-            f".param vdd={vdd}\n")
-
-
 def extract(folder):
     """Extract both cells into folder/extracted, as sign-off does."""
-    command = ["signoff", "extract", str(CONFIG), *CELLS, "--out", str(folder / "extract"),
-               "--to", str(folder / "extracted")]
-    root = pdk_root()
-    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2", KLAYOUT_PATH=f"{root}/ihp-sg13g2/libs.tech/klayout")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
-    if result.returncode != 0:
-        raise CheckError(f"signoff extract failed (exit {result.returncode}): {result.stdout.strip()[-300:]} "
-                         f"{result.stderr.strip()[-300:]}")
-    for cell in CELLS:
-        if not (folder / "extracted" / f"{cell}.spice").is_file():
-            raise CheckError(f"signoff extract wrote no {cell}.spice into {folder / 'extracted'}")
-    return folder / "extracted"
+    return kit.extract(CONFIG, CELLS, folder)
 
 
 def bench_deck(cell, netlist, corner):
     """The bench deck with the extracted cell, under its title line."""
     title, body = (ROOT / "benches" / f"{cell}.sp").read_text().split("\n", 1)
-    return f"{title}\n{header(corner)}.include {Path(netlist).resolve()}\n{body}"
+    return f"{title}\n{kit.corner_header(corner)}.include {Path(netlist).resolve()}\n{body}"
 
 
 def mirror_deck(subckt, corner):
@@ -130,7 +91,7 @@ def mirror_deck(subckt, corner):
         raise CheckError(f"benches/mirror.sp feeds iref = {params.get('iref')}, the record's current is "
                          f"{MIRROR.current_ua:g}u")
     return f"""* mirror units with reduced wiring ({corner})
-{header(corner)}{subckt}
+{kit.corner_header(corner)}{subckt}
 Iin 0 feed {params['iref']}
 Vsin feed iin 0
 Ecopy copy 0 iin 0 1
@@ -149,7 +110,7 @@ print i(vsin) i(vsout) v(iin) v(iout)
 def diffpair_deck(subckt, corner):
     params = bench_params("diffpair")
     return f"""* pair units with reduced wiring, outputs held balanced ({corner})
-{header(corner)}{subckt}
+{kit.corner_header(corner)}{subckt}
 Vdd vdd 0 {{vdd}}
 Itail tail 0 {params['itail']}
 Rp vdd outp {params['rload']}

@@ -14,43 +14,19 @@ extracts intsrc from build/gds (run `make gds` first) and prints both sigmas aga
 """
 import argparse
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell.kit import pdk_root, run_deck  # noqa: E402
+from inucell import kit  # noqa: E402
+from inucell.kit import StudyError, printed, run_deck  # noqa: E402
 from inucell.records import INTSRC  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "pulsegen.toml"
 OUT = ROOT / "build" / "studies" / "source_mismatch"
 SHARE_PCT = 0.3
 SUB_UNITS = 4
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-class StudyError(RuntimeError):
-    """A run that failed or printed no figure."""
-
-
-def header(seed):
-    models = Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return (f".lib {models}/cornerMOSlv.lib mos_tt_mismatch\n"
-            f".lib {models}/cornerRES.lib res_typ\n"
-            f".lib {models}/cornerCAP.lib cap_typ\n"
-            f".option seed={seed}\n.temp 27\n.param vdd=1.2\n")
-
-
-def figures(text, names, where):
-    """The named figures that a run printed; a missing one is an error."""
-    found = {name: float(value) for name, value in FIGURE.findall(text)}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"{where}: no {', '.join(missing)} in the output")
-    return found
 
 
 def sigma(values):
@@ -64,7 +40,7 @@ def sigma(values):
 def pair_deck(seed):
     """Two lone sub-units at the bench's gate and drain voltages, with their current ratio."""
     unit = INTSRC.unit
-    return (f"* lone sub-unit pair\n{header(seed)}"
+    return (f"* lone sub-unit pair\n{kit.corner_header('tt', mismatch=True, seed=seed)}"
             "Vdd vdd 0 {vdd}\nVg vg 0 0.64275\nVd d 0 {0.31*vdd}\n"
             f"xa da vg vdd vdd sg13_lv_pmos w={unit.w}u l={unit.l}u ng={unit.fingers}\n"
             "Va d da 0\n"
@@ -74,40 +50,25 @@ def pair_deck(seed):
             ".endc\n.end\n")
 
 
-def extract(folder):
-    root = pdk_root()
-    env = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2", KLAYOUT_PATH=f"{root}/ihp-sg13g2/libs.tech/klayout")
-    command = ["signoff", "extract", str(CONFIG), "intsrc", "--out", str(folder / "extract"),
-               "--to", str(folder / "extracted")]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
-    netlist = folder / "extracted" / "intsrc.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        raise StudyError(f"signoff extract failed (exit {result.returncode}): {result.stdout.strip()[-300:]}")
-    return netlist
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--out", type=Path, default=OUT)
     options = parser.parse_args(argv)
     folder = options.out.resolve()
-    netlist = extract(folder)
+    netlist = kit.extract(CONFIG, ("intsrc",), folder) / "intsrc.spice"
     title, body = (ROOT / "benches" / "intsrc.sp").read_text().split("\n", 1)
 
     # run the array and the lone pair at each seed
     ratios, wides, pairs = [], [], []
     for seed in range(1, options.samples + 1):
-        run = run_deck(folder / f"array_{seed:02d}", f"{title}\n{header(seed)}.include {netlist}\n{body}")
-        if run.returncode:
-            raise StudyError(f"array run at seed {seed} failed: {run.stderr.strip()[-300:]}")
-        found = figures(run.stdout, ("ratio_err_pct", "wide_err_pct"), f"array seed {seed}")
+        header = kit.corner_header("tt", mismatch=True, seed=seed)
+        run = run_deck(folder / f"array_{seed:02d}", f"{title}\n{header}.include {netlist}\n{body}")
+        found = printed(run, f"array seed {seed}", ("ratio_err_pct", "wide_err_pct"))
         ratios.append(found["ratio_err_pct"])
         wides.append(found["wide_err_pct"])
         run = run_deck(folder / f"pair_{seed:02d}", pair_deck(seed))
-        if run.returncode:
-            raise StudyError(f"pair run at seed {seed} failed: {run.stderr.strip()[-300:]}")
-        pairs.append(figures(run.stdout, ("pair_err_pct",), f"pair seed {seed}")["pair_err_pct"])
+        pairs.append(printed(run, f"pair seed {seed}", ("pair_err_pct",))["pair_err_pct"])
         print(f"seed {seed}: ratio {ratios[-1]:+.4f}%, wide {wides[-1]:+.4f}%, lone pair {pairs[-1]:+.4f}%", flush=True)
 
     # summarise against the plan's share

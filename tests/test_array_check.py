@@ -32,7 +32,7 @@ def test_unit_matches_the_pcell():
     assert ohms == pytest.approx(1103.797, abs=0.01)
 
 
-def test_links_by_hand():
+def test_links_worked():
     # two ends, three landings of two 9 ohm cuts each
     assert array_check.link_ohms() == pytest.approx(27.0)
 
@@ -55,7 +55,7 @@ def test_parallel_segments():
 
 
 # capacitor groups
-def test_caparray_by_hand():
+def test_caparray_worked():
     calc = array_check.caparray_calc(CASES / "caparray_small.spice", rec.CAPARRAY)
     print(f"ca {calc['A'] * 1e15:.3f} fF, cb {calc['B'] * 1e15:.3f} fF")
     assert calc["A"] == pytest.approx(4 * UNIT_F + 10e-15 + 6e-15, rel=1e-9)

@@ -78,7 +78,7 @@ def test_crossing_on_a_sample():
 
 def test_never_crosses():
     time = np.linspace(0.0, 10e-9, 101)
-    with pytest.raises(MeasureError, match="never rises through 0.5"):
+    with pytest.raises(MeasureError, match="no rising crossing of 0.5"):
         crossing_time(time, 0.2 + 0.02e9 * time, 0.5)
 
 
@@ -92,7 +92,7 @@ def test_first_rising_crossing(values, expected):
 
 @pytest.mark.parametrize("time, values, says", [
     ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], "NaN"),
-    ([0.0, 1.0, 2.0], [0.0, 1.0], "samples"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "lengths differ"),
     ([0.0, 2.0, 1.0], [0.0, 0.5, 1.0], "monotonically"),
     ([0.0], [0.0], "two samples"),
 ])
@@ -185,7 +185,7 @@ def test_measure_ramp_that_stops_short(tmp_path):
     folder = stand_in(tmp_path / "run", t_ref=40e-9)
     result = run_measure(folder)
     assert result.returncode != 0
-    assert "never rises through" in result.stderr
+    assert "no rising crossing" in result.stderr
 
 
 def test_measure_netlist_without_a_group(tmp_path):

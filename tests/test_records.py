@@ -635,25 +635,25 @@ def test_mirror_pattern_shares_centroid(first, second):
 # capacitor arrays: examples
 def test_caparray_example():
     array = rec.CAPARRAY
-    print(f"caparray {array.pattern}: leads {array.leads()}")
+    print(f"caparray {array.pattern}: routes {array.routes()}")
     assert array.pattern == ("BBBB", "BAAB", "BAAB", "BBBB")
     assert array.letters == ("B", "A")
     assert array.ports == ("cb", "ca", "VSS")
     assert (array.unit_count("B"), array.unit_count("A")) == (12, 4)
     assert array.centre_rows == (1, 2)
-    assert array.leads() == {"B": (0, 0), "A": (2, 3)}
+    assert array.routes() == {"B": (0, 0), "A": (2, 3)}
 
 
 def test_intcap_example():
     array = rec.INTCAP
-    print(f"intcap {array.pattern}: leads {array.leads()}")
+    print(f"intcap {array.pattern}: routes {array.routes()}")
     assert array.letters == ("R", "E")
     assert array.nets == {"R": "cref", "E": "cenv"}
     assert array.ports == ("cref", "cenv", "VSS")
     assert (array.unit_count("R"), array.unit_count("E")) == (32, 4)
     assert array.unit_count("R") == 8 * array.unit_count("E")
     assert array.centre_rows == (2, 3)
-    assert array.leads() == {"R": (0, 0), "E": (3, 5)}
+    assert array.routes() == {"R": (0, 0), "E": (3, 5)}
 
 
 # capacitor arrays: groups and pattern
@@ -711,8 +711,8 @@ def test_caparray_rows_differ(pattern):
     check_rule("CapArray", "pattern", "rows differ in length", lambda: cap_array(pattern, "BA"))
 
 
-# capacitor arrays: leads
-# NEAR: the inner A unit beside the line joins the whole of A; FAR: A's two columns are apart, so its lead
+# capacitor arrays: routes
+# NEAR: the inner A unit beside the line joins the whole of A; FAR: A's two columns are apart, so its route
 # must reach the further one
 NEAR = ("BBBB", "BAAB", "BAAB", "BBBB")
 FAR = ("BBBBBB", "BABBAB", "BABBAB", "BBBBBB")
@@ -726,8 +726,8 @@ FAR = ("BBBBBB", "BABBAB", "BABBAB", "BBBBBB")
 ], ids=["near_BA", "near_AB", "far_BA", "far_AB"])
 def test_caparray_shortest_leads(pattern, order, spans):
     array = cap_array(pattern, order)
-    print(f"{order} on {pattern}: leads {array.leads()}")
-    assert array.leads() == spans
+    print(f"{order} on {pattern}: routes {array.routes()}")
+    assert array.routes() == spans
 
 
 # A as a centre block and four corner units that touch no other A
@@ -738,23 +738,23 @@ CORNERS = ("ABBA", "BBBB", "BBBB", "ABBA")
 
 @pytest.mark.parametrize("order", ["BA", "AB"])
 def test_caparray_group_in_islands(order):
-    check_rule("CapArray", "pattern", "some units of group A are not joined to its lead", lambda: cap_array(ISLANDS, order))
+    check_rule("CapArray", "pattern", "some units of group A are not joined to its route", lambda: cap_array(ISLANDS, order))
 
 
 @pytest.mark.parametrize("order, rule", [
-    ("BA", "group A has no unit beside the centre line for its lead"),
-    ("AB", "group A has no unit beside the centre line left of group B's lead"),
+    ("BA", "group A has no unit beside the centre line for its route"),
+    ("AB", "group A has no unit beside the centre line left of group B's route"),
 ])
 def test_caparray_group_off_centre_line(order, rule):
     check_rule("CapArray", "pattern", rule, lambda: cap_array(CORNERS, order))
 
 
 def test_caparray_left_group_blocked_by_lead():
-    # B's units lie at opposite ends on either side of the line, so its lead takes the whole line
+    # B's units lie at opposite ends on either side of the line, so its route takes the whole line
     pattern = ("AAAA", "AAAB", "BAAA", "AAAA")
-    check_rule("CapArray", "pattern", "group A has no unit beside the centre line left of group B's lead",
+    check_rule("CapArray", "pattern", "group A has no unit beside the centre line left of group B's route",
                lambda: cap_array(pattern, "AB"))
-    check_rule("CapArray", "pattern", "some units of group B are not joined to its lead", lambda: cap_array(pattern, "BA"))
+    check_rule("CapArray", "pattern", "some units of group B are not joined to its route", lambda: cap_array(pattern, "BA"))
 
 
 # resistor strings

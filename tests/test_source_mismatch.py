@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,7 @@ spec.loader.exec_module(source_mismatch)
 
 
 @pytest.mark.parametrize("values", [[1.0, 3.0], [3.0, 1.0]])
-def test_sigma_by_hand(values):
+def test_sigma_worked(values):
     # mean 2, deviations of 1, n - 1 = 1
     assert source_mismatch.sigma(values) == pytest.approx(math.sqrt(2))
 
@@ -26,10 +27,11 @@ def test_sigma_needs_two_samples():
 
 
 def test_figures_read_and_missing():
-    found = source_mismatch.figures("ratio_err_pct = -0.2177\nwide_err_pct = 0.0896\n", ("ratio_err_pct",), "seed 3")
-    assert found["ratio_err_pct"] == pytest.approx(-0.2177)
+    run = subprocess.CompletedProcess(["ngspice"], 0, stdout="ratio_err_pct = -0.2177\nwide_err_pct = 0.0896\n", stderr="")
+    assert source_mismatch.printed(run, "seed 3", ("ratio_err_pct",))["ratio_err_pct"] == pytest.approx(-0.2177)
+    short = subprocess.CompletedProcess(["ngspice"], 0, stdout="ratio_err_pct = -0.2177\n", stderr="")
     with pytest.raises(source_mismatch.StudyError, match="wide_err_pct"):
-        source_mismatch.figures("ratio_err_pct = -0.2177\n", ("ratio_err_pct", "wide_err_pct"), "seed 3")
+        source_mismatch.printed(short, "seed 3", ("ratio_err_pct", "wide_err_pct"))
 
 
 def test_pair_deck_uses_the_unit():

@@ -7,6 +7,14 @@ from inucell.layout import draw
 from inucell.layout.draw import Canvas, nm, snap
 
 
+def _unit_box(layout, unit, **options):
+    """The extent of one unit as mos_device draws it, from a probe cell that is deleted again."""
+    probe = Canvas(layout, "probe_unit")
+    _, box = draw.mos_device(probe, unit, {"d": "d", "g": "g", "s": "s"}, **options)
+    layout.delete_cell(probe.cell.cell_index())
+    return box
+
+
 def _tie_up(canvas, sheet, ring_box, width):
     canvas.box(draw.METAL1, sheet.left, sheet.top - 10, sheet.left + 300, ring_box.top - width // 2)
 
@@ -23,11 +31,7 @@ def matched_row(canvas, unit, pattern, sides, ring_record, x0=0, y0=0):
     """
     pattern = "D" + pattern + "D"
 
-    # probe one unit's height for the row pitch
-    probe = Canvas(canvas.layout, canvas.cell.name + "_probe")
-    _, probe_box = draw.mos_device(probe, unit, next(iter(sides.values())))
-    probe.layout.delete_cell(probe.cell.cell_index())
-    row_pitch = snap(probe_box.height() + 800)
+    row_pitch = snap(_unit_box(canvas.layout, unit).height() + 800)
 
     pins, sheets_low, sheets_high, sheets_end = [], [], [], []
     x = x0
@@ -132,10 +136,7 @@ def dummyrow(layout, record, name="dummyrow"):
     """Dummy rows above and below one working transistor, inside a ring."""
     canvas = Canvas(layout, name)
     device = record.device
-    probe = Canvas(layout, name + "_probe")
-    _, probe_box = draw.mos_device(probe, device, {"d": "d", "g": "g", "s": "s"})
-    layout.delete_cell(probe.cell.cell_index())
-    pitch = snap(probe_box.height() + 800)
+    pitch = snap(_unit_box(layout, device).height() + 800)
 
     sheets_low, sheets_high = [], []
     x = 0
@@ -172,16 +173,16 @@ TV1_ENCLOSURE = 420
 CMIM_TM1_MARGIN = 40
 CMIM_M5_MARGIN = 600
 CAP_GAP = 3000  # between MIM edges, so the plates' TopMetal1 clears TM1.b
-CAP_LINE_GAP = 8000  # between MIM edges at the centre line: a lead with room on both sides
+CAP_LINE_GAP = 8000  # between MIM edges at the centre line: a route with room on both sides
 CAP_BRIDGE = 4000
 CAP_TAB = 2000  # a dummy's TopMetal1 tab beyond its plate, over a TopVia1 to the Metal5 sheet
 CAP_SHEET_MARGIN = 2400  # Metal5 sheet past the outer MIM edges, under the dummies' tabs
 
 
 def cap_array(canvas, record, x0=0, y0=0):
-    """The array of record (a CapArray) with its dummy rings, Metal5 sheet, bridges, leads and guard ring.
+    """The array of record (a CapArray) with its dummy rings, Metal5 sheet, bridges, routes and guard ring.
 
-    Returns the ring's box and, for each group letter, the lead's outer end (x, y) on TopMetal1.
+    Returns the ring's box and, for each group letter, the route's outer end (x, y) on TopMetal1.
     """
     unit, extra = record.unit, record.dummies
     pattern = ["D" * (len(record.pattern[0]) + 2 * extra)] * extra
@@ -242,32 +243,41 @@ def cap_array(canvas, record, x0=0, y0=0):
             continue
         top_plate = plate(row, column)
         centre = box.center()
+        reach = CAP_TAB - TV1_ENCLOSURE - TV1 // 2
         if column in (0, columns - 1):
             sign = -1 if column == 0 else 1
             edge = top_plate.left if sign < 0 else top_plate.right
             tab = pya.Box(edge, centre.y - TM1_MIN // 2, edge + sign * CAP_TAB, centre.y + TM1_MIN // 2)
+            cut = (edge + sign * reach, centre.y)
         else:
             sign = 1 if row == 0 else -1
             edge = top_plate.top if sign > 0 else top_plate.bottom
             tab = pya.Box(centre.x - TM1_MIN // 2, edge, centre.x + TM1_MIN // 2, edge + sign * CAP_TAB)
+            cut = (centre.x, edge + sign * reach)
         canvas.box(draw.TOPMETAL1, tab.left, tab.bottom, tab.right, tab.top)
-        cut = tab.center()
-        canvas.centred(draw.TOPVIA1, cut.x + sign * (CAP_TAB // 2 - TV1_ENCLOSURE - TV1 // 2) * (column in (0, columns - 1)),
-                       cut.y + sign * (CAP_TAB // 2 - TV1_ENCLOSURE - TV1 // 2) * (column not in (0, columns - 1)), TV1)
+        canvas.centred(draw.TOPVIA1, *cut, TV1)
 
-    # leads along the centre line: the first group's to the left, the second's to the right
-    spans = record.leads()
+    # guard ring, joined to both halves of the sheet by cut stacks on its left and right sides
+    ring = draw.guard_ring(canvas, record.ring, sheet)
+    width = nm(record.ring.width)
+    for part in (upper_sheet, lower_sheet):
+        low, high = part.bottom + 1000, part.top - 1000
+        for side, reach in ((ring.left, part.left), (ring.right - width, part.right)):
+            draw.via_array(canvas, pya.Box(side, low, side + width, high), draw.METAL1, draw.METAL5)
+            canvas.box(draw.METAL5, min(side, reach), low, max(side + width, reach), high)
+
+    # routes along the centre line: the first group's to the left, the second's to the right
+    spans = record.routes()
     upper_row, lower_row = half - 1, half
-    ring_box = sheet.enlarged(nm(record.ring.gap) + nm(record.ring.width), nm(record.ring.gap) + nm(record.ring.width))
     ends = {}
     for index, letter in enumerate(record.letters):
         first, last = (column + extra for column in spans[letter])
         touching = [column for column in range(first, last + 1)
                     if letter in (pattern[upper_row][column], pattern[lower_row][column])]
         if index == 0:
-            x_start, x_end = ring_box.left, boxes[0, max(touching)].center().x + CAP_BRIDGE // 2
+            x_start, x_end = ring.left, boxes[0, max(touching)].center().x + CAP_BRIDGE // 2
         else:
-            x_start, x_end = boxes[0, min(touching)].center().x - CAP_BRIDGE // 2, ring_box.right
+            x_start, x_end = boxes[0, min(touching)].center().x - CAP_BRIDGE // 2, ring.right
         canvas.box(draw.TOPMETAL1, x_start, line_y - TM1_MIN // 2, x_end, line_y + TM1_MIN // 2)
         for column in touching:
             middle = boxes[0, column].center().x
@@ -277,18 +287,6 @@ def cap_array(canvas, record, x0=0, y0=0):
                     y_from = edge.bottom + 10 if row == upper_row else edge.top - 10
                     canvas.box(draw.TOPMETAL1, middle - CAP_BRIDGE // 2, y_from, middle + CAP_BRIDGE // 2, line_y)
         ends[letter] = (x_start if index == 0 else x_end, line_y)
-
-    # guard ring, joined to both halves of the sheet by cut stacks on its left and right sides
-    ring = draw.guard_ring(canvas, record.ring, sheet)
-    if ring != ring_box:
-        raise RuntimeError(f"the guard ring lies at {ring}, not {ring_box}")
-    width = nm(record.ring.width)
-    for part in (upper_sheet, lower_sheet):
-        low, high = part.bottom + 1000, part.top - 1000
-        for x in (ring.left, ring.right - width):
-            side = pya.Box(x, low, x + width, high)
-            draw.via_array(canvas, side, draw.METAL1, draw.METAL5)
-            canvas.box(draw.METAL5, min(x, part.left), low, max(x + width, part.right) if x > part.left else part.left, high)
     return ring, ends
 
 
@@ -405,7 +403,7 @@ def _source_row(canvas, unit, row, nets, gate, columns, y, bus_top):
 
 def intsrc(layout, record, name="intsrc"):
     """Two rows of PMOS sub-units about a shared VDD bus, the lower row mirrored, with dummy ends,
-    dummy rows, NWell ties at both ends and a p+ guard ring. The upper row's gates and drains run
+    dummy rows, NWell tie strips under the bus and beyond the dummy rows, and a p+ guard ring. The upper row's gates and drains run
     in a channel over the ring and the lower row's in one under it; both channels' tracks are
     joined at the left."""
     canvas = Canvas(layout, name)
@@ -413,9 +411,7 @@ def intsrc(layout, record, name="intsrc"):
     nets = record.nets
 
     # probe a sub-unit for its extent and pitch
-    probe = Canvas(layout, name + "_probe")
-    _, box = draw.mos_device(probe, unit, {"d": "d", "g": "g", "s": "s"}, 0, 0, source_bus=-1000)
-    layout.delete_cell(probe.cell.cell_index())
+    box = _unit_box(layout, unit, source_bus=-1000)
     pitch_x = box.width() + draw.BLOCK_GAP
     row_pitch = snap(box.height() + 800)
     row = "D" + record.pattern[0] + "D"
@@ -443,38 +439,39 @@ def intsrc(layout, record, name="intsrc"):
         _, sheet = draw.mos_device(lower, unit, {}, xs, y_upper + row_pitch, dummy=True)
         bottom_sheets.append(flip(sheet))
 
-    # Metal1 bars at both ends for the end dummies, and the bus with an NWell tie strip under it
+    # Metal1 bars at both ends for the end dummies, and the bus over an NWell tie strip
     inner = pya.Box()
     for extent in upper_extents + lower_extents + top_sheets + bottom_sheets:
         inner += extent
     tie_size = 1000
-    ties = [pya.Box(x, inner.bottom, x + tie_size, inner.top) for x in (inner.left - 600 - tie_size, inner.right + 600)]
-    bus = pya.Box(ties[0].left, -SOURCE_BUS // 2, ties[1].right, SOURCE_BUS // 2)
+    bars = [pya.Box(x, inner.bottom, x + tie_size, inner.top) for x in (inner.left - 600 - tie_size, inner.right + 600)]
+    bus = pya.Box(bars[0].left, -SOURCE_BUS // 2, bars[1].right, SOURCE_BUS // 2)
     draw.via_array(canvas, bus, draw.METAL1, draw.METAL2)
     canvas.pcell("ntap1", {"w": f"{bus.width() / 1000}u", "l": f"{tie_size / 1000}u"}, bus.left, -tie_size // 2)
 
-    # dummies tied to VDD: end dummies to the ties, dummy rows to bars along their far side
+    # end dummies to the nearer end bar
     for sheet in upper_sheets + lower_sheets:
-        tie = ties[0] if sheet.center().x < bus.center().x else ties[1]
-        canvas.box(draw.METAL1, min(sheet.left, tie.right - 10), sheet.bottom, max(sheet.right, tie.left + 10),
+        bar = bars[0] if sheet.center().x < bus.center().x else bars[1]
+        canvas.box(draw.METAL1, min(sheet.left, bar.right - 10), sheet.bottom, max(sheet.right, bar.left + 10),
                    sheet.bottom + 300)
+
     # NWell tie strips beyond the dummy rows, so no sub-unit is far from a tie (LU.a); the dummy
     # rows drop onto them
     for sheets, sign in ((top_sheets, 1), (bottom_sheets, -1)):
         edge = max(s.top for s in sheets) if sign > 0 else min(s.bottom for s in sheets)
         y = edge + 600 if sign > 0 else edge - 600 - tie_size
-        length = snap(ties[1].right - ties[0].left + 160)
-        device = canvas.pcell("ntap1", {"w": f"{length / 1000}u", "l": f"{tie_size / 1000}u"}, ties[0].left - 80, y)
-        bar = [b.moved(ties[0].left - 80, y) for b in canvas.boxes(device, draw.METAL1)][0]
+        length = snap(bars[1].right - bars[0].left + 160)
+        device = canvas.pcell("ntap1", {"w": f"{length / 1000}u", "l": f"{tie_size / 1000}u"}, bars[0].left - 80, y)
+        strip = [b.moved(bars[0].left - 80, y) for b in canvas.boxes(device, draw.METAL1)][0]
         for sheet in sheets:
-            y0, y1 = (sheet.top - 10, bar.bottom + 10) if sign > 0 else (bar.top - 10, sheet.bottom + 10)
+            y0, y1 = (sheet.top - 10, strip.bottom + 10) if sign > 0 else (strip.top - 10, sheet.bottom + 10)
             canvas.box(draw.METAL1, sheet.left, min(y0, y1), sheet.left + 300, max(y0, y1))
-        for tie in ties:
-            canvas.box(draw.METAL1, tie.left, min(tie.bottom, bar.bottom), tie.right, max(tie.top, bar.top))
-        inner += pya.Box(bar.left, y - 240, bar.right, y + tie_size + 240)
+        for bar in bars:
+            canvas.box(draw.METAL1, bar.left, min(bar.bottom, strip.bottom), bar.right, max(bar.top, strip.top))
+        inner += pya.Box(strip.left, y - 240, strip.right, y + tie_size + 240)
 
     # one NWell over everything, then the p+ ring outside it
-    well = pya.Box(ties[0].left - 240, inner.bottom - draw.NWELL_MARGIN, ties[1].right + 240, inner.top + draw.NWELL_MARGIN)
+    well = pya.Box(bars[0].left - 240, inner.bottom - draw.NWELL_MARGIN, bars[1].right + 240, inner.top + draw.NWELL_MARGIN)
     canvas.box(draw.NWELL, well.left, well.bottom, well.right, well.top)
     ring = draw.guard_ring(canvas, record.ring, well)
     width = nm(record.ring.width)

@@ -1,4 +1,4 @@
-* intcap stand-in: 4 units on cenv, 32 on cref, 4 dummies, and the wires the tests hand-calculate
+* intcap stand-in: 4 units on cenv, 32 on cref, 4 dummies, and round wire values that the tests work through
 .subckt intcap cref cenv VSS
 X0 cenv__a VSS__p0 cap_cmim l=10u w=10u
 X1 cenv__a VSS__p0 cap_cmim l=10u w=10u
