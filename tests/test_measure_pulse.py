@@ -7,8 +7,8 @@ import pytest
 
 from inucell.measure.pulse import (
     REST_LIMIT, MeasureError, base_time, carrier_hz, edge_time, peak_current, rest_current,
-    rest_fraction, rest_within_limit, sidelobe_db, sidelobe_levels, spectrum, speed_figure,
-    speed_within_target, swing_mvpp)
+    rest_fraction, rest_within_limit, shape_figure, shape_within_target, sidelobe_db,
+    sidelobe_levels, spectrum, speed_figure, speed_within_target, swing_mvpp)
 from inucell.measure.tune import read_wrdata
 
 STEP = 1e-12
@@ -455,3 +455,146 @@ def test_read_pulse_file(tmp_path):
     assert base_time(T_START, t_done) == pytest.approx(base, abs=1e-13)
     assert carrier_hz(time, vdiff, T_START, t_end) == pytest.approx(FC, rel=0.005)
     assert sidelobe_db(time, vdiff, T_START, t_end, base, FC) == pytest.approx(24.12, abs=0.2)
+
+
+def ramp_envelope(time):
+    """The envelope: 0.3 V under a 0.2 V triangle of RAMP up and RAMP down from T_START."""
+    return 0.3 + 0.2 * lagged_triangle(time, 0, peak=1.0)
+
+
+SHAPE_DELAY = 155e-12
+SHAPE_ARGS = (T_START, T_START + RAMP, REST_FROM, REST_TO)
+
+# Tail stand-ins for the shape figure, each on the time axis
+SHAPE_TAILS = {
+    "delay": lambda time: lagged_triangle(time - SHAPE_DELAY, 0),
+    "single-pole": lambda time: lagged_triangle(time, SHAPE_DELAY),
+    "power-1.5": lambda time: TAIL_AMPS * (lagged_triangle(time, 0) / TAIL_AMPS) ** 1.5,
+    "square": lambda time: TAIL_AMPS * (lagged_triangle(time, 0) / TAIL_AMPS) ** 2,
+}
+
+
+@pytest.mark.parametrize("kind, expected, passes", [
+    ("delay", 0.500, True), ("single-pole", 0.505, True), ("power-1.5", 0.538, True),
+    ("square", 0.624, False)])
+def test_shape_reference(kind, expected, passes):
+    time = np.arange(3001) * STEP
+    figure, delay, residual = shape_figure(
+        time, SHAPE_TAILS[kind](time), ramp_envelope(time), *SHAPE_ARGS)
+    print(f"{kind}: figure {figure:.4f}, delay {delay * 1e12:.1f} ps, residual {residual:.4f}")
+    assert figure == pytest.approx(expected, abs=0.002)
+    assert shape_within_target(figure) == passes
+
+
+@pytest.mark.parametrize("delay", [-100e-12, 0.0, 155.4e-12, 300e-12])
+def test_shape_delay(delay):
+    # Lead and lag both, so a swapped sign or a factor of two shows
+    time = np.arange(3001) * STEP
+    tail = lagged_triangle(time - delay, 0)
+    figure, fitted, residual = shape_figure(time, tail, ramp_envelope(time), *SHAPE_ARGS)
+    print(f"set {delay * 1e12:.1f} ps, fitted {fitted * 1e12:.2f} ps")
+    assert fitted == pytest.approx(delay, abs=2e-12)
+    assert figure == pytest.approx(0.5, abs=1e-3)
+    assert residual < 1e-3
+
+
+def test_shape_beside_speed():
+    # Behind a 155 ps delay the speed figure reads 0.5 - 155/500 = 0.19, the shape figure 0.5
+    time = np.arange(3001) * STEP
+    tail = SHAPE_TAILS["delay"](time)
+    speed = speed_figure(time, tail, *SHAPE_ARGS)
+    figure = shape_figure(time, tail, ramp_envelope(time), *SHAPE_ARGS)[0]
+    print(f"speed {speed:.4f}, shape {figure:.4f}")
+    assert speed == pytest.approx(0.19, abs=0.002)
+    assert figure - speed == pytest.approx(0.31, abs=0.003)
+    assert not speed_within_target(speed) and shape_within_target(figure)
+
+
+@pytest.mark.parametrize("low, high", [(1e-4, 5e-4), (5e-4, 1e-4)])
+def test_shape_rest_removed(low, high):
+    time = np.arange(3001) * STEP
+    tail = SHAPE_TAILS["single-pole"](time)
+    envelope = ramp_envelope(time)
+    bare = shape_figure(time, tail, envelope, *SHAPE_ARGS)
+    assert shape_figure(time, low + tail, envelope, *SHAPE_ARGS) == pytest.approx(bare, abs=1e-9)
+    assert shape_figure(time, high + tail, envelope, *SHAPE_ARGS) == pytest.approx(
+        shape_figure(time, low + tail, envelope, *SHAPE_ARGS), abs=1e-9)
+
+
+def test_shape_uneven_steps():
+    steps = np.random.default_rng(5).uniform(0.5, 1.5, 3100) * STEP
+    uneven = np.concatenate([[0.0], np.cumsum(steps)])
+    uneven = uneven[uneven <= 3e-9]
+    even = np.arange(3001) * STEP
+    readings = [shape_figure(time, SHAPE_TAILS["single-pole"](time), ramp_envelope(time),
+                             *SHAPE_ARGS) for time in (even, uneven)]
+    assert readings[1][0] == pytest.approx(readings[0][0], abs=0.002)
+    assert readings[1][1] == pytest.approx(readings[0][1], abs=1e-12)
+
+
+@pytest.mark.parametrize("current", ["flat", "falling"])
+def test_shape_without_rise(current):
+    # A falling tail has its rest above its peak
+    time = np.arange(3001) * STEP
+    tail = np.full_like(time, 1e-3)
+    if current == "falling":
+        tail = 3e-3 - SHAPE_TAILS["delay"](time)
+    with pytest.raises(MeasureError, match="not above the rest"):
+        shape_figure(time, tail, ramp_envelope(time), *SHAPE_ARGS)
+
+
+@pytest.mark.parametrize("envelope", ["flat", "falling"])
+def test_shape_envelope_without_rise(envelope):
+    time = np.arange(3001) * STEP
+    values = np.full_like(time, 0.3)
+    if envelope == "falling":
+        values = 0.6 - ramp_envelope(time)
+    with pytest.raises(MeasureError, match="does not rise"):
+        shape_figure(time, SHAPE_TAILS["delay"](time), values, *SHAPE_ARGS)
+
+
+@pytest.mark.parametrize("delay", [-300e-12, 600e-12])
+def test_shape_undecided_delay(delay):
+    # Delays searched run from -250 ps to 500 ps; the rest window ends before the early tail
+    time = np.arange(3001) * STEP
+    tail = lagged_triangle(time - delay, 0)
+    with pytest.raises(MeasureError, match="edge"):
+        shape_figure(time, tail, ramp_envelope(time), T_START, T_START + RAMP, REST_FROM, 0.6e-9)
+
+
+def test_shape_rest_window_late():
+    time = np.arange(3001) * STEP
+    with pytest.raises(MeasureError, match="rest window"):
+        shape_figure(time, SHAPE_TAILS["delay"](time), ramp_envelope(time),
+                     T_START, T_START + RAMP, REST_FROM, 1.1e-9)
+
+
+@pytest.mark.parametrize("broken", [
+    "nan-current", "nan-envelope", "nan-time", "short-current", "short-envelope", "time-back",
+    "no-array"])
+def test_shape_bad_arrays(broken):
+    time = np.arange(3001) * STEP
+    tail = SHAPE_TAILS["delay"](time)
+    envelope = ramp_envelope(time)
+    if broken == "nan-current":
+        tail[1200] = np.nan
+    elif broken == "nan-envelope":
+        envelope[1200] = np.nan
+    elif broken == "nan-time":
+        time[1200] = np.nan
+    elif broken == "short-current":
+        tail = tail[:-1]
+    elif broken == "short-envelope":
+        envelope = envelope[:-1]
+    elif broken == "time-back":
+        time[1200] = time[1198]
+    else:
+        envelope = None
+    with pytest.raises(MeasureError):
+        shape_figure(time, tail, envelope, *SHAPE_ARGS)
+
+
+@pytest.mark.parametrize("figure, passes", [
+    (0.45, True), (0.55, True), (0.5, True), (0.4499, False), (0.5501, False)])
+def test_shape_target(figure, passes):
+    assert shape_within_target(figure) == passes

@@ -7,16 +7,19 @@ import numpy as np
 from inucell.measure.tune import MeasureError, _crossings, read_wrdata
 
 __all__ = [
-    "FFT_POINTS", "MIN_CROSSINGS", "REST_LIMIT", "RESAMPLE_STEP", "SPEED_TARGET", "MeasureError",
-    "base_time", "carrier_hz", "edge_time", "peak_current", "read_wrdata", "rest_current",
-    "rest_fraction", "rest_within_limit", "sidelobe_db", "sidelobe_levels", "spectrum",
-    "speed_figure", "speed_within_target", "swing_mvpp"]
+    "DELAY_POINTS", "FFT_POINTS", "MIN_CROSSINGS", "REST_LIMIT", "RESAMPLE_STEP", "SHAPE_TARGET",
+    "SPEED_TARGET", "MeasureError", "base_time", "carrier_hz", "edge_time", "peak_current",
+    "read_wrdata", "rest_current", "rest_fraction", "rest_within_limit", "shape_figure",
+    "shape_within_target", "sidelobe_db", "sidelobe_levels", "spectrum", "speed_figure",
+    "speed_within_target", "swing_mvpp"]
 
 RESAMPLE_STEP = 1e-12
 FFT_POINTS = 2 ** 18
 MIN_CROSSINGS = 4
 REST_LIMIT = 0.02
 SPEED_TARGET = (0.45, 0.55)
+SHAPE_TARGET = (0.45, 0.55)
+DELAY_POINTS = 500
 
 # Relative size of a difference that is only rounding: a rest fraction on the limit passes,
 # and a current whose peak sits that close to its rest has no rise
@@ -234,6 +237,79 @@ def speed_figure(time, current, t_start, t_done, rest_from, rest_to):
     return (i_mid - i_rest) / rise
 
 
+def shape_figure(time, current, envelope, t_start, t_done, rest_from, rest_to):
+    """Current at the middle of the ramp plus the tail's fitted delay, as a fraction of the way
+    from rest to peak.
+
+    The delay d and scale a minimise the time-weighted sum of squares of
+    (current - rest) - a * (envelope(t - d) - envelope(t_start)) over [t_start, t_done], with
+    the envelope held at its t_start value before t_start. d is searched from -ramp/2 to ramp
+    in steps of ramp/DELAY_POINTS and refined by a parabola through the least sum and its
+    neighbours. The delay comes from the whole rise and not from the tail's own 50% crossing,
+    as a figure read there is 0.5 for any tail.
+
+    0.5 for a tail that follows the triangle after any delay; higher when the tail bends up as
+    a power law of it. Returns (figure, delay in s, largest residual as a fraction of the rise).
+    """
+    time, current, envelope = _waveform(time, current, envelope)
+    t_start = _number("t_start", t_start)
+    t_done = _number("t_done", t_done)
+    if _number("rest window end", rest_to) > t_start:
+        raise MeasureError("rest window must end by t_start")
+    i_rest = rest_current(time, current, rest_from, rest_to)
+    i_peak = peak_current(time, current, t_start, t_done)
+    rise = i_peak - i_rest
+    if rise <= ROUNDING * max(abs(i_peak), abs(i_rest)):
+        raise MeasureError(
+            f"current peak {i_peak:.4g} A is not above the rest current {i_rest:.4g} A")
+
+    # Check the envelope's rise
+    v_start, v_done = np.interp([t_start, t_done], time, envelope)
+    if v_done - v_start <= ROUNDING * max(abs(v_start), abs(v_done)):
+        raise MeasureError(f"envelope goes from {v_start:.4g} V to {v_done:.4g} V over the ramp; "
+                           "it does not rise")
+
+    # Weight the ramp's samples by their share of time
+    keep = _window(time, t_start, t_done)
+    ramp_time = time[keep]
+    tail = current[keep] - i_rest
+    weight = np.zeros_like(ramp_time)
+    weight[:-1] += 0.5 * np.diff(ramp_time)
+    weight[1:] += 0.5 * np.diff(ramp_time)
+
+    # Fit one delay, with its scale in closed form
+    def fit(delay):
+        copy = np.interp(np.maximum(ramp_time - delay, t_start), time, envelope) - v_start
+        energy = float(np.sum(weight * copy * copy))
+        scale = float(np.sum(weight * copy * tail)) / energy if energy > 0 else 0.0
+        error = tail - scale * copy
+        return float(np.sum(weight * error * error)), scale, error
+
+    # Search the delay on the grid. The grid reaches half a ramp below zero, so a tail with no
+    # lag has its least sum inside the range and not on the edge, which would raise.
+    ramp = t_done - t_start
+    step = ramp / DELAY_POINTS
+    delays = step * np.arange(-DELAY_POINTS // 2, DELAY_POINTS + 1)
+    sums = np.array([fit(delay)[0] for delay in delays])
+    best = int(np.argmin(sums))
+    if best in (0, delays.size - 1):
+        raise MeasureError(f"fitted delay of {delays[best]:.4g} s sits on the search range's edge "
+                           f"({delays[0]:.4g} s to {delays[-1]:.4g} s)")
+
+    # Refine it by a parabola
+    low, middle, high = sums[best - 1:best + 2]
+    bend = low - 2 * middle + high
+    shift = 0.5 * (low - high) / bend if bend > 0 else 0.0
+    delay = float(delays[best] + step * min(max(shift, -0.5), 0.5))
+    _, scale, error = fit(delay)
+    if scale <= 0:
+        raise MeasureError("tail does not rise with the envelope")
+
+    # Read the tail a delay past the middle of the ramp
+    i_shape = float(np.interp(t_start + 0.5 * ramp + delay, time, current))
+    return (i_shape - i_rest) / rise, delay, float(np.max(np.abs(error))) / rise
+
+
 def rest_fraction(i_rest, i_peak):
     """Rest current as a fraction of the peak current."""
     i_rest = _number("rest current", i_rest)
@@ -253,3 +329,9 @@ def speed_within_target(figure):
     """Whether the speed figure lies in SPEED_TARGET, ends included."""
     low, high = SPEED_TARGET
     return low <= _number("speed figure", figure) <= high
+
+
+def shape_within_target(figure):
+    """Whether the shape figure lies in SHAPE_TARGET, ends included."""
+    low, high = SHAPE_TARGET
+    return low <= _number("shape figure", figure) <= high
