@@ -31,21 +31,21 @@ Rout mid vb 1k
 Cout vb 0 50p
 .ends
 
-* switch pair of the mixer as the driver's load (envelope-path study, attempt A6): 200/0.13 um a
+* switch pair of the mixer as the driver's load (envelope-path study, attempt B5): 200/0.13 um a
 * side, rppd loads and the external 100 ohm, on a 1:8 mirror carrying 3 mA, the tail's peak at
 * the slow corner; its diode is fed by an ideal current, in the bench only
 .subckt switch_pair VSS gp gn
 Vmix vmix 0 {vdd}
 Idiode vmix xd 375u
-xtd xd xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail0 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail1 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail2 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail3 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail4 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail5 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail6 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xtail7 tail xd VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xtd xd xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail0 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail1 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail2 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail3 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail4 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail5 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail6 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xtail7 tail xd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
 xswp mn gp tail VSS sg13_lv_nmos w=200u l=0.13u ng=20
 xswn mp gn tail VSS sg13_lv_nmos w=200u l=0.13u ng=20
 xlp vmix mp VSS rppd w=4u l=1.28u

@@ -19,7 +19,7 @@ First and second rounds
      - The converter's gate on the envelope node adds 56 to 81 fF against E = 606 fF, so the ratio error is +6% to +13%.
      - high
      - Small-input converter, K-times replicas of every envelope-node device on the reference node, unmatched load under 0.5% of E.
-     - Schematic study (doc/envelope_path.rst, attempt A6): the converter's input on the envelope node is a 60/0.13 um PMOS, and Cp from the charge over the ramp is 144 to 195 fF with the comparator's pair. The drawn ``intcap`` adds 19.0 fF of wire and coupling on the envelope node, 5.2 fF of it the envelope group's route, which is 0.83% of E and over the 0.5% of E that the fix leaves unreplicated; the array alone reads +0.75% to +0.91% (``intcap`` bench, commit 6d85032, doc/integrator_arrays.rst). The replicas, among them one of the route, and the ratio bench are not built yet.
+     - Second schematic study (doc/envelope_path.rst, attempt B5, commit 987ce8a): the converter's 120/0.13 um input reaches the envelope node through a 14 x 14 um cap_cmim, and Cp from the charge over the ramp is 250 to 322 fF with the comparator's pair for 1.1 mV. The drawn ``intcap`` adds 19.0 fF of wire and coupling on the envelope node, 5.2 fF of it the envelope group's route, which is 0.83% of E and over the 0.5% of E that the fix leaves unreplicated; the array alone reads +0.75% to +0.91% (``intcap`` bench, commit 6d85032, doc/integrator_arrays.rst). The replicas, among them one of the route, and the ratio bench are not built yet.
    * - 2
      - The ring cannot slew the switch pair's 170 to 235 fF a gate, so the swing is 92 to 145 mVpp.
      - high
@@ -39,7 +39,7 @@ First and second rounds
      - A gate-driven tail gives a square-law envelope and the wide code loses its spectral null.
      - high
      - Source-degenerated pair and a 1:N mirror as the tail.
-     - Schematic study, attempt A6: a degenerated PMOS pair into a 1:8 tail mirror. The tail follows the triangle with a delay of about 100 to 150 ps, and the wide code's sidelobe is 28.5 dB or more with the ring stopped 300 ps after the return (doc/envelope_path.rst). The pulse bench is not built yet.
+     - Second schematic study, attempt B5 with gating G8: a degenerated PMOS pair, coupled through cap_cmim, into a 1:8 tail mirror. The tail follows the triangle after a fitted delay of 168 to 442 ps, with a shape figure of 0.446 to 0.592, and the worse sidelobe is 22.2 dB or more in both codes at the five corners with the ring stopped 300 ps after the return (doc/envelope_path.rst, commit 987ce8a). The pulse bench is not built yet.
    * - 6
      - CI does not close in 60 minutes on 2 cores.
      - high
@@ -84,7 +84,7 @@ First and second rounds
      - An NMOS converter has no headroom at ``v0``.
      - high
      - PMOS-input converter.
-     - The study uses a PMOS converter. Its headroom rows at 1.08 V are in doc/envelope_path.rst, and two of them are short by up to 31 mV, which stays open in the list.
+     - The second study keeps a PMOS pair and couples its inputs through cap_cmim (attempt B5). Every converter row has 19 mV or more at the real peak at the five corners at schematic level (doc/envelope_path.rst, commit 987ce8a). The followers ahead of an NMOS pair (F1, F2) leave the follower's source and the NMOS input short by 38 mV to 196 mV. The rows are still to be taken on the extracted cells, open in the list.
    * - 15
      - The capacitive tuning ratio is 1.11 to 1.17 with the driver's load, against 1.36 needed.
      - high
@@ -195,37 +195,37 @@ Trial of the converter
      - The converter's input on ``v0`` goes into triode on a 2 um tail diode at the slow corner, and the envelope side's current source is left 0.06 V.
      - high
      - Both stacks in the headroom table, a tail diode for a Vgs near 0.55 V, the envelope side sized for the top of the ramp.
-     - Study, attempt A6 (doc/envelope_path.rst): with a 16/0.13 um diode and 400 um current sources the ``v0`` side's input is 0.016 V short at the top of the ramp at ff, 125 C, 1.08 V and the envelope side's source 0.031 V short at the slow corner (A5, with an 8 um diode, was short by 0.076 V and 0.074 V). Open in the list.
+     - Second study (doc/envelope_path.rst, commit 987ce8a): at the node's real peak, with kit-legal devices, A6 is short by 29 mV on the ``v0`` side's input and 53 mV on the envelope side's source. Attempt B5 (capacitive level shift, 32 um diode) leaves 42 mV or more on the ``v0`` side's input and 19 mV or more on the envelope side's source at the five corners. Schematic only; open in the list until the extracted cells are taken.
    * - 27
      - The tail reaches 0.29 to 0.31 of its peak at mid-ramp in the wide code.
      - high
      - A design target of 0.45 to 0.55 for the speed figure.
-     - Study: 0.197 to 0.234 at the five corners in attempt A6, and 0.278 to 0.286 at best (attempt A3, which misses the swing). Open in the list. ``inucell/measure/pulse.py`` computes the figure, tested on a lagged triangle against its analytic value (0.449 at 37 ps).
+     - Replaced by the shape figure of findings 34 and 41. The mid-ramp figure is still printed: 0.188 to 0.393 in attempt B5 with gating G8 (doc/envelope_path.rst, commit 987ce8a). ``inucell/measure/pulse.py`` computes it, tested on a lagged triangle against its analytic value (0.449 at 37 ps).
    * - 28
      - The envelope side's stack cannot close at ss, -40 C, 1.08 V with ``vref`` at 0.63 V.
      - high
      - One ``v0`` and one ``vref`` from a study, or another converter.
-     - ``v0`` 0.20 VDD and ``vref`` 0.42 VDD (0.454 V at 1.08 V). At ss, -40 C the envelope side's source is still 0.011 V short at the top of the ramp in A6. A capacitive level shift of the converter's inputs (attempt B1) gives every converter row room at every corner, -0.002 V at worst, but only 103 to 184 mVpp at its first sizing, so the design keeps A6. The level-shifting follower was not tried. Open in the list.
+     - ``v0`` 0.20 VDD and ``vref`` 0.42 VDD (0.454 V at 1.08 V). The second study's attempt B5 couples the inputs through cap_cmim, so their gates sit at 0.24 VDD and follow 0.6 of the ramp. Its envelope side's source has 21 mV at the real peak at ss, -40 C and 19 mV at the slow corner, and it gives 179 mVpp or more. The level-shifting follower was tried (F1, F2) and leaves its own source 56 mV to 94 mV short (doc/envelope_path.rst, commit 987ce8a). Schematic only, open in the list.
    * - 29
      - The converter's input adds 90 to 115 fF to the envelope node, and a wide code of one capacitor unit leaves the base near 1.45 ns.
      - high
      - The wide code by four times the current into the same four units, Cp under 200 fF, bands from the measured base.
-     - Study, attempt A6: the wide base is 1.04 to 1.29 ns where the narrow base is 3.88 to 4.89 ns, a ratio of 3.7 to 3.8, and Cp is 144 to 195 fF. ``tests/test_measure_pulse.py`` reads a 1.45 ns triangle on a 30% pedestal at 22.3 dB with its own base and 28.1 dB with the nominal one.
+     - Second study, B5 with G8: the wide base is 1.32 to 1.60 ns where the narrow base is 4.40 to 5.56 ns, a ratio of 3.3 to 3.5, and Cp is 250 to 322 fF with the comparator pair for 1.1 mV and the coupled input, 269 to 341 fF with the drawn ``intcap``'s wiring, over 200 fF (doc/envelope_path.rst, commit 987ce8a). Open in the list. ``tests/test_measure_pulse.py`` reads a 1.45 ns triangle on a 30% pedestal at 22.3 dB with its own base and 28.1 dB with the nominal one.
    * - 30
      - A 1:10 tail mirror is too slow for the wide code.
      - high
      - The chain chosen for speed and judged by a step or AC run at the slow corner and at ss, -40 C.
-     - Study: the chain stays a mirror (1:8 in A5 and A6, 1:4 in A3), and none reaches the speed target. An AC trial of A3 put the mid-ramp bandwidth at 2.2 to 3.2 GHz. Open in the list.
+     - Study: the chain stays a mirror (1:8 in A5, A6 and B5, 1:4 in A3). Judged by the shape figure of finding 34, which takes the chain's delay out, B5 reads 0.446 to 0.592 (doc/envelope_path.rst, commit 987ce8a). An AC trial of A3 put the mid-ramp bandwidth at 2.2 to 3.2 GHz. Open in the list as ``target:mixer:shape``.
    * - 31
      - The ring stops while the tail still carries half its peak.
      - high
      - The ring stops a fixed delay after the return, at least three settling times of the chain.
-     - Study, attempt A6, wide code: the worse sidelobe is 24.7 to 27.1 dB with the ring stopped at the return, 25.8 to 28.8 dB at 100 ps and 28.5 to 29.6 dB at 300 ps, and the tail is back 131 to 219 ps after the return. The stop delay is 300 ps.
+     - Study, attempt A6, wide code: the worse sidelobe is 24.7 to 27.1 dB with the ring stopped at the return, 25.8 to 28.8 dB at 100 ps and 28.5 to 29.6 dB at 300 ps, and the tail is back 131 to 219 ps after the return. The stop delay is 300 ps. In the second study (B5 with G8) the tail is back 0 to 278 ps after the return, and in the wide code at the slow corner it does not get within 5% before the stop (doc/envelope_path.rst, commit 987ce8a).
    * - 32
      - The mid-ramp figure counts the standing current, and the rest current is a pedestal.
      - medium
      - (I_mid - I_rest)/(I_peak - I_rest) and a rest limit of 2% of the wide code's peak.
-     - ``inucell/measure/pulse.py`` subtracts the rest current (tested with a 30% pedestal) and holds the rest against 2%, with cases on and just past the limit. The study reads 9.9% to 15.6% in attempt A6 (2.1% to 9.4% in A5, which misses the swing), open in the list.
+     - ``inucell/measure/pulse.py`` subtracts the rest current (tested with a 30% pedestal) and holds the rest against 2%, with cases on and just past the limit. The second study reads 3.0% to 24.1% of the wide peak in the first gated pulse of B5 (5.4% to 18.0% with the path always on), open in the list.
 
 Review of the driver, the envelope-path study and the mirror
 ------------------------------------------------------------
@@ -248,12 +248,12 @@ Review of the driver, the envelope-path study and the mirror
      - The speed figure read at mid-ramp measured the chain's delay, not its shape.
      - medium
      - The figure taken at mid-ramp plus a delay from a fit of the whole rise (finding 41).
-     - Not built yet: the fitted delay is not in ``inucell/measure/pulse.py``, and the mixer is not drawn. Open in the list as ``target:mixer:shape``.
+     - ``shape_figure`` in ``inucell/measure/pulse.py``, tested on a pure delay, a single pole, a 1.5 power law and a square law that must fail, a rest current in both orders and garbled waveforms (``tests/test_measure_pulse.py``). B5 with G8 reads 0.446 to 0.592 with delays of 168 to 442 ps (doc/envelope_path.rst, commit 987ce8a), within the target in 7 of 10 cases. Open in the list as ``target:mixer:shape``.
    * - 35
      - An ungated envelope path spends 11 pJ a pulse between pulses.
      - medium
      - The converter's sources, its replica and the tail mirror gated with the ring's enable, under 1 uA between pulses.
-     - Not built yet: the envelope path and the energy bench are not drawn.
+     - Second study: the path gated at its feet with the ring's enable (G8). At the end of 25 ns off it draws 0.17 to 0.86 uA at tt, the fast corner and ss, -40 C, 1.00 uA at the slow corner and 4.4 uA at ff, 125 C, 1.08 V, and 23.4 pC a pulse at tt in the narrow code against 67.4 pC always on (doc/envelope_path.rst and doc/energy.rst, commit 987ce8a). The energy bench is not built; the ff, 125 C figure is over 1 uA and stays in its row.
    * - 36
      - A random draw on the ring with its driver: the band-1 capacitor of stage 3's positive output removed survives at three corners.
      - medium
@@ -263,7 +263,7 @@ Review of the driver, the envelope-path study and the mirror
      - The wide code's swing has 5% of margin at schematic level, before extraction.
      - medium
      - Each converter attempt judged against 170 mVpp at schematic level; the tail-quarter fault run on the design as drawn.
-     - Not built yet: the second envelope-path study and the mixer are later issues.
+     - Second study: every attempt judged against 170 mVpp in the wide code at the slow corner and at ss, -40 C. B5 with G8 gives 188 and 179 mVpp in the first pulse after 25 ns off (doc/envelope_path.rst, commit 987ce8a). The mixer is not drawn, so neither the extracted swing nor the tail-quarter fault is run.
 
 A reader on the revised plan
 ----------------------------
@@ -281,12 +281,12 @@ A reader on the revised plan
      - The gated tail mirror starts again 0.2 to 0.34 ns late, and a review trial lost the swing (100 mVpp) and the sidelobe.
      - high
      - The mirror's gate held near rest between pulses, the sources gated at their gates, or the path enabled earlier; judged on the first pulse after 25 ns off.
-     - Not built yet (second envelope-path study).
+     - Second study, gating attempts G1 to G9 on the first pulse after 25 ns off (doc/envelope_path.rst, commit 987ce8a). G8 gates the path at its feet without a series drop in the sources, closes the tail diode's foot with the converter 0.4 ns before the tails', and resets the coupled gates hard during those 0.4 ns. Its first pulse keeps the always-on sidelobe within 0.1 dB and the tail at ``envstart`` within 6% and 9% at the slow corner and ss, -40 C. The gated input draws 0.55% to 1.33% of E·ΔV more charge than a replica can copy, open in the list.
    * - 39
      - The converter's replicas on the reference node switch in the middle of its ramp, and ``cal`` alone was never run.
      - high
      - Replicas biased from the reference integration's own window, or gate-only replicas; the ratio also run with ``cal`` alone and with ``trig`` 8 ns after ``cal``.
-     - Not built yet (integrators and ratio bench).
+     - Second study: gate-only replicas at the input's mid-ramp bias, nothing switched during the reference ramp. One replica matches the always-on input's ramp charge within 0.32% of E·ΔV at tt, slow and fast, but the gated input's first pulse draws 0.55% to 1.33% more (doc/envelope_path.rst, commit 987ce8a). The ratio bench and the ``cal`` alone and ``trig`` 8 ns after ``cal`` runs are not built yet.
    * - 40
      - The ratio counted the ring's 1.0 ns lead on the envelope's side only, +50% at every corner.
      - high
@@ -296,14 +296,14 @@ A reader on the revised plan
      - A shape figure read at the tail's own 50% delay is 0.5 by construction.
      - medium
      - The delay from a least-squares fit of the tail's rise; a square-law stand-in must fail.
-     - Not built yet, as finding 34.
+     - As finding 34: the fitted delay, never the tail's own 50% crossing; the square-law stand-in reads 0.624 and fails.
    * - 42
      - Cp was budgeted from two loads and not from the extracted node.
      - medium
      - Cp from the charge over the ramp after extraction, held under 200 fF; the fault run on the design as drawn.
-     - Not built yet. Open in the list as ``target:envelope:parasitic``.
+     - Second study: Cp from the charge over the ramp with every device of the schematic node is 250 to 322 fF, and with the extracted ``intcap`` wiring (19.0 fF) 269 to 341 fF, over 200 fF (doc/envelope_path.rst, commit 987ce8a). The envelope cell is not drawn. Open in the list as ``target:envelope:parasitic``.
    * - 43
      - The first and fourth CI cuts leave about 62 minutes; the energy table's window and the comparator's line; the converter's rows at the node's real peak; the start-up copies' own bias.
      - medium
      - The tune bench's own search cut too; the table and rows corrected in the plan.
-     - The start-up bench runs four copies of the tune deck, each with its own replica amplifier, once for 5 ns; the tune bench runs four middles and then the end points of two bands (eight copies where it ran twelve), and its pick equals the whole search's at the three corners and four crossings (doc/ring.rst). CI time in doc/ci_time.rst. The energy and converter corrections wait for their parts.
+     - The start-up bench runs four copies of the tune deck, each with its own replica amplifier, once for 5 ns; the tune bench runs four middles and then the end points of two bands (eight copies where it ran twelve), and its pick equals the whole search's at the three corners and four crossings (doc/ring.rst). CI time in doc/ci_time.rst. The converter's rows are taken at the node's real peak with a 100 ps comparator trip (58 mV over ``vref`` in the wide code at 1.08 V) in the second study, and the energy table carries the envelope path's schematic line (doc/energy.rst).

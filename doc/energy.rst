@@ -48,12 +48,32 @@ slow and 3.86 mA at fast (same runs). The first stage takes about 0.8 mA of it a
 second about 2.3 mA (``studies/driver_headroom.py`` at balance). It is on for the same 5 ns as the
 ring.
 
+Envelope path
+-------------
+
+The envelope path is not drawn, so its line comes from the schematic study of the chosen converter and gating (doc/envelope_path.rst, ``studies/envelope_path.py --after-off`` at commit 987ce8a). In the narrow code at tt, the first pulse after 25.7 ns off, the path draws 21.7 pC from its enable to 2 ns after the ring's stop and 1.7 pC over the off time, 23.4 pC or 28.1 pJ at 1.2 V. That counts the converter's sources, its rest replica and the tail current through the loads. The converter's bias diode stays on with the current reference, 150 uA or 4.5 pJ over the 25 ns period. The same path left on draws 67.4 pC a pulse, 80.9 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - plan
+     - schematic study
+   * - mixer and converter, gated with the ring's enable
+     - 1.2 mA and 1.8 mA mean for 5.3 ns, 19.1 pJ
+     - 23.4 pC a pulse, 28.1 pJ
+   * - converter bias diode, always on
+     - in the current reference's line
+     - 150 uA for 25 ns, 4.5 pJ
+
 Total
 -----
 
 With the ring's and the driver's measured lines in place of the plan's, the architecture's table
 totals 59 - 18.0 - 3.8 - 24.0 + 25.0 + 6.1 + 18.7 = 63.0 pJ, against the stretch row's 50 pJ. Ring
 and driver together draw 7.3 mA at tt, against the 5.5 mA at which the plan reaches the row. The
-other lines (current reference, integrators, comparator, mixer, logic) are still the plan's
-estimates, because those parts are not drawn. The stretch row gates nothing, and the ring's
-current target of 3 mA stands open in the list with the reason in doc/ring.rst.
+other lines (current reference, integrators, comparator, logic) are still the plan's estimates,
+because those parts are not drawn. With the envelope path's schematic figure (28.1 pJ and
+4.5 pJ) in place of the first plan's 8.6 pJ for the mixer and converter, the total comes to
+63.0 - 8.6 + 32.6 = 87.0 pJ. The stretch row gates nothing, and the ring's current target of 3 mA
+stands open in the list with the reason in doc/ring.rst.

@@ -129,12 +129,12 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `inucell/circuits/` | hdl21 generators |
 | `inucell/layout/` | KLayout generators and the build script |
 | `inucell/checks/` | the own layout check (`layout.py`), which reads the GDS with the `klayout` module, and the integrator arrays' check (`arrays.py`) |
-| `inucell/measure/` | bench measurements, numpy only: `tune.py` for the tune bench, `startup.py` for the start-up bench (the half-cycle count and the analytic-signal envelope's count), `pulse.py` for the pulse bench (swing, sidelobe from the measured base, carrier, speed figure and rest current), `wiring.py` for the extracted wiring reduced onto device terminals |
+| `inucell/measure/` | bench measurements, numpy only: `tune.py` for the tune bench, `startup.py` for the start-up bench (the half-cycle count and the analytic-signal envelope's count), `pulse.py` for the pulse bench (swing, sidelobe from the measured base, carrier, the mid-ramp figure, the shape figure with its delay fitted over the whole rise, and rest current), `wiring.py` for the extracted wiring reduced onto device terminals |
 | `inucell/spice.py` | SPICE netlist text: values with scale suffixes, continuation lines, extracted wire pieces' nets; standard library only, for the layout check, the wiring reduction and the studies |
 | `inucell/sizing.py` | hand sizing: levels, charge currents, slopes and times of both codes, the comparators' share of the ratio budget, the ideal sidelobes over the carrier's phase (`python3 -m inucell.sizing`), and the capacitor-weight model of an extracted array (`python3 -m inucell.sizing --array NETLIST`) |
 | `netlist/` | generated netlists, committed |
 | `benches/` | ngspice decks, and the scripts that run the ring's decks |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | pytest, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the planted faults that sign-off applies to a copy of the project |
-| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `ring_driver.py` (driver sizes against the switch pair, with a schematic driver on a ring netlist without one), `driver_headroom.py` (the driver's stacks at balance), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level), `matching_check.py` (the mirror's and pair's figures by a second route), `array_check.py` (the cap array's and resistor string's figures against a calculation from the unit counts), `source_mismatch.py` (the source array's ratio sigma over 30 seeds, and by a second route) |
-| `doc/` | reports: `primitives.rst` (the mirror, cap array and resistor string, the matching figures and the layout check), `integrator_arrays.rst` (`intcap`, `intsrc`, the capacitor-weight model and the source mismatch), `ring.rst` (the ring's design and figures), `envelope_path.rst` (levels, converter, tail chain and stop delay), `energy.rst` (the energy table with measured currents), `design_review.rst`, `ci_time.rst` |
+| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `ring_driver.py` (driver sizes against the switch pair, with a schematic driver on a ring netlist without one), `driver_headroom.py` (the driver's stacks at balance), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level, the path gated with the ring's enable and judged on the first pulse after 25 ns off, headroom at the node's real peak, the converter input's replica charge, and Cp with the extracted `intcap` wiring), `matching_check.py` (the mirror's and pair's figures by a second route), `array_check.py` (the cap array's and resistor string's figures against a calculation from the unit counts), `source_mismatch.py` (the source array's ratio sigma over 30 seeds, and by a second route) |
+| `doc/` | reports: `primitives.rst` (the mirror, cap array and resistor string, the matching figures and the layout check), `integrator_arrays.rst` (`intcap`, `intsrc`, the capacitor-weight model and the source mismatch), `ring.rst` (the ring's design and figures), `envelope_path.rst` (levels, converter, gating, tail chain, replicas, Cp and the shape figure), `energy.rst` (the energy table with measured currents), `design_review.rst`, `ci_time.rst` |
