@@ -56,6 +56,10 @@ the remaining cores, and the run at ca76c98 ran alone.
      - as b8fe2ac, with the cap array, the resistor string, ``intcap``, ``intsrc``, ``make check-arrays`` and the guard-ring fault on ``intcap``
      - 860 s (14.3 min)
      - spec 517 s, faults 216 s
+   * - e18ba4b
+     - as ff1e82c, with the second envelope-path study's tests and the switch pair's tail at 32 um in the tune deck
+     - 761 s (12.7 min)
+     - spec 457 s, faults 185 s
 
 The last two rows ran one after the other on a later machine of the same kind, each alone on
 cores 0 and 1 or 2 and 3, and that machine runs the same decks about 1.7 times as fast as the one
@@ -87,7 +91,7 @@ tune bench's, about 230 s, and the fault's reruns 235 s more, because a ring tha
 band stops after the first run. The spec step fell from 690 s to 382 s and the whole CI from
 1150 s to 565 s. pytest took 60 s at 129ea82 and 30 s at b8fe2ac.
 
-The run at ff1e82c ran alone on cores 0 and 1 of a machine that runs the ring's decks about 1.3
+The run at e18ba4b ran on cores 0 and 1 of the machine of the run at ff1e82c while other runs used its other cores, and adds nothing but tests (1654 in 46 s). The run at ff1e82c ran alone on cores 0 and 1 of a machine that runs the ring's decks about 1.3
 times as slowly as the one of the two rows before it: the tune bench took 178 s to 196 s a corner
 and the start-up bench 130 s to 145 s, against 135 s to 139 s and 99 s to 115 s at b8fe2ac. The
 new parts cost little beside the ring. pytest (1433 tests) took 48 s, ``make check-arrays`` (the

@@ -84,7 +84,7 @@ First and second rounds
      - An NMOS converter has no headroom at ``v0``.
      - high
      - PMOS-input converter.
-     - The second study keeps a PMOS pair and couples its inputs through cap_cmim (attempt B5). Every converter row has 19 mV or more at the real peak at the five corners at schematic level (doc/envelope_path.rst, commit 987ce8a). The followers ahead of an NMOS pair (F1, F2) leave the follower's source and the NMOS input short by 38 mV to 196 mV. The rows are still to be taken on the extracted cells, open in the list.
+     - The second study keeps a PMOS pair and couples its inputs through cap_cmim (attempt B5). Every converter row has 19 mV or more at the real peak at the five corners at schematic level (doc/envelope_path.rst, commit 987ce8a). The followers ahead of an NMOS pair (F1, F2) leave the follower's source short by up to 94 mV and the NMOS input by up to 196 mV. The rows are still to be taken on the extracted cells, open in the list.
    * - 15
      - The capacitive tuning ratio is 1.11 to 1.17 with the driver's load, against 1.36 needed.
      - high
@@ -205,7 +205,7 @@ Trial of the converter
      - The envelope side's stack cannot close at ss, -40 C, 1.08 V with ``vref`` at 0.63 V.
      - high
      - One ``v0`` and one ``vref`` from a study, or another converter.
-     - ``v0`` 0.20 VDD and ``vref`` 0.42 VDD (0.454 V at 1.08 V). The second study's attempt B5 couples the inputs through cap_cmim, so their gates sit at 0.24 VDD and follow 0.6 of the ramp. Its envelope side's source has 21 mV at the real peak at ss, -40 C and 19 mV at the slow corner, and it gives 179 mVpp or more. The level-shifting follower was tried (F1, F2) and leaves its own source 56 mV to 94 mV short (doc/envelope_path.rst, commit 987ce8a). Schematic only, open in the list.
+     - ``v0`` 0.20 VDD and ``vref`` 0.42 VDD (0.454 V at 1.08 V). The second study's attempt B5 couples the inputs through cap_cmim, so their gates sit at 0.24 VDD and follow 0.6 of the ramp. Its envelope side's source has 21 mV at the real peak at ss, -40 C and 19 mV at the slow corner, and it gives 179 mVpp or more. The level-shifting follower was tried (F1, F2) and leaves its own source up to 94 mV short (doc/envelope_path.rst, commit 987ce8a). Schematic only, open in the list.
    * - 29
      - The converter's input adds 90 to 115 fF to the envelope node, and a wide code of one capacitor unit leaves the base near 1.45 ns.
      - high
@@ -253,7 +253,7 @@ Review of the driver, the envelope-path study and the mirror
      - An ungated envelope path spends 11 pJ a pulse between pulses.
      - medium
      - The converter's sources, its replica and the tail mirror gated with the ring's enable, under 1 uA between pulses.
-     - Second study: the path gated at its feet with the ring's enable (G8). At the end of 25 ns off it draws 0.17 to 0.86 uA at tt, the fast corner and ss, -40 C, 1.00 uA at the slow corner and 4.4 uA at ff, 125 C, 1.08 V, and 23.4 pC a pulse at tt in the narrow code against 67.4 pC always on (doc/envelope_path.rst and doc/energy.rst, commit 987ce8a). The energy bench is not built; the ff, 125 C figure is over 1 uA and stays in its row.
+     - Second study: the path gated at its feet with the ring's enable (G8). At the end of 25 ns off it draws 0.17 to 0.86 uA at tt, the fast corner and ss, -40 C, 1.001 uA at the slow corner and 4.4 uA at ff, 125 C, 1.08 V, and 21.8 pC a pulse at tt in the narrow code, where the path left on draws 1.73 mA between pulses (doc/envelope_path.rst and doc/energy.rst, commit 987ce8a). The energy bench is not built; the slow and ff, 125 C figures are over 1 uA and stay in its row.
    * - 36
      - A random draw on the ring with its driver: the band-1 capacitor of stage 3's positive output removed survives at three corners.
      - medium
@@ -281,12 +281,12 @@ A reader on the revised plan
      - The gated tail mirror starts again 0.2 to 0.34 ns late, and a review trial lost the swing (100 mVpp) and the sidelobe.
      - high
      - The mirror's gate held near rest between pulses, the sources gated at their gates, or the path enabled earlier; judged on the first pulse after 25 ns off.
-     - Second study, gating attempts G1 to G9 on the first pulse after 25 ns off (doc/envelope_path.rst, commit 987ce8a). G8 gates the path at its feet without a series drop in the sources, closes the tail diode's foot with the converter 0.4 ns before the tails', and resets the coupled gates hard during those 0.4 ns. Its first pulse keeps the always-on sidelobe within 0.1 dB and the tail at ``envstart`` within 6% and 9% at the slow corner and ss, -40 C. The gated input draws 0.55% to 1.33% of E·ΔV more charge than a replica can copy, open in the list.
+     - Second study, gating attempts G1 to G9 on the first pulse after 25 ns off (doc/envelope_path.rst, commit 987ce8a). G8 gates the path at its feet without a series drop in the sources, closes the tail diode's foot with the converter 0.4 ns before the tails', and resets the coupled gates hard during those 0.4 ns. Its first pulse keeps the always-on sidelobe within 0.1 dB and the tail at ``envstart`` within 6% and 9% at the slow corner and ss, -40 C. In its first pulse the gated input draws 0.55% to 1.33% of E·ΔV more charge than a replica can copy, open in the list.
    * - 39
      - The converter's replicas on the reference node switch in the middle of its ramp, and ``cal`` alone was never run.
      - high
      - Replicas biased from the reference integration's own window, or gate-only replicas; the ratio also run with ``cal`` alone and with ``trig`` 8 ns after ``cal``.
-     - Second study: gate-only replicas at the input's mid-ramp bias, nothing switched during the reference ramp. One replica matches the always-on input's ramp charge within 0.32% of E·ΔV at tt, slow and fast, but the gated input's first pulse draws 0.55% to 1.33% more (doc/envelope_path.rst, commit 987ce8a). The ratio bench and the ``cal`` alone and ``trig`` 8 ns after ``cal`` runs are not built yet.
+     - Second study: gate-only replicas at the input's mid-ramp bias, nothing switched during the reference ramp. One replica matches the always-on input's ramp charge within 0.32% of E·ΔV at tt, slow and fast, but the gated path's first pulse from its off state draws 0.55% to 1.33% more (doc/envelope_path.rst, commit 987ce8a). The ratio bench and the ``cal`` alone and ``trig`` 8 ns after ``cal`` runs are not built yet.
    * - 40
      - The ratio counted the ring's 1.0 ns lead on the envelope's side only, +50% at every corner.
      - high

@@ -51,7 +51,7 @@ ring.
 Envelope path
 -------------
 
-The envelope path is not drawn, so its line comes from the schematic study of the chosen converter and gating (doc/envelope_path.rst, ``studies/envelope_path.py --after-off`` at commit 987ce8a). In the narrow code at tt, the first pulse after 25.7 ns off, the path draws 21.7 pC from its enable to 2 ns after the ring's stop and 1.7 pC over the off time, 23.4 pC or 28.1 pJ at 1.2 V. That counts the converter's sources, its rest replica and the tail current through the loads. The converter's bias diode stays on with the current reference, 150 uA or 4.5 pJ over the 25 ns period. The same path left on draws 67.4 pC a pulse, 80.9 pJ.
+The envelope path is not drawn, so its line comes from the schematic study of the chosen converter and gating (doc/envelope_path.rst, ``studies/envelope_path.py --after-off`` at commit 987ce8a). In the narrow code at tt, the first pulse after 25.7 ns off, the path draws 21.7 pC from its enable to 2 ns after the ring's stop and 0.1 pC over the rest of the off time, 21.8 pC or 26.1 pJ at 1.2 V. That counts the converter's sources, its rest replica and the tail current through the loads. Nearly all of the off-time charge flows in the first 2 ns after the stop, so the figure holds for the 25 ns period of 40 MHz as well. The converter's bias diode stays on, 150 uA or 4.5 pJ over the 25 ns period. The same path left on draws 1.73 mA between pulses, 51.8 pJ over the period.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +61,9 @@ The envelope path is not drawn, so its line comes from the schematic study of th
      - schematic study
    * - mixer and converter, gated with the ring's enable
      - 1.2 mA and 1.8 mA mean for 5.3 ns, 19.1 pJ
-     - 23.4 pC a pulse, 28.1 pJ
+     - 21.8 pC a pulse, 26.1 pJ
    * - converter bias diode, always on
-     - in the current reference's line
+     - not in the plan's table
      - 150 uA for 25 ns, 4.5 pJ
 
 Total
@@ -73,7 +73,7 @@ With the ring's and the driver's measured lines in place of the plan's, the arch
 totals 59 - 18.0 - 3.8 - 24.0 + 25.0 + 6.1 + 18.7 = 63.0 pJ, against the stretch row's 50 pJ. Ring
 and driver together draw 7.3 mA at tt, against the 5.5 mA at which the plan reaches the row. The
 other lines (current reference, integrators, comparator, logic) are still the plan's estimates,
-because those parts are not drawn. With the envelope path's schematic figure (28.1 pJ and
-4.5 pJ) in place of the first plan's 8.6 pJ for the mixer and converter, the total comes to
-63.0 - 8.6 + 32.6 = 87.0 pJ. The stretch row gates nothing, and the ring's current target of 3 mA
+because those parts are not drawn. The 59 pJ is the first version of the table, which carried
+8.6 pJ for the mixer and converter. With the envelope path's schematic figure (26.1 pJ and 4.5 pJ)
+in place of that line, the total comes to 63.0 - 8.6 + 30.6 = 85.0 pJ. The stretch row gates nothing, and the ring's current target of 3 mA
 stands open in the list with the reason in doc/ring.rst.

@@ -15,7 +15,7 @@ The deck holds one integrator, the converter with its tail chain, and the switch
 
 Every transistor is a kit device with at most 10 um a finger on the 5 nm grid, as the records require. A width over 10 um is split into the fewest fingers that keep each finger on the grid (the 400 um current sources in 40 fingers, the 64 um sinks in 8).
 
-Ideal parts are limited to those the plan allows for the study: ``v0`` and ``vref``, the bias currents (each into a diode of kit devices), the pulse control, and the carrier. The comparator trips 100 ps after the node crosses ``vref``, so the node overshoots ``vref`` as the drawn one will (58 mV in the wide code at 1.08 V, with the steering's own turn-around). The charge current is set at each corner for a 4 ns narrow base with 150 fF of parasitic and the two comparator delays inside the base, as the trim would set it. The bases read long where Cp is over 150 fF. The carrier stand-in is a 4.0 GHz sine of 300 mVpp differential on gates at a 0.9 V common mode. It starts with the ring's enable 1.0 ns before the envelope and stops 300 ps after the envelope is back at ``v0`` + 2% of ΔV. With ``--after-off`` the deck runs one pulse, turns the path off for about 25 ns and measures the next pulse, beside the same deck with the path always on.
+Ideal parts are limited to those the plan allows for the study: ``v0`` and ``vref``, the bias currents (each into a diode of kit devices), the pulse control, and the carrier. The comparator trips 100 ps after the node crosses ``vref``, so the node overshoots ``vref`` as the drawn one will (57 mV to 64 mV in the wide code at 1.08 V, with the steering's own turn-around). The charge current is set at each corner for a 4 ns narrow base with 150 fF of parasitic and the two comparator delays inside the base, as the trim would set it. The bases read long where Cp is over 150 fF. The carrier stand-in is a 4.0 GHz sine of 300 mVpp differential on gates at a 0.9 V common mode. It starts with the ring's enable 1.0 ns before the envelope and stops 300 ps after the envelope is back at ``v0`` + 2% of ΔV. With ``--after-off`` the deck runs one pulse, turns the path off for about 25 ns and measures the next pulse, beside the same deck with the path always on.
 
 You can rerun the chosen design with::
 
@@ -38,7 +38,7 @@ Two comparators with an offset sigma of 1.5 mV each give a ratio sigma of 0.80% 
 Kit-legal devices
 -----------------
 
-The first study's attempt A6 put up to 50 um in a finger. Rerun with every device split as above (``--attempt A6 --gating on --headroom``, with the first study's comparator pair and instant trip), it keeps its swing (158 mVpp or more) and sidelobe (24.7 dB or more), and its rest current falls from 9.9% to 15.6% of the wide peak to 3.1% to 12.2%. The kit's model sets a device's diffusion areas and stress terms from its finger count, so the split moves the two sides' currents apart less; the cause was not traced further.
+The first study's attempt A6 put up to 50 um in a finger. Rerun with every device split as above (``--attempt A6 --gating on --headroom``, with the first study's comparator pair and instant trip), it keeps its swing (158 mVpp or more) and sidelobe (24.7 dB or more), and its rest current falls from 9.9% to 15.6% of the wide peak to 3.1% to 12.2%. The cause of the lower rest current was not traced.
 
 .. list-table::
    :header-rows: 1
@@ -143,14 +143,14 @@ The first study's attempt A6 put up to 50 um in a finger. Rerun with every devic
      - 30.1 / 30.4
      - 160
 
-The headroom rows are now taken at the node's real peak, 25 mV over ``vref`` at 1.08 V even with the first study's instant comparator. Three converter rows of A6 are short there: the envelope side's current source by 53 mV at the slow corner and 33 mV at ss, -40 C, and the input on ``v0`` by 29 mV at ff, 125 C, 1.08 V.
+The headroom rows are now taken at the node's real peak, 25 mV to 28 mV over ``vref`` at 1.08 V even with the first study's instant comparator. Two converter rows of A6 are short there: the envelope side's current source by 53 mV at the slow corner and 33 mV at ss, -40 C, and the input on ``v0`` by 29 mV at ff, 125 C, 1.08 V and 2 mV at the slow corner.
 
 Converter
 ---------
 
 The design takes attempt B5. Each converter input is coupled to its node through a 14 x 14 um cap_cmim, with a 7 x 7 um cap_cmim to VSS, and both coupled gates are reset to 0.24 VDD by a 1/0.13 um switch while the integrator is reset. The inputs are 120/0.13 um PMOS at 600 uA each, with 400/0.13 um current sources and a 3 x 0.8 um rppd between their sources. The input's gate follows 0.54 to 0.61 of the node's ramp. The subtracting mirror is 20/0.3 um, the rest replica is a quarter-scale copy of the converter with both inputs on ``v0``, and the tail chain is a 32/0.13 um diode with eight 32 um tails.
 
-The level shift decouples the two converter stacks from the levels. The ``v0`` side's gate sits at 0.24 VDD, above ``v0``, which lifts its source off the tail diode, and the envelope side's gate rises by only 0.6 of the ramp, which leaves its current source room at the top. The wider diode lowers the ``v0`` side's drain. B5 is the only attempt that closes every converter row at every corner at the real peak and holds 170 mVpp in the wide code at the slow corner and at ss, -40 C. Its cost is Cp: the coupled input presents about 0.4 of its 300 fF coupling capacitor to the node, and Cp is 50 fF to 60 fF higher than with the DC-coupled input of C1.
+The level shift decouples the two converter stacks from the levels. The ``v0`` side's gate sits at 0.24 VDD, above ``v0``, which lifts its source off the tail diode, and the envelope side's gate rises by only 0.6 of the ramp, which leaves its current source room at the top. The wider diode lowers the ``v0`` side's drain. B5 is the only attempt that closes every converter row at every corner at the real peak and holds 170 mVpp in the wide code at the slow corner and at ss, -40 C. Its cost is Cp: the coupled input presents about 0.4 of its 300 fF coupling capacitor to the node, and Cp is 50 fF to 67 fF higher than with the DC-coupled input of C1.
 
 Attempts of the second study, with the path always on (``--attempt NAME --gating on --headroom --codes wide``). Each uses the 50 um comparator pair and the 100 ps trip. Figures are the wide code's range over the five corners. The worst row is the converter stack with the least margin at the real peak.
 
@@ -246,12 +246,12 @@ Attempts of the second study, with the path always on (``--attempt NAME --gating
      - 202 to 236
      - converter source on the envelope side, -0.024 V at slow
 
-The level-shifting follower ahead of an NMOS pair (F1, F2) has the least Cp of all, but its follower's current source has the same stack as the PMOS pair's envelope-side source, with the follower's Vsg in place of the input's. The follower's bulk on its own source (an NWell of its own) saves the body effect and still leaves that source 33 mV to 94 mV short, and the NMOS pair's input on the envelope sits on the PMOS mirror's diode with 38 mV to 196 mV too little. F2 halves the follower's current density and widens the mirror, and closes neither. Its rest current reaches 29% of the wide peak at ff, 125 C, 1.08 V. C2 keeps the DC-coupled pair and widens the diode and the sources, which closes the ``v0`` side but leaves the envelope side's source 58 mV short. B6 and B7 halve the coupling capacitor and the input for a lower Cp, and lose both the swing and the envelope side's row.
+The level-shifting follower ahead of an NMOS pair (F1, F2) has the least Cp of all, but its follower's current source has the same stack as the PMOS pair's envelope-side source, with the follower's Vsg in place of the input's. The follower's bulk on its own source (an NWell of its own) saves the body effect and still leaves that source 7 mV to 94 mV short in F1 and up to 56 mV in F2, and the NMOS pair's input on the envelope sits on the PMOS mirror's diode with up to 196 mV too little in F1 and 38 mV in F2. F2 cuts the follower's current density to a third and widens the mirror, and closes neither. Its rest current reaches 29% of the wide peak at ff, 125 C, 1.08 V. C2 keeps the DC-coupled pair and widens the diode and the sources, which closes the ``v0`` side but leaves the envelope side's source 58 mV short. B6 and B7 halve the coupling capacitor and the input for a lower Cp, and lose both the swing and the envelope side's row.
 
 Gating
 ------
 
-The path is gated at its feet. NMOS switches in the sources of the subtracting mirror and of the rest replica (80/0.13 um), of the tail diode (40/0.13 um) and of the eight tails (320/0.13 um) open when the path is off, and nothing else is switched. The converter's current sources and their bias line keep their gate voltage, so they are gated without a series drop and without moving their 2 pF of gate charge. Their bias diode, 100 um at 150 uA, stays on with the current reference. The turn-on is staged: the converter's feet and the tail diode's foot close with the ring's enable, the tails' foot closes 0.4 ns later, and an 8/0.13 um switch on each coupled gate holds it at its reset level during those 0.4 ns. At the stop the tails' foot opens first and the converter's 0.4 ns later, so the floating tail gate cannot push a pulse of current into the tail. While the path is off its nodes float up to VDD. At enable the diode pulls the tail gate down to its rest voltage before the tails are connected, and the inputs' sources, which fall from VDD to their operating point, would drag the coupled gates 80 mV low through their Cgs without the strong reset.
+The path is gated at its feet. NMOS switches in the sources of the subtracting mirror and of the rest replica (80/0.13 um), of the tail diode (40/0.13 um) and of the eight tails (320/0.13 um) open when the path is off, and nothing else is switched. The converter's current sources and their bias line keep their gate voltage, so they are gated without a series drop and without moving their 2 pF of gate charge. Their bias diode, 100 um at 150 uA, stays on with the current reference. The turn-on is staged: the converter's feet and the tail diode's foot close with the ring's enable, the tails' foot closes 0.4 ns later, and an 8/0.13 um switch on each coupled gate holds it at its reset level during those 0.4 ns. At the stop the tails' foot opens first and the converter's 0.4 ns later, so the floating tail gate cannot push a pulse of current into the tail. While the path is off its nodes float toward VDD (the tail gate reaches 1.087 V in the slow corner's waveforms). At enable the diode pulls the tail gate down to its rest voltage before the tails are connected. The inputs' sources fall from VDD to their operating point at the same time, and without the strong reset they drag the coupled gates about 80 mV low through their Cgs (G6's waveforms at the slow corner).
 
 Gating attempts on B5, judged on the first pulse after about 25 ns off beside the same path always on (``--gating NAME --after-off``). The tail at ``envstart`` is held against the always-on path's tail at the same instant. The off current is the path's supply and tail current over the last nanosecond before the next enable.
 
@@ -359,9 +359,9 @@ Gating attempts on B5, judged on the first pulse after about 25 ns off beside th
      - 22.3 / 23.4
      - 1.00
 
-G8 is chosen. In G1, G3 and G5 the tail diode waits with the tails, so the tail gate is still near VDD when the tails' foot closes, and the first pulse starts on a pedestal of up to twice the always-on rest current. An early enable (G3, G7) costs 1 ns of the converter's current, 1.6 pJ a pulse, and does not mend it, because the coupled gates recover through their 1 um reset switch over several nanoseconds. G6 settles the tail gate but not the coupled gates. G8 adds the strong reset and holds the sidelobe of the first pulse within 0.1 dB of the always-on path in the wide code at the slow corner and at ss, -40 C, with its tail at ``envstart`` within 6% and 9% of the always-on path's. The strong reset held until ``envstart`` (G9) injects its channel charge into the coupled gates as the ramp starts and bends the tail's rise (residuals 0.17 to 0.27). G2 clamps the tail gate low while the tail is off. The clamp then carries the converter's current from its floating sources, 5 mA between pulses at the slow corner, and the sidelobe falls to 22 dB. G4 shrinks the bias diode to 37.5 uA and decouples its line with two cap_cmim units. The line droops at enable, so the path draws up to 0.9 mA more in the window and the rest current reaches 31.5% of the wide peak at the slow corner.
+G8 is chosen. In G1 and G3 the tail diode waits with the tails, so the tail gate is still near VDD when the tails' foot closes, and the first pulse starts on a pedestal of up to 2.5 times the always-on rest current (G1 at ff, 125 C, 1.08 V). G5 waits 0.8 ns for the tails, and the tail is still falling at ``envstart``, so the fit puts the tail ahead of the envelope (delays down to -348 ps) and the shape figure reads 0.34 to 0.52. An early enable (G3, G7) costs 1 ns of the converter's current, 1.6 pJ a pulse, and does not mend it, because the coupled gates recover through their 1 um reset switch over several nanoseconds. G6 settles the tail gate, but its tail at ``envstart`` is still 1.7 times the always-on path's at the slow corner. G8 adds the strong reset and holds the sidelobe of the first pulse within 0.1 dB of the always-on path in the wide code at the slow corner and at ss, -40 C, with its tail at ``envstart`` within 6% and 9% of the always-on path's. With the strong reset held until ``envstart`` (G9) the tail's rise bends (residuals 0.17 to 0.27), most likely from the switch's channel charge as it opens at the ramp's start. G2 clamps the tail gate low while the tail is off. The clamp then carries the converter's current from its floating sources, 5 mA between pulses at the slow corner, and the sidelobe falls to 22 dB. G4 shrinks the bias diode to 37.5 uA and decouples its line with two cap_cmim units. The path then draws 0.5 mA to 1.4 mA more in the window than always on, and the rest current reaches 31.5% of the wide peak at the slow corner, most likely because the line is kicked at enable and recovers slowly.
 
-With the chosen gating the path draws 0.17 uA to 0.86 uA at the end of the off time at tt, the fast corner and ss, -40 C, 1.00 uA at the slow corner and 4.4 uA at ff, 125 C, 1.08 V, against the 1 uA target. At 125 C this is leakage of the 400 um sources, the foot switches and the switch pair.
+With the chosen gating the path draws 0.17 uA to 0.86 uA at the end of the off time at tt, the fast corner and ss, -40 C, 1.001 uA at the slow corner and 4.4 uA at ff, 125 C, 1.08 V, against the 1 uA target. The split of that current among the devices was not printed.
 
 Figures at each corner
 ----------------------
@@ -520,9 +520,9 @@ Against the targets:
 * The swing is 179 mVpp or more in both codes at every corner, and 188 mVpp and 179 mVpp in the wide code at the slow corner and at ss, -40 C, over the 170 mVpp that each attempt is judged against before extraction.
 * The sidelobe of the first pulse after the off time is 22.2 dB or more in both codes at every corner, over the 20 dB row. The narrow code is the weaker one (22.2 dB at ff, 125 C, 1.08 V), and the always-on path reads 23.4 dB there.
 * The shape figure lies within 0.45 to 0.55 in 7 of the 10 cases (0.446 to 0.592). The tail follows the envelope's rise after a delay of 168 ps to 442 ps, and the residuals are 5% to 11% of the rise.
-* The rest current inside the window is 3.0% to 24.1% of the wide peak, over the 2% target at every corner, and highest at ff, 125 C, 1.08 V. It comes from the two sides' drain voltages at rest, as in the first study, and the coupled gates, which start the ramp a few millivolts off their reset level, add to it in the first pulse after the off time.
-* Cp is 250 fF to 322 fF, and 269 fF to 341 fF with the ``intcap`` wiring, over the 200 fF target at every corner. The comparator pair for 1.1 mV and its trip add about 50 fF against the first study's pair (C1 against A6), and the level shift 50 fF to 60 fF against the DC-coupled input (B5 against C1).
-* The path's current at the end of the off time is 0.17 uA to 0.86 uA at tt, the fast corner and ss, -40 C, 1.00 uA at the slow corner and 4.4 uA at ff, 125 C, 1.08 V, against 1 uA.
+* The rest current inside the window is 3.0% to 24.1% of the wide peak, over the 2% target at every corner, and highest at ff, 125 C, 1.08 V. The gated path's first pulse reads lower than the always-on path at four corners and higher at ff, 125 C, 1.08 V (24.1% against 18.0%).
+* Cp is 250 fF to 322 fF, and 269 fF to 341 fF with the ``intcap`` wiring, over the 200 fF target at every corner. The comparator pair for 1.1 mV and its trip add 48 fF to 71 fF against the first study's pair (C1 against A6), and the level shift 50 fF to 67 fF against the DC-coupled input (B5 against C1), in the wide code.
+* The path's current at the end of the off time is 0.17 uA to 0.86 uA at tt, the fast corner and ss, -40 C, 1.001 uA at the slow corner and 4.4 uA at ff, 125 C, 1.08 V, against 1 uA.
 
 The tail is back within 5% of its rise 0 ps to 278 ps after the return where it gets there before the stop, under the 300 ps stop delay. In the wide code at the slow corner it does not get there before the stop.
 
@@ -610,7 +610,7 @@ Every converter and tail stack has room at every corner at the real peak. The le
 Replicas on the reference node
 ------------------------------
 
-The reference node carries K = 8 replicas of the converter's input. They are gate-only replicas: each is the same coupling capacitor, shunt, reset switch, strong-reset switch and 120/0.13 um input, with its source and drain held at the input's voltages at mid-ramp and nothing switched during the reference ramp. A gate-only replica draws no current while calibrating and has nothing that follows the ring's enable, which finding 39 forbids. A replica biased from the reference integration's own window would need the converter's 600 uA per copy. The check runs the narrow code's ramp, takes the charge that the input draws from the envelope node from ``v0`` to ``vref``, and ramps one replica over eight times that time (``--replicas``). The difference is given as a share of E·ΔV, against the 0.5% of E that the reference node may lack.
+The reference node carries K = 8 replicas of the converter's input. They are gate-only replicas: each is the same coupling capacitor, shunt, reset switch, strong-reset switch and 120/0.13 um input, with its source and drain held at the input's voltages at mid-ramp and nothing switched during the reference ramp. A gate-only replica draws no current while calibrating and has nothing that follows the ring's enable, which finding 39 forbids. A replica biased from the reference integration's own window would need the converter's 600 uA per copy. The check runs the narrow code's ramp in a one-pulse deck, takes the charge that the input draws from the envelope node from ``v0`` to ``vref``, and ramps one replica over eight times that time (``--replicas``, and ``--gating on --replicas --codes narrow tt`` for the always-on path). In the gated deck the path starts from its off state and is enabled 1 ns before the ramp, as after a long off time. The difference is given as a share of E·ΔV, against the 0.5% of E that the reference node may lack.
 
 .. list-table::
    :header-rows: 1
@@ -620,7 +620,7 @@ The reference node carries K = 8 replicas of the converter's input. They are gat
      - input, path always on (fC)
      - difference (% of E x dv)
      - replica with the strong reset's switch (fC)
-     - input, first pulse after 25 ns off (fC)
+     - input, gated path's first pulse (fC)
      - difference (% of E x dv)
    * - tt
      - 32.63
@@ -644,7 +644,7 @@ The reference node carries K = 8 replicas of the converter's input. They are gat
      - 35.85
      - -0.554
 
-Against the input of an always-on path the replica matches within 0.32% of E·ΔV at the three corners. In the first pulse after the off time the gated input draws 0.9 fC to 2.1 fC more, 0.55% to 1.33% of E·ΔV, because its coupled gate and its source are still settling from the enable when the ramp starts. A replica cannot copy that, so the gated path adds that much to the envelope's side of the ratio. This stays open: the drawn design needs a restart that leaves the coupled gates settled at ``envstart``, or a ratio bench that shows the charge within its budget.
+Against the input of an always-on path the replica matches within 0.32% of E·ΔV at the three corners. In the gated path's first pulse the input draws 0.9 fC to 2.1 fC more, 0.55% to 1.33% of E·ΔV. The replica cannot copy that, so the gated path adds that much to the envelope's side of the ratio. The likely cause is the coupled gate and the input's source still settling from the enable when the ramp starts; it was not separated further. This stays open: the drawn design needs a restart that leaves the coupled gates settled at ``envstart``, or a ratio bench that shows the charge within its budget.
 
 Cp
 --
@@ -659,7 +659,7 @@ Shape figure
 Energy
 ------
 
-The path draws 21.7 pC from its enable to 2 ns after the stop in the narrow code at tt, and 1.7 pC over the off time, 23.4 pC a pulse or 28.1 pJ at 1.2 V. The converter's bias diode adds 150 uA for the whole 25 ns, 3.75 pC or 4.5 pJ. The same path always on draws 67.4 pC a pulse, 80.9 pJ. doc/energy.rst carries the line.
+In the narrow code at tt the path draws 21.7 pC from its enable to 2 ns after the stop, and 0.1 pC over the rest of the off time, 21.8 pC a pulse or 26.1 pJ at 1.2 V. The converter's bias diode adds 150 uA for the whole 25 ns period at 40 MHz, 3.75 pC or 4.5 pJ. The same path left on draws 1.73 mA between pulses, 51.8 pJ over a 25 ns period. doc/energy.rst carries the line.
 
 First study
 -----------
@@ -740,9 +740,9 @@ What stays open
 
 Each of these is on the open list with its figure:
 
-* Cp, 250 fF to 322 fF before the envelope cell's own wiring, against 200 fF (``target:envelope:parasitic``);
+* Cp, 250 fF to 322 fF in the schematic and 269 fF to 341 fF with the ``intcap`` wiring, before the envelope cell's own wiring, against 200 fF (``target:envelope:parasitic``), which leaves the unit-removed step at 2.26% to 2.04%, under the 2.2% that the fault needs for most of that range;
 * the rest current inside the window, 3.0% to 24.1% of the wide peak, against 2% (``target:mixer:rest_current``);
 * the shape figure, 0.446 to 0.592, against 0.45 to 0.55 (``target:mixer:shape``);
 * the headroom rows, closed at schematic level with 19 mV or more and still to be taken on the extracted cells (``target:mixer:headroom``);
-* the gated input's extra charge in the first pulse after the off time, 0.55% to 1.33% of E·ΔV against the replica's 0.5% (the reference integrator's row);
-* the path's off current at ff, 125 C, 1.08 V, 4.4 uA against 1 uA (the energy bench's row).
+* the gated input's extra charge in its first pulse, 0.55% to 1.33% of E·ΔV against the 0.5% of E that may go unreplicated (the reference integrator's row);
+* the path's off current at ff, 125 C, 1.08 V, 4.4 uA, and 1.001 uA at the slow corner, against 1 uA (the energy bench's row).
