@@ -201,7 +201,7 @@ def windows(times, release, end, vdd):
     return "pwl(" + " ".join(points) + f" {end} {vdd})"
 
 
-def control(design, vdd, code, stop_s, phase_deg, pulses, dv, v0):
+def control(design, vdd, code, stop_s, phase_deg, pulses, dv):
     """Behavioural pulse control, the path's enables and the carrier stand-in."""
     d = design
     half = vdd / 2
@@ -434,7 +434,7 @@ Vvref vref 0 {vref}
 Vpath VDD vddp 0
 
 """
-    text += held(vdd, *force) if force else control(design, vdd, code, stop_s, phase_deg, pulses, dv, v0)
+    text += held(vdd, *force) if force else control(design, vdd, code, stop_s, phase_deg, pulses, dv)
     text += integrator(design, units, unit)
 
     # gating: converter feet, the tail chain's foot and the clamp of its gate while off
