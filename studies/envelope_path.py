@@ -170,6 +170,7 @@ def headroom_rows(design):
         rows.append(("tail foot switch", "xfoott", nmos, "peak", True, False, "drop"))
     return rows
 
+
 def mos(name, drain, gate, source, bulk, kind, w, l, least=1):
     """One kit transistor of total width w (um, taken to the grid) with at most MAX_FINGER_UM a
     finger on the grid; a width of n grid steps always splits into n fingers, so the search ends."""
@@ -329,11 +330,6 @@ def pmos_converter(design, force, vdd, v0, feet):
     d = design
     text = "* converter: degenerated PMOS pair, its current sources, subtracting mirror\n"
 
-    # offset into the tail diode's node, from the converter's bias
-    if d["offset_current"]:
-        width = d["input_source_w"] * d["offset_current"] / d["input_bias"]
-        text += mos("cvoff", "x", "cvb", "vddp", "VDD", "pmos", width, d["input_source_l"])
-
     # inputs on the nodes, or through coupling capacitors reset with the integrator
     gate_env, gate_v0 = "qin", "v0"
     text += "Vqin env qin 0\n"
@@ -404,9 +400,6 @@ def follower_converter(design, feet, path_foot):
     text += mos("pmd", "dne", "dne", "vddp", "VDD", "pmos", d["mirror_w"], d["mirror_l"], 2)
     text += mos("pmo", "x0", "dne", "vddp", "VDD", "pmos", d["mirror_w"], d["mirror_l"], 2)
     text += "Vconv x0 x 0\n"
-    if d["offset_current"]:
-        width = d["input_source_w"] * d["offset_current"] / d["input_bias"]
-        text += mos("cvoff", "x", "cvb", "vddp", "VDD", "pmos", width, d["input_source_l"])
     return text
 
 
@@ -462,6 +455,11 @@ Icvb cvb 0 {d['input_bias'] / d['bias_scale']}
     if d["clamp"]:
         text += mos("clamp", "x", "entb", "0", "0", "nmos", 2, 0.13)
     text += "\n"
+
+    # offset into the tail diode's node, from the converter's bias
+    if d["offset_current"]:
+        width = d["input_source_w"] * d["offset_current"] / d["input_bias"]
+        text += mos("cvoff", "x", "cvb", "vddp", "VDD", "pmos", width, d["input_source_l"])
     if d["converter"] == "follower":
         text += follower_converter(design, feet, path_foot)
     else:
@@ -494,7 +492,7 @@ wrdata wave.dat v(outp)-v(outn) i(Vtail) v(env) v(start) v(trip) v(en) i(Vsrc) v
 set num_threads=1
 op
 echo "$&i(Vtail) {' '.join('$&' + probe for probe in probes.split())}" > op.txt
-echo "$&v(cse) $&v(de)" > nodes.txt
+{'echo "$&v(cse) $&v(de)" > nodes.txt' if d["converter"] == "pmos" else ""}
 .endc
 """
     text += f"""Vtail tail tailm 0
@@ -529,7 +527,6 @@ def measure(run_dir, corner, which=0, early=0.0):
     time, (vdiff, tail, env, start, trip, enable, source, copy, back, gate, path, mirror, gate_current) = \
         pulse.read_wrdata(run_dir / "wave.dat", 13)
 
-
     # edges of the pulse, past the first pulse's release when the second is asked
     after = None
     off_from = None
@@ -547,6 +544,10 @@ def measure(run_dir, corner, which=0, early=0.0):
     base = pulse.base_time(t_start, t_done)
     rest_from, rest_to = t_start - 0.5e-9, t_start
 
+    def integral(signal, t_from, t_to):
+        keep = (time >= t_from) & (time <= t_to)
+        return float(np.trapezoid(signal[keep], time[keep]))
+
     # hold the tail after the ring's stop, as no carrier is left to carry it; a gated tail's
     # switch kicks it there
     drawn = np.abs(path) + np.abs(tail)
@@ -557,8 +558,7 @@ def measure(run_dir, corner, which=0, early=0.0):
     first_start = pulse.edge_time(time, start, level=vdd / 2)
     rise = np.interp(first_start + 2e-9, time, copy) - np.interp(first_start, time, copy)
     envelope_f = 100e-6 * 2e-9 / rise
-    ramp = (time >= t_start) & (time <= t_done)
-    charge = abs(np.trapezoid(source[ramp], time[ramp]))
+    charge = abs(integral(source, t_start, t_done))
     swing_v = np.interp(t_done, time, env) - np.interp(t_start, time, env)
     gate_v = np.interp(t_done, time, gate) - np.interp(t_start, time, gate)
 
@@ -590,13 +590,12 @@ def measure(run_dir, corner, which=0, early=0.0):
         "attenuation": gate_v / swing_v,
         "peak_v": float(np.max(env[(time >= t_start) & (time <= t_back)])),
         "path_ma": pulse.rest_current(time, np.abs(path), t_enable, t_stop) * 1e3,
-        "window_pc": pulse.rest_current(time, drawn, t_enable - early, t_stop + 2e-9)
-        * (t_stop + 2e-9 - t_enable + early) * 1e12,
+        "window_pc": integral(drawn, t_enable - early, t_stop + 2e-9) * 1e12,
     }
 
     # charge into the converter's input from the envelope node, from v0 to vref
     t_vref = pulse.edge_time(time, env, level=sizing.levels(vdd)[1], after=t_start)
-    figures["input_fc"] = pulse.rest_current(time, gate_current, t_start, t_vref) * (t_vref - t_start) * 1e15
+    figures["input_fc"] = integral(gate_current, t_start, t_vref) * 1e15
     figures["ramp_ns"] = (t_vref - t_start) * 1e9
 
     # path's current at the end of the off time, and its charge from the stop to the next enable
@@ -604,7 +603,7 @@ def measure(run_dir, corner, which=0, early=0.0):
         figures["off_ns"] = (t_enable - off_from) * 1e9
         path_on = t_enable - early
         figures["off_ua"] = pulse.rest_current(time, drawn, path_on - 1.1e-9, path_on - 0.1e-9) * 1e6
-        figures["off_pc"] = pulse.rest_current(time, drawn, off_from, path_on) * (path_on - off_from) * 1e12
+        figures["off_pc"] = integral(drawn, off_from, path_on) * 1e12
     return figures
 
 

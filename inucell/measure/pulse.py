@@ -217,23 +217,30 @@ def peak_current(time, current, t_start, t_done):
     return float(np.max(current[_window(time, t_start, t_start + 3 * ramp)]))
 
 
+def _rest_and_rise(time, current, t_start, t_done, rest_from, rest_to):
+    """Rest current before t_start and the rise from it to the peak; raises unless the rest
+    window ends by t_start and the peak lies above the rest."""
+    if _number("rest window end", rest_to) > _number("t_start", t_start):
+        raise MeasureError("rest window must end by t_start")
+    i_rest = rest_current(time, current, rest_from, rest_to)
+    i_peak = peak_current(time, current, t_start, t_done)
+    rise = i_peak - i_rest
+    if rise <= ROUNDING * max(abs(i_peak), abs(i_rest)):
+        raise MeasureError(
+            f"current peak {i_peak:.4g} A is not above the rest current {i_rest:.4g} A")
+    return i_rest, rise
+
+
 def speed_figure(time, current, t_start, t_done, rest_from, rest_to):
     """Current at the middle of the rising ramp, as a fraction of the way from rest to peak.
 
     0.5 for a tail that follows the triangle; lower when the tail lags it.
     """
     time, current = _waveform(time, current)
-    if _number("rest window end", rest_to) > _number("t_start", t_start):
-        raise MeasureError("rest window must end by t_start")
-    i_rest = rest_current(time, current, rest_from, rest_to)
-    i_peak = peak_current(time, current, t_start, t_done)
+    i_rest, rise = _rest_and_rise(time, current, t_start, t_done, rest_from, rest_to)
 
     # Read the middle of the ramp and scale it from rest to peak
     i_mid = float(np.interp(t_start + 0.5 * (t_done - t_start), time, current))
-    rise = i_peak - i_rest
-    if rise <= ROUNDING * max(abs(i_peak), abs(i_rest)):
-        raise MeasureError(
-            f"current peak {i_peak:.4g} A is not above the rest current {i_rest:.4g} A")
     return (i_mid - i_rest) / rise
 
 
@@ -254,14 +261,7 @@ def shape_figure(time, current, envelope, t_start, t_done, rest_from, rest_to):
     time, current, envelope = _waveform(time, current, envelope)
     t_start = _number("t_start", t_start)
     t_done = _number("t_done", t_done)
-    if _number("rest window end", rest_to) > t_start:
-        raise MeasureError("rest window must end by t_start")
-    i_rest = rest_current(time, current, rest_from, rest_to)
-    i_peak = peak_current(time, current, t_start, t_done)
-    rise = i_peak - i_rest
-    if rise <= ROUNDING * max(abs(i_peak), abs(i_rest)):
-        raise MeasureError(
-            f"current peak {i_peak:.4g} A is not above the rest current {i_rest:.4g} A")
+    i_rest, rise = _rest_and_rise(time, current, t_start, t_done, rest_from, rest_to)
 
     # Check the envelope's rise
     v_start, v_done = np.interp([t_start, t_done], time, envelope)
@@ -325,13 +325,16 @@ def rest_within_limit(i_rest, i_peak):
     return rest_fraction(i_rest, i_peak) <= REST_LIMIT * (1 + ROUNDING)
 
 
+def _within(name, figure, target):
+    low, high = target
+    return low <= _number(name, figure) <= high
+
+
 def speed_within_target(figure):
     """Whether the speed figure lies in SPEED_TARGET, ends included."""
-    low, high = SPEED_TARGET
-    return low <= _number("speed figure", figure) <= high
+    return _within("speed figure", figure, SPEED_TARGET)
 
 
 def shape_within_target(figure):
     """Whether the shape figure lies in SHAPE_TARGET, ends included."""
-    low, high = SHAPE_TARGET
-    return low <= _number("shape figure", figure) <= high
+    return _within("shape figure", figure, SHAPE_TARGET)
