@@ -5,8 +5,15 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-PYTHON_BASE ?= python3
-VENV = .venv
+# The venv's interpreter: the first of python3.12, python3.11 and python3.10 that runs and has venv
+# (hdl21 7.0.0 installs on Python 3.12 or older only), else python3. A pyenv shim of a version that
+# is not selected is on PATH but does not run, so each candidate is run, not only looked up.
+ifeq ($(origin PYTHON_BASE),undefined)
+PYTHON_BASE := $(shell for p in python3.12 python3.11 python3.10; do \
+	$$p -c 'import sys, venv, ensurepip; sys.exit(not (3, 10) <= sys.version_info[:2] <= (3, 12))' >/dev/null 2>&1 \
+	&& { echo $$p; exit 0; }; done; echo python3)
+endif
+VENV ?= .venv
 PY = $(VENV)/bin/python
 DESIGNS = primitives pulsegen
 SOURCES = $(wildcard inucell/*.py inucell/*/*.py)
@@ -15,10 +22,15 @@ SOURCES = $(wildcard inucell/*.py inucell/*/*.py)
 
 all: netlists gds check-layout check-arrays signoff
 
-# venv with hdl21; a failed install leaves the committed netlists in use
-$(VENV)/stamp: requirements.txt
+# The venv: klayout, numpy and pytest first (requirements.txt), which every path needs, then hdl21
+# and ihp-hdl21 (requirements-hdl21.txt) in a second install, whose failure leaves the first
+# working and the committed netlists in use.
+$(VENV)/stamp: requirements.txt requirements-hdl21.txt
+	@echo "venv interpreter: $(PYTHON_BASE) ($$($(PYTHON_BASE) -c 'import sys; print(sys.executable, sys.version.split()[0])'))"
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt || echo "hdl21 install failed; the committed netlists will be used"
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-hdl21.txt \
+		|| echo "hdl21 install failed on $$($(PY) -c 'import sys; print(sys.version.split()[0])'); the committed netlists will be used"
 	touch $@
 
 venv: $(VENV)/stamp
@@ -28,7 +40,7 @@ build/netlist/PATH: $(VENV)/stamp $(SOURCES)
 	if $(PY) -c "import hdl21, ihp_hdl21" 2>/dev/null; then \
 		$(PY) -m inucell.netlist --out build/netlist && echo "hdl21 7.0.0 with ihp-hdl21" > $@; \
 	else \
-		cp netlist/*.spice build/netlist/ && echo "committed netlists (hdl21 could not be installed)" > $@; \
+		cp netlist/*.spice build/netlist/ && echo "committed netlists (hdl21 could not be installed on $$($(PY) -c 'import sys; print(sys.version.split()[0])'))" > $@; \
 	fi
 	@echo "netlist path: $$(cat $@)"
 

@@ -117,13 +117,13 @@ a ring-nanosecond on one core with KLU. With Sparse 1.3 it was 24.3 s for the ri
 copies took 213 s, 5.4 s a ring-nanosecond, and the band search's 26.4 ring-nanoseconds 135 s to
 139 s, 5.2 s. The table below keeps 9.0 s, the slower machine's rate.
 
-The architecture's table, restated
-----------------------------------
+The table of inucell architecture, section CI time, restated
+-----------------------------------------------------------
 
-The table restates the architecture's CI table (section "CI time") at 9.0 s a ring-nanosecond on
+The table restates the CI table of inucell architecture, section CI time, at 9.0 s a ring-nanosecond on
 two workers. The tune and start-up rows and the ring-short fault are measured. The other rows are
 estimates, with the whole pulse generator with ``iref`` taken as 1.5 rings with their driver and
-the integrators alone (the mismatch cell) as 0.5. The run counts are the architecture's.
+the integrators alone (the mismatch cell) as 0.5. The run counts are that section's.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +166,18 @@ The projection was about 80 minutes before the two cuts and about 63 after them.
 checks and the second guard-ring fault it is about 66, still over the limit of 60 at the slower
 machine's rate (about 42 at the later machine's). The two cuts
 saved about 17 minutes of the table: 3 on the tune bench, 5 on the start-up bench and 9 on the
-ring-short fault. The plan's third and fourth cuts (the pulse bench's search on the ring alone,
-the ratio and its mismatch samples on the integrators alone) are in the estimate already, and the
-fifth (benches split so that both workers stay busy) is in effect, because sign-off runs every
-bench and corner as its own job. The energy and pulse benches on the whole extracted block are
-the largest rows left, and closing the table needs a change to the plan for them, which is not
+ring-short fault. Of the third to fifth cuts of inucell architecture, section CI time, only the fifth (benches
+split so that both workers stay busy) is in effect, because sign-off runs every bench and corner
+as its own job. The third (the pulse bench's search on the ring alone) and the fourth (the ratio
+and its mismatch samples on the integrators alone) are not taken, although the pulse and mismatch
+rows above were estimated as if they were. The energy and pulse benches on the whole extracted block are
+the largest rows left, and closing the table needs a change to the design's CI plan for them, which is not
 decided here. The measuring windows are not shortened.
+
+This table is wrong in its ratio rows (design review, finding 50): a ratio run lasts at least
+K·t_env, about 16 ns (22 ns at the second envelope-path study's bases), not 6 ns, and the
+reviewer's recount at 9.0 s a ring-nanosecond comes to about 92 minutes. Since that finding, the
+energy row of the specification takes its figure from the pulse bench's narrow-code run, so the
+separate energy row above goes away. The table is restated with the integrators' measured rate
+and the real ratio windows when the integrators and the ratio bench are built; until then the
+figures above stand as they were computed, with this error.

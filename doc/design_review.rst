@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulse generator was read by reviewers who had no part in it and were given only the requirements and the plan. Each finding below comes with the case that fails, and the plan was fixed for every one of them. The last column names the test or run that bears on the fix and what it showed, or says that the part is not built yet.
+The design of the pulse generator, as inucell architecture describes it, was read by reviewers who had no part in it and were given only the requirements and that document. Each finding below comes with the case that fails, and inucell architecture was revised for every one of them. The last column names the test or run that bears on the fix and what it showed, or says that the part is not built yet.
 
 First and second rounds
 -----------------------
@@ -44,7 +44,7 @@ First and second rounds
      - CI does not close in 60 minutes on 2 cores.
      - high
      - Budget from measured run times, short searches, two-pulse energy train.
-     - doc/ci_time.rst: with the driver and KLU, the whole CI took 2138 s on two cores (commit b7d7e46) and 1835 s with the mirror and the layout check (commit ca76c98), against 5058 s with the default solver (commit 9d4c3d4); one tune run is 9.0 s a ring-nanosecond. The restated table projects about 80 minutes for the whole pulse generator, over the 60; the plan's cuts do not close it, and the step is open.
+     - doc/ci_time.rst: with the driver and KLU, the whole CI took 2138 s on two cores (commit b7d7e46) and 1835 s with the mirror and the layout check (commit ca76c98), against 5058 s with the default solver (commit 9d4c3d4); one tune run is 9.0 s a ring-nanosecond. The restated table projects about 80 minutes for the whole pulse generator, over the 60; the cuts of inucell architecture, section CI time, do not close it, and the step is open.
    * - 7
      - The slope-based ratio misses the comparators' delay and offset.
      - medium
@@ -64,7 +64,7 @@ First and second rounds
      - Four separate stages of 0.5% each give 1.0% ratio sigma with no margin.
      - medium
      - One common-centroid source array, budget of 0.75%.
-     - ``intsrc`` is one common-centroid array on one gate. Its systematic ratio after extraction is +0.0001%, but its mismatch is 0.64% sigma over 30 fixed-seed samples at tt (``studies/source_mismatch.py``, commit 6d85032) against the 0.3% share, with the plan's unit of 36/0.6 um; a unit of 4.7 times the area meets it in a schematic trial (doc/integrator_arrays.rst).
+     - ``intsrc`` is one common-centroid array on one gate. Its systematic ratio after extraction is +0.0001%, but its mismatch is 0.64% sigma over 30 fixed-seed samples at tt (``studies/source_mismatch.py``, commit 6d85032) against the 0.3% share, with the design's unit of 36/0.6 um; a unit of 4.7 times the area meets it in a schematic trial (doc/integrator_arrays.rst).
    * - 11
      - The pulse bench could take its figures at a wrong carrier.
      - medium
@@ -147,11 +147,11 @@ Review of the first drawn ring
      - The first ring drew 9.4 mA, 56 pJ of the 50 pJ stretch row.
      - high
      - A design target of 3 mA at tt for the three stages.
-     - The redrawn ring draws 4.36 mA at tt with its replica (``ring_ma``), about 4.2 mA in the stages, and its driver 3.11 mA; the target is open in the list, and doc/energy.rst carries the corrected table (63.0 pJ with the plan's other lines).
+     - The redrawn ring draws 4.36 mA at tt with its replica (``ring_ma``), about 4.2 mA in the stages, and its driver 3.11 mA; the target is open in the list, and doc/energy.rst carries the corrected table (63.0 pJ with the budget's other lines).
    * - 21
      - CI no longer closes with resistance extracted.
      - high
-     - Measure the compact ring's rate and restate the table; cut in the plan's order.
+     - Measure the compact ring's rate and restate the table; cut in the order of inucell architecture, section CI time.
      - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46). The first two cuts are taken (commit b8fe2ac): the start-up bench runs four copies once, and the tune bench runs four middles and then two bands' end points. The whole CI on two cores fell from 1150 s to 565 s on one machine, and the projection from about 80 to about 63 minutes at 9.0 s a ring-nanosecond, so the table still does not close. Open in the list.
    * - 22
      - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
@@ -159,10 +159,10 @@ Review of the first drawn ring
      - Tails gated at their gates; the driver's first stage a DC-coupled quarter of a ring stage at the same current density.
      - Headroom tables in doc/ring.rst from ``studies/ring_gain.py`` and ``studies/driver_headroom.py``: the pairs stand, but the tails work in triode at slow and ss, -40 C (ring tail Vds 0.15 V and 0.09 V, driver's first stage 0.08 V and 0.05 V, under Vdsat), open in the list. The driver's first stage is the DC-coupled quarter-stage pair with a tail three times a quarter, for swing.
    * - 23
-     - The energy table could not reach 50 pJ with the plan's own driver.
+     - The energy table could not reach 50 pJ with the budget's own driver.
      - medium
      - Driver at 4 mA, idle driver copies, replica at an eighth.
-     - Copies drawn with their tails held off and the replica at an eighth of a stage (``RingOscillator.replica_input`` and ``replica_tail``, tested in ``tests/test_records.py``). The driver draws 3.11 mA at tt, under the plan's 4 mA; doc/energy.rst.
+     - Copies drawn with their tails held off and the replica at an eighth of a stage (``RingOscillator.replica_input`` and ``replica_tail``, tested in ``tests/test_records.py``). The driver draws 3.11 mA at tt, under the design's 4 mA; doc/energy.rst.
    * - 24
      - The resistor string's ratio row is blind with capacitance-only extraction.
      - medium
@@ -265,8 +265,8 @@ Review of the driver, the envelope-path study and the mirror
      - Each converter attempt judged against 170 mVpp at schematic level; the tail-quarter fault run on the design as drawn.
      - Second study: every attempt judged against 170 mVpp in the wide code at the slow corner and at ss, -40 C. B5 with G8 gives 188 and 179 mVpp in the first pulse after 25 ns off (doc/envelope_path.rst, commit 987ce8a). The mixer is not drawn, so neither the extracted swing nor the tail-quarter fault is run.
 
-A reader on the revised plan
-----------------------------
+A reader on the revised architecture
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -305,5 +305,73 @@ A reader on the revised plan
    * - 43
      - The first and fourth CI cuts leave about 62 minutes; the energy table's window and the comparator's line; the converter's rows at the node's real peak; the start-up copies' own bias.
      - medium
-     - The tune bench's own search cut too; the table and rows corrected in the plan.
+     - The tune bench's own search cut too; the table and rows corrected in inucell architecture, section CI time.
      - The start-up bench runs four copies of the tune deck, each with its own replica amplifier, once for 5 ns; the tune bench runs four middles and then the end points of two bands (eight copies where it ran twelve), and its pick equals the whole search's at the three corners and four crossings (doc/ring.rst). CI time in doc/ci_time.rst. The converter's rows are taken at the node's real peak with a 100 ps comparator trip (58 mV over ``vref`` in the wide code at 1.08 V) in the second study, and the energy table carries the envelope path's schematic line (doc/energy.rst).
+
+Review of the arrays and the second envelope-path study
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 44
+     - The gated converter input draws 0.55% to 1.33% of E·ΔV more over the first ramp after the off time than the always-on input, and the gate-only replica copies only the steady charge; with the array's own +0.82% the sum reaches +2.2%.
+     - high
+     - The drawn mixer settles the coupled gates and the inputs' sources before ``envstart``; the ratio is measured again on the envelope and mixer gated as in a pulse train; a K-times replica of the route out of ``intcap`` on the reference node.
+     - Not built yet. The second study's figure (0.9 fC to 2.1 fC, 0.55% to 1.33% of E·ΔV at tt, slow and fast; doc/envelope_path.rst, commit 987ce8a) stands open in the list as ``target:mixer:first_pulse_charge``. The restart and the ratio on the gated path are owed by the work item "Mixer with its gated restart, and the ratio on the gated path"; the route's replica by "Envelope and reference integrators, with the ratio bench and the reference-unit fault".
+   * - 45
+     - On Debian's Python 3.13, hdl21 7.0.0 does not install, the single pip install fails whole, and pytest and the layout check stop on the missing klayout module.
+     - high
+     - A Python that hdl21 supports where the machine has one; klayout, numpy and pytest installed apart from hdl21; on the fallback path the layout check compares the netlist's and the drawing's pins and says that the module was not read; a test of the fallback path.
+     - ``make`` takes the first of python3.12, python3.11 and python3.10 that runs, and installs ``requirements.txt`` and ``requirements-hdl21.txt`` in two steps. ``tests/test_check_layout.py`` blocks the hdl21 import: ``diffpair`` passes with its pins compared in layout and netlist, a renamed label still fails, ``intcap`` without its guard ring fails in the check and on the command line, and a broken hdl21 install raises rather than taking the fallback. CI runs ``make PYTHON_BASE=/usr/bin/python3 netlists gds pytest check-layout`` in a copy of the tree and fails if that step fails or takes the hdl21 path; times in doc/ci_time.rst.
+   * - 46
+     - The charge current was set for 150 fF of Cp, but the study's Cp is 250 fF to 322 fF, so the narrow bases read 4.9 ns to 5.6 ns and the wide ones 1.44 ns to 1.60 ns at tt, slow and ss, -40 C; the trim's +30% cannot bring the slow corner back to 4.0 ns.
+     - medium
+     - The nominal current set from the drawn Cp so that the trim's middle code gives 4.0 ns at tt and its span covers the corners; the pulse bench prints T in both codes.
+     - Not built yet. The study's bases (4.40 ns to 5.56 ns narrow and 1.32 ns to 1.60 ns wide over the five corners) stand open in the list as ``target:envelope:base``. The current set from the extracted Cp is owed by "Mixer with its gated restart, and the ratio on the gated path", and both bases printed by "Pulse bench on the extracted ring, envelope and mixer, with the tail-quarter fault".
+
+A reader on the mixer, the pulse bench and the current reference
+----------------------------------------------------------------
+
+The reader's figures are hand estimates from inucell architecture and the project's reports; nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 47
+     - About 8 mA flows from VDD during a pulse at the slow corner, and 1 mV between the sources of ``intsrc`` and the diode that sets their gate moves the ratio by about 0.6%; every planned ratio run leaves the ring out.
+     - high
+     - The gate diode drawn as a unit of ``intsrc`` on its own VDD bus; ``intsrc``, the plates and the comparators' references on straps that carry none of the ring's or the mixer's current; the ratio run once at tt on the whole extracted block.
+     - Not built yet. The diode inside ``intsrc`` is owed by "Comparator and the redrawn source array, for the ratio's mismatch budget"; the separate straps by "Envelope and reference integrators, with the ratio bench and the reference-unit fault"; the ratio on the gated path by "Mixer with its gated restart, and the ratio on the gated path".
+   * - 48
+     - The ring's bias decoupling exists only in the testbench (an ideal amplifier into 50 pF); with 10 pF the kick at enable would move the carrier by 3% to 4%.
+     - high
+     - The decoupling or a fast output stage sized in ``iref``'s area and energy lines, and the ring's rows shown once with the drawn bias network.
+     - Not built yet; open in the list as ``target:iref:vb_osc_recovery``. Owed by "Current reference: beta multiplier with start-up, trimmed mirror tree, levels and the ring's bias", with the kick printed by the pulse bench.
+   * - 49
+     - The converter's headroom was taken at the study's slope and an ideal bias; at the calibrated slope and with ``ib_mix`` 19% over tt, the envelope-side source is 10 mV to 20 mV short at the slow corner.
+     - high
+     - The rows taken again at the calibrated slope with the bias spread that ``iref`` delivers; a bias leg that holds its current over temperature, or a lower reset level of the coupled gates.
+     - Not built yet; ``target:mixer:headroom`` holds the second study's figures at its own slope and ideal bias (19 mV or more). Owed by "Mixer with its gated restart, and the ratio on the gated path".
+   * - 50
+     - The CI table counted a ratio run at 6 ns where it lasts at least K·t_env, about 16 ns; recounted, the table comes to about 92 minutes; the third to fifth cuts were counted as taken where only the fifth is.
+     - high
+     - The energy figure from the pulse bench's narrow run; the ratio's two check runs at tt only; the ratio and its samples without the ring at the integrators' measured rate; the table restated.
+     - The locked specification's energy row now reads ``pulse.pj_per_pulse`` in the narrow code, copied into ``signoff/pulsegen.limits.toml``. doc/ci_time.rst now says that only the fifth cut is in effect and that its ratio rows are wrong by this finding. The ratio runs and the restated table are owed by "Envelope and reference integrators, with the ratio bench and the reference-unit fault", and the two-pulse train that gives the energy figure by "Pulse bench on the extracted ring, envelope and mixer, with the tail-quarter fault".
+   * - 51
+     - Two 1.5 mV comparators give 0.80% at ΔV = 264 mV and the first source unit 0.64%, 1.03% in all, over the 1.0% row; with 1.1 mV comparators, 0.88%, over the 0.75% budget.
+     - high
+     - The budget restated with 1.1 mV comparators and a source unit of 4.7 times the first area, its drain capacitance counted in Cp and in the unit-removed step.
+     - Not built yet. The source array's 0.64% stands open as ``target:intsrc:mismatch`` and the comparators as ``target:envelope:comparator_offset``. Owed by "Comparator and the redrawn source array, for the ratio's mismatch budget".

@@ -3,7 +3,7 @@ Energy per pulse
 
 The stretch row energy_pj asks for at most 50 pJ a pulse at 40 MHz repetition, narrow code, at
 1.2 V, with the current reference included. Until the energy bench exists, the budget is the
-architecture's table (section "Budgets"), corrected with each part's measured current as the
+energy table of inucell architecture, section Budgets, corrected with each part's measured current as the
 part is drawn.
 
 Ring
@@ -18,13 +18,13 @@ at 1.39 mA each (the schematic stage at balance in ``studies/ring_gain.py``) and
 eighth of a stage's design current, 0.7 V / (8 x 432 ohm) = 0.20 mA, is 4.37 mA.
 
 The replica stays on between pulses, because ``vb_osc`` must be ready at enable. The stages draw
-only while ``en`` is high, taken as 5 ns for the narrow code, as in the architecture.
+only while ``en`` is high, taken as 5 ns for the narrow code, as in inucell architecture, section Budgets.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - plan
+     - design's budget
      - measured
    * - ring stages
      - 3 mA for 5 ns, 18.0 pJ
@@ -57,22 +57,22 @@ The envelope path is not drawn, so its line comes from the schematic study of th
    :header-rows: 1
 
    * - part
-     - plan
+     - design's budget
      - schematic study
    * - mixer and converter, gated with the ring's enable
      - 1.2 mA and 1.8 mA mean for 5.3 ns, 19.1 pJ
      - 21.8 pC a pulse, 26.1 pJ
    * - converter bias diode, always on
-     - not in the plan's table
+     - not in the budget
      - 150 uA for 25 ns, 4.5 pJ
 
 Total
 -----
 
-With the ring's and the driver's measured lines in place of the plan's, the architecture's table
+With the ring's and the driver's measured lines in place of the budget's, the table of inucell architecture, section Budgets,
 totals 59 - 18.0 - 3.8 - 24.0 + 25.0 + 6.1 + 18.7 = 63.0 pJ, against the stretch row's 50 pJ. Ring
-and driver together draw 7.3 mA at tt, against the 5.5 mA at which the plan reaches the row. The
-other lines (current reference, integrators, comparator, logic) are still the plan's estimates,
+and driver together draw 7.3 mA at tt, against the 5.5 mA at which the budget reaches the row. The
+other lines (current reference, integrators, comparator, logic) are still the budget's estimates,
 because those parts are not drawn. The 59 pJ is the first version of the table, which carried
 8.6 pJ for the mixer and converter. With the envelope path's schematic figure (26.1 pJ and 4.5 pJ)
 in place of that line, the total comes to 63.0 - 8.6 + 30.6 = 85.0 pJ. The stretch row gates nothing, and the ring's current target of 3 mA

@@ -15,7 +15,7 @@ The deck holds one integrator, the converter with its tail chain, and the switch
 
 Every transistor is a kit device with at most 10 um a finger on the 5 nm grid, as the records require. A width over 10 um is split into the fewest fingers that keep each finger on the grid (the 400 um current sources in 40 fingers, the 64 um sinks in 8).
 
-Ideal parts are limited to those the plan allows for the study: ``v0`` and ``vref``, the bias currents (each into a diode of kit devices), the pulse control, and the carrier. The comparator trips 100 ps after the node crosses ``vref``, so the node overshoots ``vref`` as the drawn one will (57 mV to 64 mV in the wide code at 1.08 V, with the steering's own turn-around). The charge current is set at each corner for a 4 ns narrow base with 150 fF of parasitic and the two comparator delays inside the base, as the trim would set it. The bases read long where Cp is over 150 fF. The carrier stand-in is a 4.0 GHz sine of 300 mVpp differential on gates at a 0.9 V common mode. It starts with the ring's enable 1.0 ns before the envelope and stops 300 ps after the envelope is back at ``v0`` + 2% of ΔV. With ``--after-off`` the deck runs one pulse, turns the path off for about 25 ns and measures the next pulse, beside the same deck with the path always on.
+Ideal parts in the study are limited to these: ``v0`` and ``vref``, the bias currents (each into a diode of kit devices), the pulse control, and the carrier. The comparator trips 100 ps after the node crosses ``vref``, so the node overshoots ``vref`` as the drawn one will (57 mV to 64 mV in the wide code at 1.08 V, with the steering's own turn-around). The charge current is set at each corner for a 4 ns narrow base with 150 fF of parasitic and the two comparator delays inside the base, as the trim would set it. The bases read long where Cp is over 150 fF. The carrier stand-in is a 4.0 GHz sine of 300 mVpp differential on gates at a 0.9 V common mode. It starts with the ring's enable 1.0 ns before the envelope and stops 300 ps after the envelope is back at ``v0`` + 2% of ΔV. With ``--after-off`` the deck runs one pulse, turns the path off for about 25 ns and measures the next pulse, beside the same deck with the path always on.
 
 You can rerun the chosen design with::
 
@@ -654,7 +654,7 @@ Cp counts every device on the envelope node in the schematic deck: the four sour
 Shape figure
 ------------
 
-``shape_figure`` in ``inucell/measure/pulse.py`` fits the tail's rise above rest, from ``envstart`` to the comparator's trip, to a delayed and scaled copy of the envelope's rise. The delay is searched from minus half the ramp to one ramp in 500 steps and refined by a parabola, with the scale worked out for each delay, and each sample is weighted by its share of time. The figure is the tail at mid-ramp plus the fitted delay, as a fraction of the way from rest to peak, and the function returns the delay and the largest residual as a fraction of the rise beside it. A fit whose delay lands on the edge of the search range raises an error, as do a tail that never rises, an envelope that does not rise and a missing or garbled waveform. On the plan's stand-ins (0.5 ns ramp) it reads 0.500 for a 155 ps delay, 0.505 for a 155 ps single pole, 0.539 for a 1.5 power law and 0.624 for a square law, which fails the 0.45 to 0.55 target (``tests/test_measure_pulse.py``). The study holds the tail at its value just before the ring's stop, because the tail foot's switch kicks it there and no carrier is left to carry it.
+``shape_figure`` in ``inucell/measure/pulse.py`` fits the tail's rise above rest, from ``envstart`` to the comparator's trip, to a delayed and scaled copy of the envelope's rise. The delay is searched from minus half the ramp to one ramp in 500 steps and refined by a parabola, with the scale worked out for each delay, and each sample is weighted by its share of time. The figure is the tail at mid-ramp plus the fitted delay, as a fraction of the way from rest to peak, and the function returns the delay and the largest residual as a fraction of the rise beside it. A fit whose delay lands on the edge of the search range raises an error, as do a tail that never rises, an envelope that does not rise and a missing or garbled waveform. On the stand-ins of ``tests/test_measure_pulse.py`` (0.5 ns ramp) it reads 0.500 for a 155 ps delay, 0.505 for a 155 ps single pole, 0.539 for a 1.5 power law and 0.624 for a square law, which fails the 0.45 to 0.55 target (``tests/test_measure_pulse.py``). The study holds the tail at its value just before the ring's stop, because the tail foot's switch kicks it there and no carrier is left to carry it.
 
 Energy
 ------

@@ -26,7 +26,7 @@ bottom plate lies on VSS.
    * - ``VSS``
      - bottom plates, dummies and guard ring
 
-The cell is 108.5 um x 113.5 um (12,306 um² by sign-off), against the plan's 8,500 um². The unit
+The cell is 108.5 um x 113.5 um (12,306 um² by sign-off), against the design's 8,500 um² (inucell architecture, section Budgets). The unit
 pitch of 13 um and the 8 um centre line were widened from 11.8 um and 5.1 um to cut the coupling
 that E's route and plate edges add to E (doc/primitives.rst gives the example cell's figures at
 each spacing).
@@ -136,10 +136,10 @@ whose ratio sigma, over two for four sub-units a unit, is the unit's.
      - 0.61%
    * - wide units against three envelope units, sigma
      - 0.44%
-   * - the plan's share of the ratio budget
+   * - the design's share of the ratio budget
      - 0.3%
 
-The array is twice the plan's share. At gm/I near 9 and L of 0.6 um a unit is 21.6 um², and the
+The array is twice the design's share. At gm/I near 9 and L of 0.6 um a unit is 21.6 um², and the
 sigma falls only with the square root of the area. A schematic trial of the lone-pair route with
 sub-units of 2 x 9.7 um / 1.3 um (4.7 times the area, the same W/L and so about the same gm/I)
 gives 0.66% for the pair and 0.33% for a unit. The larger unit would also add drain capacitance

@@ -2,8 +2,8 @@ Ring oscillator
 ===============
 
 The ring is the pulse generator's carrier source: a gated three-stage differential CML ring
-whose frequency is set by ``vtune`` and a 2-bit coarse band code. Its plan is in the
-architecture, section "Ring oscillator", and design-review findings 3, 8, 15, 17 to 25 and 33 bear on
+whose frequency is set by ``vtune`` and a 2-bit coarse band code. Its design is in
+inucell architecture, section Ring oscillator, and inucell design review findings 3, 8, 15, 17 to 25 and 33 bear on
 it, and findings 2, 12, 22 and 23 bear on its driver. This report covers the second drawing,
 made for wire resistance in the extraction, with the driver of the mixer's switch pair.
 
@@ -167,7 +167,7 @@ da4a478:
      - 7.5 mV
      - 3.69 mA
 
-Every drop stays within the 10 mV of the architecture at each corner. The driver's current at
+Every drop stays within the design's 10 mV (inucell architecture, section Ring oscillator) at each corner. The driver's current at
 balance is under its current in a pulse (3.11 mA at tt in the tune bench), because at balance
 neither driver stage is switched hard.
 

@@ -9,7 +9,7 @@ over two.
 
     python3 studies/source_mismatch.py [--samples 30] [--out DIR]
 
-extracts intsrc from build/gds (run `make gds` first) and prints both sigmas against the plan's
+extracts intsrc from build/gds (run `make gds` first) and prints both sigmas against the design's
 0.3% share of the ratio budget. Runs lie in DIR (default build/studies/source_mismatch).
 """
 import argparse
@@ -71,7 +71,7 @@ def main(argv=None):
         pairs.append(printed(run, f"pair seed {seed}", ("pair_err_pct",))["pair_err_pct"])
         print(f"seed {seed}: ratio {ratios[-1]:+.4f}%, wide {wides[-1]:+.4f}%, lone pair {pairs[-1]:+.4f}%", flush=True)
 
-    # summarise against the plan's share
+    # summarise against the design's share
     mean = sum(ratios) / len(ratios)
     print(f"ratio_mean_pct = {mean:.4f}")
     print(f"ratio_sigma_pct = {sigma(ratios):.4f}")

@@ -4,6 +4,7 @@ import itertools
 import subprocess
 import sys
 import time
+import types
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,11 @@ NETLIST = ROOT / "netlist"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import check_layout_cases as cases  # noqa: E402
+
+# Where hdl21 is installed the pins of three views are compared; on the fallback path (no hdl21)
+# the module's pins are not read, and the tests of that path below block the import themselves.
+MODULE_READ = check.hdl21_missing() is None
+OTHER_VIEWS = "netlist and module" if MODULE_READ else "netlist"
 
 # rows of transistor instances in diffpair and mirror, bottom first
 BOTTOM, MIDDLE, TOP = 0, 1, 2
@@ -326,20 +332,20 @@ def test_missing_unit_dummy_fails(tmp_path, name, side, row, column):
 # pins
 def test_renamed_label_fails(tmp_path):
     renamed = cases.rename_label(built("diffpair"), tmp_path / "diffpair.gds", "inp", "inq")
-    assert_fails(run("diffpair", renamed), "inp is missing from layout", "inq is missing from netlist and module")
+    assert_fails(run("diffpair", renamed), "inp is missing from layout", f"inq is missing from {OTHER_VIEWS}")
 
 
 def test_renamed_topmetal1_label_fails(tmp_path):
     renamed = cases.rename_label(built("caparray"), tmp_path / "caparray.gds", "ca", "cx", specs=((126, 25),))
     report = run("caparray", renamed)
-    assert_fails(report, "ca is missing from layout", "cx is missing from netlist and module")
+    assert_fails(report, "ca is missing from layout", f"cx is missing from {OTHER_VIEWS}")
     assert len(report.failures) == 2
 
 
 def test_label_netlist_lacks_fails(tmp_path):
     extra = cases.add_label(built("mirror"), tmp_path / "mirror.gds", "ibias", "iin")
     report = run("mirror", extra)
-    assert_fails(report, "ibias is missing from netlist and module")
+    assert_fails(report, f"ibias is missing from {OTHER_VIEWS}")
     assert len(report.failures) == 1
 
 
@@ -461,7 +467,77 @@ def test_exception_fails(tmp_path):
     netlist = tmp_path / "nokit.spice"
     netlist.write_text((NETLIST / "diffpair.spice").read_text().replace(".SUBCKT diffpair", ".SUBCKT nokit"))
     report = run("nokit", built("diffpair"), netlist)
-    assert_fails(report, "has top cell diffpair, not nokit", "check stopped by KeyError")
+    assert_fails(report, "has top cell diffpair, not nokit", *(["check stopped by KeyError"] if MODULE_READ else []))
+
+
+# the fallback path: hdl21 not installed
+@pytest.fixture
+def no_hdl21(monkeypatch):
+    """Block the import of hdl21 and ihp_hdl21 as on a Python that hdl21 7.0.0 does not support."""
+    for package in check.HDL21_PACKAGES:
+        monkeypatch.setitem(sys.modules, package, None)
+
+
+BLOCKED = "import sys; sys.modules['hdl21'] = sys.modules['ihp_hdl21'] = None; "
+
+
+def run_blocked(*args):
+    code = BLOCKED + f"from inucell.checks import layout; sys.exit(layout.main({list(args)!r}))"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_fallback_passes_without_the_module(no_hdl21):
+    assert check.hdl21_missing() == "hdl21"
+    report = run("diffpair")
+    assert report.passed, report.failures
+    assert set(report.pins) == {"layout", "netlist"}
+    assert "diffpair: pins: the hdl21 module's pins were not read (hdl21 is not installed); layout and netlist compared" in report.lines
+    assert "diffpair: pins inn inp outn outp tail VSS agree in layout and netlist" in report.lines
+
+
+def test_fallback_names_ihp_hdl21(monkeypatch):
+    # hdl21 there (a stand-in module, so the test runs on either path) and ihp_hdl21 missing
+    monkeypatch.setitem(sys.modules, "hdl21", types.ModuleType("hdl21"))
+    monkeypatch.setitem(sys.modules, "ihp_hdl21", None)
+    assert check.hdl21_missing() == "ihp_hdl21"
+    assert check.module_pins("diffpair") is None
+
+
+def test_fallback_broken_install_raises(monkeypatch, tmp_path):
+    # an hdl21 that is there but fails on a missing dependency is not the fallback path
+    (tmp_path / "hdl21.py").write_text("import nokit_dependency\n")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    monkeypatch.delitem(sys.modules, "hdl21", raising=False)
+    with pytest.raises(ModuleNotFoundError, match="nokit_dependency"):
+        check.hdl21_missing()
+
+
+def test_fallback_deleted_ring_fails(tmp_path, no_hdl21):
+    cleared = cases.clear_guard_ring(built("intcap"), tmp_path / "intcap.gds")
+    assert_fails(run("intcap", cleared), "no closed guard ring", "lie in no closed ring")
+
+
+def test_fallback_renamed_label_fails(tmp_path, no_hdl21):
+    renamed = cases.rename_label(built("diffpair"), tmp_path / "diffpair.gds", "inp", "inq")
+    report = run("diffpair", renamed)
+    assert_fails(report, "inp is missing from layout", "inq is missing from netlist")
+    assert not any("module" in text for text in report.failures)
+
+
+def test_fallback_command(tmp_path):
+    result = run_blocked("intcap")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("module pins not read: hdl21 is not installed")
+    assert lines[-2] == "module pins not read in any cell (hdl21 is not installed)"
+    assert lines[-1] == "check-layout PASS"
+
+    cases.clear_guard_ring(built("intcap"), tmp_path / "intcap.gds")
+    result = run_blocked("intcap", "--gds-dir", str(tmp_path))
+    assert result.returncode == 1
+    assert "intcap: no closed guard ring" in result.stdout.splitlines()[-1]
 
 
 # command line

@@ -47,7 +47,10 @@ the polygon has a hole. A cell passes when all of these hold:
   capacitor array meets this.
 * Every MIM polygon forms one capacitor, and every resistor body one resistor with two terminals.
 * The port names of the hdl21 module, of the .SUBCKT line in netlist/NAME.spice and of the pin
-  texts in the GDS top cell are the same set.
+  texts in the GDS top cell are the same set. Where hdl21 or ihp-hdl21 is not installed (the
+  fallback path of inucell architecture, section Flow, on a Python that hdl21 7.0.0 does not
+  support), the module's pins are not read: the netlist's and the drawing's pins are compared, and
+  the report and the command say plainly that the module was not read.
 * Where the netlist has MOS, cap_cmim or rppd instances, the drawing has devices of that kind.
 
 Devices of a ring that holds other rings, such as the ring oscillator's outer ring, are checked
@@ -60,6 +63,7 @@ A missing, empty or unreadable GDS or netlist, and any error during the check, f
 """
 
 import argparse
+import importlib
 import sys
 import time
 from collections import Counter
@@ -365,7 +369,28 @@ def read_subckt(path, name):
     raise CheckError(f"{path}: .SUBCKT {name} has no .ENDS")
 
 
+HDL21_PACKAGES = ("hdl21", "ihp_hdl21")
+
+
+def hdl21_missing():
+    """The first of hdl21 and ihp_hdl21 that is not installed, or None where both import.
+
+    Only the absence of the package itself counts; any other error while importing it is raised,
+    so a broken install fails the check rather than taking the fallback path."""
+    for package in HDL21_PACKAGES:
+        try:
+            importlib.import_module(package)
+        except ModuleNotFoundError as error:
+            if error.name == package:
+                return package
+            raise
+    return None
+
+
 def module_pins(name):
+    """The hdl21 module's port names, or None where hdl21 is not installed."""
+    if hdl21_missing():
+        return None
     from inucell import circuits
 
     return set(circuits.build(name).ports)
@@ -806,14 +831,20 @@ def _report_array(report, array, hole):
 
 
 def _check_pins(report, name, layout_names, netlist_names):
-    sources = {"layout": layout_names, "netlist": netlist_names, "module": module_pins(name)}
+    sources = {"layout": layout_names, "netlist": netlist_names}
+    module = module_pins(name)
+    if module is None:
+        report.say(f"pins: the hdl21 module's pins were not read ({hdl21_missing()} is not installed); "
+                   "layout and netlist compared")
+    else:
+        sources["module"] = module
     report.pins = sources
     differences = compare_pins(sources)
     if differences:
         for text in differences:
             report.fail(f"pin {text}")
     else:
-        report.say(f"pins {' '.join(sorted(layout_names, key=str.lower))} agree in layout, netlist and module")
+        report.say(f"pins {' '.join(sorted(layout_names, key=str.lower))} agree in {', '.join(list(sources)[:-1])} and {list(sources)[-1]}")
 
 
 def check_cell(name, gds=None, netlist=None):
@@ -855,6 +886,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     start = time.monotonic()
+    missing = hdl21_missing()
+    if missing:
+        print(f"module pins not read: {missing} is not installed, so each cell's layout and netlist pins "
+              "are compared without the hdl21 module's (fallback path)", flush=True)
     failed = []
     for name in options.cells:
         report = check_cell(name, options.gds_dir / f"{name}.gds", options.netlist_dir / f"{name}.spice")
@@ -862,6 +897,8 @@ def main(argv=None):
             print(line, flush=True)
         failed += [f"{name}: {text}" for text in report.failures]
     print(f"checked {len(options.cells)} cell(s) in {time.monotonic() - start:.1f} s")
+    if missing:
+        print(f"module pins not read in any cell ({missing} is not installed)")
     if failed:
         print(f"check-layout FAIL: {'; '.join(failed)}")
         return 1
