@@ -60,6 +60,10 @@ the remaining cores, and the run at ca76c98 ran alone.
      - as ff1e82c, with the second envelope-path study's tests and the switch pair's tail at 32 um in the tune deck
      - 761 s (12.7 min)
      - spec 457 s, faults 185 s
+   * - 4c68989
+     - as e18ba4b, with the fallback step on Debian's Python (venv, netlist copy, layouts, pytest and the layout check in a copy of the tree)
+     - 675 s (11.3 min), of which the fallback step 48 s
+     - spec 363 s, faults 171 s
 
 The last two rows ran one after the other on a later machine of the same kind, each alone on
 cores 0 and 1 or 2 and 3, and that machine runs the same decks about 1.7 times as fast as the one
@@ -90,6 +94,14 @@ The first cut, the start-up bench's own search, saved about 400 s of simulation,
 tune bench's, about 230 s, and the fault's reruns 235 s more, because a ring that oscillates in no
 band stops after the first run. The spec step fell from 690 s to 382 s and the whole CI from
 1150 s to 565 s. pytest took 60 s at 129ea82 and 30 s at b8fe2ac.
+
+The run at 4c68989 ran on cores 0 and 1 while a second CI of the same commit, with Debian's
+``/usr/bin`` first on PATH, ran on cores 2 to 5 for all but its last 3 minutes; that one took
+492 s, of which its fallback step 53 s. With ``/usr/bin`` first on PATH the build took Debian's
+``python3.11`` (3.11.2) for the venv and generated the netlists with hdl21; the fallback step,
+which names ``/usr/bin/python3`` (3.13.5), took the committed netlists in both runs. The fallback
+step's 48 s include downloading klayout, numpy and pytest into an empty HOME's cache, and its
+pytest took 36 s.
 
 The run at e18ba4b ran on cores 0 and 1 of the machine of the run at ff1e82c while other runs used its other cores, and adds nothing but tests (1654 in 46 s). The run at ff1e82c ran alone on cores 0 and 1 of a machine that runs the ring's decks about 1.3
 times as slowly as the one of the two rows before it: the tune bench took 178 s to 196 s a corner

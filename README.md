@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine with the kit in `$PDK_ROOT` (d
 
 ```
 make        # venv, netlists, layouts, the layout check and signoff run on both designs
-make test   # what CI runs: the above plus pytest
+make test   # the above plus pytest; CI runs it, then the fallback path (see Netlist path)
 ```
 
 The build needs these tools on the machine: ngspice 45, KLayout with the kit's SG13_dev PCells, Magic, Netgen and `signoff`. `signoff` is the project's sign-off command. It runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and holds each figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which CI prints at the end of every run.
@@ -35,6 +35,8 @@ There are two paths, and `make netlists` prints which one ran and writes it to `
 - **fallback path**: hdl21 not installed (for example on Debian 13's `/usr/bin/python3`, which is 3.13); the committed netlists in `netlist/` are copied to `build/netlist`, and the layout check compares the netlist's and the drawing's pins and prints, for each cell and at the end, that the hdl21 module's pins were not read.
 
 Sign-off compares the committed netlists with the ones in `build/netlist`, so a record change must be followed by `make update-netlists` on the hdl21 path. CI runs the hdl21 path whole and then, in a copy of the tree, `make PYTHON_BASE=/usr/bin/python3 netlists gds pytest check-layout` on the fallback path; it fails if that step fails or does not take the fallback path. Sign-off and the array benches are not rerun on the fallback path in CI.
+
+Outside CI, a whole `make PYTHON_BASE=/usr/bin/python3 test` on the fallback path (Debian's Python 3.13.5, commit 4c68989, 8 cores) passed in 290 s: pytest 1660 passed, the layout check and `make check-arrays` passed, `primitives` ended SIGNOFF PASS and `pulsegen` SIGNOFF OPEN, as on the hdl21 path. On that path sign-off's comparison of the committed netlists with `build/netlist` compares the copy with itself, so it checks nothing there.
 
 ## Cells
 
