@@ -502,7 +502,10 @@ def test_fallback_names_ihp_hdl21(monkeypatch):
     monkeypatch.setitem(sys.modules, "hdl21", types.ModuleType("hdl21"))
     monkeypatch.setitem(sys.modules, "ihp_hdl21", None)
     assert check.hdl21_missing() == "ihp_hdl21"
-    assert check.module_pins("diffpair") is None
+    report = run("diffpair")
+    assert report.passed, report.failures
+    assert set(report.pins) == {"layout", "netlist"}
+    assert "diffpair: pins: the hdl21 module's pins were not read (ihp_hdl21 is not installed); layout and netlist compared" in report.lines
 
 
 def test_fallback_broken_install_raises(monkeypatch, tmp_path):

@@ -388,9 +388,6 @@ def hdl21_missing():
 
 
 def module_pins(name):
-    """The hdl21 module's port names, or None where hdl21 is not installed."""
-    if hdl21_missing():
-        return None
     from inucell import circuits
 
     return set(circuits.build(name).ports)
@@ -832,12 +829,11 @@ def _report_array(report, array, hole):
 
 def _check_pins(report, name, layout_names, netlist_names):
     sources = {"layout": layout_names, "netlist": netlist_names}
-    module = module_pins(name)
-    if module is None:
-        report.say(f"pins: the hdl21 module's pins were not read ({hdl21_missing()} is not installed); "
-                   "layout and netlist compared")
+    missing = hdl21_missing()
+    if missing:
+        report.say(f"pins: the hdl21 module's pins were not read ({missing} is not installed); layout and netlist compared")
     else:
-        sources["module"] = module
+        sources["module"] = module_pins(name)
     report.pins = sources
     differences = compare_pins(sources)
     if differences:
