@@ -478,7 +478,7 @@ def no_hdl21(monkeypatch):
         monkeypatch.setitem(sys.modules, package, None)
 
 
-BLOCKED = "import sys; sys.modules['hdl21'] = sys.modules['ihp_hdl21'] = None; "
+BLOCKED = "import sys; " + "".join(f"sys.modules[{package!r}] = None; " for package in check.HDL21_PACKAGES)
 
 
 def run_blocked(*args):

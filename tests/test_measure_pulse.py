@@ -424,22 +424,32 @@ EDGE_MEASURE = pytest.param(lambda time, signal, *_: edge_time(time, signal), (N
                             id="edge_time")
 
 
-@pytest.mark.parametrize("broken", ["nan-signal", "inf-signal", "nan-time", "unequal", "time-back"])
+def garble(kind, time, **signals):
+    """Copies of time and the named signals with one fault: nan-NAME or inf-NAME (one bad sample),
+    short-NAME (one sample short), nan-time, or time-back (time running backwards once)."""
+    time = time.copy()
+    signals = {name: signal.copy() for name, signal in signals.items()}
+    fault, _, name = kind.partition("-")
+    if kind == "nan-time":
+        time[1200] = np.nan
+    elif kind == "time-back":
+        time[1200] = time[1198]
+    elif fault in ("nan", "inf"):
+        signals[name][1200] = np.nan if fault == "nan" else np.inf
+    elif fault == "short":
+        signals[name] = signals[name][:-1]
+    else:
+        raise ValueError(f"unknown fault {kind!r}")
+    return time, signals
+
+
+@pytest.mark.parametrize("broken", ["nan-vdiff", "inf-vdiff", "nan-time", "short-vdiff", "time-back"])
 @pytest.mark.parametrize("measure, window", MEASURES + [EDGE_MEASURE])
 def test_bad_arrays(measure, window, broken):
     time, vdiff, _ = make_pulse(1e-9)
-    if broken == "nan-signal":
-        vdiff[1200] = np.nan
-    elif broken == "inf-signal":
-        vdiff[1200] = np.inf
-    elif broken == "nan-time":
-        time[1200] = np.nan
-    elif broken == "unequal":
-        vdiff = vdiff[:-1]
-    else:
-        time[1200] = time[1198]
+    time, signals = garble(broken, time, vdiff=vdiff)
     with pytest.raises(MeasureError):
-        measure(time, vdiff, *window)
+        measure(time, signals["vdiff"], *window)
 
 
 def test_read_pulse_file(tmp_path):
@@ -570,26 +580,16 @@ def test_shape_rest_window_late():
 
 
 @pytest.mark.parametrize("broken", [
-    "nan-current", "nan-envelope", "nan-time", "short-current", "short-envelope", "time-back",
-    "no-array"])
+    "nan-tail", "nan-envelope", "nan-time", "short-tail", "short-envelope", "time-back", "no-array"])
 def test_shape_bad_arrays(broken):
     time = np.arange(3001) * STEP
     tail = SHAPE_TAILS["delay"](time)
     envelope = ramp_envelope(time)
-    if broken == "nan-current":
-        tail[1200] = np.nan
-    elif broken == "nan-envelope":
-        envelope[1200] = np.nan
-    elif broken == "nan-time":
-        time[1200] = np.nan
-    elif broken == "short-current":
-        tail = tail[:-1]
-    elif broken == "short-envelope":
-        envelope = envelope[:-1]
-    elif broken == "time-back":
-        time[1200] = time[1198]
-    else:
+    if broken == "no-array":
         envelope = None
+    else:
+        time, signals = garble(broken, time, tail=tail, envelope=envelope)
+        tail, envelope = signals["tail"], signals["envelope"]
     with pytest.raises(MeasureError):
         shape_figure(time, tail, envelope, *SHAPE_ARGS)
 
