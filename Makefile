@@ -63,10 +63,13 @@ pytest: venv
 check-layout: venv gds
 	$(PY) -m inucell.checks.layout $$($(PY) -c "from inucell.records import CELLS; print(*CELLS)")
 
-# the integrators' arrays at the three corners: the capacitor-weight model against the intcap bench
+# the integrators' arrays at the three corners: the capacitor-weight model against the intcap bench;
+# then the source array's 30 mismatch samples at tt against its target and the open list
 check-arrays: venv netlists gds
 	signoff sim signoff/pulsegen.toml intcap intsrc -j 2 --corner tt,slow,fast --out build/check-arrays
 	$(PY) -m inucell.checks.arrays build/check-arrays
+	signoff sim signoff/pulsegen.toml intsrc -j 2 --corner tt --samples 30 --out build/check-arrays-mismatch
+	$(PY) -m inucell.checks.mismatch build/check-arrays-mismatch
 
 signoff: netlists gds
 	@status=0; for design in $(DESIGNS); do \

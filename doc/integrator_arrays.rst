@@ -84,17 +84,26 @@ node and its replicas, one missing reference unit still moves the ratio by 2.30%
 Source array
 ------------
 
-``intsrc`` is a ``SourceArray`` of PMOS sub-units of 9 um / 0.6 um on one gate ``vg``. A unit is
-four sub-units (36 um), sized for gm/I near 9 at the narrow code's 100 uA (Vsg 0.56 V at tt in a
-schematic sweep). The reference unit R, the envelope's always-on unit E and its three wide-code
-units W lie in two rows of ten, ``WRWEWWEWRW`` over ``WEWRWWRWEW``. Each row is a palindrome and
-each group has as many sub-units in both rows, so every centroid lies on the centre. The lower row
-is mirrored, so that both rows' sources drop on Metal1 onto one VDD bus between them, over an
-NWell tie strip, and the sources see one drop. Dummy sub-units close both ends of each row, dummy
-rows lie above and below on further NWell tie strips, and every dummy has all its terminals on
-VDD. The gates and drains of the upper row run in a channel over the guard ring and those of the
-lower row in one under it, and both channels' tracks are joined at the left. The cell is
-51.7 um x 59.6 um.
+``intsrc`` is a ``SourceArray`` of PMOS sub-units on one gate ``vg``. A sub-unit has two fingers of
+9.7 um / 1.3 um, and a unit is four sub-units (77.6 um), sized for gm/I near 9 at the narrow code's
+100 uA. The array holds four groups of units. They are the reference unit R, the envelope's
+always-on unit E, its three wide-code units W, and the diode G, one unit whose drain is on ``vg``.
+G carries the reference current and so sets the shared gate inside the cell, from the same bus as
+the units it sets.
+
+The sub-units lie in two rows of twelve, ``WRWEGWWGEWRW`` over ``WEWRGWWGRWEW``. Each row is a
+palindrome and each group has as many sub-units in both rows, so every centroid lies on the
+centre. The lower row is mirrored, so that both rows' sources drop on Metal1 onto one bus between
+them, over an NWell tie strip. Dummy sub-units close both ends of each row, dummy rows lie above
+and below on further NWell tie strips, and every dummy has all its terminals on the bus. The gates
+and drains of the upper row run in a channel over the guard ring and those of the lower row in one
+under it, and both channels' tracks are joined at the left. G's drains land on the ``vg`` tracks
+with the gates. The cell is 92.0 um x 62.4 um, 5,742 um² in
+``signoff run signoff/pulsegen.toml --only drc,lvs``, which finds DRC and LVS clean.
+
+The bus is a port of its own, ``VDDI``. Feed it on a strap that carries none of the ring's or the
+mixer's current, so that no other cell's current drops a voltage across the sources (design
+review, finding 47). The guard ring stays on ``VSS``.
 
 .. list-table::
    :header-rows: 1
@@ -108,40 +117,132 @@ lower row in one under it, and both channels' tracks are joined at the left. The
    * - ``iw``
      - envelope's three wide-code units' drains, switched in the envelope cell
    * - ``vg``
-     - shared gate
-   * - ``VDD``
-     - sources, NWell and dummies
+     - shared gate and the diode's drain, which takes the reference current
+   * - ``VDDI``
+     - sources of every group and of the diode, NWell ties and dummies
    * - ``VSS``
      - guard ring
 
-``benches/intsrc.sp`` sets ``vg`` from a kit PMOS diode of one unit carrying 100 uA and holds
-every drain at 0.31 VDD, then at vref. After extraction the reference unit matches the envelope
-unit to +0.0001% and the wide units match three envelope units to -0.008%, at every corner
-(``make check-arrays``, commit 6d85032).
+``benches/intsrc.sp`` sinks 100 uA out of ``vg``, which the diode carries, feeds ``VDDI`` from
+VDD and holds every drain at the mid-ramp voltage of 0.31 VDD, then at vref (0.42 VDD). At
+mid-ramp it reads the envelope unit's gm/I from a small current into ``vg`` at 1 kHz, and each
+drain's capacitance from the imaginary part of its current with 1 V AC on its drain source at
+500 MHz.
 
-``studies/source_mismatch.py`` runs the extracted array with the kit's mismatch models at tt over
-seeds 1 to 30, and predicts the same figure by a second route, a schematic pair of lone sub-units
-whose ratio sigma, over two for four sub-units a unit, is the unit's.
+.. list-table:: ``make check-arrays`` on the working tree on top of commit 2327722
+   :header-rows: 1
 
-.. list-table:: ``python3 studies/source_mismatch.py`` at commit 6d85032
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - reference against envelope unit, mid-ramp
+     - +0.0008%
+     - +0.0006%
+     - +0.0011%
+   * - reference against envelope unit, vref
+     - +0.0008%
+     - +0.0006%
+     - +0.0011%
+   * - wide units against three envelope units
+     - +0.0058%
+     - +0.0037%
+     - +0.0077%
+   * - envelope unit's current
+     - 101.51 uA
+     - 100.89 uA
+     - 102.46 uA
+   * - ``vg``
+     - 0.652 V
+     - 0.516 V
+     - 0.811 V
+   * - envelope unit's gm/I
+     - 8.87 /V
+     - 7.40 /V
+     - 10.20 /V
+   * - envelope unit's drain capacitance
+     - 86.9 fF
+     - 88.3 fF
+     - 85.6 fF
+   * - wide units' drain capacitance
+     - 173.4 fF
+     - 177.9 fF
+     - 169.6 fF
+
+Drain capacitance
+~~~~~~~~~~~~~~~~~
+
+The envelope unit's drain capacitance counts in the envelope node's Cp, and the wide units' in the
+wide code. ``studies/drain_capacitance.py`` takes it by a second route on the extracted array at
+tt. It ramps one drain source from v0 to vref while the other drains hold mid-ramp, and divides
+the charge that the ramp delivers beyond the DC current's by the ramp's height. The 0.25 ns ramp is
+compared with the bench, and the study fails when the two differ by more than 10%.
+
+.. list-table:: ``python3 studies/drain_capacitance.py`` on the working tree on top of commit 2327722
+   :header-rows: 1
+
+   * - drain source
+     - E
+     - W
+   * - AC at 500 MHz (bench)
+     - 86.87 fF
+     - 173.44 fF
+   * - ramp of 0.25 ns
+     - 86.69 fF (+0.21%)
+     - 178.95 fF (-3.08%)
+   * - ramp of 2 ns, the narrow code's
+     - 92.43 fF
+     - 234.65 fF
+   * - ramp of 16 ns, the reference integrator's
+     - 110.35 fF
+     - 429.53 fF
+
+A slower ramp reads more because the drain's swing moves the shared gate through Cgd, and the
+diode pulls the gate back over a few nanoseconds, which changes the unit's current during the
+ramp. Below about 100 MHz the AC figure rises the same way, so the bench takes it at 500 MHz, where
+it is flat with frequency. Count 92 fF for the envelope unit in the narrow code's Cp. The
+reference unit's drain adds 110 fF to the reference node over its longer ramp.
+
+Mismatch
+~~~~~~~~
+
+``make check-arrays`` also runs the bench over 30 fixed-seed mismatch samples at tt
+(``signoff sim signoff/pulsegen.toml intsrc --corner tt --samples 30``), and
+``inucell/checks/mismatch.py`` takes the sample sigma (n - 1) of both ratio figures over the 30
+logs. The check fails when a log is missing, unreadable or without its figures, or when fewer than
+30 samples are found. It also fails when the open list disagrees with the larger sigma. Over the
+design's 0.3% share of the ratio budget, the row ``target:intsrc:mismatch`` must stand in
+``signoff/pending``, and at or under it the row must not.
+
+``studies/source_mismatch.py`` runs the same seeds on the extracted array and predicts the sigma
+by a second route. A schematic pair of lone sub-units runs at the drain voltage of the bench and
+at the gate voltage that the array's diode gave at the same seed, and its ratio sigma over two,
+for four sub-units a unit, is the unit's.
+
+.. list-table:: Mismatch at tt over seeds 1 to 30, on the working tree on top of commit 2327722
    :header-rows: 1
 
    * - figure
      - value
-   * - reference against envelope unit, mean
-     - -0.12%
-   * - sigma, extracted array
-     - 0.64%
-   * - sigma, predicted from the lone pair
-     - 0.61%
+     - run
+   * - reference against envelope unit, sigma
+     - 0.225%
+     - ``make check-arrays`` and ``python3 studies/source_mismatch.py``
    * - wide units against three envelope units, sigma
-     - 0.44%
+     - 0.205%
+     - ``make check-arrays`` and ``python3 studies/source_mismatch.py``
+   * - reference against envelope unit, mean
+     - +0.025%
+     - ``python3 studies/source_mismatch.py``
+   * - lone sub-unit pair, sigma
+     - 0.479%
+     - ``python3 studies/source_mismatch.py``
+   * - reference against envelope unit, sigma predicted from the lone pair
+     - 0.240%
+     - ``python3 studies/source_mismatch.py``
    * - the design's share of the ratio budget
      - 0.3%
+     -
 
-The array is twice the design's share. At gm/I near 9 and L of 0.6 um a unit is 21.6 um², and the
-sigma falls only with the square root of the area. A schematic trial of the lone-pair route with
-sub-units of 2 x 9.7 um / 1.3 um (4.7 times the area, the same W/L and so about the same gm/I)
-gives 0.66% for the pair and 0.33% for a unit. The larger unit would also add drain capacitance
-to the envelope node, so the choice is left to the integrators' design, and the ratio sigma row
-stays open with this figure.
+The array meets its share, and the prediction lies within 7% of the array's figure, so
+``target:intsrc:mismatch`` has left the open list.

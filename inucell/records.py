@@ -566,19 +566,24 @@ class ResistorString:
 
 @dataclass(frozen=True)
 class SourceArray:
-    """PMOS current sources on one shared gate, in two common-centroid rows about a VDD bus.
+    """PMOS current sources on one shared gate, in two common-centroid rows about a supply bus.
 
-    groups holds (letter, net, sub-units) for each output; every sub-unit is `unit`, with its
-    source on VDD, its gate on `gate` and its drain on its group's net. pattern holds the two
+    groups holds (letter, net, sub-units) for each group; every sub-unit is `unit`, with its
+    source on `supply`, its gate on `gate` and its drain on its group's net. diode names the
+    group whose drain is the gate net, the diode that sets the gate inside the cell, or is None
+    when the gate is set from outside; every other group is an output. pattern holds the two
     rows, top first; the lower row is drawn mirrored, so that both rows' sources drop onto the
-    bus between them. Dummy sub-units, every terminal on VDD, close both ends of each row, and
-    dummy rows lie above and below, in one NWell with its ties, inside a p+ guard ring.
+    bus between them. Dummy sub-units, every terminal on the supply, close both ends of each
+    row, and dummy rows lie above and below, in one NWell with its ties, inside a p+ guard ring
+    on VSS.
     """
 
     unit: Mos = None
     groups: tuple = None
     pattern: tuple = None
     gate: str = "vg"
+    supply: str = "VDD"
+    diode: str = None
     ring: GuardRing = field(default_factory=GuardRing)
 
     def __post_init__(self):
@@ -588,15 +593,34 @@ class SourceArray:
             raise RecordError(name, "unit", "must be a PMOS record")
         _required(name, "groups", self.groups)
         _letters(name, "groups", self.groups, 2, 6)
-        nets = []
         for entry in self.groups:
             if len(entry) != 3:
                 raise RecordError(name, "groups", f"entry {entry!r} must be (letter, net, sub-units)")
-            _net_name(name, "groups", entry[1], ("VSS", "VDD"))
-            nets.append(entry[1])
-        _net_name(name, "gate", self.gate, ("VSS", "VDD"))
-        if len(set(nets + [self.gate, "VDD"])) != len(nets) + 2:
-            raise RecordError(name, "groups", "the outputs, the gate and VDD must all be different nets")
+        _net_name(name, "supply", self.supply, ())
+        if self.supply == "VSS":
+            raise RecordError(name, "supply", "cannot be VSS, which holds the guard ring")
+        for entry in self.groups:
+            _net_name(name, "groups", entry[1], ("VSS", self.supply))
+        _net_name(name, "gate", self.gate, ("VSS", self.supply))
+
+        # check the diode group and keep the outputs apart
+        if self.diode is not None:
+            if not isinstance(self.diode, str) or len(self.diode) != 1 or not self.diode.isupper():
+                raise RecordError(name, "diode", f"must be None or one group letter, got {self.diode!r}")
+            if self.diode == "D":
+                raise RecordError(name, "diode", "letter D marks a dummy and names no group")
+            if self.diode not in self.nets:
+                raise RecordError(name, "diode", f"letter {self.diode} names no group")
+            if self.nets[self.diode] != self.gate:
+                raise RecordError(name, "diode", f"group {self.diode}'s drain is on {self.nets[self.diode]}, "
+                                  f"not on the gate {self.gate}")
+        outputs = list(self.outputs.values())
+        on_gate = [letter for letter, net in self.outputs.items() if net == self.gate]
+        if on_gate:
+            raise RecordError(name, "groups", f"group {on_gate[0]}'s drain is on the gate {self.gate}, which only "
+                              "the group named in diode may be")
+        if len(set(outputs + [self.gate, self.supply])) != len(outputs) + 2:
+            raise RecordError(name, "groups", f"the outputs, the gate and {self.supply} must all be different nets")
         _required(name, "pattern", self.pattern)
         if not isinstance(self.pattern, tuple) or len(self.pattern) != 2 or not all(isinstance(r, str) for r in self.pattern):
             raise RecordError(name, "pattern", "must be a tuple of two strings, the upper row first")
@@ -616,8 +640,13 @@ class SourceArray:
         return {entry[0]: entry[1] for entry in self.groups}
 
     @property
+    def outputs(self):
+        """The output groups' nets by letter, the diode left out."""
+        return {letter: net for letter, net in self.nets.items() if letter != self.diode}
+
+    @property
     def ports(self):
-        return tuple(entry[1] for entry in self.groups) + (self.gate, "VDD", "VSS")
+        return tuple(self.outputs.values()) + (self.gate, self.supply, "VSS")
 
     def group_device(self, letter):
         """A group's sub-units as one device."""
@@ -817,12 +846,15 @@ INTCAP = CapArray(
     pattern=centre_pattern(6, 6, "E", "R", 2, 2),
 )
 
-# the integrators' sources at gm/I near 9 for 100 uA a unit, a unit being four 9 um / 0.6 um sub-units:
-# the reference unit R, the envelope's always-on unit E and its three wide-code units W
+# the integrators' sources at gm/I near 9 for 100 uA a unit, a unit being four sub-units of two 9.7 um / 1.3 um
+# fingers: the reference unit R, the envelope's always-on unit E, its three wide-code units W and the gate's
+# diode G, all on a supply bus VDDI that no other cell's current shares
 INTSRC = SourceArray(
-    unit=pmos(9.0, 0.6, 1),
-    groups=(("R", "ir", 4), ("E", "ie", 4), ("W", "iw", 12)),
-    pattern=("WRWEWWEWRW", "WEWRWWRWEW"),
+    unit=pmos(19.4, 1.3, 2),
+    groups=(("R", "ir", 4), ("E", "ie", 4), ("W", "iw", 12), ("G", "vg", 4)),
+    pattern=("WRWEGWWGEWRW", "WEWRGWWGRWEW"),
+    supply="VDDI",
+    diode="G",
 )
 
 CELLS = {

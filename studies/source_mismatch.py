@@ -3,9 +3,9 @@
 """Ratio sigma of the integrators' source array over fixed-seed mismatch samples at tt.
 
 The extracted intsrc runs in benches/intsrc.sp with the kit's mismatch models, one run a seed.
-A second route predicts the same sigma from a schematic pair of lone sub-units at the same gate
-and drain voltages: each unit is four sub-units, so the unit ratio's sigma is the sub-unit pair's
-over two.
+A second route predicts the same sigma from a schematic pair of lone sub-units at the drain
+voltage of the bench and the gate voltage that the array's own diode gave at the same seed: each
+unit is four sub-units, so the unit ratio's sigma is the sub-unit pair's over two.
 
     python3 studies/source_mismatch.py [--samples 30] [--out DIR]
 
@@ -26,7 +26,7 @@ from inucell.records import INTSRC  # noqa: E402
 CONFIG = ROOT / "signoff" / "pulsegen.toml"
 OUT = ROOT / "build" / "studies" / "source_mismatch"
 SHARE_PCT = 0.3
-SUB_UNITS = 4
+SUB_UNITS = next(units for letter, _, units in INTSRC.groups if letter == "E")
 
 
 def sigma(values):
@@ -37,11 +37,11 @@ def sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def pair_deck(seed):
-    """Two lone sub-units at the bench's gate and drain voltages, with their current ratio."""
+def pair_deck(seed, vg):
+    """Two lone sub-units at the bench's drain voltage and the gate voltage vg, with their current ratio."""
     unit = INTSRC.unit
     return (f"* lone sub-unit pair\n{kit.corner_header('tt', mismatch=True, seed=seed)}"
-            "Vdd vdd 0 {vdd}\nVg vg 0 0.64275\nVd d 0 {0.31*vdd}\n"
+            f"Vdd vdd 0 {{vdd}}\nVg vg 0 {vg:.6f}\nVd d 0 {{0.31*vdd}}\n"
             f"xa da vg vdd vdd sg13_lv_pmos w={unit.w}u l={unit.l}u ng={unit.fingers}\n"
             "Va d da 0\n"
             f"xb db vg vdd vdd sg13_lv_pmos w={unit.w}u l={unit.l}u ng={unit.fingers}\n"
@@ -64,12 +64,13 @@ def main(argv=None):
     for seed in range(1, options.samples + 1):
         header = kit.corner_header("tt", mismatch=True, seed=seed)
         run = run_deck(folder / f"array_{seed:02d}", f"{title}\n{header}.include {netlist}\n{body}")
-        found = printed(run, f"array seed {seed}", ("ratio_err_pct", "wide_err_pct"))
+        found = printed(run, f"array seed {seed}", ("ratio_err_pct", "wide_err_pct", "vg_v"))
         ratios.append(found["ratio_err_pct"])
         wides.append(found["wide_err_pct"])
-        run = run_deck(folder / f"pair_{seed:02d}", pair_deck(seed))
+        run = run_deck(folder / f"pair_{seed:02d}", pair_deck(seed, found["vg_v"]))
         pairs.append(printed(run, f"pair seed {seed}", ("pair_err_pct",))["pair_err_pct"])
-        print(f"seed {seed}: ratio {ratios[-1]:+.4f}%, wide {wides[-1]:+.4f}%, lone pair {pairs[-1]:+.4f}%", flush=True)
+        print(f"seed {seed}: ratio {ratios[-1]:+.4f}%, wide {wides[-1]:+.4f}%, lone pair {pairs[-1]:+.4f}% "
+              f"at vg {found['vg_v']:.4f} V", flush=True)
 
     # summarise against the design's share
     mean = sum(ratios) / len(ratios)

@@ -19,8 +19,9 @@ def write_run(folder, corners=arrays.CORNERS, difference=-0.0108, intcap_extra="
         sources = Path(folder) / "spec" / "intsrc" / corner
         sources.mkdir(parents=True, exist_ok=True)
         (sources / "run.log").write_text(intsrc_text if intsrc_text is not None else
-                                         "ratio_err_pct = 1.04e-04\nwide_err_pct = -7.9e-03\n"
-                                         "ie_ua = 1.0194e+02\ntop_ratio_err_pct = 1.25e-04\n")
+                                         "ratio_err_pct = 8.12e-04\nwide_err_pct = 5.77e-03\n"
+                                         "ie_ua = 1.0151e+02\ntop_ratio_err_pct = 8.28e-04\nvg_v = 6.519e-01\n"
+                                         "gm_over_i = 8.865\ncdrain_ff = 86.89\ncdrain_wide_ff = 173.42\n")
     return Path(folder)
 
 

@@ -435,6 +435,11 @@ def array_bad_types():
     yield case(sources, "pattern", "list", list(rec.INTSRC.pattern), "must be a tuple of two strings")
     yield case(sources, "pattern", "string", "WRWEWWEWRW", "must be a tuple of two strings")
     yield case(sources, "pattern", "number_row", ("WRWEWWEWRW", 10), "must be a tuple of two strings")
+    for label, value in (("number", 5), ("none", None), ("empty", ""), ("digit_first", "1vddi")):
+        yield case(sources, "supply", label, value, "must start with a letter")
+    yield case(sources, "supply", "vss", "VSS", "cannot be VSS, which holds the guard ring")
+    for label, value in (("number", 7), ("lower", "g"), ("two_letters", "GG"), ("empty", ""), ("list", ["G"])):
+        yield case(sources, "diode", label, value, "must be None or one group letter")
 
 
 def lettered(letters, units):
@@ -491,7 +496,7 @@ def array_bad_ranges():
     yield case(sources, "groups", "units_over", (("R", "ir", 145), ("E", "ie", 4), ("W", "iw", 12)), "at most 144")
     row = rec.mirror_pattern(17, 16)
     yield case(sources, "pattern", "over", (row, row), "33 sub-units a row are over the 32 maximum",
-               {"groups": (("A", "ia", 34), ("B", "ib", 32))})
+               {"groups": (("A", "ia", 34), ("B", "ib", 32)), "diode": None})
 
 
 def array_limits():
@@ -514,10 +519,13 @@ def array_limits():
     yield case(string, "pattern", "largest", rec.mirror_pattern(72, 72), None, {"segments": (("A", 72), ("B", 72))})
 
     sources = "SourceArray"
-    yield case(sources, "groups", "least", (("A", "ia", 4), ("B", "ib", 4)), None, {"pattern": ("ABBA", "BAAB")})
-    yield case(sources, "groups", "largest", sources_of("ABCEFG")["groups"], None, sources_of("ABCEFG"))
+    yield case(sources, "groups", "least", (("A", "ia", 4), ("B", "ib", 4)), None,
+               {"pattern": ("ABBA", "BAAB"), "diode": None})
+    yield case(sources, "groups", "largest", sources_of("ABCEFG")["groups"], None,
+               {**sources_of("ABCEFG"), "diode": None})
     row = rec.mirror_pattern(16, 16)
-    yield case(sources, "pattern", "largest", (row, row), None, {"groups": (("A", "ia", 32), ("B", "ib", 32))})
+    yield case(sources, "pattern", "largest", (row, row), None,
+               {"unit": rec.pmos(9.0, 0.6, 1), "groups": (("A", "ia", 32), ("B", "ib", 32)), "diode": None})
 
 
 def build(record, field, value, changes):
@@ -823,38 +831,84 @@ def test_resstring_bad_taps(tap_nets, rule):
 def test_intsrc_example():
     array = rec.INTSRC
     print(f"intsrc {array.pattern}: ports {array.ports}")
+    assert array.ports == ("ir", "ie", "iw", "vg", "VDDI", "VSS")
+    assert array.nets == {"R": "ir", "E": "ie", "W": "iw", "G": "vg"}
+    assert array.outputs == {"R": "ir", "E": "ie", "W": "iw"}
+    assert (array.diode, array.supply) == ("G", "VDDI")
+    assert {letter: drawn(array.pattern, letter) for letter in "REWG"} == {"R": 4, "E": 4, "W": 12, "G": 4}
+    assert [len(row) for row in array.pattern] == [12, 12]
+    assert all(row == row[::-1] for row in array.pattern)
+    for letter in "REWG":
+        assert array.pattern[0].count(letter) == array.pattern[1].count(letter)
+    assert array.unit.finger_w == pytest.approx(9.7)
+    assert array.group_device("R") == rec.pmos(77.6, 1.3, 8)
+    assert array.group_device("G") == rec.pmos(77.6, 1.3, 8)
+    assert array.group_device("W") == rec.pmos(232.8, 1.3, 24)
+
+
+def test_source_array_defaults_keep_an_outside_gate():
+    array = rec.SourceArray(unit=rec.pmos(9.0, 0.6, 1), groups=(("R", "ir", 4), ("E", "ie", 4), ("W", "iw", 12)),
+                            pattern=("WRWEWWEWRW", "WEWRWWRWEW"))
+    print(f"ports {array.ports}")
+    assert (array.diode, array.supply) == (None, "VDD")
     assert array.ports == ("ir", "ie", "iw", "vg", "VDD", "VSS")
-    assert array.nets == {"R": "ir", "E": "ie", "W": "iw"}
-    assert {letter: drawn(array.pattern, letter) for letter in "REW"} == {"R": 4, "E": 4, "W": 12}
-    assert [len(row) for row in array.pattern] == [10, 10]
-    assert array.group_device("R") == rec.pmos(36.0, 0.6, 4)
-    assert array.group_device("W") == rec.pmos(108.0, 0.6, 12)
+    assert array.outputs == array.nets
 
 
 def test_intsrc_needs_pmos():
     check_rule("SourceArray", "unit", "must be a PMOS record", lambda: dataclasses.replace(rec.INTSRC, unit=rec.nmos(9.0, 0.6)))
 
 
-@pytest.mark.parametrize("groups, gate", [
-    ((("R", "vg", 4), ("E", "ie", 4), ("W", "iw", 12)), "vg"),
-    ((("R", "ir", 4), ("E", "ie", 4), ("W", "iw", 12)), "iw"),
-    ((("R", "ir", 4), ("E", "ir", 4), ("W", "iw", 12)), "vg"),
+@pytest.mark.parametrize("groups, gate, rule", [
+    ((("R", "vg", 4), ("E", "ie", 4), ("W", "iw", 12)), "vg", "group R's drain is on the gate vg"),
+    ((("R", "ir", 4), ("E", "ie", 4), ("W", "iw", 12)), "iw", "group W's drain is on the gate iw"),
+    ((("R", "ir", 4), ("E", "ir", 4), ("W", "iw", 12)), "vg", "the outputs, the gate and VDDI must all be different"),
 ], ids=["output_on_gate", "gate_on_output", "two_outputs"])
-def test_intsrc_shared_net(groups, gate):
-    rule = "the outputs, the gate and VDD must all be different nets"
-    check_rule("SourceArray", "groups", rule, lambda: dataclasses.replace(rec.INTSRC, groups=groups, gate=gate))
+def test_intsrc_shared_net(groups, gate, rule):
+    check_rule("SourceArray", "groups", rule,
+               lambda: dataclasses.replace(rec.INTSRC, groups=groups, gate=gate, diode=None))
 
 
-def test_intsrc_output_on_vdd():
-    groups = (("R", "ir", 4), ("E", "VDD", 4), ("W", "iw", 12))
-    check_rule("SourceArray", "groups", "VDD is a supply of the cell",
+def test_intsrc_diode_group_unnamed():
+    # the diode group is still drawn, but no longer named in diode
+    rule = "group G's drain is on the gate vg, which only the group named in diode may be"
+    check_rule("SourceArray", "groups", rule, lambda: dataclasses.replace(rec.INTSRC, diode=None))
+
+
+@pytest.mark.parametrize("diode, rule", [
+    ("X", "letter X names no group"),
+    ("D", "letter D marks a dummy and names no group"),
+    ("R", "group R's drain is on ir, not on the gate vg"),
+    ("W", "group W's drain is on iw, not on the gate vg"),
+], ids=["no_group", "dummy", "reference", "wide"])
+def test_intsrc_bad_diode(diode, rule):
+    check_rule("SourceArray", "diode", rule, lambda: dataclasses.replace(rec.INTSRC, diode=diode))
+
+
+def test_intsrc_diode_off_the_gate():
+    # the diode group's drain on a net of its own, not the gate
+    groups = rec.INTSRC.groups[:3] + (("G", "ig", 4),)
+    check_rule("SourceArray", "diode", "group G's drain is on ig, not on the gate vg",
                lambda: dataclasses.replace(rec.INTSRC, groups=groups))
 
 
+def test_intsrc_output_on_supply():
+    groups = (("R", "ir", 4), ("E", "VDDI", 4), ("W", "iw", 12), ("G", "vg", 4))
+    check_rule("SourceArray", "groups", "VDDI is a supply of the cell",
+               lambda: dataclasses.replace(rec.INTSRC, groups=groups))
+
+
+def test_intsrc_supply_on_a_signal():
+    check_rule("SourceArray", "groups", "ie is a supply of the cell",
+               lambda: dataclasses.replace(rec.INTSRC, supply="ie"))
+    check_rule("SourceArray", "gate", "VDD is a supply of the cell",
+               lambda: dataclasses.replace(rec.INTSRC, supply="VDD", gate="VDD"))
+
+
 @pytest.mark.parametrize("pattern, rule", [
-    (rec.INTSRC.pattern + ("WRWEWWEWRW",), "must be a tuple of two strings"),
+    (rec.INTSRC.pattern + ("WRWEGWWGEWRW",), "must be a tuple of two strings"),
     (rec.INTSRC.pattern[:1], "must be a tuple of two strings"),
-    (("WRWEWWEWRW", "WEWRWWRWE"), "the two rows differ in length"),
+    ((rec.INTSRC.pattern[0], rec.INTSRC.pattern[1][:-1]), "the two rows differ in length"),
 ], ids=["three_rows", "one_row", "rows_differ"])
 def test_intsrc_bad_rows(pattern, rule):
     check_rule("SourceArray", "pattern", rule, lambda: dataclasses.replace(rec.INTSRC, pattern=pattern))
@@ -870,8 +924,8 @@ def test_intsrc_bad_letter(groups, rule):
 
 
 @pytest.mark.parametrize("pattern, stray", [
-    (("WRWEWWEWRW", "WEWRWXRWEW"), "X"),
-    (("DRWEWWEWRW", "WEWRWWRWEW"), "D"),
+    (("WRWEGWWGEWRW", "WEWRGWXGRWEW"), "X"),
+    (("DRWEGWWGEWRW", "WEWRGWWGRWEW"), "D"),
 ], ids=["other", "dummy"])
 def test_intsrc_letter_names_no_group(pattern, stray):
     rule = f"letters {stray} name no group"
@@ -887,13 +941,14 @@ def test_intsrc_count_disagrees(index, change):
     check_rule("SourceArray", "pattern", rule, lambda: dataclasses.replace(rec.INTSRC, groups=tuple(map(tuple, groups))))
 
 
-# R and W swapped along the upper row, then R and E swapped across the rows
+# R and W swapped along the upper row, R and E swapped across the rows, then G and W along the lower row
 @pytest.mark.parametrize("places, order", [
-    (((0, 0), (0, 1)), "REW"),
-    (((0, 0), (0, 1)), "WER"),
-    (((0, 1), (1, 1)), "REW"),
-    (((0, 1), (1, 1)), "ERW"),
-], ids=["column_R", "column_W", "row_R", "row_E"])
+    (((0, 0), (0, 1)), "REWG"),
+    (((0, 0), (0, 1)), "WERG"),
+    (((0, 1), (1, 1)), "REWG"),
+    (((0, 1), (1, 1)), "ERWG"),
+    (((1, 4), (1, 5)), "GREW"),
+], ids=["column_R", "column_W", "row_R", "row_E", "column_G"])
 def test_intsrc_off_centre(places, order):
     pattern = swap(rec.INTSRC.pattern, *places)
     error = check_rule("SourceArray", "pattern", "not common-centroid", lambda: source_array(pattern, order))
@@ -910,9 +965,9 @@ def test_empty_entry(record, field, value):
     check_rule(record, field, "", lambda: build(record, field, value, {}))
 
 
-def test_intsrc_gate_on_vdd():
+def test_intsrc_gate_on_supply():
     with pytest.raises(rec.RecordError) as caught:
-        dataclasses.replace(rec.INTSRC, gate="VDD")
+        dataclasses.replace(rec.INTSRC, gate=rec.INTSRC.supply)
     print(f"rejected: {caught.value}")
     assert (caught.value.record, caught.value.field) == ("SourceArray", "gate")
 

@@ -35,8 +35,13 @@ def test_figures_read_and_missing():
 
 
 def test_pair_deck_uses_the_unit():
-    deck = source_mismatch.pair_deck(7)
+    deck = source_mismatch.pair_deck(7, 0.6519093)
     unit = INTSRC.unit
     print(deck)
     assert ".option seed=7" in deck and "mos_tt_mismatch" in deck
+    assert "Vg vg 0 0.651909\n" in deck
     assert deck.count(f"w={unit.w}u l={unit.l}u ng={unit.fingers}") == 2
+
+
+def test_sub_units_of_a_unit():
+    assert source_mismatch.SUB_UNITS == 4

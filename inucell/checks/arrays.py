@@ -9,7 +9,7 @@ Sign-off runs only the benches that a row uses, so the integrators' arrays are r
 
 which fails when a corner is missing, a figure is missing or unreadable, or the model's ratio
 error differs from the simulated one by more than MODEL_LIMIT_PCT. The source array's figures
-are printed beside it and do not gate.
+are printed beside it and do not gate. Its mismatch samples are judged by inucell/checks/mismatch.py.
 """
 
 import argparse
@@ -22,7 +22,8 @@ MODEL_LIMIT_PCT = 0.05
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 INTCAP_FIGURES = ("ratio_err_pct", "model_ratio_err_pct", "model_diff_pct", "unit_removed_step_pct",
                   "unit_removed_step_200ff_pct", "cp_env_wire_ff")
-INTSRC_FIGURES = ("ratio_err_pct", "wide_err_pct", "top_ratio_err_pct", "ie_ua")
+INTSRC_FIGURES = ("ratio_err_pct", "wide_err_pct", "top_ratio_err_pct", "ie_ua", "vg_v", "gm_over_i", "cdrain_ff",
+                  "cdrain_wide_ff")
 
 
 class ArrayCheckError(Exception):
@@ -35,7 +36,7 @@ def read_figures(path, names):
     if not path.is_file():
         raise ArrayCheckError(f"{path} is missing")
     found = {}
-    for line in path.read_text().splitlines():
+    for line in path.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match and match.group(1) in names:
             try:
@@ -75,8 +76,9 @@ def check(folder):
                      f"unit removed +{capacitors['unit_removed_step_pct']:.3f}% "
                      f"(+{capacitors['unit_removed_step_200ff_pct']:.3f}% with 200 fF)")
         lines.append(f"intsrc {corner}: reference against envelope unit {sources['ratio_err_pct']:+.5f}% "
-                     f"(+{sources['top_ratio_err_pct']:.5f}% at vref), wide units {sources['wide_err_pct']:+.5f}%, "
-                     f"{sources['ie_ua']:.2f} uA a unit")
+                     f"({sources['top_ratio_err_pct']:+.5f}% at vref), wide units {sources['wide_err_pct']:+.5f}%, "
+                     f"{sources['ie_ua']:.2f} uA a unit at vg {sources['vg_v']:.4f} V, gm/I {sources['gm_over_i']:.2f}/V, "
+                     f"drain {sources['cdrain_ff']:.1f} fF (wide units {sources['cdrain_wide_ff']:.1f} fF)")
         if abs(capacitors["model_diff_pct"]) > MODEL_LIMIT_PCT:
             failures.append(f"intcap {corner}: the model differs from the simulation by "
                             f"{capacitors['model_diff_pct']:+.4f}%, more than {MODEL_LIMIT_PCT}%")

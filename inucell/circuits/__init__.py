@@ -104,12 +104,14 @@ def resstring(record: rec.ResistorString, name="resstring"):
 
 
 def intsrc(record: rec.SourceArray, name="intsrc"):
-    """Each output's sub-units as one device; the dummies, every terminal on VDD, are left out."""
+    """Each group's sub-units as one device, the diode's with its drain on the gate; the dummies,
+    every terminal on the supply, are left out."""
     module = _module(name, record.ports)
-    gate = getattr(module, record.gate)
+    gate, supply = getattr(module, record.gate), getattr(module, record.supply)
     for letter, net, _ in record.groups:
         device = mos(record.group_device(letter))
-        module.add(device(d=getattr(module, net), g=gate, s=module.VDD, b=module.VDD), name=f"m{letter.lower()}")
+        drain = gate if letter == record.diode else getattr(module, net)
+        module.add(device(d=drain, g=gate, s=supply, b=supply), name=f"m{letter.lower()}")
     return module
 
 

@@ -379,14 +379,14 @@ def resstring(layout, record, name="resstring"):
     return canvas.cell
 
 
-SOURCE_BUS = 2600  # the VDD bus between the two rows, Metal1 to Metal2, over an NWell tie strip
+SOURCE_BUS = 2600  # the supply bus between the two rows, Metal1 to Metal2, over an NWell tie strip
 SOURCE_BUS_GAP = 400  # from a row's source bar to the bus
 SOURCE_JOIN_PITCH = 1000
 
 
-def _source_row(canvas, unit, row, nets, gate, columns, y, bus_top):
+def _source_row(canvas, unit, row, nets, gate, supply, columns, y, bus_top):
     """One row of sub-units at the given column x positions; returns the pins, the dummy sheets and
-    the extents. Dummies keep their Metal1 sheet for the caller to tie to VDD."""
+    the extents. Dummies keep their Metal1 sheet for the caller to tie to the supply."""
     pins, sheets, extents = [], [], []
     for kind, xs in zip(row, columns):
         if kind == "D":
@@ -394,7 +394,7 @@ def _source_row(canvas, unit, row, nets, gate, columns, y, bus_top):
             sheets.append(sheet)
             extents.append(sheet)
         else:
-            unit_pins, extent = draw.mos_device(canvas, unit, {"d": nets[kind], "g": gate, "s": "VDD"}, xs, y,
+            unit_pins, extent = draw.mos_device(canvas, unit, {"d": nets[kind], "g": gate, "s": supply}, xs, y,
                                                 source_bus=bus_top)
             pins += unit_pins
             extents.append(extent)
@@ -402,7 +402,7 @@ def _source_row(canvas, unit, row, nets, gate, columns, y, bus_top):
 
 
 def intsrc(layout, record, name="intsrc"):
-    """Two rows of PMOS sub-units about a shared VDD bus, the lower row mirrored, with dummy ends,
+    """Two rows of PMOS sub-units about a shared supply bus, the lower row mirrored, with dummy ends,
     dummy rows, NWell tie strips under the bus and beyond the dummy rows, and a p+ guard ring. The upper row's gates and drains run
     in a channel over the ring and the lower row's in one under it; both channels' tracks are
     joined at the left."""
@@ -419,12 +419,12 @@ def intsrc(layout, record, name="intsrc"):
 
     # upper row over the bus, lower row drawn alike in a sub-cell and mirrored under it
     y_upper = SOURCE_BUS // 2 + SOURCE_BUS_GAP - box.bottom
-    upper_pins, upper_sheets, upper_extents = _source_row(canvas, unit, row, nets, record.gate, columns, y_upper,
-                                                          SOURCE_BUS // 2)
+    upper_pins, upper_sheets, upper_extents = _source_row(canvas, unit, row, nets, record.gate, record.supply,
+                                                          columns, y_upper, SOURCE_BUS // 2)
     lower = Canvas(layout, name + "_lower")
     lower_row = "D" + record.pattern[1] + "D"
-    lower_pins, lower_sheets, lower_extents = _source_row(lower, unit, lower_row, nets, record.gate, columns, y_upper,
-                                                          SOURCE_BUS // 2)
+    lower_pins, lower_sheets, lower_extents = _source_row(lower, unit, lower_row, nets, record.gate, record.supply,
+                                                          columns, y_upper, SOURCE_BUS // 2)
     canvas.cell.insert(pya.CellInstArray(lower.cell.cell_index(), pya.Trans(pya.Trans.M0, 0, 0)))
     flip = lambda b: pya.Box(b.left, -b.top, b.right, -b.bottom)
     lower_pins = [(net, x, -y) for net, x, y in lower_pins]
@@ -476,10 +476,10 @@ def intsrc(layout, record, name="intsrc"):
     ring = draw.guard_ring(canvas, record.ring, well)
     width = nm(record.ring.width)
     canvas.label(draw.METAL1, "VSS", ring.left + width // 2, ring.center().y)
-    canvas.label(draw.METAL2, "VDD", bus.left + 600, 0)
+    canvas.label(draw.METAL2, record.supply, bus.left + 600, 0)
 
-    # channels over and under the ring, joined at the left
-    outputs = [net for _, net, _ in record.groups] + [record.gate]
+    # route both channels, joined at the left, with the diode's drains on the gate's track
+    outputs = list(record.outputs.values()) + [record.gate]
     join_x = {net: ring.left - 1000 - index * SOURCE_JOIN_PITCH for index, net in enumerate(outputs)}
     reach = {net: (x - 300, x + 300) for net, x in join_x.items()}
     top_tracks = draw.route(canvas, upper_pins, outputs, ring.top + 800, ports=outputs, reach=reach)

@@ -22,7 +22,7 @@ The primitive library (`signoff/primitives.toml`: `diffpair`, `guardring`, `dumm
 | `make gds` | builds every layout into `build/gds` with `klayout -zz` |
 | `make pytest` | the unit tests |
 | `make check-layout` | the project's own layout check on every cell: closed guard rings, matched-group centroids of MOS, cap_cmim and rppd arrays, dummies on all four sides and equal pin names in the module, netlist and layout (doc/primitives.rst) |
-| `make check-arrays` | the integrators' array benches (`intcap`, `intsrc`) at the three corners with `signoff sim`, and the capacitor-weight model held within 0.05% of the simulated ratio (doc/integrator_arrays.rst) |
+| `make check-arrays` | the integrators' array benches (`intcap`, `intsrc`) at the three corners with `signoff sim`, and the capacitor-weight model held within 0.05% of the simulated ratio (doc/integrator_arrays.rst), and then `intsrc` over 30 mismatch samples at tt, with its ratio sigma printed against the 0.3% target and held against the open list (Integrator arrays, section Mismatch) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/pulsegen.toml` |
 
 ## Netlist path
@@ -49,7 +49,7 @@ Outside CI, a whole `make PYTHON_BASE=/usr/bin/python3 test` on the fallback pat
 | `caparray` | `CapArray` | cap_cmim array of 4 units in the centre and 12 around them, a ring of dummy units, bottom plates on VSS, closed guard ring (doc/primitives.rst) |
 | `resstring` | `ResistorString` | rppd string of a 2-unit and a 4-unit segment in one common-centroid row (BABBAB), dummy ends, dummy rows above and below, closed guard ring (doc/primitives.rst) |
 | `intcap` | `CapArray` | the integrators' capacitors: envelope group of 4 units in the centre, reference group of 32 around it, dummy ring, guard ring (doc/integrator_arrays.rst) |
-| `intsrc` | `SourceArray` | the integrators' PMOS sources on one gate: reference unit, envelope unit and three wide-code units in two mirrored common-centroid rows about a VDD bus (doc/integrator_arrays.rst) |
+| `intsrc` | `SourceArray` | the integrators' PMOS sources on one gate: reference unit, envelope unit, three wide-code units and the diode that sets the gate, in two mirrored common-centroid rows about a supply bus `VDDI` of their own (Integrator arrays, section Source array) |
 | `ring` | `RingOscillator` | three-stage gated NMOS CML ring oscillator with rppd loads, MOS-capacitor tuning, a 2-bit coarse band bank and the two-stage CML driver of the mixer's switch pair (`RingDriver`) |
 
 ### Ring oscillator ports
@@ -85,7 +85,7 @@ The benches are plain ngspice decks in `benches/`, run by `signoff` on the extra
 | `caparray` | `benches/caparray.sp` | `err_pct`, each group's capacitance from its AC current at 1 MHz with the other group held |
 | `resstring` | `benches/resstring.sp` | `err_pct`, each segment's resistance with the string across VDD |
 | `intcap` | `benches/intcap.py` | each group's ramp time at 100 uA, the simulated `ratio_err_pct` and the capacitor-weight model's, their difference, and the model's step with one reference unit removed; `--measure FOLDER` measures a finished run again |
-| `intsrc` | `benches/intsrc.sp` | `ratio_err_pct` of the reference unit against one envelope unit, `wide_err_pct`, each output's current |
+| `intsrc` | `benches/intsrc.sp` | `ratio_err_pct` of the reference unit against one envelope unit, `wide_err_pct`, each output's current and `vg_v` with 100 uA in the cell's diode, the same at vref, the envelope unit's `gm_over_i`, and the drain capacitance of the envelope unit (`cdrain_ff`) and the wide units (`cdrain_wide_ff`) at 500 MHz |
 
 The tune bench is a band search, as the PLL's band calibration will be. Its first run, `benches/tune.sp`, holds four copies of the ring, one at each band code, at the middle of `vtune`, for one enable pulse of 2.8 ns. Each copy has its own supply, its own replica amplifier on `vrep` and `vb_osc`, and its own load, so that no copy's kick at enable reaches another. The band whose middle lies nearest 4.0 GHz and the next one up then run at the low and high `vtune` points. Both ends rise with the band code, so the search widens one band at a time until the band that holds 4.0 GHz with the most to spare lies inside the bands run; a band whose frequency does not rise with `vtune` makes every band run. `fmin_ghz` and `fmax_ghz` are the picked band's. A ring that oscillates in no band at the middle reads `fmax_ghz = 0` after the first run. The frequency is counted from the zero crossings of the differential output in the middle half of the pulse, and only half-cycles whose peak is above 100 mV and above half the window's first peak count. The frequency, amplitude and decay are taken on whole cycles, each two neighbouring counted half-cycles, so that an output sitting off zero reads as a centred one. A point with fewer than four counted half-cycles or fewer than two whole cycles reads 0, and so does a point whose cycles' peak-to-peak, fitted on a log scale against the cycle count, falls by more than 2% a cycle. `fmin_ghz` is printed only when all three points oscillate and the frequency rises with `vtune`. `ring_ma` and `driver_ma` are the mean currents from `VDD` and `VDDLO` of the picked band's middle copy over the measured window. `gate_mvpp` is the peak-to-peak differential swing on `lop` and `lon` over the middle half of the pulse, and `gate_cm_v` their mean common mode, both interpolated to 4.0 GHz between the picked band's points. `python3 benches/tune.py --measure FOLDER` measures a finished run again without simulating.
 
@@ -137,7 +137,7 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `inucell/records.py` | parameter records, standard library only, so that KLayout's Python can import them |
 | `inucell/circuits/` | hdl21 generators |
 | `inucell/layout/` | KLayout generators and the build script |
-| `inucell/checks/` | the own layout check (`layout.py`), which reads the GDS with the `klayout` module, and the integrator arrays' check (`arrays.py`) |
+| `inucell/checks/` | the own layout check (`layout.py`), which reads the GDS with the `klayout` module, the integrator arrays' check (`arrays.py`) and the source array's mismatch check (`mismatch.py`) |
 | `inucell/measure/` | bench measurements, numpy only: `tune.py` for the tune bench, `startup.py` for the start-up bench (the half-cycle count and the analytic-signal envelope's count), `pulse.py` for the pulse bench (swing, sidelobe from the measured base, carrier, the mid-ramp figure, the shape figure with its delay fitted over the whole rise, and rest current), `wiring.py` for the extracted wiring reduced onto device terminals |
 | `inucell/spice.py` | SPICE netlist text: values with scale suffixes, continuation lines, extracted wire pieces' nets; standard library only, for the layout check, the wiring reduction and the studies |
 | `inucell/sizing.py` | hand sizing: levels, charge currents, slopes and times of both codes, the comparators' share of the ratio budget, the ideal sidelobes over the carrier's phase (`python3 -m inucell.sizing`), and the capacitor-weight model of an extracted array (`python3 -m inucell.sizing --array NETLIST`) |
@@ -145,5 +145,5 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `benches/` | ngspice decks, and the scripts that run the ring's decks |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | pytest, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the planted faults that sign-off applies to a copy of the project |
-| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `ring_driver.py` (driver sizes against the switch pair, with a schematic driver on a ring netlist without one), `driver_headroom.py` (the driver's stacks at balance), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level, the path gated with the ring's enable and judged on the first pulse after 25 ns off, headroom at the node's real peak, the converter input's replica charge, and Cp with the extracted `intcap` wiring), `matching_check.py` (the mirror's and pair's figures by a second route), `array_check.py` (the cap array's and resistor string's figures against a calculation from the unit counts), `source_mismatch.py` (the source array's ratio sigma over 30 seeds, and by a second route) |
+| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `ring_driver.py` (driver sizes against the switch pair, with a schematic driver on a ring netlist without one), `driver_headroom.py` (the driver's stacks at balance), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level, the path gated with the ring's enable and judged on the first pulse after 25 ns off, headroom at the node's real peak, the converter input's replica charge, and Cp with the extracted `intcap` wiring), `matching_check.py` (the mirror's and pair's figures by a second route), `array_check.py` (the cap array's and resistor string's figures against a calculation from the unit counts), `source_mismatch.py` (the source array's ratio sigma over 30 seeds, and by a second route), `drain_capacitance.py` (the source array's drain capacitance from drain ramps against the bench's AC figure) |
 | `doc/` | reports: `primitives.rst` (the mirror, cap array and resistor string, the matching figures and the layout check), `integrator_arrays.rst` (`intcap`, `intsrc`, the capacitor-weight model and the source mismatch), `ring.rst` (the ring's design and figures), `envelope_path.rst` (levels, converter, gating, tail chain, replicas, Cp and the shape figure), `energy.rst` (the energy table with measured currents), `design_review.rst`, `ci_time.rst` |
