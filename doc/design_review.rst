@@ -49,7 +49,7 @@ First and second rounds
      - The slope-based ratio misses the comparators' delay and offset.
      - medium
      - Ratio taken from ``trig`` to ``envdone`` and ``cal`` to ``refdone``.
-     - not built yet
+     - Not built yet. The comparator study (doc/comparator.rst, ``studies/comparator.py`` at commit df88fac) finds that no attempt holds its fixed delay near the 15 ps of the fix: the fixed parts are 542 ps to 866 ps at tt, and one inverter of the kit takes 26.6 ps (finding 52).
    * - 8
      - A decaying ring reads as oscillating, and a dead ring's 0 passes a lone max.
      - medium
@@ -64,7 +64,7 @@ First and second rounds
      - Four separate stages of 0.5% each give 1.0% ratio sigma with no margin.
      - medium
      - One common-centroid source array, budget of 0.75%.
-     - ``intsrc`` is one common-centroid array on one gate. Its systematic ratio after extraction is +0.0001%, but its mismatch is 0.64% sigma over 30 fixed-seed samples at tt (``studies/source_mismatch.py``, commit 6d85032) against the 0.3% share, with the design's unit of 36/0.6 um; a unit of 4.7 times the area meets it in a schematic trial (doc/integrator_arrays.rst).
+     - ``intsrc`` is one common-centroid array on one gate. Its systematic ratio after extraction is +0.0001%, but the first unit of 36/0.6 um read 0.64% sigma over 30 fixed-seed samples at tt (``studies/source_mismatch.py``, commit 6d85032). Redrawn with units of 4.7 times that area, the extracted array reads 0.225% over the same 30 seeds against the 0.3% share (``make check-arrays``, commit 2d9ef43, doc/integrator_arrays.rst), and its systematic ratio is +0.0006% to +0.0011% at the three corners.
    * - 11
      - The pulse bench could take its figures at a wrong carrier.
      - medium
@@ -79,7 +79,7 @@ First and second rounds
      - The preamplifier's 62 ps lag is a fixed delay and gives +2.3% on the ratio.
      - high
      - K - 1 preamplifier replicas after the reference comparator.
-     - not built yet
+     - Not built. In the comparator study the preamplifier with the 50/0.5 um pair lags 176 ps to 310 ps, and the stages after it add 370 ps to 560 ps of fixed delay that the replicas would not copy (finding 52, doc/comparator.rst).
    * - 14
      - An NMOS converter has no headroom at ``v0``.
      - high
@@ -354,7 +354,7 @@ The reader's figures are hand estimates from inucell architecture and the projec
      - About 8 mA flows from VDD during a pulse at the slow corner, and 1 mV between the sources of ``intsrc`` and the diode that sets their gate moves the ratio by about 0.6%; every planned ratio run leaves the ring out.
      - high
      - The gate diode drawn as a unit of ``intsrc`` on its own VDD bus; ``intsrc``, the plates and the comparators' references on straps that carry none of the ring's or the mixer's current; the ratio run once at tt on the whole extracted block.
-     - Not built yet. The diode inside ``intsrc`` is owed by "Comparator and the redrawn source array, for the ratio's mismatch budget"; the separate straps by "Envelope and reference integrators, with the ratio bench and the reference-unit fault"; the ratio on the gated path by "Mixer with its gated restart, and the ratio on the gated path".
+     - The diode is drawn inside ``intsrc`` as a fourth group of the array, and the cell's sources, diode, ties and dummies are on a supply port of their own, ``VDDI`` (commit 2d9ef43, doc/integrator_arrays.rst). The separate straps by "Envelope and reference integrators, with the ratio bench and the reference-unit fault"; the ratio on the gated path by "Mixer with its gated restart, and the ratio on the gated path".
    * - 48
      - The ring's bias decoupling exists only in the testbench (an ideal amplifier into 50 pF); with 10 pF the kick at enable would move the carrier by 3% to 4%.
      - high
@@ -374,4 +374,24 @@ The reader's figures are hand estimates from inucell architecture and the projec
      - Two 1.5 mV comparators give 0.80% at ΔV = 264 mV and the first source unit 0.64%, 1.03% in all, over the 1.0% row; with 1.1 mV comparators, 0.88%, over the 0.75% budget.
      - high
      - The budget restated with 1.1 mV comparators and a source unit of 4.7 times the first area, its drain capacitance counted in Cp and in the unit-removed step.
-     - Not built yet. The source array's 0.64% stands open as ``target:intsrc:mismatch`` and the comparators as ``target:envelope:comparator_offset``. Owed by "Comparator and the redrawn source array, for the ratio's mismatch budget".
+     - The source array is redrawn and reads 0.225% over 30 fixed-seed samples at tt on the extracted cell (commit 2d9ef43). Its envelope unit's drain presents 87 fF at 500 MHz and about 92 fF over the narrow ramp (doc/integrator_arrays.rst), which is not yet in the envelope node's Cp. Restated, the budget is 0.225% for the sources (measured), 0.1% for the capacitors (the design's share, not measured) and 0.59% for two comparators of 1.1 mV, 0.64% in all against 0.75%. The comparators are not drawn. Their 50/0.5 um pair alone reads 0.67 mV (0.36% for two), but the best whole attempt of the comparator study reads 2.75 mV (1.47% for two, 1.49% in all, over the 1.0% row), so ``target:envelope:comparator_offset`` stays open (doc/comparator.rst, commit df88fac).
+
+Found in the comparator study
+-----------------------------
+
+This finding comes from the project's own schematic study of the comparator, not from a review. inucell architecture has not been revised for it yet, and the revision owes a review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 52
+     - In this kit one inverter takes 26.6 ps at a fan-out of one, and every comparator attempt of the study has a fixed delay of 542 ps to 866 ps at tt, of which the preamplifier's lag is 58 ps to 310 ps. K - 1 preamplifier replicas leave the rest, so the ``gain_chain`` attempt would put about +17.9% on the ratio against ±2%. The same attempts overshoot ``vref`` by 239 mV to 436 mV in the wide code, where the envelope-path study assumed a 100 ps trip and 57 mV to 64 mV.
+     - high
+     - Not decided. The options are a reference integration made of K ramps of the envelope's slope back to back, each ended by a comparator trip, so that every fixed delay appears K times on both sides, replicas of the whole comparator after the reference comparator, or a comparator fast enough for the wide code's overshoot, which at this kit's gate delay needs more current than the energy table gives it. Each changes inucell architecture, section "Integrators", and its budgets.
+     - ``studies/comparator.py`` at commit df88fac (doc/comparator.rst). The comparator cell, its bench and the integrators wait for the decision.

@@ -129,7 +129,7 @@ mid-ramp it reads the envelope unit's gm/I from a small current into ``vg`` at 1
 drain's capacitance from the imaginary part of its current with 1 V AC on its drain source at
 500 MHz.
 
-.. list-table:: ``make check-arrays`` on the working tree on top of commit 2327722
+.. list-table:: ``make check-arrays`` at commit 2d9ef43
    :header-rows: 1
 
    * - figure
@@ -178,7 +178,7 @@ tt. It ramps one drain source from v0 to vref while the other drains hold mid-ra
 the charge that the ramp delivers beyond the DC current's by the ramp's height. The 0.25 ns ramp is
 compared with the bench, and the study fails when the two differ by more than 10%.
 
-.. list-table:: ``python3 studies/drain_capacitance.py`` on the working tree on top of commit 2327722
+.. list-table:: ``python3 studies/drain_capacitance.py`` at commit 2d9ef43
    :header-rows: 1
 
    * - drain source
@@ -219,7 +219,7 @@ by a second route. A schematic pair of lone sub-units runs at the drain voltage 
 at the gate voltage that the array's diode gave at the same seed, and its ratio sigma over two,
 for four sub-units a unit, is the unit's.
 
-.. list-table:: Mismatch at tt over seeds 1 to 30, on the working tree on top of commit 2327722
+.. list-table:: Mismatch at tt over seeds 1 to 30, at commit 2d9ef43
    :header-rows: 1
 
    * - figure

@@ -145,5 +145,5 @@ The ring is one block. The three pair groups sit side by side in the loop order 
 | `benches/` | ngspice decks, and the scripts that run the ring's decks |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | pytest, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the planted faults that sign-off applies to a copy of the project |
-| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `ring_driver.py` (driver sizes against the switch pair, with a schematic driver on a ring netlist without one), `driver_headroom.py` (the driver's stacks at balance), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level, the path gated with the ring's enable and judged on the first pulse after 25 ns off, headroom at the node's real peak, the converter input's replica charge, and Cp with the extracted `intcap` wiring), `matching_check.py` (the mirror's and pair's figures by a second route), `array_check.py` (the cap array's and resistor string's figures against a calculation from the unit counts), `source_mismatch.py` (the source array's ratio sigma over 30 seeds, and by a second route), `drain_capacitance.py` (the source array's drain capacitance from drain ramps against the bench's AC figure) |
-| `doc/` | reports: `primitives.rst` (the mirror, cap array and resistor string, the matching figures and the layout check), `integrator_arrays.rst` (`intcap`, `intsrc`, the capacitor-weight model and the source mismatch), `ring.rst` (the ring's design and figures), `envelope_path.rst` (levels, converter, gating, tail chain, replicas, Cp and the shape figure), `energy.rst` (the energy table with measured currents), `design_review.rst`, `ci_time.rst` |
+| `studies/` | trials behind the sizes, not sign-off: `ring_extracted.py` (the tune bench's copy on any ring netlist, three points a band), `ring_gain.py` (stage gain), `ring_supply.py` (supply drop on the extracted ring), `ring_wiring.py` (node wiring from the extracted netlist), `ring_driver.py` (driver sizes against the switch pair, with a schematic driver on a ring netlist without one), `driver_headroom.py` (the driver's stacks at balance), `envelope_path.py` (integrator, converter, tail chain and switch pair at schematic level, the path gated with the ring's enable and judged on the first pulse after 25 ns off, headroom at the node's real peak, the converter input's replica charge, and Cp with the extracted `intcap` wiring), `matching_check.py` (the mirror's and pair's figures by a second route), `array_check.py` (the cap array's and resistor string's figures against a calculation from the unit counts), `source_mismatch.py` (the source array's ratio sigma over 30 seeds, and by a second route), `drain_capacitance.py` (the source array's drain capacitance from drain ramps against the bench's AC figure), `comparator.py` (the comparator attempts' delays at three slopes, fixed part, input charge and offset over 30 seeds) |
+| `doc/` | reports: `primitives.rst` (the mirror, cap array and resistor string, the matching figures and the layout check), `integrator_arrays.rst` (`intcap`, `intsrc`, the capacitor-weight model and the source mismatch), `ring.rst` (the ring's design and figures), `envelope_path.rst` (levels, converter, gating, tail chain, replicas, Cp and the shape figure), `energy.rst` (the energy table with measured currents), `comparator.rst` (the comparator attempts and why the cell is not drawn yet), `design_review.rst`, `ci_time.rst` |
