@@ -103,20 +103,22 @@ What the attempts show
 
 The preamplifier's lag is 176 ps to 310 ps and does not change with the slope. Most of it is the
 large pair itself: the same chain with a 10/0.13 um pair lags 58 ps. The stages after the pair
-add a further 370 ps to 560 ps of fixed delay, because each stage has to wait until the small
-differential signal in front of it has grown enough to move its output, and a single inverter
-of this kit takes 26.6 ps. With ``gain_chain``, K - 1 replicas of the preamplifier would leave
-about (8·679 - 946 - 7·176)/(16000 + 946 + 7·176) = 17.9% on the ratio against the ±2% row, and
-the node would overshoot ``vref`` by about 300 mV in the wide code against the 57 mV to 64 mV that
-the envelope-path study assumed with a 100 ps trip.
+add a further 370 ps to 560 ps of fixed delay. The study does not split that time between the
+stages, and the attempts were not optimized for speed, so a better design of those stages will be
+faster. What no design changes is the kit's gate delay: one inverter takes 26.6 ps, and a latch
+that holds the decision takes several gates, against the 15 ps that inucell architecture leaves
+to everything after the preamplifier. With ``gain_chain``, K - 1 replicas of the preamplifier
+would leave about (8·679 - 946 - 7·176)/(16000 + 946 + 7·176) = 17.9% on the ratio against the
+±2% row, and the node would overshoot ``vref`` by about 300 mV in the wide code against the 57 mV
+to 64 mV that the envelope-path study assumed with a 100 ps trip.
 
-The offsets are over the 1.1 mV target as well. The stages after the pair are small to be fast,
-so their mismatch, divided by the preamplifier's gain of about 2, dominates. Sizing them for
-offset makes them slower again.
+The offsets are over the 1.1 mV target as well. The pair alone reads 0.67 mV, so the rest of
+each attempt's offset comes from the stages after it, which are small to be fast. Larger devices
+there would lower the offset and add capacitance to the same nodes.
 
 The small pair takes 15 fF from the node against about 200 fF for the 50/0.5 um pair. An
 offset-cancelled comparator, whose pair can be small, would therefore also take most of the
-comparator's share out of the envelope node's Cp, but its stages after the pair are as slow.
+comparator's share out of the envelope node's Cp. In this study its stages after the pair were as slow as with the large pair.
 
 Open items
 ----------

@@ -391,7 +391,7 @@ This finding comes from the project's own schematic study of the comparator, not
      - fix
      - test or run
    * - 52
-     - In this kit one inverter takes 26.6 ps at a fan-out of one, and every comparator attempt of the study has a fixed delay of 542 ps to 866 ps at tt, of which the preamplifier's lag is 58 ps to 310 ps. K - 1 preamplifier replicas leave the rest, so the ``gain_chain`` attempt would put about +17.9% on the ratio against ±2%. The same attempts overshoot ``vref`` by 239 mV to 436 mV in the wide code, where the envelope-path study assumed a 100 ps trip and 57 mV to 64 mV.
+     - In this kit one inverter takes 26.6 ps at a fan-out of one, and every comparator attempt of the study has a fixed delay of 542 ps to 866 ps at tt, of which the preamplifier's lag is 58 ps to 310 ps. K - 1 preamplifier replicas leave the rest, so the ``gain_chain`` attempt would put about +17.9% on the ratio against ±2%. The attempts were not optimized for speed, but the gate delay alone puts a latch over the 15 ps that the fix of finding 7 leaves after the preamplifier. The same attempts overshoot ``vref`` by 239 mV to 436 mV in the wide code, where the envelope-path study assumed a 100 ps trip and 57 mV to 64 mV.
      - high
-     - Not decided. The options are a reference integration made of K ramps of the envelope's slope back to back, each ended by a comparator trip, so that every fixed delay appears K times on both sides, replicas of the whole comparator after the reference comparator, or a comparator fast enough for the wide code's overshoot, which at this kit's gate delay needs more current than the energy table gives it. Each changes inucell architecture, section "Integrators", and its budgets.
+     - Not decided. The options are a reference integration made of K ramps of the envelope's slope back to back, each ended by a comparator trip, so that every fixed delay appears K times on both sides, replicas of the whole comparator after the reference comparator, or a comparator faster than any attempt here, whose latch still takes several gate delays of 26.6 ps. Each changes inucell architecture, section "Integrators", and its budgets.
      - ``studies/comparator.py`` at commit df88fac (doc/comparator.rst). The comparator cell, its bench and the integrators wait for the decision.
