@@ -64,6 +64,10 @@ the remaining cores, and the run at ca76c98 ran alone.
      - as e18ba4b, with the fallback step on Debian's Python (venv, netlist copy, layouts, pytest and the layout check in a copy of the tree)
      - 675 s (11.3 min), of which the fallback step 48 s
      - spec 363 s, faults 171 s
+   * - 663fa42
+     - as 4c68989, with the redrawn ``intsrc``, its 30 mismatch samples in ``make check-arrays`` and the comparator study's tests
+     - 894 s (14.9 min), of which the fallback step 51 s
+     - spec 490 s, faults 195 s
 
 The last two rows ran one after the other on a later machine of the same kind, each alone on
 cores 0 and 1 or 2 and 3, and that machine runs the same decks about 1.7 times as fast as the one
@@ -102,6 +106,13 @@ The run at 4c68989 ran on cores 0 and 1 while a second CI of the same commit, wi
 which names ``/usr/bin/python3`` (3.13.5), took the committed netlists in both runs. The fallback
 step's 48 s include downloading klayout, numpy and pytest into an empty HOME's cache, and its
 pytest took 36 s.
+
+The run at 663fa42 ran on cores 0 and 1 while schematic comparator runs used up to six of the
+other cores, so its figures are an upper bound for the machine of the run at 4c68989. Its pytest
+(1729 tests) took 52 s. A separate ``taskset -c 0,1 make check-arrays`` at 94c7c34, with
+the layouts already built, took 27 s, the 30 mismatch samples included. The spec step took 490 s
+against 363 s at 4c68989 although none of its benches changed; the other runs on the machine are
+the likely cause, which was not checked.
 
 The run at e18ba4b ran on cores 0 and 1 of the machine of the run at ff1e82c while other runs used its other cores, and adds nothing but tests (1654 in 46 s). The run at ff1e82c ran alone on cores 0 and 1 of a machine that runs the ring's decks about 1.3
 times as slowly as the one of the two rows before it: the tune bench took 178 s to 196 s a corner
