@@ -43,8 +43,8 @@ def test_bad_capacitance(value):
 
 
 @pytest.mark.parametrize("drain, held", [("ie", ("ir", "iw")), ("iw", ("ir", "ie"))])
-def test_ramp_deck(drain, held, monkeypatch):
-    monkeypatch.setattr(drain_capacitance.kit, "pdk_root", lambda: "/opt/pdk")
+def test_ramp_deck(drain, held, monkeypatch, tmp_path):
+    monkeypatch.setattr(drain_capacitance.kit, "pdk_root", lambda: str(tmp_path))
     deck = drain_capacitance.ramp_deck("intsrc.spice", drain, 0.25e-9)
     print(deck)
     assert f"Vramp {drain} 0 pwl(0 0.240000 2.0000e-10 0.240000 4.5000e-10 0.504000)" in deck
