@@ -166,7 +166,9 @@ meas tran qin integ i(vin) from=1n to=tcross
 let td_ps = 1e12*(tout - tcross)
 let pre_ps = 1e12*(tpre - tcross)
 let cin_ff = -1e15*qin/({VREF - V0}*v(vdd)[0])
-print td_ps pre_ps cin_ff
+print pre_ps
+print cin_ff
+print td_ps
 .endc
 .end
 """
@@ -207,6 +209,28 @@ def run(folder, corner, text, names, seed=None):
     return printed(result, str(folder), names)
 
 
+def slope_run(folder, corner, text):
+    """One ramp; td_ps is None where out never rose within the window, and any other gap is an error."""
+    header = kit.corner_header(corner)
+    result = run_deck(folder, f"* comparator study\n{header}{text}")
+    found = printed(result, str(folder), ("pre_ps", "cin_ff"))
+    found.setdefault("td_ps", None)
+    return found
+
+
+def delays_text(name, at_s, at_s8, at_4s, slope):
+    """The attempt's delay lines, or the slopes at which it did not trip."""
+    missing = [tag for tag, run in (("s", at_s), ("s/8", at_s8), ("4s", at_4s)) if run["td_ps"] is None]
+    if missing:
+        return [f"{name}: out did not rise within the window at {', '.join(missing)}; "
+                f"preamplifier lag {at_s['pre_ps']:.0f} ps at s"], None
+    fixed = fixed_part(at_s["td_ps"], at_s8["td_ps"])
+    return [f"{name}: td(s) {at_s['td_ps']:.0f} ps, td(s/8) {at_s8['td_ps']:.0f} ps, td(4s) {at_4s['td_ps']:.0f} ps, "
+            f"fixed part {fixed:.0f} ps, preamplifier lag {at_s['pre_ps']:.0f} ps at s and "
+            f"{at_s8['pre_ps']:.0f} ps at s/8",
+            f"{name}: overshoot at 4s {at_4s['td_ps'] * 4 * slope * 1e-9:.0f} mV"], fixed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=30)
@@ -230,29 +254,32 @@ def main(argv=None):
         pair = [result["pair_mv"] for result in pool.map(lambda job: run(*job), jobs)]
     print(f"{corner}: 50/0.5 um pair alone, offset sigma {sigma(pair):.2f} mV over {len(pair)} samples", flush=True)
 
+    untripped = []
     for name, body in ATTEMPTS.items():
         base = folder / corner / name
 
         # run the three slopes and the mismatch samples
-        jobs = [(base / f"slope_{tag}", corner, delay_deck(body, slope * factor, vdd), ("td_ps", "pre_ps", "cin_ff"), None)
-                for tag, factor in (("s", 1), ("s_8", 1 / K), ("4s", 4))]
-        jobs += [(base / f"sample_{seed:02d}", corner, offset_deck(body), ("offset_mv",), seed)
-                 for seed in range(1, options.samples + 1)]
         with ThreadPoolExecutor(options.jobs) as pool:
-            results = list(pool.map(lambda job: run(*job), jobs))
-        at_s, at_s8, at_4s = results[:3]
-        offsets = [result["offset_mv"] for result in results[3:]]
+            slopes = list(pool.map(lambda factor: slope_run(base / f"slope_{factor:g}", corner,
+                                                            delay_deck(body, slope * factor, vdd)), (1, 1 / K, 4)))
+            jobs = [(base / f"sample_{seed:02d}", corner, offset_deck(body), ("offset_mv",), seed)
+                    for seed in range(1, options.samples + 1)]
+            offsets = [result["offset_mv"] for result in pool.map(lambda job: run(*job), jobs)]
 
         # report the delays, the input load and the offset
-        fixed = fixed_part(at_s["td_ps"], at_s8["td_ps"])
-        print(f"{name}: td(s) {at_s['td_ps']:.0f} ps, td(s/8) {at_s8['td_ps']:.0f} ps, td(4s) {at_4s['td_ps']:.0f} ps, "
-              f"fixed part {fixed:.0f} ps, preamplifier lag {at_s['pre_ps']:.0f} ps at s and "
-              f"{at_s8['pre_ps']:.0f} ps at s/8", flush=True)
-        print(f"{name}: overshoot at 4s {at_4s['td_ps'] * 4 * slope * 1e-9:.0f} mV, input charge over the ramp "
-              f"{at_s['cin_ff']:.0f} fF, offset mean {sum(offsets) / len(offsets):+.2f} mV, sigma {sigma(offsets):.2f} mV "
-              f"over {len(offsets)} samples", flush=True)
-        print(f"{name}_fixed_ps = {fixed:.1f}")
+        lines, fixed = delays_text(name, *slopes, slope)
+        if fixed is None:
+            untripped.append(name)
+        for line in lines:
+            print(line, flush=True)
+        print(f"{name}: input charge over the ramp {slopes[0]['cin_ff']:.0f} fF, offset mean "
+              f"{sum(offsets) / len(offsets):+.2f} mV, sigma {sigma(offsets):.2f} mV over {len(offsets)} samples", flush=True)
+        if fixed is not None:
+            print(f"{name}_fixed_ps = {fixed:.1f}")
         print(f"{name}_offset_sigma_mv = {sigma(offsets):.3f}")
+    if untripped:
+        print(f"{corner}: {', '.join(untripped)} did not trip at every slope within its window")
+        return 1
     return 0
 
 

@@ -62,3 +62,12 @@ def test_every_finger_is_legal():
             if "w" in fields and "ng" in fields:
                 width = float(fields["w"].rstrip("u")) / int(fields["ng"])
                 assert width <= 10.0, line
+
+
+def test_an_attempt_that_never_trips_is_named():
+    ran = {"td_ps": 500.0, "pre_ps": 150.0, "cin_ff": 190.0}
+    silent = {"td_ps": None, "pre_ps": 150.0, "cin_ff": 190.0}
+    lines, fixed = study.delays_text("slowest", ran, ran, silent, 0.132e9)
+    assert fixed is None and "did not rise within the window at 4s" in lines[0]
+    lines, fixed = study.delays_text("steady", ran, ran, ran, 0.132e9)
+    assert fixed == pytest.approx(500.0) and "overshoot at 4s 264 mV" in lines[1]
