@@ -49,7 +49,7 @@ each ends in two inverters and a NOR latch that holds the decision until ``rst``
 analog node at VDD/2, over 30 fixed seeds. The same run gives the kit's inverter delay at a
 fan-out of one, and the pair's offset alone.
 
-.. list-table:: ``python3 studies/comparator.py -j 5`` at tt (commit df88fac)
+.. list-table:: ``python3 studies/comparator.py -j 6`` at tt (commits df88fac and bf4ba49 print the same figures)
    :header-rows: 1
 
    * - attempt
@@ -97,6 +97,54 @@ The inverter delay is 26.6 ps at a fan-out of one. The fixed part is (8·td(s) -
 preamplifier lag is the time from the input's crossing to the crossing of the pair's two load
 nodes, and the input charge is the charge drawn from the ramp between ``v0`` and ``vref`` over
 ΔV.
+
+The slow and fast corners were run the same way (``--corner slow`` and ``--corner fast``, commit
+bf4ba49). The inverter delay is 42.1 ps at the slow corner and 17.6 ps at the fast one, and the
+pair alone reads 0.73 mV and 0.64 mV. At the slow corner, ``mirror_stage`` and ``gain_chain``
+did not trip within the 4s window (the input ramps 200 mV past ``vref`` and the run lasts 0.5 ns
+longer), so the study exits with an error there and gives no fixed part for them.
+
+.. list-table:: The slow and fast corners, commit bf4ba49
+   :header-rows: 1
+
+   * - attempt
+     - fixed part, slow (ps)
+     - fixed part, fast (ps)
+     - overshoot at 4s, slow (mV)
+     - overshoot at 4s, fast (mV)
+     - offset sigma, slow (mV)
+     - offset sigma, fast (mV)
+   * - ``mirror_stage``
+     - no trip at 4s
+     - 705
+     - no trip
+     - 395
+     - 2.50
+     - 2.89
+   * - ``current_latch``
+     - 801
+     - 488
+     - 327
+     - 249
+     - 7.73
+     - 6.02
+   * - ``gain_chain``
+     - no trip at 4s
+     - 467
+     - no trip
+     - 245
+     - 7.25
+     - 7.21
+   * - ``gain_chain_small_pair``
+     - 913
+     - 382
+     - 364
+     - 189
+     - 8.96
+     - 9.89
+
+At the slow corner ``current_latch`` reads a shorter delay at s/8 than at s (702 ps against
+789 ps), so its fixed part there is not a clean split of the delay.
 
 What the attempts show
 ----------------------
