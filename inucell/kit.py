@@ -1,5 +1,6 @@
 # Kit location for the studies
 
+import math
 import os
 import re
 import shutil
@@ -75,6 +76,14 @@ def extract(config, cells, folder):
         if not (folder / "extracted" / f"{cell}.spice").is_file():
             raise StudyError(f"signoff extract wrote no {cell}.spice into {folder / 'extracted'}")
     return folder / "extracted"
+
+
+def sigma(values):
+    """Sample standard deviation (n - 1) of a study's samples; needs two values or more."""
+    if len(values) < 2:
+        raise StudyError(f"a sigma needs two samples or more, got {len(values)}")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def printed(result, where, names=()):

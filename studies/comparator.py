@@ -23,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from inucell import kit  # noqa: E402
-from inucell.kit import StudyError, printed, run_deck  # noqa: E402
+from inucell.kit import StudyError, printed, run_deck, sigma  # noqa: E402
 
 OUT = ROOT / "build" / "studies" / "comparator"
 V0, VREF = 0.20, 0.42
@@ -119,13 +119,6 @@ def fixed_part(td_s, td_s8, k=K):
             raise StudyError(f"{name} is not a finite delay: {value!r}")
     return (k * td_s - td_s8) / (k - 1)
 
-
-def sigma(values):
-    """Sample standard deviation; needs two values or more."""
-    if len(values) < 2:
-        raise StudyError(f"a sigma needs two samples or more, got {len(values)}")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def offset_deck(body):

@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from inucell import kit  # noqa: E402
-from inucell.kit import StudyError, printed, run_deck  # noqa: E402
+from inucell.kit import StudyError, printed, run_deck, sigma  # noqa: E402
 from inucell.records import INTSRC  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "pulsegen.toml"
@@ -28,13 +28,6 @@ OUT = ROOT / "build" / "studies" / "source_mismatch"
 SHARE_PCT = 0.3
 SUB_UNITS = next(units for letter, _, units in INTSRC.groups if letter == "E")
 
-
-def sigma(values):
-    """Sample standard deviation; needs two values or more."""
-    if len(values) < 2:
-        raise StudyError(f"a sigma needs two samples or more, got {len(values)}")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def pair_deck(seed, vg):
