@@ -18,9 +18,9 @@ PY = $(VENV)/bin/python
 DESIGNS = primitives pulsegen
 SOURCES = $(wildcard inucell/*.py inucell/*/*.py)
 
-.PHONY: all venv netlists update-netlists gds test pytest check-layout check-arrays signoff clean
+.PHONY: all venv netlists update-netlists gds test pytest check-layout check-arrays check-comparator signoff clean
 
-all: netlists gds check-layout check-arrays signoff
+all: netlists gds check-layout check-arrays check-comparator signoff
 
 # The venv: klayout, numpy and pytest first (requirements.txt), which every path needs, then hdl21
 # and ihp-hdl21 (requirements-hdl21.txt) in a second install, whose failure leaves the first
@@ -71,13 +71,20 @@ check-arrays: venv netlists gds
 	signoff sim signoff/pulsegen.toml intsrc -j 2 --corner tt --samples 30 --out build/check-arrays-mismatch
 	$(PY) -m inucell.checks.mismatch build/check-arrays-mismatch
 
+# the comparator on its extracted cell at the three corners, then its 30 mismatch samples at tt
+# against the offset target and the open list
+check-comparator: venv netlists gds
+	signoff sim signoff/pulsegen.toml comparator -j 2 --corner tt,slow,fast --out build/check-comparator
+	signoff sim signoff/pulsegen.toml comparator -j 2 --corner tt --samples 30 --out build/check-comparator-mismatch
+	$(PY) -m inucell.checks.mismatch build/check-comparator-mismatch --bench comparator
+
 signoff: netlists gds
 	@status=0; for design in $(DESIGNS); do \
 		echo "== signoff run signoff/$$design.toml"; \
 		signoff run signoff/$$design.toml || status=1; \
 	done; exit $$status
 
-test: netlists gds pytest check-layout check-arrays signoff
+test: netlists gds pytest check-layout check-arrays check-comparator signoff
 
 clean:
 	rm -rf build

@@ -2,175 +2,193 @@ Comparator
 ==========
 
 Both integrators end their ramps on a comparator that trips where the node crosses ``vref``
-(0.42 VDD), and both must use one design at one bias. The comparator sets two of the ratio's
-budgets. Its offset adds to the ratio's mismatch (the two offsets of 1.1 mV sigma each give 0.59%
-at ΔV = 264 mV), and its fixed delay adds to the ratio itself, because the envelope's ramp is K
-times shorter than the reference's. A delay that grows with the ramp's slowness acts as a threshold
-shift and cancels in the ratio. A fixed delay f does not, and the ratio error it leaves is
+(0.42 VDD), and both use the one cell ``comparator`` at one bias. It is an auto-zeroed inverter:
+while ``rst`` is high its offset is stored on the input capacitor, so no input pair has to be
+sized for the 1.1 mV offset target, and the integrating node sees only the input capacitor in
+series with a small gate.
 
-.. math::
-
-   \frac{K\,t_d(s) - t_d(s/K)}{K\,t_0 + t_d(s/K)} \approx \frac{(K-1)\,f}{K\,t_0}
-
-with t_0 the narrow ramp of about 2 ns and K = 8, so every 10 ps of fixed delay is about 0.44%.
-inucell architecture, section "Integrators", counts the preamplifier's time constant as the only
-large part (near 60 ps at the slow corner) and cancels it with K - 1 replicas of the preamplifier
-after the reference comparator. The switch and latch behind it were to stay under 15 ps.
-
-The comparator is not drawn yet. The schematic attempts below show that in this kit the stages
-after the preamplifier cannot be held to 15 ps, so the cancellation has to be settled at the
-architecture's level first (design review, finding 52).
-
-Attempts
---------
-
-Every attempt has a PMOS input pair of 50/0.5 um a side on a 200 uA tail, which is the pair that
-the second envelope-path study loaded the node with. Its offset alone is 0.67 mV sigma (two diodes of the
-pair at 100 uA each, over the same 30 seeds). The stages after it differ, and
-each ends in two inverters and a NOR latch that holds the decision until ``rst``.
+Design
+------
 
 .. list-table::
    :header-rows: 1
 
-   * - attempt
-     - stages after the pair
-   * - ``mirror_stage``
-     - NMOS diode loads of 4/1 um mirrored into a PMOS mirror, single-ended at ``o``
-   * - ``current_latch``
-     - diode loads of 2/0.5 um with a 12.5 uA bleed each, mirrored into PMOS diodes with
-       cross-coupled PMOS (a current latch), then an output mirror
-   * - ``gain_chain``
-     - the same loads, an NMOS pair with PMOS diode loads, then an NMOS pair into a PMOS mirror
-   * - ``gain_chain_small_pair``
-     - ``gain_chain`` with a 10/0.13 um input pair, as an offset-cancelled comparator would have it
+   * - port
+     - description
+   * - ``inp``
+     - the integrating node
+   * - ``inn``
+     - the threshold, ``vref``
+   * - ``rst``
+     - high to auto-zero; the integrating node must still be held at ``v0`` for 1 ns after it falls
+   * - ``out``
+     - rises when ``inp`` passes ``inn``; near mid-rail while ``rst`` is high
+   * - ``VDD``, ``VSS``
+     - supply
 
-``studies/comparator.py`` ramps the input from ``v0`` past ``vref`` at the narrow code's slope s
-(0.132 V/ns at tt), at s/8 and at 4s, and reads the offset with an ideal loop that holds the last
-analog node at VDD/2, over 30 fixed seeds. The same run gives the kit's inverter delay at a
-fan-out of one, and the pair's offset alone.
+The record ``COMPARATOR`` in ``inucell/records.py`` gives every size. The input plate of a 7 x 7 um
+cap_cmim (c1, 74.6 fF) drives the gate of one inverter (1/0.13 um NMOS, 2/0.13 um PMOS). While
+``rst`` is high a transmission gate shorts that inverter from output to input, so it rests at its
+own threshold, and an NMOS switch holds the plate on ``inn``. When ``rst`` falls, a chain of five
+control inverters first opens the feedback gate and then moves the plate from ``inn`` to ``inp``.
+The inverter's input then follows ``inp - inn`` through c1, and a second inverter of the same size
+turns its output into ``out``. Every device is one finger of 2 um or less.
 
-.. list-table:: ``python3 studies/comparator.py -j 6`` at tt (commits df88fac and bf4ba49 print the same figures)
+The plate moves while the integrating node is still in reset, so the charge that c1 takes at that
+moment comes from the reset switch and not from the ramp. The integrator's release must follow
+the fall of ``rst`` by 1 ns: on the extracted cell the plate passes 0.3 V on its way from ``inn``
+to ``inp`` 305 ps after ``rst`` falls at tt and 468 ps after at the slow corner. Because ``out`` sits near mid-rail while auto-zeroing, the
+latch or counter that it drives must be held in reset while ``rst`` is high.
+
+The offset that remains is the mismatch of the charge that the switches inject as they open, and
+the output inverter's threshold divided by the first stage's gain. A second or third coupled stage
+lowers it further but adds delay (see below). The first stage draws a crowbar current at its
+threshold while auto-zeroing and while the node ramps, 44 uA at tt, 20 uA at the slow corner and
+103 uA at the fast one, so the cell draws about 1.3 pJ per 25 ns period at tt.
+
+The layout is 39.1 um x 16.3 um (637 um² by sign-off). c1 is drawn as two equal pieces under one
+top plate to level the cell's height, and lies in an inner p+ ring of its own. Everything else
+lies in the outer ring, with the control chain at the left and the inverters at the right.
+
+Figures
+-------
+
+``benches/comparator.sp`` auto-zeroes the cell until 2 ns, then ramps ``inp`` from ``v0`` 1 ns
+later at the narrow code's slope s (0.22 VDD per 2 ns, 0.132 V/ns at tt), at s/8 (the reference
+integrator) and at 4s (the wide code), each on a copy of its own. td is the time from the input's
+crossing of ``vref`` to ``out`` at VDD/2, and the fixed part is (8·td(s) - td(s/8))/7. The
+overshoot is the 4s ramp's height over ``vref`` at the trip, and the input capacitance is the
+charge that the s ramp draws between ``v0`` and ``vref``, over ΔV. ``make check-comparator`` runs
+it on the extracted cell at the three corners and over 30 fixed-seed mismatch samples at tt.
+
+.. list-table:: Extracted cell, ``make check-comparator``
    :header-rows: 1
 
-   * - attempt
+   * - corner
      - td(s) (ps)
      - td(s/8) (ps)
      - fixed part (ps)
-     - preamplifier lag (ps)
      - overshoot at 4s (mV)
-     - input charge (fF)
-     - offset sigma (mV)
-   * - ``mirror_stage``
-     - 993
-     - 1882
-     - 866
-     - 310
-     - 436
-     - 159
-     - 2.75
-   * - ``current_latch``
-     - 624
-     - 767
-     - 604
-     - 225
-     - 280
-     - 196
-     - 6.21
-   * - ``gain_chain``
-     - 679
-     - 946
-     - 641
-     - 176
-     - 296
-     - 196
-     - 6.98
-   * - ``gain_chain_small_pair``
-     - 583
-     - 866
-     - 542
-     - 58
-     - 239
-     - 15
-     - 9.21
+     - trip at s/8 (mV)
+     - input capacitance (fF)
+     - supply (uA)
+   * - tt
+     - 472.2
+     - 722.8
+     - 436.4
+     - 185.5
+     - 11.9
+     - 17.1
+     - 44.0
+   * - slow
+     - 790.6
+     - 1201.7
+     - 731.8
+     - 296.7
+     - 17.8
+     - 16.2
+     - 20.1
+   * - fast
+     - 291.8
+     - 447.7
+     - 269.5
+     - 123.5
+     - 8.1
+     - 18.0
+     - 103.1
 
-The inverter delay is 26.6 ps at a fan-out of one. The fixed part is (8·td(s) - td(s/8))/7, the
-preamplifier lag is the time from the input's crossing to the crossing of the pair's two load
-nodes, and the input charge is the charge drawn from the ramp between ``v0`` and ``vref`` over
-ΔV.
+The offset sigma is the spread of the trip point at s/8 over the 30 samples: 0.85 mV (0.8535 mV), against
+the 1.1 mV target. The trip at s/8 lies 10.6 mV to 13.5 mV over ``vref`` in those samples. Its
+mean is the slope's share, which is the same on both comparators and cancels in the ratio.
 
-The slow and fast corners were run the same way (``--corner slow`` and ``--corner fast``, commit
-bf4ba49). The inverter delay is 42.1 ps at the slow corner and 17.6 ps at the fast one, and the
-pair alone reads 0.73 mV and 0.64 mV. At the slow corner, ``mirror_stage`` and ``gain_chain``
-did not trip within the 4s window (the input ramps 200 mV past ``vref`` and the run lasts 0.5 ns
-longer), so the study exits with an error there and gives no fixed part for them.
+Hand estimate of the fixed part
+-------------------------------
 
-.. list-table:: The slow and fast corners, commit bf4ba49
+With one stage the fixed delay is the first stage's time constant, because the inverter follows
+a ramp on its input with a ramp on its output, late by C(o1)/(gds_n + gds_p). The study
+``studies/comparator_autozero.py`` reads gds and every capacitance on o1 from the kit's operating
+point while auto-zeroing (the inverter's and feedback gate's junction and overlap capacitance, and
+the output inverter's gate), and adds one fan-out-of-one inverter delay of the kit for the output
+inverter.
+
+.. list-table:: Schematic, ``studies/comparator_autozero.py --stages 1,2,3`` (STUDY_COMMIT)
    :header-rows: 1
 
-   * - attempt
-     - fixed part, slow (ps)
-     - fixed part, fast (ps)
-     - overshoot at 4s, slow (mV)
-     - overshoot at 4s, fast (mV)
-     - offset sigma, slow (mV)
-     - offset sigma, fast (mV)
-   * - ``mirror_stage``
-     - no trip at 4s
-     - 705
-     - no trip
-     - 395
-     - 2.50
-     - 2.89
-   * - ``current_latch``
-     - 801
-     - 488
-     - 327
-     - 249
-     - 7.73
-     - 6.02
-   * - ``gain_chain``
-     - no trip at 4s
-     - 467
-     - no trip
-     - 245
-     - 7.25
-     - 7.21
-   * - ``gain_chain_small_pair``
-     - 913
-     - 382
-     - 364
-     - 189
-     - 8.96
-     - 9.89
+   * - corner
+     - first-stage time constant (ps)
+     - inverter (ps)
+     - hand estimate (ps)
+     - bench, schematic (ps)
+   * - tt
+     - 297.9
+     - 26.6
+     - 324.4
+     - 336.5
+   * - slow
+     - 508.8
+     - 42.1
+     - 550.9
+     - 547.5
+   * - fast
+     - 170.9
+     - 17.6
+     - 188.6
+     - 213.4
 
-At the slow corner ``current_latch`` reads a shorter delay at s/8 than at s (702 ps against
-789 ps), so its fixed part there is not a clean split of the delay.
+On the schematic the estimate is within 13% at every corner. The extracted cell reads
+436.4 ps at tt, 1.35 times the estimate; the difference is the wiring on o1 and
+the coupling from o1 back to the floating gate, which the estimate does not count.
 
-What the attempts show
-----------------------
+Stage count
+-----------
 
-The preamplifier's lag is 176 ps to 310 ps and does not change with the slope. Most of it is the
-large pair itself: the same chain with a 10/0.13 um pair lags 58 ps. The stages after the pair
-add a further 370 ps to 560 ps of fixed delay. The study does not split that time between the
-stages, and the attempts were not optimized for speed, so a better design of those stages will be
-faster. What no design changes is the kit's gate delay: one inverter takes 26.6 ps, and a latch
-that holds the decision takes several gates, against the 15 ps that inucell architecture leaves
-to everything after the preamplifier. With ``gain_chain``, K - 1 replicas of the preamplifier
-would leave about (8·679 - 946 - 7·176)/(16000 + 946 + 7·176) = 17.9% on the ratio against the
-±2% row, and the node would overshoot ``vref`` by about 300 mV in the wide code against the 57 mV
-to 64 mV that the envelope-path study assumed with a 100 ps trip.
+The same study runs the cell with one, two and three auto-zeroed stages, each coupled through
+1.2 x 1.2 um, over the same 30 seeds.
 
-The offsets are over the 1.1 mV target as well. The pair alone reads 0.67 mV, so the rest of
-each attempt's offset comes from the stages after it, which are small to be fast. Larger devices
-there would lower the offset and add capacitance to the same nodes.
+.. list-table:: Schematic at tt, slow and fast (STUDY_COMMIT)
+   :header-rows: 1
 
-The small pair takes 15 fF from the node against about 200 fF for the 50/0.5 um pair. An
-offset-cancelled comparator, whose pair can be small, would therefore also take most of the
-comparator's share out of the envelope node's Cp. In this study its stages after the pair were as slow as with the large pair.
+   * - stages
+     - fixed part (ps)
+     - overshoot at 4s (mV)
+     - offset sigma (mV)
+   * - 1
+     - 336.5, 547.5, 213.4
+     - 140.2, 213.9, 97.1
+     - 0.769, 0.891, 0.770
+   * - 2
+     - 410.2, 682.6, 253.0
+     - 175.5, 273.5, 117.3
+     - 0.696, 0.787, 0.772
+   * - 3
+     - 391.0, 667.7, 234.6
+     - 172.1, 271.0, 114.2
+     - 0.561, 0.601, 0.740
 
-Open items
-----------
+One stage is the fastest and overshoots least, and its offset meets the target, so it is drawn.
 
-The comparator's offset stays open as ``target:envelope:comparator_offset`` with the best attempt
-(2.75 mV sigma). The cell, its preamplifier cell and the comparator bench on the extracted cell
-wait for the decision that finding 52 asks for.
+What the figures mean for the ratio
+-----------------------------------
+
+The comparator meets its offset target and takes about 17 fF from the envelope node, against
+about 200 fF for the 50/0.5 um pair that the second envelope-path study assumed, so most of the
+comparator's share of Cp is gone. Its fixed delay is not small. A fixed delay f adds about
+(K - 1)·f/(K·t_0) to the ratio, with t_0 the narrow ramp of about 2 ns, so every 10 ps is about
+0.44%, and (8·472.2 - 722.8)/(16000 + 722.8) = 18.3% of ratio error at tt would be left without a cancellation. The comparator
+has no preamplifier stage apart from its one inverter, so the K - 1 preamplifier replicas of
+inucell architecture, section "Integrators", have nothing to copy, and no preamplifier cell is
+drawn. How the fixed delay is cancelled is still open (design review, finding 52) and is settled
+with the integrators.
+
+The overshoot at 4s is 124 mV to 297 mV at the three corners, against the 57 mV to 64 mV that the
+envelope-path study assumed with a 100 ps trip. The node then peaks that much higher in the wide
+code, and the converter's headroom rows must be taken again with the drawn comparator.
+
+Earlier attempts
+----------------
+
+``studies/comparator.py`` (commits df88fac and bf4ba49) tried four comparators with a PMOS input
+pair of 50/0.5 um a side on a 200 uA tail, or 10/0.13 um in the last. Their fixed parts were 542
+ps to 866 ps at tt, and their offsets 2.75 mV to 9.21 mV sigma, because the stages after the pair
+had too little gain to hide their own offsets. The pair alone reads 0.67 mV. They took 15 fF to
+196 fF from the node. The auto-zeroed inverter is better in every figure.

@@ -374,7 +374,7 @@ The reader's figures are hand estimates from inucell architecture and the projec
      - Two 1.5 mV comparators give 0.80% at ΔV = 264 mV and the first source unit 0.64%, 1.03% in all, over the 1.0% row; with 1.1 mV comparators, 0.88%, over the 0.75% budget.
      - high
      - The budget restated with 1.1 mV comparators and a source unit of 4.7 times the first area, its drain capacitance counted in Cp and in the unit-removed step.
-     - The source array is redrawn and reads 0.225% over 30 fixed-seed samples at tt on the extracted cell (commit 2d9ef43). Its envelope unit's drain presents 87 fF at 500 MHz and about 92 fF over the narrow ramp (doc/integrator_arrays.rst), which is not yet in the envelope node's Cp. Restated, the budget is 0.225% for the sources (measured), 0.1% for the capacitors (the design's share, not measured) and 0.59% for two comparators of 1.1 mV, 0.64% in all against 0.75%. The comparators are not drawn. Their 50/0.5 um pair alone reads 0.67 mV (0.36% for two), but the best whole attempt of the comparator study reads 2.75 mV (1.47% for two, 1.49% in all, over the 1.0% row), so ``target:envelope:comparator_offset`` stays open (doc/comparator.rst, commit df88fac).
+     - The source array is redrawn and reads 0.225% over 30 fixed-seed samples at tt on the extracted cell (commit 2d9ef43). Its envelope unit's drain presents 87 fF at 500 MHz and about 92 fF over the narrow ramp (doc/integrator_arrays.rst), which is not yet in the envelope node's Cp. Restated, the budget is 0.225% for the sources (measured), 0.1% for the capacitors (the design's share, not measured) and 0.59% for two comparators of 1.1 mV, 0.64% in all against 0.75%. The comparator is drawn as an auto-zeroed inverter and reads 0.85 mV offset sigma over 30 fixed-seed samples at tt on its extracted cell (``make check-comparator``, doc/comparator.rst), so two comparators give 0.46% and the budget 0.52% in all against 0.75%. ``target:envelope:comparator_offset`` is closed. The pair-based attempts of the earlier comparator study read 2.75 mV at best (commit df88fac).
 
 Found in the comparator study
 -----------------------------
@@ -393,5 +393,5 @@ This finding comes from the project's own schematic study of the comparator, not
    * - 52
      - In this kit one inverter takes 26.6 ps at a fan-out of one, and every comparator attempt of the study has a fixed delay of 542 ps to 866 ps at tt, of which the preamplifier's lag is 58 ps to 310 ps. K - 1 preamplifier replicas leave the rest, so the ``gain_chain`` attempt would put about +17.9% on the ratio against ±2%. The attempts were not optimized for speed, but the gate delay alone puts a latch over the 15 ps that the fix of finding 7 leaves after the preamplifier. The same attempts overshoot ``vref`` by 239 mV to 436 mV in the wide code, where the envelope-path study assumed a 100 ps trip and 57 mV to 64 mV.
      - high
-     - Not decided. The options are a reference integration made of K ramps of the envelope's slope back to back, each ended by a comparator trip, so that every fixed delay appears K times on both sides, replicas of the whole comparator after the reference comparator, or a comparator faster than any attempt here, whose latch still takes several gate delays of 26.6 ps. Each changes inucell architecture, section "Integrators", and its budgets.
-     - ``studies/comparator.py`` at commit df88fac (doc/comparator.rst). The comparator cell, its bench and the integrators wait for the decision.
+     - The comparator is drawn with its offset cancelled while the integrator is reset (doc/comparator.rst). It has one inverter stage and no preamplifier, so the preamplifier replicas of the fix of finding 7 have nothing to copy. Its extracted fixed part is 270 ps to 732 ps over the corners, about 18% of ratio error at tt if nothing cancels it. The cancellation is not decided. The options are a reference integration made of K ramps of the envelope's slope back to back, each ended by a comparator trip, so that every fixed delay appears K times on both sides, replicas of the whole comparator after the reference comparator, or a comparator faster than any attempt here, whose latch still takes several gate delays of 26.6 ps. Each changes inucell architecture, section "Integrators", and its budgets.
+     - ``studies/comparator.py`` at commit df88fac and ``studies/comparator_autozero.py`` (doc/comparator.rst); the drawn cell's fixed part and overshoot from ``make check-comparator``. The integrators and their ratio bench wait for the decision.

@@ -797,6 +797,70 @@ class RingOscillator:
         return self.driver.first_tail
 
 
+COMPARATOR_PARTS = ("stage_n", "stage_p", "feedback_n", "feedback_p", "input_switch", "control_n", "control_p",
+                    "output_n", "output_p", "first_cap")
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """The integrators' comparator: auto-zeroed inverter stages, their offset stored while rst is high.
+
+    While rst is high each stage's inverter is shorted from output to input through a feedback
+    switch (feedback_n with feedback_p), so it sits at its own threshold, and the input plate of
+    `first_cap` is on inn (vref). After rst falls the feedback switches open first, then the plate
+    moves from inn to inp (the integrating node), two control inverters later, so every stage's
+    offset is held on its coupling capacitor and the cell trips where inp passes inn. The
+    integrating node must still be held by its reset when the plate moves. `stages` inverters in
+    cascade, each coupled through a capacitor (`first_cap`, then `second_cap`), and `output_n`
+    with `output_p` inverters after them make out rise when inp passes inn. While rst is high
+    out sits near mid-rail, so whatever it drives must be held in reset meanwhile.
+    """
+
+    stage_n: Mos = None
+    stage_p: Mos = None
+    feedback_n: Mos = None
+    feedback_p: Mos = None
+    input_switch: Mos = None
+    control_n: Mos = None
+    control_p: Mos = None
+    output_n: Mos = None
+    output_p: Mos = None
+    first_cap: Cmim = None
+    second_cap: Cmim = None
+    stages: int = 2
+    ring: GuardRing = field(default_factory=GuardRing)
+
+    def __post_init__(self):
+        name = "Comparator"
+        for field_name in COMPARATOR_PARTS:
+            _required(name, field_name, getattr(self, field_name))
+        for field_name in ("stage_n", "feedback_n", "input_switch", "control_n", "output_n"):
+            value = getattr(self, field_name)
+            if not isinstance(value, Mos) or value.is_pmos:
+                raise RecordError(name, field_name, "must be an NMOS record")
+        for field_name in ("stage_p", "feedback_p", "control_p", "output_p"):
+            value = getattr(self, field_name)
+            if not isinstance(value, Mos) or not value.is_pmos:
+                raise RecordError(name, field_name, "must be a PMOS record")
+        _record(name, "first_cap", self.first_cap, Cmim, "must be a Cmim record")
+        _record(name, "ring", self.ring, GuardRing, "must be a GuardRing record")
+        _count(name, "stages", self.stages, least=1, most=3)
+        if self.stages > 1:
+            _record(name, "second_cap", self.second_cap, Cmim, "must be a Cmim record where stages couple")
+        elif self.second_cap is not None:
+            raise RecordError(name, "second_cap", "one stage has no second coupling capacitor")
+
+    @property
+    def ports(self):
+        """Port names in netlist order, shared by the hdl21 module and the layout's labels."""
+        return ("inp", "inn", "out", "rst", "VDD", "VSS")
+
+    @property
+    def output_inverters(self):
+        """Inverters after the last stage: one when the stages are odd, two when even, so out rises as inp passes inn."""
+        return 1 if self.stages % 2 else 2
+
+
 # Example cells and blocks
 DIFFPAIR = DifferentialPair(unit=nmos(4.0, 0.13, 2), units=2)
 GUARDRING = GuardRing()
@@ -857,6 +921,17 @@ INTSRC = SourceArray(
     diode="G",
 )
 
+# the integrators' comparator: one auto-zeroed inverter stage on a 7 x 7 um input capacitor (doc/comparator.rst)
+COMPARATOR = Comparator(
+    stage_n=nmos(1.0, 0.13), stage_p=pmos(2.0, 0.13),
+    feedback_n=nmos(0.3, 0.13), feedback_p=pmos(0.3, 0.13),
+    input_switch=nmos(1.0, 0.13),
+    control_n=nmos(1.0, 0.13), control_p=pmos(2.0, 0.13),
+    output_n=nmos(1.0, 0.13), output_p=pmos(2.0, 0.13),
+    first_cap=Cmim(7.0, 7.0),
+    stages=1,
+)
+
 CELLS = {
     "diffpair": DIFFPAIR,
     "guardring": GUARDRING,
@@ -867,4 +942,5 @@ CELLS = {
     "ring": RING,
     "intcap": INTCAP,
     "intsrc": INTSRC,
+    "comparator": COMPARATOR,
 }

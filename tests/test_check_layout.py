@@ -563,3 +563,12 @@ def test_command_fails_on_missing_layout(tmp_path):
     print(result.stdout)
     assert result.returncode == 1
     assert result.stdout.splitlines()[-1].startswith("check-layout FAIL: diffpair:")
+
+
+def test_lone_capacitor_is_one_unit(tmp_path):
+    # a cap_cmim variant placed once used to come out of the extractor as two bodies
+    layout, top = cases.load(cases.keep_one_unit(built("caparray"), tmp_path / "lone.gds"))
+    extraction = check.extract_devices(layout, top)
+    units = [device for device in extraction.devices if device.kind == check.CMIM]
+    assert len(units) == 1
+    assert units[0].area == pytest.approx(100e6)

@@ -539,10 +539,16 @@ def extract_devices(layout, top):
             return _terminal_shapes(l2n, device, nets[terminal], device_class.terminal_id(terminal))
 
         if kind in (CMIM, RPPD):
+            # Merge a flat copy: for a PCell variant placed only once the extractor's deep region
+            # holds the body twice, and a deep merge keeps both copies.
             if kind == CMIM:
-                shape = mim.interacting(shape_of("A")).merged()
+                found = mim.interacting(shape_of("A"))
             else:
-                shape = derived["body"].interacting(shape_of("A")).interacting(shape_of("B")).merged()
+                found = derived["body"].interacting(shape_of("A")).interacting(shape_of("B"))
+            shape = db.Region()
+            for polygon in found.each():
+                shape.insert(polygon)
+            shape = shape.merged()
             if shape.count() != 1:
                 raise CheckError(f"{label} at {_box_um(_box(shape.bbox()))} covers {shape.count()} bodies, "
                                  "one is expected")

@@ -1,9 +1,10 @@
-# Source array mismatch check
+# Mismatch checks of the source array and the comparator
 
 import argparse
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from inucell.checks.arrays import ArrayCheckError, read_figures
@@ -17,6 +18,26 @@ FIGURES = ("ratio_err_pct", "wide_err_pct")
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
 
 
+@dataclass(frozen=True)
+class Bench:
+    """A bench whose samples' sigma is judged: its figures, target, unit and open-list row."""
+
+    name: str
+    figures: tuple
+    target: float
+    unit: str
+    row: str
+    what: str
+
+
+BENCHES = {
+    "intsrc": Bench("intsrc", FIGURES, TARGET_PCT, "%", ROW, "intsrc mismatch"),
+    # the trip point over vref at the reference's slope s/8, where the slope's own share is smallest
+    "comparator": Bench("comparator", ("trip_s8_mv",), 1.1, " mV", "target:envelope:comparator_offset",
+                        "comparator offset"),
+}
+
+
 def sigma(values):
     """Sample standard deviation (n - 1); needs two values or more."""
     if len(values) < 2:
@@ -25,9 +46,16 @@ def sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def read_samples(folder, samples=SAMPLES):
+def _bench(name):
+    if name not in BENCHES:
+        raise ArrayCheckError(f"no mismatch check for bench {name!r}; benches are {', '.join(sorted(BENCHES))}")
+    return BENCHES[name]
+
+
+def read_samples(folder, samples=SAMPLES, bench="intsrc"):
     """Each figure's values over samples 1 to samples of a signoff sim run, and the failures."""
-    base = Path(folder) / "spec" / "intsrc"
+    figure_names = _bench(bench).figures
+    base = Path(folder) / "spec" / bench
     if not base.is_dir():
         return {}, [f"{base} is missing"]
 
@@ -47,14 +75,14 @@ def read_samples(folder, samples=SAMPLES):
         failures.append(f"{base}: samples {', '.join(map(str, extra))} lie beyond the {samples} of this check")
 
     # read every sample's figures
-    values = {name: [] for name in FIGURES}
+    values = {name: [] for name in figure_names}
     for number in sorted(set(found) - set(extra)):
         try:
-            figures = read_figures(found[number] / "run.log", FIGURES)
+            figures = read_figures(found[number] / "run.log", figure_names)
         except ArrayCheckError as error:
             failures.append(str(error))
             continue
-        for name in FIGURES:
+        for name in figure_names:
             values[name].append(figures[name])
     return values, failures
 
@@ -67,41 +95,52 @@ def open_rows(path):
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
 
 
-def check(folder, pending=PENDING, samples=SAMPLES):
+def check(folder, pending=PENDING, samples=SAMPLES, bench="intsrc"):
     """Messages and failures for the --out folder of a signoff sim run with --samples."""
     lines = []
-    values, failures = read_samples(folder, samples)
+    try:
+        spec = _bench(bench)
+    except ArrayCheckError as error:
+        return lines, [str(error)]
+    values, failures = read_samples(folder, samples, bench)
     if failures:
         return lines, failures
-    sigmas = {name: sigma(values[name]) for name in FIGURES}
-    lines.append(f"intsrc mismatch over {samples} samples at tt: reference against envelope unit "
-                 f"{sigmas['ratio_err_pct']:.4f}% sigma, wide units {sigmas['wide_err_pct']:.4f}% sigma, "
-                 f"against the {TARGET_PCT}% target")
+    sigmas = {name: sigma(values[name]) for name in spec.figures}
+    unit, target, row, what = spec.unit, spec.target, spec.row, spec.what
+    if bench == "intsrc":
+        lines.append(f"intsrc mismatch over {samples} samples at tt: reference against envelope unit "
+                     f"{sigmas['ratio_err_pct']:.4f}% sigma, wide units {sigmas['wide_err_pct']:.4f}% sigma, "
+                     f"against the {TARGET_PCT}% target")
+    else:
+        for name, value in sigmas.items():
+            lines.append(f"{what} over {samples} samples at tt: {name} {value:.4f}{unit} sigma, "
+                         f"against the {target}{unit} target")
 
-    # judge the open list by the worse sigma
+    # judge the open list by the worst sigma
     worst = max(sigmas.values())
     try:
         rows = open_rows(pending)
     except ArrayCheckError as error:
         return lines, [str(error)]
-    if worst > TARGET_PCT and ROW not in rows:
-        failures.append(f"intsrc mismatch: {worst:.4f}% is over the {TARGET_PCT}% target, but {pending} has no {ROW} row")
-    elif worst <= TARGET_PCT and ROW in rows:
-        failures.append(f"intsrc mismatch: {worst:.4f}% meets the {TARGET_PCT}% target, so {ROW} must leave {pending}")
-    elif ROW in rows:
-        lines.append(f"intsrc mismatch: over the target and open as {ROW}")
+    if worst > target and row not in rows:
+        failures.append(f"{what}: {worst:.4f}{unit} is over the {target}{unit} target, but {pending} has no {row} row")
+    elif worst <= target and row in rows:
+        failures.append(f"{what}: {worst:.4f}{unit} meets the {target}{unit} target, so {row} must leave {pending}")
+    elif row in rows:
+        lines.append(f"{what}: over the target and open as {row}")
     else:
-        lines.append("intsrc mismatch: meets the target")
+        lines.append(f"{what}: meets the target")
     return lines, failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m inucell.checks.mismatch",
-                                     description="The source array's mismatch sigma against its target.")
-    parser.add_argument("folder", type=Path, help="the --out folder of signoff sim intsrc --samples 30")
+                                     description="A bench's mismatch sigma over its samples against its target.")
+    parser.add_argument("folder", type=Path, help="the --out folder of signoff sim BENCH --samples 30")
     parser.add_argument("--pending", type=Path, default=PENDING, help="the open list (default signoff/pending)")
+    parser.add_argument("--bench", default="intsrc", choices=sorted(BENCHES), help="the bench (default intsrc)")
     options = parser.parse_args(argv)
-    lines, failures = check(options.folder, options.pending)
+    lines, failures = check(options.folder, options.pending, bench=options.bench)
     for line in lines:
         print(line, flush=True)
     for failure in failures:

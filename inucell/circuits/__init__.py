@@ -15,6 +15,7 @@ PORTS = {
     "resstring": rec.RESSTRING.ports,
     "intcap": rec.INTCAP.ports,
     "intsrc": rec.INTSRC.ports,
+    "comparator": rec.COMPARATOR.ports,
 }
 
 
@@ -206,9 +207,52 @@ def ring(record: rec.RingOscillator, name="ring"):
     return module
 
 
+def comparator(record: rec.Comparator, name="comparator"):
+    """Auto-zeroed inverter stages; the control chain rst, rstb, azf, azfb, azd, azdb sets the order
+    in which the feedback switches open and the input plate moves from inn to inp."""
+    module = _module(name, record.ports)
+    vdd, vss = module.VDD, module.VSS
+    nets = {}
+
+    def net(label):
+        if label in record.ports:
+            return getattr(module, label)
+        if label not in nets:
+            nets[label] = module.add(h.Signal(name=label))
+        return nets[label]
+
+    def inverter(tag, n_dev, p_dev, gate, drain):
+        module.add(mos(n_dev)(d=net(drain), g=net(gate), s=vss, b=vss), name=f"m{tag}n")
+        module.add(mos(p_dev)(d=net(drain), g=net(gate), s=vdd, b=vdd), name=f"m{tag}p")
+
+    chain = ("rst", "rstb", "azf", "azfb", "azd", "azdb")
+    for index in range(len(chain) - 1):
+        inverter(f"c{index + 1}", record.control_n, record.control_p, chain[index], chain[index + 1])
+
+    switch = mos(record.input_switch)
+    module.add(switch(d=net("pl"), g=net("azd"), s=module.inn, b=vss), name="msr")
+    module.add(switch(d=net("pl"), g=net("azdb"), s=module.inp, b=vss), name="msi")
+
+    previous = "pl"
+    for stage in range(1, record.stages + 1):
+        gate, drain = f"g{stage}", f"o{stage}"
+        cap = cmim(record.first_cap if stage == 1 else record.second_cap)
+        module.add(cap(p=net(previous), n=net(gate)), name=f"c{stage}")
+        inverter(f"a{stage}", record.stage_n, record.stage_p, gate, drain)
+        module.add(mos(record.feedback_n)(d=net(gate), g=net("azf"), s=net(drain), b=vss), name=f"mf{stage}n")
+        module.add(mos(record.feedback_p)(d=net(gate), g=net("rstb"), s=net(drain), b=vdd), name=f"mf{stage}p")
+        previous = drain
+
+    outputs = ["ob"] * (record.output_inverters - 1) + ["out"]
+    for index, drain in enumerate(outputs):
+        inverter(f"d{index}", record.output_n, record.output_p, previous, drain)
+        previous = drain
+    return module
+
+
 GENERATORS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror,
               "caparray": caparray, "resstring": resstring, "ring": ring, "intcap": caparray,
-              "intsrc": intsrc}
+              "intsrc": intsrc, "comparator": comparator}
 
 
 def build(name):

@@ -777,6 +777,334 @@ def ring(layout, record, name="ring"):
     return canvas.cell
 
 
+COMPARATOR_BAR_GAP = 400  # from a row's source bars to its supply bus
+COMPARATOR_BUS = 300  # the NMOS row's VSS bus on Metal1, joined to the outer ring
+COMPARATOR_CHANNEL_GAP = 300
+COMPARATOR_TIE_GAP = 400  # from the channel to the NWell ties, so the plates' landings clear its top row
+COMPARATOR_WELL_GAP = 400  # from an NWell to a p+ ring, over NW.f
+NWELL_TIE = 1000  # ntap1 height (NBL.a)
+PLATE_DROP = 1200  # from a MIM's bottom edge down to its plates' landings
+PLATE_ISLAND = 620  # TopVia1 with its Metal5 enclosure (TV1.c)
+PLATE_SPREAD = 1150  # between the two landings of a coupling capacitor
+MIM_SPACE = 600  # MIM.b
+NARROW_FINGER = 400
+DRAIN_PAD = 330  # tall enough with a narrow finger's strip for M1.d
+GATE_STUB_SHIFT = 700  # clears the drain column's landing pads by a track's width
+OUTPUT_STRAP = 260  # narrower than a bar, so it clears the switch's gate stack by M2.b
+
+
+def _island(canvas, x, y):
+    """A Metal5 island with a TopVia1 over it and a Metal3 landing under it."""
+    half = PLATE_ISLAND // 2
+    canvas.centred(draw.TOPVIA1, x, y, TV1)
+    draw.via_array(canvas, pya.Box(x - half, y - half, x + half, y + half), draw.METAL3, draw.METAL5)
+
+
+def _top_tab(canvas, mim, x):
+    """A TopMetal1 tab from a top plate down to an island under the MIM; returns the island's centre."""
+    y = mim.bottom - PLATE_DROP
+    canvas.box(draw.TOPMETAL1, x - TM1_MIN // 2, y - TV1 // 2 - TV1_ENCLOSURE, x + TM1_MIN // 2, mim.bottom + 10)
+    _island(canvas, x, y)
+    return x, y
+
+
+def _bottom_tab(canvas, mim, x):
+    """A Metal5 tab from a bottom plate down to a Metal3 landing under the MIM, which may lie up to
+    half an island past the plate's side; returns the landing."""
+    y = mim.bottom - PLATE_DROP
+    half = PLATE_ISLAND // 2
+    canvas.box(draw.METAL5, x - half, y - half, x + half, mim.bottom - CMIM_M5_MARGIN + 10)
+    draw.via_array(canvas, pya.Box(x - half, y - half, x + half, y + half), draw.METAL3, draw.METAL5)
+    return x, y
+
+
+def _coupling_cap(canvas, record, x, y):
+    """A small cap_cmim with its lower left MIM corner at (x, y), its TopMetal1 widened to TM1.a;
+    returns the MIM box."""
+    mim = draw.cmim_unit(canvas, record, x, y)
+    grow = max(0, (TM1_MIN - mim.width()) // 2)
+    if grow:
+        plate = mim.enlarged(grow, grow)
+        canvas.box(draw.TOPMETAL1, plate.left, plate.bottom, plate.right, plate.top)
+    return mim
+
+
+def _input_halves(record, twin, height):
+    """The Cmim of each of two equal pieces, height (nm) tall, that make up the input capacitor less
+    twin, where twin is given."""
+    rest = nm(record.w) * nm(record.l) - (nm(twin.w) * nm(twin.l) if twin else 0)
+    return rec.Cmim(snap(rest / 2 / height) / 1000, height / 1000)
+
+
+def _input_width(record, twin, height):
+    """The input capacitor's pieces side by side, in nm."""
+    width = 2 * nm(_input_halves(record, twin, height).w) + MIM_SPACE
+    return width + (nm(twin.w) + MIM_SPACE if twin else 0)
+
+
+def _piece_height(record, twin, level, width_rest, height_rest):
+    """The pieces' height (nm) that gives the smallest cell. Up to level the input capacitor only
+    widens the cell; above it the whole cell grows taller. width_rest and height_rest are the cell's
+    size less the pieces."""
+    low = max(nm(rec.CMIM_MIN_UM), nm(twin.l) if twin else 0)
+    high = max(low, nm(max(record.w, record.l)))
+
+    def cell(height):
+        return (width_rest + _input_width(record, twin, height)) * (height_rest + max(0, height - level))
+
+    return min(range(low, high + 1, 10 * draw.GRID), key=cell)
+
+
+def _input_cap(canvas, record, twin, x, y, height):
+    """The input capacitor in pieces side by side under one TopMetal1 plate: one the size of twin at
+    the left where twin is given, then two equal pieces of the rest, height (nm) tall. Returns the box
+    over the pieces, the top plate's landing at the left and the bottom plate's landing at the right.
+    LVS merges the pieces, whose area is the record's within 0.1%.
+    """
+    half = _input_halves(record, twin, height)
+    pieces = [draw.cmim_unit(canvas, twin, x, y)] if twin else []
+    for _ in range(2):
+        pieces.append(draw.cmim_unit(canvas, half, pieces[-1].right + MIM_SPACE if pieces else x, y))
+    every = pya.Box()
+    for piece in pieces:
+        every += piece
+
+    # cover the pieces with one top plate, flush with the tab under the first
+    first = pieces[0]
+    grow = max(0, (TM1_MIN - first.width()) // 2)
+    plate = every.enlarged(CMIM_TM1_MARGIN, CMIM_TM1_MARGIN)
+    plate.left = min(plate.left, first.left - grow)
+    plate.bottom = min(plate.bottom, first.bottom - grow)
+    canvas.box(draw.TOPMETAL1, plate.left, plate.bottom, plate.right, plate.top)
+    top = _top_tab(canvas, first, plate.left + TM1_MIN // 2)
+    bottom = _bottom_tab(canvas, pieces[-1], pieces[-1].right)
+    return every, top, bottom
+
+
+def _take_pins(row, start, *nets):
+    """Remove the pins of nets that row gained from index start; returns them as (x, y) in order."""
+    taken = [pin for pin in row.pins[start:] if pin[0] in nets]
+    for pin in taken:
+        row.pins.remove(pin)
+    return [(x, y) for _, x, y in taken]
+
+
+def _trim_stack(canvas, x, y):
+    """Erase the Via2 cuts and Metal3 pad of a drain's stack at (x, y)."""
+    footprint = pya.Box(x - draw.PAD // 2, y - draw.PAIR_PAD // 2, x + draw.PAD // 2, y + draw.PAIR_PAD // 2)
+    for spec in (draw.VIA2, draw.METAL3):
+        shapes = canvas.cell.shapes(canvas.layer(spec))
+        for shape in [s for s in shapes.each() if s.bbox().inside(footprint)]:
+            shapes.erase(shape)
+
+
+def _wire_stage(canvas, nrow, prow, starts, gate, drain, landing):
+    """Join a stage's inverter and feedback switch off the channel, the gate net on a Metal3 column at
+    the inverter's gates and the drain net on one at the switch's drains, so the two never run side by
+    side. Returns the foot of the drain column.
+    """
+    n_gate, n_drain, n_source, n_switch = _take_pins(nrow, starts[0], gate, drain)
+    p_gate, p_drain, p_source, p_switch = _take_pins(prow, starts[1], gate, drain)
+
+    # run the gate column from the switch sources up to the PMOS gate
+    x_gate = n_gate[0]
+    draw.jog(canvas, (x_gate, n_source[1]), p_gate, draw.METAL3, draw.STUB, "vertical first")
+    draw.jog(canvas, (x_gate, n_source[1]), n_source, draw.METAL3, draw.STUB)
+    draw.jog(canvas, (x_gate, p_source[1]), p_source, draw.METAL3, draw.STUB)
+
+    # reach the capacitor's landing on Metal4, a layer further from the NWell tie's VDD
+    canvas.cut_pair(draw.METAL3, x_gate, landing[1])
+    draw.jog(canvas, landing, (x_gate, landing[1]), draw.METAL4, draw.STUB)
+
+    # Join each inverter drain to its switch drain on Metal2. The drains' Metal3 pads would only
+    # face the gate column, so they go.
+    for point in (n_drain, p_drain):
+        _trim_stack(canvas, *point)
+    draw.jog(canvas, n_drain, n_switch, draw.METAL2, draw.BAR)
+    draw.jog(canvas, p_drain, p_switch, draw.METAL2, draw.BAR)
+
+    # run the drain column between the switch drains
+    draw.jog(canvas, n_switch, p_switch, draw.METAL3, draw.STUB)
+
+    # move the switch gates' channel stubs away from the drain column
+    for row in (nrow, prow):
+        net, x, y = row.pins[-1]
+        draw.jog(canvas, (x, y), (x + GATE_STUB_SHIFT, y), draw.METAL3, draw.STUB)
+        row.pins[-1] = (net, x + GATE_STUB_SHIFT, y)
+    return n_switch
+
+
+def _wire_output(canvas, nrow, prow, starts, net, column):
+    """Feed an output inverter's gates from a stage's drain column on Metal2, one strap at each
+    gate's height, so no column of its own runs beside its drain's."""
+    n_gate, = _take_pins(nrow, starts[0], net)
+    p_gate, = _take_pins(prow, starts[1], net)
+    x = column[0]
+    draw.jog(canvas, column, (x, p_gate[1]), draw.METAL3, draw.STUB)
+    for gate in (n_gate, p_gate):
+        canvas.cut_pair(draw.METAL2, x, gate[1])
+        draw.jog(canvas, (x, gate[1]), gate, draw.METAL2, OUTPUT_STRAP)
+
+
+def _draw_comparator(layout, record, name, channel_rows):
+    canvas = Canvas(layout, name)
+    unit = _unit_box(layout, record.control_n, source_bus=-1000)
+    pitch = unit.width() + RING_BLOCK_GAP
+    drop = -unit.bottom
+    strap = unit.top - nm(record.control_n.finger_w)
+    n_devices = (record.control_n, record.input_switch, record.stage_n, record.feedback_n, record.output_n)
+    p_devices = (record.control_p, record.stage_p, record.feedback_p, record.output_p)
+
+    # plan the rows bottom up: VSS bus, NMOS row, channel, NWell ties, PMOS row and capacitors
+    y_n = COMPARATOR_BAR_GAP + drop
+    y_channel = y_n + max(nm(d.finger_w) for d in n_devices) + strap + COMPARATOR_CHANNEL_GAP
+    y_tie = y_channel + channel_rows * draw.TRACK_PITCH + COMPARATOR_TIE_GAP
+    y_p = y_tie + NWELL_TIE + COMPARATOR_BAR_GAP + drop
+    mim_bottom = y_tie + PLATE_DROP
+    join_low, join_high = y_tie + 130, y_tie + NWELL_TIE - 130
+    nrow = _Row(canvas, y_n, 0, source_bus=0)
+    prow = _Row(canvas, y_p, 0, source_bus=y_tie + NWELL_TIE - 100)
+
+    def place(row, device, nets, tied=False):
+        row.mos(device, nets, tied)
+
+        # pad the drain; a narrow finger's strip alone is under M1.d
+        if nm(device.finger_w) < NARROW_FINGER:
+            _, x, y = next(pin for pin in reversed(row.pins) if pin[0] == nets["d"])
+            canvas.centred(draw.METAL1, x, y, 290, DRAIN_PAD)
+
+    def inverter(device_n, device_p, gate, drain):
+        place(nrow, device_n, {"d": drain, "g": gate, "s": "VSS"}, tied=True)
+        place(prow, device_p, {"d": drain, "g": gate, "s": "VDD"}, tied=True)
+
+    # place the control chain, rst first, so azd and azdb end beside the input switches
+    chain = ("rst", "rstb", "azf", "azfb", "azd", "azdb")
+    for index in range(len(chain) - 1):
+        inverter(record.control_n, record.control_p, chain[index], chain[index + 1])
+    left_end = prow.extents[-1].right
+
+    # place the input switches under the input capacitor
+    place(nrow, record.input_switch, {"d": "pl", "g": "azd", "s": "inn"})
+    place(nrow, record.input_switch, {"d": "pl", "g": "azdb", "s": "inp"})
+
+    # size the input capacitor's pieces; a lone coupling capacitor gets a twin among them
+    width, gap = nm(record.ring.width), nm(record.ring.gap)
+    twin = record.second_cap if record.stages == 2 else None
+    cap_slot = max(pitch, nm(record.second_cap.w) + 2 * CMIM_M5_MARGIN + RING_BLOCK_GAP) if record.stages > 1 else 0
+    devices = 2 * record.stages + record.output_inverters
+    margin = draw.NWELL_MARGIN + COMPARATOR_WELL_GAP
+    width_rest = left_end + devices * pitch + (record.stages - 1) * cap_slot + 2 * (gap + width + margin)
+    width_rest += 2 * (margin + width)
+    p_top = y_p + max(nm(d.finger_w) for d in p_devices) + strap + draw.NWELL_MARGIN
+    level = p_top - mim_bottom - gap - width
+    height_rest = p_top + COMPARATOR_BUS + COMPARATOR_WELL_GAP + 2 * width
+    height = _piece_height(record.first_cap, twin, level, width_rest, height_rest)
+
+    # draw it in a ring of its own, clear of both NWells
+    ring_left = left_end + margin
+    first, pl_tap, g1_tap = _input_cap(canvas, record.first_cap, twin, ring_left + width + gap, mim_bottom, height)
+    inner = draw.guard_ring(canvas, record.ring, first)
+    cap_pins = [("pl", *pl_tap)]
+
+    # Stack the ring's left side up to Metal4 as a shield. azd and azdb pass 2 um from the bottom
+    # plate and move after it floats; the wall halves their coupling and evens it out.
+    wall = pya.Box(inner.left, join_high + COMPARATOR_WELL_GAP, inner.left + width, inner.top - width)
+    draw.via_array(canvas, wall, draw.METAL1, draw.METAL4)
+
+    right_start = inner.right + margin
+    if nrow.x > right_start:
+        raise RuntimeError("the input switches run past the input capacitor's ring")
+
+    # place the stages, each later one after its coupling capacitor's slot
+    x = right_start
+    previous = "pl"
+    landing = g1_tap
+    for stage in range(1, record.stages + 1):
+        gate, drain = f"g{stage}", f"o{stage}"
+        if stage > 1:
+            cap = record.second_cap
+            mim = _coupling_cap(canvas, cap, x + (cap_slot - RING_BLOCK_GAP - nm(cap.w)) // 2, mim_bottom)
+            top = _top_tab(canvas, mim, mim.center().x)
+            landing = _bottom_tab(canvas, mim, mim.center().x + PLATE_SPREAD)
+            cap_pins.append((previous, *top))
+            x += cap_slot
+        nrow.skip_to(x)
+        prow.skip_to(x)
+        starts = len(nrow.pins), len(prow.pins)
+        inverter(record.stage_n, record.stage_p, gate, drain)
+
+        # The switch's source takes the gate's net, so the stage's two nets keep to either side of it.
+        place(nrow, record.feedback_n, {"d": drain, "g": "azf", "s": gate})
+        place(prow, record.feedback_p, {"d": drain, "g": "rstb", "s": gate})
+        column = _wire_stage(canvas, nrow, prow, starts, gate, drain, landing)
+        if stage < record.stages:
+            nrow.pins.append((drain, *column))
+        x = max(nrow.x, prow.x)
+        previous = drain
+
+    # place the output inverters, the first fed from the last stage's column
+    for drain in ["ob"] * (record.output_inverters - 1) + ["out"]:
+        starts = len(nrow.pins), len(prow.pins)
+        inverter(record.output_n, record.output_p, previous, drain)
+        if previous == f"o{record.stages}":
+            _wire_output(canvas, nrow, prow, starts, previous, column)
+        previous = drain
+    right_end = prow.extents[-1].right
+
+    # route the rest in the channel, the control lines last
+    pins = nrow.pins + prow.pins + cap_pins
+    outputs = [f"o{stage}" for stage in range(1, record.stages)] + ["ob", "out"]
+    nets = ["pl"] + outputs + ["inp", "inn", "rst", "azfb", "azd", "azdb", "azf", "rstb"]
+    nets = [net for net in nets if any(pin[0] == net for pin in pins)]
+    rows = draw.plan_channel(pins, nets, y_channel)[3]
+    if rows != channel_rows:
+        return canvas, rows
+    draw.route(canvas, pins, nets, y_channel, ports=("inp", "inn", "out", "rst"))
+
+    # draw the VSS bus
+    bus = canvas.box(draw.METAL1, 0, -COMPARATOR_BUS, nrow.extents[-1].right, 0)
+
+    # tie both PMOS groups' NWells, joined on Metal2 under the input capacitor's ring
+    ties = []
+    for start, end in ((0, left_end), (right_start, right_end)):
+        length = snap(end - start)
+        device = canvas.pcell("ntap1", {"w": f"{length / 1000}u", "l": f"{NWELL_TIE / 1000}u"}, start, y_tie)
+        ties.append([b.moved(start, y_tie) for b in canvas.boxes(device, draw.METAL1)][0])
+        top = max(e.top for e in prow.extents if start <= e.left < end)
+        canvas.box(draw.NWELL, start - draw.NWELL_MARGIN, y_tie - 240, end + draw.NWELL_MARGIN, top + draw.NWELL_MARGIN)
+    left_tie, right_tie = ties
+    draw.via_array(canvas, pya.Box(left_tie.right - 1000, join_low, left_tie.right, join_high), draw.METAL1, draw.METAL2)
+    draw.via_array(canvas, pya.Box(right_tie.left, join_low, right_tie.left + 1000, join_high), draw.METAL1, draw.METAL2)
+    canvas.box(draw.METAL2, left_tie.right - 1000, join_low, right_tie.left + 1000, join_high)
+    canvas.label(draw.METAL1, "VDD", left_tie.left + 400, (left_tie.bottom + left_tie.top) // 2)
+
+    # Ring everything, the bottom side under the VSS bus. Elsewhere the ring faces only NWell and the
+    # inner ring, so it comes closer than the record's gap.
+    extent = canvas.cell.bbox()
+    reach = gap - COMPARATOR_WELL_GAP
+    outer = draw.guard_ring(canvas, record.ring, pya.Box(extent.left + reach, bus.bottom + gap,
+                                                         extent.right - reach, extent.top - reach))
+    middle = inner.center().x
+    canvas.box(draw.METAL1, middle - 300, inner.top - width // 2, middle + 300, outer.top - width // 2)
+    canvas.label(draw.METAL1, "VSS", outer.left + width // 2, outer.center().y)
+    return canvas, rows
+
+
+def comparator(layout, record, name="comparator"):
+    """The auto-zeroed comparator in one band: the control chain at the left, the input switches under
+    the input capacitor, then the stages with their coupling capacitors and the output inverters.
+    NMOS below the channel, PMOS and the capacitors above it; the input capacitor has a ring of its own.
+
+    The channel's height is found by a first drawing, then the cell is drawn again to fit it.
+    """
+    canvas, rows = _draw_comparator(layout, record, name, 0)
+    layout.delete_cell(canvas.cell.cell_index())
+    canvas, drawn = _draw_comparator(layout, record, name, rows)
+    if drawn != rows:
+        raise RuntimeError(f"the comparator's channel needs {drawn} rows after {rows} were planned")
+    return canvas.cell
+
+
 BUILDERS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror,
             "caparray": caparray, "resstring": resstring, "ring": ring, "intcap": caparray,
-            "intsrc": intsrc}
+            "intsrc": intsrc, "comparator": comparator}

@@ -234,3 +234,14 @@ def count_resistors(path):
         ends = db.Region(body).sized(0, 200, 2) - db.Region(body)
         dummies += ends.interacting(sheet).count() == 2
     return bodies.count(), dummies
+
+
+def keep_one_unit(source, target, cells=CAPACITORS):
+    """Delete every unit instance but the first, so its PCell variant is placed only once."""
+    layout, top = load(source)
+    rows = device_rows(layout, top, cells)
+    for row_index, row in enumerate(rows):
+        for column, instance in enumerate(row):
+            if row_index or column:
+                instance.delete()
+    return save(layout, target)

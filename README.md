@@ -23,6 +23,7 @@ The primitive library (`signoff/primitives.toml`: `diffpair`, `guardring`, `dumm
 | `make pytest` | the unit tests |
 | `make check-layout` | the project's own layout check on every cell: closed guard rings, matched-group centroids of MOS, cap_cmim and rppd arrays, dummies on all four sides and equal pin names in the module, netlist and layout (doc/primitives.rst) |
 | `make check-arrays` | the integrators' array benches (`intcap`, `intsrc`) at the three corners with `signoff sim`, and the capacitor-weight model held within 0.05% of the simulated ratio (doc/integrator_arrays.rst), and then `intsrc` over 30 mismatch samples at tt, with its ratio sigma printed against the 0.3% target and held against the open list (Integrator arrays, section Mismatch) |
+| `make check-comparator` | the `comparator` bench on the extracted cell at the three corners with `signoff sim`, then over 30 mismatch samples at tt, with the trip point's sigma at s/8 printed against the 1.1 mV offset target and held against the open list (doc/comparator.rst) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/pulsegen.toml` |
 
 ## Netlist path
@@ -50,6 +51,7 @@ Outside CI, a whole `make PYTHON_BASE=/usr/bin/python3 test` on the fallback pat
 | `resstring` | `ResistorString` | rppd string of a 2-unit and a 4-unit segment in one common-centroid row (BABBAB), dummy ends, dummy rows above and below, closed guard ring (doc/primitives.rst) |
 | `intcap` | `CapArray` | the integrators' capacitors: envelope group of 4 units in the centre, reference group of 32 around it, dummy ring, guard ring (doc/integrator_arrays.rst) |
 | `intsrc` | `SourceArray` | the integrators' PMOS sources on one gate: reference unit, envelope unit, three wide-code units and the diode that sets the gate, in two mirrored common-centroid rows about a supply bus `VDDI` of their own (Integrator arrays, section Source array) |
+| `comparator` | `Comparator` | the integrators' comparator: one inverter auto-zeroed through a 7 x 7 um cap_cmim while `rst` is high, its control chain, input switches and output inverter, the capacitor in an inner guard ring (doc/comparator.rst) |
 | `ring` | `RingOscillator` | three-stage gated NMOS CML ring oscillator with rppd loads, MOS-capacitor tuning, a 2-bit coarse band bank and the two-stage CML driver of the mixer's switch pair (`RingDriver`) |
 
 ### Ring oscillator ports
@@ -86,6 +88,7 @@ The benches are plain ngspice decks in `benches/`, run by `signoff` on the extra
 | `resstring` | `benches/resstring.sp` | `err_pct`, each segment's resistance with the string across VDD |
 | `intcap` | `benches/intcap.py` | each group's ramp time at 100 uA, the simulated `ratio_err_pct` and the capacitor-weight model's, their difference, and the model's step with one reference unit removed; `--measure FOLDER` measures a finished run again |
 | `intsrc` | `benches/intsrc.sp` | `ratio_err_pct` of the reference unit against one envelope unit, `wide_err_pct`, each output's current and `vg_v` with 100 uA in the cell's diode, the same at vref, the envelope unit's `gm_over_i`, and the drain capacitance of the envelope unit (`cdrain_ff`) and the wide units (`cdrain_wide_ff`) at 500 MHz |
+| `comparator` | `benches/comparator.sp` | `td_s_ps`, `td_s8_ps` and `td_4s_ps` from the input's crossing of vref to `out` at ramp slopes s, s/8 and 4s, `fixed_ps`, the trip points over vref (`trip_s8_mv`, `trip_s_mv`), `overshoot_mv` at 4s, `cin_ff` from the charge the s ramp draws, and `iaz_ua` while auto-zeroing |
 
 The tune bench is a band search, as the PLL's band calibration will be. Its first run, `benches/tune.sp`, holds four copies of the ring, one at each band code, at the middle of `vtune`, for one enable pulse of 2.8 ns. Each copy has its own supply, its own replica amplifier on `vrep` and `vb_osc`, and its own load, so that no copy's kick at enable reaches another. The band whose middle lies nearest 4.0 GHz and the next one up then run at the low and high `vtune` points. Both ends rise with the band code, so the search widens one band at a time until the band that holds 4.0 GHz with the most to spare lies inside the bands run; a band whose frequency does not rise with `vtune` makes every band run. `fmin_ghz` and `fmax_ghz` are the picked band's. A ring that oscillates in no band at the middle reads `fmax_ghz = 0` after the first run. The frequency is counted from the zero crossings of the differential output in the middle half of the pulse, and only half-cycles whose peak is above 100 mV and above half the window's first peak count. The frequency, amplitude and decay are taken on whole cycles, each two neighbouring counted half-cycles, so that an output sitting off zero reads as a centred one. A point with fewer than four counted half-cycles or fewer than two whole cycles reads 0, and so does a point whose cycles' peak-to-peak, fitted on a log scale against the cycle count, falls by more than 2% a cycle. `fmin_ghz` is printed only when all three points oscillate and the frequency rises with `vtune`. `ring_ma` and `driver_ma` are the mean currents from `VDD` and `VDDLO` of the picked band's middle copy over the measured window. `gate_mvpp` is the peak-to-peak differential swing on `lop` and `lon` over the middle half of the pulse, and `gate_cm_v` their mean common mode, both interpolated to 4.0 GHz between the picked band's points. `python3 benches/tune.py --measure FOLDER` measures a finished run again without simulating.
 
