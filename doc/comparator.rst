@@ -111,7 +111,7 @@ point while auto-zeroing (the inverter's and feedback gate's junction and overla
 the output inverter's gate), and adds one fan-out-of-one inverter delay of the kit for the output
 inverter.
 
-.. list-table:: Schematic, ``studies/comparator_autozero.py --stages 1,2,3`` (STUDY_COMMIT)
+.. list-table:: Schematic, ``studies/comparator_autozero.py --stages 1,2,3`` (commit 9787d95)
    :header-rows: 1
 
    * - corner
@@ -145,7 +145,7 @@ Stage count
 The same study runs the cell with one, two and three auto-zeroed stages, each coupled through
 1.2 x 1.2 um, over the same 30 seeds.
 
-.. list-table:: Schematic at tt, slow and fast (STUDY_COMMIT)
+.. list-table:: Schematic at tt, slow and fast (commit 9787d95)
    :header-rows: 1
 
    * - stages
