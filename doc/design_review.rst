@@ -49,7 +49,7 @@ First and second rounds
      - The slope-based ratio misses the comparators' delay and offset.
      - medium
      - Ratio taken from ``trig`` to ``envdone`` and ``cal`` to ``refdone``.
-     - Not built yet. The comparator study (doc/comparator.rst, ``studies/comparator.py`` at commit df88fac) finds that no attempt holds its fixed delay near the 15 ps of the fix: the fixed parts are 542 ps to 866 ps at tt, and one inverter of the kit takes 26.6 ps (finding 52).
+     - The comparator is drawn (doc/comparator.rst) and its offset is cancelled while the integrator is reset: 0.85 mV sigma over 30 fixed-seed samples at tt on the extracted cell. Its fixed delay is 270 ps to 732 ps over the corners after extraction, far from the 15 ps of the fix, and one inverter of the kit takes 26.6 ps at tt (finding 52). The ratio bench is not built yet.
    * - 8
      - A decaying ring reads as oscillating, and a dead ring's 0 passes a lone max.
      - medium
@@ -79,7 +79,7 @@ First and second rounds
      - The preamplifier's 62 ps lag is a fixed delay and gives +2.3% on the ratio.
      - high
      - K - 1 preamplifier replicas after the reference comparator.
-     - Not built. In the comparator study the preamplifier with the 50/0.5 um pair lags 176 ps to 310 ps, and the stages after it add 370 ps to 560 ps of fixed delay that the replicas would not copy (finding 52, doc/comparator.rst).
+     - Not built. In the pair-based attempts the preamplifier lags 176 ps to 310 ps and the stages after it add 370 ps to 560 ps that the replicas would not copy. The drawn comparator has no preamplifier stage: its one auto-zeroed inverter's time constant is nearly all of its fixed delay (doc/comparator.rst), so there is no stage to replicate and the cancellation is open (finding 52).
    * - 14
      - An NMOS converter has no headroom at ``v0``.
      - high

@@ -66,14 +66,23 @@ The envelope path is not drawn, so its line comes from the schematic study of th
      - not in the budget
      - 150 uA for 25 ns, 4.5 pJ
 
+Comparator
+----------
+
+The drawn comparator (doc/comparator.rst) auto-zeroes while its integrator is in reset, which is
+most of the period, and its first inverter then draws 44.0 uA at its threshold at tt, 20.1 uA at
+slow and 103.1 uA at fast (``iaz_ua``, ``make check-comparator``). Left on, the envelope's
+comparator takes 1.32 pJ over the 25 ns period at tt, against the budget's 1.2 pJ. The current
+during the ramp was not measured apart. The reference comparator runs only while calibrating.
+
 Total
 -----
 
 With the ring's and the driver's measured lines in place of the budget's, the table of inucell architecture, section Budgets,
 totals 59 - 18.0 - 3.8 - 24.0 + 25.0 + 6.1 + 18.7 = 63.0 pJ, against the stretch row's 50 pJ. Ring
 and driver together draw 7.3 mA at tt, against the 5.5 mA at which the budget reaches the row. The
-other lines (current reference, integrators, comparator, logic) are still the budget's estimates,
-because those parts are not drawn. The 59 pJ is the first version of the table, which carried
+other lines (current reference, integrators, logic) are still the budget's estimates,
+because those parts are not drawn, and the comparator's drawn 1.32 pJ would add 0.1 pJ to the totals here. The 59 pJ is the first version of the table, which carried
 8.6 pJ for the mixer and converter. With the envelope path's schematic figure (26.1 pJ and 4.5 pJ)
 in place of that line, the total comes to 63.0 - 8.6 + 30.6 = 85.0 pJ. The stretch row gates nothing, and the ring's current target of 3 mA
 stands open in the list with the reason in doc/ring.rst.
