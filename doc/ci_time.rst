@@ -68,6 +68,10 @@ the remaining cores, and the run at ca76c98 ran alone.
      - as 4c68989, with the redrawn ``intsrc``, its 30 mismatch samples in ``make check-arrays`` and the comparator study's tests
      - 894 s (14.9 min), of which the fallback step 51 s
      - spec 490 s, faults 195 s
+   * - dd9de9e
+     - as 663fa42, with the ``comparator`` cell in sign-off's DRC, LVS and extraction, and ``make check-comparator`` (three corners and 30 mismatch samples)
+     - 1014 s (16.9 min), of which the fallback step 46 s
+     - spec 339 s, faults 160 s
 
 The last two rows ran one after the other on a later machine of the same kind, each alone on
 cores 0 and 1 or 2 and 3, and that machine runs the same decks about 1.7 times as fast as the one
@@ -113,6 +117,14 @@ other cores, so its figures are an upper bound for the machine of the run at 4c6
 the layouts already built, took 27 s, the 30 mismatch samples included. The spec step took 490 s
 against 363 s at 4c68989 although none of its benches changed; the other runs on the machine are
 the likely cause, which was not checked.
+
+The run at dd9de9e ran alone on cores 0 and 1 of the machine of the run at 663fa42, with nothing
+else running. Its pytest (1765 tests) took 41 s. A separate ``taskset -c 6,7 make check-comparator``
+on the same layout, with the layouts already built, took 358 s, nearly all of it the 30 mismatch
+samples, each a 21.5 ns run of three copies of the extracted cell. The comparator adds no row, so
+sign-off runs no bench on it, and its spec and faults steps are the ring's and ``intcap``'s as
+before. The spec step took 339 s, against 490 s at 663fa42 with other runs beside it
+and 363 s at 4c68989.
 
 The run at e18ba4b ran on cores 0 and 1 of the machine of the run at ff1e82c while other runs used its other cores, and adds nothing but tests (1654 in 46 s). The run at ff1e82c ran alone on cores 0 and 1 of a machine that runs the ring's decks about 1.3
 times as slowly as the one of the two rows before it: the tune bench took 178 s to 196 s a corner

@@ -180,6 +180,41 @@ inucell architecture, section "Integrators", have nothing to copy, and no preamp
 drawn. How the fixed delay is cancelled is still open (design review, finding 52) and is settled
 with the integrators.
 
+One of the options of finding 52 was tried at schematic level. ``studies/ratio_segments.py``
+builds the reference integration from K = 8 nodes of the envelope's capacitance, each held at
+``v0`` by an NMOS reset and released by the comparator of the one before (the first by ``cal``),
+so that the reference is K ramps at the envelope's slope, each ended by a comparator trip. It
+compares that with one node of K times the capacitance, as inucell architecture has it. The
+charge currents and capacitors are ideal and every release passes one inverter, so only the
+comparators' and the releases' delays enter the ratio.
+
+.. list-table:: ``python3 studies/ratio_segments.py --corner C`` (commit 869520d), err_pct = 100·(K·t_env/t_ref - 1)
+   :header-rows: 1
+
+   * - corner
+     - t_env (ns)
+     - one ramp of K C
+     - K ramps back to back
+   * - tt
+     - 2.331
+     - +15.8%
+     - -2.36%
+   * - slow
+     - 2.467
+     - +20.4%
+     - -3.13%
+   * - fast
+     - 2.240
+     - +12.3%
+     - -1.64%
+
+Back-to-back ramps cancel the comparator's own delay, and what remains is the hand-off: each
+segment is released from the previous comparator's output, whose edge is slower than the ideal
+edge that releases the envelope, and reaches its reset switch about 64 ps later at tt ((19.095 - 8·2.331)/7 ns). Two
+inverters ahead of every release, to sharpen that edge, made the remainder larger (-3.28% at tt,
+-4.37% at slow and -2.38% at fast, the same study with a buffer added by hand, not kept). The
+hand-off has to be matched to the envelope's own release before this option can meet the row.
+
 The overshoot at 4s is 124 mV to 297 mV at the three corners, against the 57 mV to 64 mV that the
 envelope-path study assumed with a 100 ps trip. The node then peaks that much higher in the wide
 code, and the converter's headroom rows must be taken again with the drawn comparator.

@@ -394,4 +394,4 @@ This finding comes from the project's own schematic study of the comparator, not
      - In this kit one inverter takes 26.6 ps at a fan-out of one, and every comparator attempt of the study has a fixed delay of 542 ps to 866 ps at tt, of which the preamplifier's lag is 58 ps to 310 ps. K - 1 preamplifier replicas leave the rest, so the ``gain_chain`` attempt would put about +17.9% on the ratio against ±2%. The attempts were not optimized for speed, but the gate delay alone puts a latch over the 15 ps that the fix of finding 7 leaves after the preamplifier. The same attempts overshoot ``vref`` by 239 mV to 436 mV in the wide code, where the envelope-path study assumed a 100 ps trip and 57 mV to 64 mV.
      - high
      - The comparator is drawn with its offset cancelled while the integrator is reset (doc/comparator.rst). It has one inverter stage and no preamplifier, so the preamplifier replicas of the fix of finding 7 have nothing to copy. Its extracted fixed part is 270 ps to 732 ps over the corners, about 18% of ratio error at tt if nothing cancels it. The cancellation is not decided. The options are a reference integration made of K ramps of the envelope's slope back to back, each ended by a comparator trip, so that every fixed delay appears K times on both sides, replicas of the whole comparator after the reference comparator, or a comparator faster than any attempt here, whose latch still takes several gate delays of 26.6 ps. Each changes inucell architecture, section "Integrators", and its budgets.
-     - ``studies/comparator.py`` at commit df88fac and ``studies/comparator_autozero.py`` (doc/comparator.rst); the drawn cell's fixed part and overshoot from ``make check-comparator``. The integrators and their ratio bench wait for the decision.
+     - ``studies/comparator.py`` at commit df88fac and ``studies/comparator_autozero.py`` (doc/comparator.rst); the drawn cell's fixed part and overshoot from ``make check-comparator``. ``studies/ratio_segments.py`` tried K ramps back to back on the drawn comparator's schematic with ideal currents: -1.6% to -3.1% over the corners against +12.3% to +20.4% for one ramp of K times the capacitance, the remainder being the hand-off from one comparator's output to the next release. The integrators and their ratio bench wait for the decision.
