@@ -212,7 +212,7 @@ Back-to-back ramps cancel the comparator's own delay, and what remains is the ha
 segment is released from the previous comparator's output, whose edge is slower than the ideal
 edge that releases the envelope, and reaches its reset switch about 64 ps later at tt ((19.095 - 8·2.331)/7 ns). Two
 inverters ahead of every release, to sharpen that edge, made the remainder larger (-3.28% at tt,
--4.37% at slow and -2.38% at fast, the same study with a buffer added by hand, not kept). The
+-4.37% at slow and -2.38% at fast, from a scratch copy of the study with the two inverters in its deck, which is not kept). The
 hand-off has to be matched to the envelope's own release before this option can meet the row.
 
 The overshoot at 4s is 124 mV to 297 mV at the three corners, against the 57 mV to 64 mV that the

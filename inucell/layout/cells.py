@@ -829,40 +829,36 @@ def _coupling_cap(canvas, record, x, y):
     return mim
 
 
-def _input_halves(record, twin, height):
-    """The Cmim of each of two equal pieces, height (nm) tall, that make up the input capacitor less
-    twin, where twin is given."""
-    rest = nm(record.w) * nm(record.l) - (nm(twin.w) * nm(twin.l) if twin else 0)
-    return rec.Cmim(snap(rest / 2 / height) / 1000, height / 1000)
+def _input_halves(record, height):
+    """The Cmim of each of two equal pieces, height (nm) tall, that make up the input capacitor."""
+    return rec.Cmim(snap(nm(record.w) * nm(record.l) / 2 / height) / 1000, height / 1000)
 
 
-def _input_width(record, twin, height):
+def _input_width(record, height):
     """The input capacitor's pieces side by side, in nm."""
-    width = 2 * nm(_input_halves(record, twin, height).w) + MIM_SPACE
-    return width + (nm(twin.w) + MIM_SPACE if twin else 0)
+    return 2 * nm(_input_halves(record, height).w) + MIM_SPACE
 
 
-def _piece_height(record, twin, level, width_rest, height_rest):
+def _piece_height(record, level, width_rest, height_rest):
     """The pieces' height (nm) that gives the smallest cell. Up to level the input capacitor only
     widens the cell; above it the whole cell grows taller. width_rest and height_rest are the cell's
     size less the pieces."""
-    low = max(nm(rec.CMIM_MIN_UM), nm(twin.l) if twin else 0)
+    low = nm(rec.CMIM_MIN_UM)
     high = max(low, nm(max(record.w, record.l)))
 
     def cell(height):
-        return (width_rest + _input_width(record, twin, height)) * (height_rest + max(0, height - level))
+        return (width_rest + _input_width(record, height)) * (height_rest + max(0, height - level))
 
     return min(range(low, high + 1, 10 * draw.GRID), key=cell)
 
 
-def _input_cap(canvas, record, twin, x, y, height):
-    """The input capacitor in pieces side by side under one TopMetal1 plate: one the size of twin at
-    the left where twin is given, then two equal pieces of the rest, height (nm) tall. Returns the box
-    over the pieces, the top plate's landing at the left and the bottom plate's landing at the right.
-    LVS merges the pieces, whose area is the record's within 0.1%.
+def _input_cap(canvas, record, x, y, height):
+    """The input capacitor in two equal pieces side by side under one TopMetal1 plate, height (nm)
+    tall. Returns the box over the pieces, the top plate's landing at the left and the bottom plate's
+    landing at the right. LVS merges the pieces, whose area is the record's within 0.1%.
     """
-    half = _input_halves(record, twin, height)
-    pieces = [draw.cmim_unit(canvas, twin, x, y)] if twin else []
+    half = _input_halves(record, height)
+    pieces = []
     for _ in range(2):
         pieces.append(draw.cmim_unit(canvas, half, pieces[-1].right + MIM_SPACE if pieces else x, y))
     every = pya.Box()
@@ -987,9 +983,8 @@ def _draw_comparator(layout, record, name, channel_rows):
     place(nrow, record.input_switch, {"d": "pl", "g": "azd", "s": "inn"})
     place(nrow, record.input_switch, {"d": "pl", "g": "azdb", "s": "inp"})
 
-    # size the input capacitor's pieces; a lone coupling capacitor gets a twin among them
+    # size the input capacitor's pieces
     width, gap = nm(record.ring.width), nm(record.ring.gap)
-    twin = record.second_cap if record.stages == 2 else None
     cap_slot = max(pitch, nm(record.second_cap.w) + 2 * CMIM_M5_MARGIN + RING_BLOCK_GAP) if record.stages > 1 else 0
     devices = 2 * record.stages + record.output_inverters
     margin = draw.NWELL_MARGIN + COMPARATOR_WELL_GAP
@@ -998,11 +993,11 @@ def _draw_comparator(layout, record, name, channel_rows):
     p_top = y_p + max(nm(d.finger_w) for d in p_devices) + strap + draw.NWELL_MARGIN
     level = p_top - mim_bottom - gap - width
     height_rest = p_top + COMPARATOR_BUS + COMPARATOR_WELL_GAP + 2 * width
-    height = _piece_height(record.first_cap, twin, level, width_rest, height_rest)
+    height = _piece_height(record.first_cap, level, width_rest, height_rest)
 
     # draw it in a ring of its own, clear of both NWells
     ring_left = left_end + margin
-    first, pl_tap, g1_tap = _input_cap(canvas, record.first_cap, twin, ring_left + width + gap, mim_bottom, height)
+    first, pl_tap, g1_tap = _input_cap(canvas, record.first_cap, ring_left + width + gap, mim_bottom, height)
     inner = draw.guard_ring(canvas, record.ring, first)
     cap_pins = [("pl", *pl_tap)]
 
