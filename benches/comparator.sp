@@ -21,6 +21,9 @@ xs4 ins4 inn outs4 rst vdd 0 comparator
 
 .control
 set num_threads=1
+
+* the control block takes numbers, not parameters: 3n is tstart, 21.5n tstop, 1.5n to 2n the
+* last half nanosecond before tfall
 tran 1p 21.5n
 
 * delays from the input's crossing of vref to out at VDD/2

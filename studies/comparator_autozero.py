@@ -22,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from inucell import kit, records  # noqa: E402
+from inucell import kit, records, sizing  # noqa: E402
 from inucell.kit import StudyError, printed, run_deck, sigma  # noqa: E402
 
 OUT = ROOT / "build" / "studies" / "comparator_autozero"
@@ -139,11 +139,6 @@ def hand_fixed_ps(tau_ps, inverter_ps, gates):
     return tau_ps + gates * inverter_ps
 
 
-def cmim_ff(cap):
-    """The kit's typical cap_cmim value: 1.5 fF/um2 and 0.04 fF/um of perimeter."""
-    return 1.5 * cap.w * cap.l + 0.04 * 2 * (cap.w + cap.l)
-
-
 def run(folder, corner, text, names, seed=None):
     result = run_deck(folder, text)
     return printed(result, f"{folder} ({corner}{'' if seed is None else f', seed {seed}'})", names)
@@ -177,7 +172,7 @@ def main(argv=None):
             figures = run(folder / "bench", corner, bench_text(record, corner), FIGURES)
             text, names = op_deck(record, corner)
             values = run(folder / "op", corner, text, names)
-            tau = first_stage_tau_ps(values, cmim_ff(record.second_cap) if count > 1 else None)
+            tau = first_stage_tau_ps(values, 1e15 * sizing.cmim_cap(record.second_cap.w, record.second_cap.l) if count > 1 else None)
             gates = count - 1 + record.output_inverters
             hand = hand_fixed_ps(tau, gate, gates)
         except StudyError as error:

@@ -39,10 +39,10 @@ def ratio_error_pct(t_env, t_ref, k=K):
     return 100 * (k * t_env / t_ref - 1)
 
 
-def segment(name, release, node, current):
-    """A node of UNIT_F held at v0 until release rises, charged by current until its comparator trips,
-    as the charge current is steered away at the trip."""
-    return (f"Cn{name} {node} 0 {UNIT_F}\n"
+def segment(name, release, node, current, capacitance=UNIT_F):
+    """A node of capacitance held at v0 until release rises, charged by current until its comparator
+    trips, as the charge current is steered away at the trip."""
+    return (f"Cn{name} {node} 0 {capacitance}\n"
             f"Bn{name} 0 {node} I = {current} * u(0.5*v(vdd) - v(done{name}))\n"
             f"xi{name}n held{name} {release} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
             f"xi{name}p held{name} {release} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
@@ -60,11 +60,7 @@ def deck(corner):
 
     # the envelope and the single reference
     text.append(segment("env", "go", "env", current))
-    text.append(f"Cnone one 0 {K * UNIT_F}\nBnone 0 one I = {current} * u(0.5*v(vdd) - v(doneone))\n"
-                "xione heldone go 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
-                "xionp heldone go vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
-                "xsone one heldone v0 0 sg13_lv_nmos w=4u l=0.13u ng=1\n"
-                "xcone one vref doneone rst vdd 0 comparator\n")
+    text.append(segment("one", "go", "one", current, K * UNIT_F))
 
     # the segments, each released by the one before
     release = "go"

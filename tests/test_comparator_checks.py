@@ -186,8 +186,3 @@ def test_hand_fixed_rejects_a_bad_delay(tau, gate):
     with pytest.raises(study.StudyError):
         study.hand_fixed_ps(tau, gate, 1)
 
-
-def test_cmim_value_worked():
-    # 1.5 fF/um2 x 49 um2 + 0.04 fF/um x 28 um; the kit's model gives 10 x 10 um 151.6 fF
-    assert study.cmim_ff(rec.Cmim(7.0, 7.0)) == pytest.approx(74.62)
-    assert study.cmim_ff(rec.Cmim(10.0, 10.0)) == pytest.approx(151.6)

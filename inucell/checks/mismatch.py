@@ -20,20 +20,24 @@ SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
 
 @dataclass(frozen=True)
 class Bench:
-    """A bench whose samples' sigma is judged: its figures, target, unit and open-list row."""
+    """A bench whose samples' sigma is judged: its figures with their labels, target, unit and open-list row."""
 
-    name: str
-    figures: tuple
+    labels: dict
     target: float
     unit: str
     row: str
     what: str
 
+    @property
+    def figures(self):
+        return tuple(self.labels)
+
 
 BENCHES = {
-    "intsrc": Bench("intsrc", FIGURES, TARGET_PCT, "%", ROW, "intsrc mismatch"),
+    "intsrc": Bench({"ratio_err_pct": "reference against envelope unit", "wide_err_pct": "wide units"},
+                    TARGET_PCT, "%", ROW, "intsrc mismatch"),
     # the trip point over vref at the reference's slope s/8, where the slope's own share is smallest
-    "comparator": Bench("comparator", ("trip_s8_mv",), 1.1, " mV", "target:envelope:comparator_offset",
+    "comparator": Bench({"trip_s8_mv": "trip point at s/8"}, 1.1, " mV", "target:envelope:comparator_offset",
                         "comparator offset"),
 }
 
@@ -107,14 +111,8 @@ def check(folder, pending=PENDING, samples=SAMPLES, bench="intsrc"):
         return lines, failures
     sigmas = {name: sigma(values[name]) for name in spec.figures}
     unit, target, row, what = spec.unit, spec.target, spec.row, spec.what
-    if bench == "intsrc":
-        lines.append(f"intsrc mismatch over {samples} samples at tt: reference against envelope unit "
-                     f"{sigmas['ratio_err_pct']:.4f}% sigma, wide units {sigmas['wide_err_pct']:.4f}% sigma, "
-                     f"against the {TARGET_PCT}% target")
-    else:
-        for name, value in sigmas.items():
-            lines.append(f"{what} over {samples} samples at tt: {name} {value:.4f}{unit} sigma, "
-                         f"against the {target}{unit} target")
+    spreads = ", ".join(f"{label} {sigmas[name]:.4f}{unit} sigma" for name, label in spec.labels.items())
+    lines.append(f"{what} over {samples} samples at tt: {spreads}, against the {target}{unit} target")
 
     # judge the open list by the worst sigma
     worst = max(sigmas.values())

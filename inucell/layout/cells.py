@@ -769,11 +769,16 @@ def ring(layout, record, name="ring"):
 
     The channel's height is found by a first drawing, then the cell is drawn again to fit it.
     """
-    canvas, rows = _draw_ring(layout, record, name, 0)
+    return _fit_channel(_draw_ring, layout, record, name, "ring")
+
+
+def _fit_channel(draw_cell, layout, record, name, what):
+    """Draw a cell once to count its channel's rows, then again with that many."""
+    canvas, rows = draw_cell(layout, record, name, 0)
     layout.delete_cell(canvas.cell.cell_index())
-    canvas, drawn = _draw_ring(layout, record, name, rows)
+    canvas, drawn = draw_cell(layout, record, name, rows)
     if drawn != rows:
-        raise RuntimeError(f"the ring's channel needs {drawn} rows after {rows} were planned")
+        raise RuntimeError(f"the {what}'s channel needs {drawn} rows after {rows} were planned")
     return canvas.cell
 
 
@@ -1092,12 +1097,7 @@ def comparator(layout, record, name="comparator"):
 
     The channel's height is found by a first drawing, then the cell is drawn again to fit it.
     """
-    canvas, rows = _draw_comparator(layout, record, name, 0)
-    layout.delete_cell(canvas.cell.cell_index())
-    canvas, drawn = _draw_comparator(layout, record, name, rows)
-    if drawn != rows:
-        raise RuntimeError(f"the comparator's channel needs {drawn} rows after {rows} were planned")
-    return canvas.cell
+    return _fit_channel(_draw_comparator, layout, record, name, "comparator")
 
 
 BUILDERS = {"diffpair": diffpair, "guardring": guardring, "dummyrow": dummyrow, "mirror": mirror,
