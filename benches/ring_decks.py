@@ -14,9 +14,15 @@ from inucell.measure.tune import read_wrdata  # noqa: E402
 from inucell.records import RING  # noqa: E402
 
 TUNE_DECK = ROOT / "benches" / "tune.sp"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BANDS = 2 ** RING.band_bits
 POINTS = 3
 MIDDLE = 1
+# the tune deck's vtlow and the distance of vthigh under VDD; vtmid is VDD / 2
+VTUNE_EDGE = 0.2
+# the kit buffer that drives the start-up copy's en, as the pulse generator's logic will
+ENABLE_DRIVER = "sg13g2_buf_2"
+START_FILE = "start.dat"
 ENABLE_NS = 0.3
 WINDOW_NS = 2.8
 VECTORS = ("v(outp{c})-v(outn{c})", "v(en)", "v(i{c})", "v(lop{c})-v(lon{c})", "v(lop{c})+v(lon{c})",
@@ -34,6 +40,11 @@ def environment():
     if missing:
         raise BenchError(f"not run by sign-off: {', '.join(missing)} unset")
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
+def vtune_points(vdd):
+    """The tune deck's vtune points, low end first: vtlow, vtmid and vthigh."""
+    return (VTUNE_EDGE, vdd / 2, vdd - VTUNE_EDGE)
 
 
 def band_codes(band):
@@ -78,6 +89,36 @@ def deck(title, header, netlist, settings, pulse_ns=WINDOW_NS, source=TUNE_DECK)
     return "\n".join(lines) + "\n" + body + "\n" + copies(settings, pulse_ns)
 
 
+def startup_deck(title, header, netlist, band, vtune, pulse_ns, driver=ENABLE_DRIVER, source=TUNE_DECK):
+    """One copy at band and vtune (V), whose en comes from the kit buffer `driver` fed by the
+    tune deck's ideal pulse, pulse_ns long. The run writes START_FILE with the copy's vectors."""
+    kit = os.environ.get("PDK_ROOT", "")
+    cells = Path(kit) / STDCELLS
+    if not kit or not cells.is_file():
+        raise BenchError(f"no kit standard cells under PDK_ROOT={kit!r}; the enable's buffer {driver} is read from them")
+    body = subcircuits(source)
+    enable = (f"* the enable: an ideal pulse into the kit buffer {driver}, whose output drives the copy's en\n"
+              f".include {cells}\n"
+              f"Ven ein 0 pulse(0 {{vdd}} {ENABLE_NS}n 20p 20p {pulse_ns}n 20n)\n"
+              f"Vbuf vbuf 0 {{vdd}}\n"
+              f"xenbuf en ein vbuf 0 {driver}")
+    body, count = re.subn(r"^Ven en 0 pulse\(.*\)$", lambda _: enable, body, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{source}: no single Ven line to set the pulse on")
+    low, high = band_codes(band)
+    lines = [f"* {title}"]
+    for part in (header, netlist):
+        lines.append(f".include {part}" if Path(part).is_file() else part)
+    lines += [body, f"* the copy: band {band} at the vtune that gives 4.0 GHz in it", f"Vtset vtset 0 {vtune:.4f}",
+              f"xcs en vtset {low} {high} outps outns lops lons is ds copy", "",
+              "* KLU solves the extracted copies 2.2 times faster than the default solver, with equal figures",
+              OPTIONS, "", ".control", "set num_threads=1",
+              # the buffer's falling edge comes later than the ideal pulse's, so the run lasts 0.6 ns more
+              f"tran 1p {ENABLE_NS + pulse_ns + 0.6:.1f}n 0 2p",
+              f"wrdata {START_FILE} " + " ".join(vector.format(c="s") for vector in VECTORS), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def run(folder, text):
     """Run one deck in its own folder beside the kit's .spiceinit; a failed run stops the bench."""
     folder = Path(folder)
@@ -99,3 +140,8 @@ def run(folder, text):
 def read_copy(folder, band, point):
     """One copy's file: time and its vdiff, en, supply current, gate swing, gate sum and driver current."""
     return read_wrdata(Path(folder) / f"tune_{band}_{point}.dat", vectors=len(VECTORS))
+
+
+def read_start(folder):
+    """The start-up copy's file, with the same vectors as read_copy."""
+    return read_wrdata(Path(folder) / START_FILE, vectors=len(VECTORS))

@@ -62,6 +62,8 @@ def run(netlist, corner, band, tag):
         figures = tune_figures([(time, values[0], values[1]) for time, values in points])
         out["ghz"] = [round(figures[f"f{point}_ghz"], 3) for point in range(3)]
         out["mv"] = [round(figures[f"amp{point}_mv"]) for point in range(3)]
+        out["decay_pct"] = [round(figures[f"decay{point}_pct"], 2) if f"decay{point}_pct" in figures else None
+                            for point in range(3)]
         time, values = points[1]
         out["ma"] = round(supply_current(time, values[2], *pulse_window(time, values[1])), 3)
         out["driver_ma"] = round(supply_current(time, values[3], *pulse_window(time, values[1])), 3)

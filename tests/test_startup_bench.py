@@ -1,4 +1,4 @@
-# Start-up bench: deck, copy pick and bad settings
+# Start-up bench: deck, band search, vtune for 4.0 GHz and its runs, on stand-in files
 
 import importlib.util
 import os
@@ -24,114 +24,223 @@ STEP = 1e-12
 EDGE = 20e-12
 VDD = 1.2
 ENABLE = 0.3e-9
-PULSE = 5e-9
+GHZ = 1e9
+
+# Band ranges (low, middle, high point) in GHz at vtune 0.2, 0.6 and 1.0 V; band 2 is picked
+BANDS = [(3.48, 3.86, 3.96), (3.64, 4.06, 4.18), (3.81, 4.27, 4.40), (4.01, 4.52, 4.66)]
 
 
-def start_file(path, freq_ghz, cycles=2.0, decay=0.0, amplitude=0.3):
-    """A copy's six vectors over a 5 ns pulse: a ring that grows threefold a cycle until it
-    reaches amplitude on a peak `cycles` after the enable, then changes by `decay` a cycle."""
-    time = np.arange(int(round(5.5e-9 / STEP)) + 1) * STEP
-    en = VDD * np.clip((time - ENABLE) / EDGE + 0.5, 0, 1) * np.clip((ENABLE + PULSE - time) / EDGE + 0.5, 0, 1)
-    after = freq_ghz * 1e9 * (time - ENABLE) - cycles
+def wave_file(path, freq_ghz, pulse_s, cycles=2.0, decay=0.0, amplitude=0.3):
+    """Six vectors over a pulse: a ring that grows threefold a cycle until it reaches amplitude on a
+    peak `cycles` after the enable, then changes by `decay` a cycle (dead at 0 GHz)."""
+    time = np.arange(int(round((ENABLE + pulse_s + 0.5e-9) / STEP)) + 1) * STEP
+    en = VDD * np.clip((time - ENABLE) / EDGE + 0.5, 0, 1) * np.clip((ENABLE + pulse_s - time) / EDGE + 0.5, 0, 1)
+    after = freq_ghz * GHZ * (time - ENABLE) - cycles
     envelope = amplitude * np.minimum(1.0, 3.0 ** after) * (1.0 - decay) ** np.maximum(after, 0)
     vdiff = np.where(en > 0, envelope * np.cos(2 * np.pi * after), 0.0) if freq_ghz else np.zeros_like(time)
-    columns = [vdiff, en] + [np.full_like(time, 1e-3)] * 4
+    columns = [vdiff, en, 1e-3 + 4e-3 * en / VDD, np.zeros_like(time), np.full_like(time, 2.0), 1e-3 + 3e-3 * en / VDD]
     np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
 
 
-def stand_in(folder, copies):
-    """One file a band code at the middle point; copies holds (GHz, cycles, decay) a band."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for band, (freq, cycles, decay) in enumerate(copies):
-        start_file(folder / f"tune_{band}_1.dat", freq, cycles, decay)
+def search_stand_in(folder, bands=BANDS, runs=([1, 2],)):
+    """The band search's runs: every middle, then the end points of the bands in each run."""
+    (folder / "search").mkdir(parents=True)
+    for band, freqs in enumerate(bands):
+        wave_file(folder / "search" / f"tune_{band}_1.dat", freqs[1], 2.8e-9)
+    for number, listed in enumerate(runs, start=1):
+        (folder / f"ends{number}").mkdir()
+        for band in listed:
+            for point in (0, 2):
+                wave_file(folder / f"ends{number}" / f"tune_{band}_{point}.dat", bands[band][point], 2.8e-9)
 
 
-def run_measure(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), "--measure", str(folder)], cwd=ROOT,
-                          capture_output=True, text=True)
+def start_run(folder, number, vtune, freq_ghz, cycles=1.6, decay=0.0):
+    """Start-up run `number` at vtune: its deck's vtune line and its file."""
+    run = folder / f"start{number}"
+    run.mkdir()
+    (run / "deck.sp").write_text(f"* start-up bench\nVtset vtset 0 {vtune:.4f}\n.end\n")
+    wave_file(run / ring_decks.START_FILE, freq_ghz, 5e-9, cycles, decay)
+
+
+def first_guess():
+    # band 2 runs 3.81 GHz at 0.2 V and 4.27 GHz at 0.6 V
+    return 0.2 + 0.4 * (4.0 - 3.81) / (4.27 - 3.81)
+
+
+def run_measure(folder, vdd=VDD):
+    command = [sys.executable, str(SCRIPT), "--measure", str(folder)]
+    if vdd is not None:
+        command += ["--vdd", str(vdd)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def figures(stdout):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
 
 
-def test_deck_lengthens_the_pulse(tmp_path):
+def test_deck_drives_en_from_the_kit_buffer(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    (kit / Path(ring_decks.STDCELLS).parent).mkdir(parents=True)
+    (kit / ring_decks.STDCELLS).write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
     header, netlist = tmp_path / "header.sp", tmp_path / "cells.spice"
     header.write_text("* corner\n")
     netlist.write_text("* cells\n")
-    settings = [(band, 1) for band in range(4)]
-    text = ring_decks.deck("start-up bench", str(header), str(netlist), settings, bench.PULSE_NS)
+    text = ring_decks.startup_deck("start-up bench", str(header), str(netlist), 2, 0.37391, 5.0)
     assert text.splitlines()[0] == "* start-up bench"
     assert f".include {header}" in text and f".include {netlist}" in text
-    assert re.search(r"^Ven en 0 pulse\(0 \{vdd\} 0.3n 20p 20p 5.0n 20n\)$", text, re.MULTILINE)
-    assert "2.8n" not in text
-    assert "tran 1p 5.5n 0 2p" in text
-    for band, codes in enumerate(["blo blo", "bhi blo", "blo bhi", "bhi bhi"]):
-        assert f"\nxc{band}1 en vt1 {codes} outp{band}1 " in text
-        assert f"\nwrdata tune_{band}_1.dat v(outp{band}1)-v(outn{band}1) v(en) " in text
-    assert len(re.findall(r"^xc\d\d ", text, re.MULTILINE)) == 4
+    assert f".include {kit / ring_decks.STDCELLS}" in text
+    assert not re.search(r"^Ven en ", text, re.MULTILINE)
+    assert re.search(r"^Ven ein 0 pulse\(0 \{vdd\} 0.3n 20p 20p 5.0n 20n\)$", text, re.MULTILINE)
+    assert re.search(rf"^xenbuf en ein vbuf 0 {ring_decks.ENABLE_DRIVER}$", text, re.MULTILINE)
+    assert re.search(r"^Vtset vtset 0 0.3739$", text, re.MULTILINE)
+    assert re.search(r"^xcs en vtset blo bhi outps outns lops lons is ds copy$", text, re.MULTILINE)
+    assert len(re.findall(r"^xc\S* ", text, re.MULTILINE)) == 1
+    assert "tran 1p 5.9n 0 2p" in text
+    assert f"wrdata {ring_decks.START_FILE} v(outps)-v(outns) v(en) " in text
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_nearest_copy_is_read(tmp_path, order):
-    # band 1 runs at 4.06 GHz and band 2 at 3.95 GHz, nearer by ratio; each starts at its own count
-    copies = [(3.70, 1.5, 0.0), (4.06, 2.0, 0.0), (3.95, 2.6, 0.0), (4.50, 1.0, 0.0)]
-    if order < 0:
-        copies = copies[::-1]
-    stand_in(tmp_path, copies)
+def test_deck_without_the_kit_cells(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ring_decks.BenchError, match="no kit standard cells"):
+        ring_decks.startup_deck("t", "h", "n", 0, 0.5, 5.0)
+
+
+def test_vtune_points_match_the_tune_deck():
+    text = ring_decks.TUNE_DECK.read_text()
+    assert ".param vtlow = 0.2\n" in text and ".param vtmid = {vdd/2}\n" in text
+    assert ".param vthigh = {vdd - 0.2}\n" in text
+    assert ring_decks.vtune_points(1.08) == pytest.approx((0.2, 0.54, 0.88))
+
+
+def test_one_run_near_four_ghz(tmp_path):
+    search_stand_in(tmp_path)
+    start_run(tmp_path, 1, first_guess(), 4.01, cycles=1.6)
+    result = run_measure(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["band"] == 2
+    assert found["start_runs"] == 1
+    assert found["vtune_v"] == pytest.approx(first_guess(), abs=1e-4)
+    assert found["carrier_ghz"] == pytest.approx(4.01, rel=0.003)
+    assert found["cycles_to_90pct"] == pytest.approx(1.6, abs=0.05)
+    assert f"enable_driver: {ring_decks.ENABLE_DRIVER}" in result.stdout
+
+
+@pytest.mark.parametrize("ratio, runs", [(1.0049, 1), (1.0051, 2), (0.9951, 1), (0.9949, 2)])
+def test_carrier_tolerance(tmp_path, ratio, runs):
+    # a run within 0.5% of 4.0 GHz ends the search; one just past it asks for another run
+    search_stand_in(tmp_path)
+    start_run(tmp_path, 1, first_guess(), 4.0 * ratio)
+    result = run_measure(tmp_path)
+    if runs == 1:
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["start_runs"] == 1
+    else:
+        assert result.returncode != 0
+        assert "start2: the bench needs this start-up run" in result.stderr
+
+
+def test_second_run_from_the_first_runs_carrier(tmp_path):
+    # the first guess gives 3.90 GHz, so the second run is interpolated between it and 4.27 GHz at 0.6 V
+    search_stand_in(tmp_path)
+    guess = first_guess()
+    start_run(tmp_path, 1, guess, 3.90, cycles=2.4)
+    second = guess + (0.6 - guess) * (4.0 - 3.90) / (4.27 - 3.90)
+    start_run(tmp_path, 2, second, 3.995, cycles=1.4)
     result = run_measure(tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["band"] == (2 if order > 0 else 1)
-    assert found["cycles_to_90pct"] == pytest.approx(2.6, abs=0.05)
-    assert found["carrier_ghz"] == pytest.approx(3.95, rel=0.003)
-    assert found["b0_carrier_ghz"] == pytest.approx(copies[0][0], rel=0.003)
+    assert found["start_runs"] == 2
+    assert found["vtune_v"] == pytest.approx(second, abs=1e-4)
+    assert found["cycles_to_90pct"] == pytest.approx(1.4, abs=0.05)
 
 
-def test_tie_goes_to_the_lower_band(tmp_path):
-    # bands 1 and 2 are equal copies, so their carriers are equal to the last digit
-    stand_in(tmp_path, [(3.70, 1.5, 0.0), (4.10, 2.2, 0.0), (4.10, 2.2, 0.0), (4.50, 1.0, 0.0)])
-    found = figures(run_measure(tmp_path).stdout)
-    assert found["b1_carrier_ghz"] == found["b2_carrier_ghz"]
-    assert found["band"] == 1
-
-
-def test_copy_that_does_not_hold_is_never_picked(tmp_path):
-    # band 2 sits at 4.0 GHz but loses 4% a cycle, and band 1 is dead
-    stand_in(tmp_path, [(3.70, 1.5, 0.0), (0.0, 2.0, 0.0), (4.00, 2.6, 0.04), (4.30, 1.2, 0.0)])
-    result = run_measure(tmp_path)
-    found = figures(result.stdout)
-    assert found["band"] == 3
-    assert found["cycles_to_90pct"] == pytest.approx(1.2, abs=0.05)
-    assert found["b2_decay_pct"] == pytest.approx(4.0, abs=0.1)
-    assert "band 2: no start-up figure: decay of 4.00% a cycle" in result.stdout
-    assert "band 1: no start-up figure" in result.stdout
-
-
-def test_no_copy_holds(tmp_path):
-    stand_in(tmp_path, [(0.0, 2.0, 0.0), (4.0, 2.0, 0.05), (0.0, 2.0, 0.0), (4.2, 2.0, 0.03)])
+def test_three_runs_at_most_and_the_nearest_is_read(tmp_path):
+    search_stand_in(tmp_path)
+    guess = first_guess()
+    start_run(tmp_path, 1, guess, 3.90, cycles=2.4)
+    second = guess + (0.6 - guess) * (4.0 - 3.90) / (4.27 - 3.90)
+    start_run(tmp_path, 2, second, 4.05, cycles=1.4)
+    third = guess + (second - guess) * (4.0 - 3.90) / (4.05 - 3.90)
+    start_run(tmp_path, 3, third, 3.97, cycles=2.0)
     result = run_measure(tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert "cycles_to_90pct" not in found and "band" not in found
-    assert "no copy holds its amplitude" in result.stdout
+    assert found["start_runs"] == 3
+    # 3.97 GHz lies nearer 4.0 GHz than 4.05 GHz does
+    assert found["vtune_v"] == pytest.approx(third, abs=1e-4)
+    assert found["cycles_to_90pct"] == pytest.approx(2.0, abs=0.05)
 
-
-def test_missing_copy_file(tmp_path):
-    stand_in(tmp_path, [(3.7, 1.5, 0.0), (3.9, 2.0, 0.0), (4.1, 2.0, 0.0)])
+    # a fourth run is not asked for
+    start_run(tmp_path, 4, third, 4.0)
     result = run_measure(tmp_path)
     assert result.returncode != 0
-    assert "tune_3_1.dat" in result.stderr
+    assert "start4: a start-up run that the bench does not ask for" in result.stderr
 
 
-def test_garbled_copy_file(tmp_path):
-    stand_in(tmp_path, [(3.7, 1.5, 0.0), (3.9, 2.0, 0.0), (4.1, 2.0, 0.0), (4.3, 2.0, 0.0)])
-    path = tmp_path / "tune_2_1.dat"
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_run_in_both_orders(order):
+    runs = [{"figures": {"carrier_ghz": 3.95}}, {"figures": {"carrier_ghz": 4.03}}][::order]
+    assert runs[bench.nearest_run(runs)]["figures"]["carrier_ghz"] == 4.03
+
+
+def test_nearest_run_tie_and_missing_carrier():
+    # 4.0 x 1.01 and 4.0 / 1.01 lie equally far by ratio: the earlier run is read
+    runs = [{"figures": {"carrier_ghz": 4.0 / 1.01}}, {"figures": {"carrier_ghz": 4.04}}]
+    assert bench.nearest_run(runs) == 0
+    assert bench.nearest_run([{"figures": {}}, {"figures": {"carrier_ghz": 3.7}}]) == 1
+    assert bench.nearest_run([{"figures": {}}, {"figures": {}}]) == 1
+
+
+def test_run_at_another_vtune(tmp_path):
+    search_stand_in(tmp_path)
+    start_run(tmp_path, 1, first_guess() + 0.01, 4.0)
+    result = run_measure(tmp_path)
+    assert result.returncode != 0
+    assert "where the bench asks for" in result.stderr
+
+
+def test_missing_start_run(tmp_path):
+    search_stand_in(tmp_path)
+    result = run_measure(tmp_path)
+    assert result.returncode != 0
+    assert "start1: the bench needs this start-up run" in result.stderr
+
+
+def test_garbled_start_file(tmp_path):
+    search_stand_in(tmp_path)
+    start_run(tmp_path, 1, first_guess(), 4.0)
+    path = tmp_path / "start1" / ring_decks.START_FILE
     path.write_text(path.read_text().replace("e-", "x-", 1))
     result = run_measure(tmp_path)
     assert result.returncode != 0
-    assert "tune_2_1.dat, line 1" in result.stderr
+    assert "start.dat, line 1" in result.stderr
+
+
+def test_copy_that_does_not_hold(tmp_path):
+    search_stand_in(tmp_path)
+    start_run(tmp_path, 1, first_guess(), 4.0, decay=0.04)
+    result = run_measure(tmp_path)
+    assert result.returncode != 0
+    assert "cycles_to_90pct" not in figures(result.stdout)
+    assert "decay of 4.00% a cycle" in result.stderr
+
+
+def test_band_that_misses_four_ghz(tmp_path):
+    bands = [(3.48, 3.60, 3.70), (3.55, 3.70, 3.80), (3.60, 3.75, 3.85), (3.65, 3.80, 3.90)]
+    search_stand_in(tmp_path, bands, runs=([0, 1, 2, 3],))
+    result = run_measure(tmp_path)
+    assert result.returncode != 0
+    assert "does not tune through 4.0 GHz" in result.stderr
+
+
+def test_measure_needs_vdd(tmp_path):
+    result = run_measure(tmp_path, vdd=None)
+    assert result.returncode != 0
+    assert "--measure needs --vdd" in result.stderr
 
 
 def test_deck_without_enable_line(tmp_path):

@@ -81,7 +81,7 @@ The benches are plain ngspice decks in `benches/`, run by `signoff` on the extra
 | bench | deck | figures |
 |---|---|---|
 | `tune` | `benches/tune.py`, first run `benches/tune.sp` | `band`, `fmin_ghz`, `fmax_ghz`, `tuning_ratio`, `margin_pct`, `ring_ma`, `driver_ma`, `gate_mvpp` and `gate_cm_v` at 4.0 GHz, the frequency, amplitude and fitted decay at each point of the picked band, every band's middle point with its supply currents, each band run at its ends, and `end_point_runs` |
-| `startup` | `benches/startup.py` | `cycles_to_90pct`, `settled_mv`, `carrier_ghz`, `decay_pct`, `envelope_cycles` and `band` of the copy read, `vtune_v`, and each band's settled carrier, amplitude and decay |
+| `startup` | `benches/startup.py` | `cycles_to_90pct`, `settled_mv`, `carrier_ghz`, `decay_pct` and `envelope_cycles` of the run read, the picked `band`, its `vtune_v` and `start_runs` |
 | `mirror` | `benches/mirror.sp` | `err_pct` at 50 uA with equal drain voltages, both currents and drain voltages |
 | `diffpair` | `benches/diffpair.sp` | `offset_mv`, the differential input that balances the outputs on matched loads |
 | `caparray` | `benches/caparray.sp` | `err_pct`, each group's capacitance from its AC current at 1 MHz with the other group held |
@@ -94,7 +94,7 @@ The tune bench is a band search, as the PLL's band calibration will be. Its firs
 
 The driver of each copy drives a transistor-level copy of the mixer's switch pair, 200/0.13 um a side on ~100 ohm rppd loads and the external 100 ohm, as the envelope-path study chose it, with a 1:8 tail mirror carrying 3 mA. `tests/test_tune_deck.py` holds its sizes against the study. The replica amplifier and the current into the switch pair's mirror are the ideal elements of the bench, until the current reference exists. The replica amplifier is a behavioural source with a 50 pF output capacitor.
 
-The start-up bench runs the tune deck's four copies once, for a 5 ns pulse, and reads `cycles_to_90pct` on the copy whose settled carrier lies nearest 4.0 GHz by ratio, among the copies that hold their amplitude (a tie goes to the lower band). `cycles_to_90pct` is counted from the enable's 50% crossing to the first half-cycle peak of at least 90% of the settled amplitude, in settled periods, where the settled amplitude, period and decay are taken on the whole cycles of the last quarter of the pulse. A copy whose settled amplitude is under 100 mV or falls by more than 2% a cycle (fitted) is never read, and no figure is printed when no copy holds. The count read off the analytic-signal envelope (`envelope_cycles`, from an FFT) and whether it agrees with the peak count are printed beside the figure and do not gate.
+The start-up bench first runs the tune bench's band search (the same decks), then runs one copy of the ring in the band it picks, for a 5 ns pulse from the off state, with `en` driven by the kit buffer `sg13g2_buf_2` fed by an ideal 20 ps ramp, as the pulse generator's logic will drive it. `vtune` for 4.0 GHz is interpolated between the band's two points around it; the tuning curve is not straight there, so while the copy's carrier is more than 0.5% off 4.0 GHz, `vtune` is interpolated again with that run as a point, three runs at most, and the figure is read on the run whose carrier lies nearest 4.0 GHz. `cycles_to_90pct` is counted from the enable's 50% crossing at the `en` pin to the first half-cycle peak of at least 90% of the settled amplitude, in settled periods, where the settled amplitude, period and decay are taken on the whole cycles of the last quarter of the pulse. A run whose settled amplitude is under 100 mV or falls by more than 2% a cycle (fitted) gives no figure, and the bench then fails. The count read off the analytic-signal envelope (`envelope_cycles`, from an FFT) and whether it agrees with the peak count are printed beside the figure and do not gate. `python3 benches/startup.py --measure FOLDER --vdd VDD` measures a finished run again without simulating.
 
 You can run a bench alone while designing:
 
