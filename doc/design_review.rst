@@ -152,7 +152,7 @@ Review of the first drawn ring
      - CI no longer closes with resistance extracted.
      - high
      - Measure the compact ring's rate and restate the table; cut in the order of inucell architecture, section CI time.
-     - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46). The first two cuts are taken (commit b8fe2ac): the start-up bench runs four copies once, and the tune bench runs four middles and then two bands' end points. The whole CI on two cores fell from 1150 s to 565 s on one machine, and the projection from about 80 to about 63 minutes at 9.0 s a ring-nanosecond, so the table still does not close. Open in the list.
+     - doc/ci_time.rst: the compact ring simulated at 17.7 s a ring-nanosecond alone (commit d5e4af2); with its driver and the KLU solver it is 9.0 s (commit b7d7e46). The first two cuts were taken (commit b8fe2ac): the start-up bench ran four copies once, and the tune bench runs four middles and then two bands' end points; the first is undone by finding 53, whose start-up bench runs the band search again (doc/ci_time.rst). The whole CI on two cores fell from 1150 s to 565 s on one machine, and the projection from about 80 to about 63 minutes at 9.0 s a ring-nanosecond, so the table still does not close. Open in the list.
    * - 22
      - The driver's first stage has no headroom at the ring's 0.73 V output common mode.
      - high
@@ -306,7 +306,7 @@ A reader on the revised architecture
      - The first and fourth CI cuts leave about 62 minutes; the energy table's window and the comparator's line; the converter's rows at the node's real peak; the start-up copies' own bias.
      - medium
      - The tune bench's own search cut too; the table and rows corrected in inucell architecture, section CI time.
-     - The start-up bench runs four copies of the tune deck, each with its own replica amplifier, once for 5 ns; the tune bench runs four middles and then the end points of two bands (eight copies where it ran twelve), and its pick equals the whole search's at the three corners and four crossings (doc/ring.rst). CI time in doc/ci_time.rst. The converter's rows are taken at the node's real peak with a 100 ps comparator trip (58 mV over ``vref`` in the wide code at 1.08 V) in the second study, and the energy table carries the envelope path's schematic line (doc/energy.rst).
+     - The start-up bench's cut is undone by finding 53: it runs the tune bench's band search again and then one copy with its own replica amplifier for 5 ns, two or three times; the tune bench runs four middles and then the end points of two bands (eight copies where it ran twelve), and its pick equals the whole search's at the three corners and four crossings (doc/ring.rst). CI time in doc/ci_time.rst. The converter's rows are taken at the node's real peak with a 100 ps comparator trip (58 mV over ``vref`` in the wide code at 1.08 V) in the second study, and the energy table carries the envelope path's schematic line (doc/energy.rst).
 
 Review of the arrays and the second envelope-path study
 -------------------------------------------------------
@@ -395,3 +395,21 @@ This finding comes from the project's own schematic study of the comparator, not
      - high
      - The comparator is drawn with its offset cancelled while the integrator is reset (doc/comparator.rst). It has one inverter stage and no preamplifier, so the preamplifier replicas of the fix of finding 7 have nothing to copy. Its extracted fixed part is 270 ps to 732 ps over the corners, about 18% of ratio error at tt if nothing cancels it. The cancellation is not decided. The options are a reference integration made of K ramps of the envelope's slope back to back, each ended by a comparator trip, so that every fixed delay appears K times on both sides, replicas of the whole comparator after the reference comparator, or a comparator faster than any attempt here, whose latch still takes several gate delays of 26.6 ps. Each changes inucell architecture, section "Integrators", and its budgets.
      - ``studies/comparator.py`` at commit df88fac and ``studies/comparator_autozero.py`` (doc/comparator.rst); the drawn cell's fixed part and overshoot from ``make check-comparator``. ``studies/ratio_segments.py`` tried K ramps back to back on the drawn comparator's schematic with ideal currents: -1.6% to -3.1% over the corners against +12.3% to +20.4% for one ramp of K times the capacitance, the remainder being the hand-off from one comparator's output to the next release. The integrators and their ratio bench wait for the decision.
+
+Found in the start-up case
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 53
+     - At slow, ``en`` from sg13g2_buf_2 at the picked band's 4.0 GHz point: 3.429 cycles.
+     - high
+     - Enable inverter and tail-gate switch doubled; kick held longer.
+     - ``benches/startup.py``: 1.644 cycles at slow (doc/ring.rst).

@@ -12,8 +12,8 @@ Circuit
 
 Each stage is an NMOS pair on rppd loads with a tail whose gate is switched. There is no series
 enable switch, so the pair and tail alone stand under the previous stage's output common mode.
-While ``en`` is high, a 20 um PMOS (with a 4 um NMOS beside it) connects the tails' gates
-(``vbg``) to ``vb_osc``. While ``en`` is low, a 1 um NMOS holds ``vbg`` at VSS and the ring draws
+While ``en`` is high, a 40 um PMOS (with a 4 um NMOS beside it), driven by an enable inverter of
+4 um NMOS and 8 um PMOS, connects the tails' gates (``vbg``) to ``vb_osc``. While ``en`` is low, a 1 um NMOS holds ``vbg`` at VSS and the ring draws
 no current. The three stages close crossed. Every node carries
 
 * a tuning NMOS capacitor, gate on the node, source and drain on ``vtune``, which loses its
@@ -26,9 +26,14 @@ orientation: one finger of a pair side (gate on VDD) and one finger of a tail (g
 ``vb_osc``) under eight loads in series. It runs at an eighth of a stage's current with a stage's
 full drop, and the bench's amplifier holds ``vrep`` 0.7 V under VDD.
 
-The ring starts from a kick. Two 4 um NMOS in series pull ``s1p`` low, one gated by ``en`` and
-the other by an inverter of ``vbg``, so they conduct only from the rise of ``en`` until the tails'
-gates are up. A preset that holds a node low while the ring is disabled draws current between
+The ring starts from a kick. Two 5 um NMOS in series pull ``s1p`` low, one gated by ``en`` and
+the other by an inverter of ``vbg`` (1.5 um NMOS, 0.5 um PMOS), so they conduct only from the rise
+of ``en`` until the tails' gates are up. The ring holds still while kicked and starts when the kick
+lets go, so the start-up count is the time the tails' gates take to come up plus the cycles that
+the amplitude then takes to pass 90%. At the slow corner, with ``en`` from sg13g2_buf_2 at the
+4.0 GHz point of band 3, ``vbg`` reaches 90% of its value 1.29 cycles after the enable's 50%
+crossing, the kick lets go at 1.49 cycles, and the first half-cycle peak reaches 94% of the settled
+amplitude (``studies/ring_startup.py`` on the extracted ring of the start-up table below). A preset that holds a node low while the ring is disabled draws current between
 pulses (a 1 um preset on a 0.5 kOhm load draws about 0.2 mA, 5 pJ a 25 ns period), and in the
 schematic trials its imbalance had decayed through the load before the tails came on.
 
@@ -94,9 +99,12 @@ Sizes
      - 24 um / 0.13 um pair (6 fingers), 24 um / 0.13 um tail (16 fingers), rppd loads
        3.5 um x 1.6 um
    * - tail gate switch
-     - PMOS 20 um (4 fingers), NMOS 4 um, pull-down 1 um
+     - PMOS 40 um (8 fingers), NMOS 4 um, pull-down 1 um
+   * - enable inverter
+     - NMOS 4 um, PMOS 8 um (2 fingers)
    * - kick
-     - two NMOS of 5 um (2 fingers) in series
+     - two NMOS of 5 um (2 fingers) in series, the second gated by an inverter of ``vbg`` (NMOS
+       1.5 um, PMOS 0.5 um)
    * - swing
      - 0.7 V across the load, held by the replica
 
@@ -513,22 +521,25 @@ all where the whole search ran twelve. On the twelve-copy runs of the seven corn
 session's reruns of the deck of commit 129ea82) the search picks the band that the whole search
 picked.
 
-The start-up bench runs the same four copies once, for a 5 ns pulse, and reads the figure on the
-copy whose settled carrier lies nearest 4.0 GHz among those that hold their amplitude. It no
-longer sets ``vtune`` for 4.0 GHz, so its carrier is that of a band's middle point, 3.930 to
-4.075 GHz below.
+The start-up bench runs the same band search and then one copy of the ring in the band it picks,
+at the ``vtune`` that gives 4.0 GHz there, for a 5 ns pulse from the off state, with ``en`` driven
+by the kit buffer sg13g2_buf_2 (README, section Benches). Its carrier is within 0.5% of 4.0 GHz
+after two or three runs.
 
 Both benches measure whole cycles. A ring whose differential output sits off zero has positive
 and negative half-cycles of unequal peak and length, and a fit across the alternating peaks read
 that as decay (design review, finding 33). The frequency, the amplitude and the fitted decay now
 come from pairs of neighbouring half-cycles, one of each sign, so the offset cancels.
 
-The figures are from ``signoff sim signoff/pulsegen.toml tune startup`` at the three corners and
-``signoff sim signoff/crossings.toml tune startup`` at the four crossings, run outside CI on the
-benches of commit b8fe2ac and the layout of commit 129ea82 (unchanged since da4a478). Every run
-extracts the ring with wire resistance. ``ring_ma`` and ``driver_ma`` are the picked band's
-middle copy's currents from ``VDD`` (replica included) and ``VDDLO``; ``gate_mvpp`` and
-``gate_cm_v`` are the switch gates' differential swing and common mode at 4.0 GHz.
+The figures are from ``signoff sim signoff/pulsegen.toml startup`` at the three corners and
+``signoff sim signoff/crossings.toml startup`` at the four crossings, run outside CI on the layout
+of commit 45feaae and the benches of commit 02b4644. Every run extracts the ring with wire
+resistance. The tuning columns are ``python3 benches/tune.py --measure`` on the start-up bench's
+band search in the same runs, which is the tune bench's search with the same decks; CI's
+``signoff run`` runs the tune bench itself at the three corners. ``ring_ma`` and ``driver_ma``
+are the picked band's middle copy's currents from ``VDD`` (replica included) and ``VDDLO``;
+``gate_mvpp`` and ``gate_cm_v`` are the switch gates' differential swing and common mode at
+4.0 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -544,169 +555,132 @@ middle copy's currents from ``VDD`` (replica included) and ``VDDLO``; ``gate_mvp
      - driver_ma
      - gate_mvpp
      - gate_cm_v
-     - start-up band, cycles
+     - start-up band, vtune, cycles
    * - tt
-     - 2
-     - 3.812
-     - 4.402
-     - 4.9%
-     - 1.155
-     - 295 to 303 mV
-     - 4.359
-     - 3.109
-     - 541
+     - 1
+     - 3.650
+     - 4.192
+     - 4.8%
+     - 1.148
+     - 292 to 298 mV
+     - 4.347
+     - 3.110
+     - 535
      - 1.018
-     - 1, 2.423
+     - 1, 0.559 V, 1.468
    * - slow
      - 3
-     - 3.729
-     - 4.257
-     - 6.4%
-     - 1.141
-     - 219 to 233 mV
-     - 3.720
-     - 2.411
-     - 312
-     - 0.925
-     - 2, 2.522
+     - 3.732
+     - 4.268
+     - 6.7%
+     - 1.144
+     - 222 to 235 mV
+     - 3.717
+     - 2.409
+     - 310
+     - 0.924
+     - 3, 0.456 V, 1.644
    * - fast
      - 0
-     - 3.664
-     - 4.221
-     - 5.5%
-     - 1.152
-     - 319 to 324 mV
-     - 4.958
-     - 3.859
-     - 676
-     - 1.110
-     - 0, 1.260
+     - 3.674
+     - 4.237
+     - 5.9%
+     - 1.153
+     - 317 to 323 mV
+     - 4.940
+     - 3.842
+     - 670
+     - 1.111
+     - 0, 0.641 V, 1.298
    * - ss, -40 C, 1.08 V, wcs
      - 3
-     - 3.628
-     - 4.170
-     - 4.2%
-     - 1.149
-     - 292 to 299 mV
-     - 3.517
-     - 2.314
-     - 433
-     - 0.930
-     - 2, 2.511
+     - 3.640
+     - 4.190
+     - 4.7%
+     - 1.151
+     - 292 to 298 mV
+     - 3.512
+     - 2.308
+     - 431
+     - 0.931
+     - 3, 0.411 V, 2.225
    * - ss, 125 C, 1.08 V, bcs
      - 0
-     - 3.703
-     - 4.165
-     - 4.1%
+     - 3.708
+     - 4.172
+     - 4.3%
      - 1.125
-     - 151 to 162 mV
-     - 4.242
-     - 2.745
-     - 234
+     - 154 to 165 mV
+     - 4.238
+     - 2.743
+     - 245
      - 0.926
-     - 0, 1.447
+     - 0, 0.492 V, 1.536
    * - ff, 125 C, 1.08 V, typical
      - 2
-     - 3.801
-     - 4.354
-     - 5.2%
-     - 1.146
-     - 228 to 241 mV
-     - 4.381
-     - 2.956
-     - 367
+     - 3.809
+     - 4.369
+     - 5.0%
+     - 1.147
+     - 229 to 241 mV
+     - 4.376
+     - 2.954
+     - 364
      - 0.905
-     - 1, 1.224
+     - 2, 0.460 V, 1.277
    * - ff, -40 C, 1.32 V, wcs
      - 3
-     - 3.779
-     - 4.473
-     - 5.9%
+     - 3.792
+     - 4.491
+     - 5.5%
      - 1.184
-     - 323 to 330 mV
-     - 4.256
-     - 3.330
-     - 628
+     - 322 to 329 mV
+     - 4.239
+     - 3.321
+     - 621
      - 1.111
-     - 2, 1.318
+     - 3, 0.549 V, 1.363
 
 The locked rows osc_fmin_ghz (at most 4.0), osc_fmax_ghz (at least 4.0) and startup_cycles (at
-most 3.0) are met at the three corners and at the four crossings. 4.0 GHz lies inside the picked
-band everywhere, but with less than the design target's 5% to spare at tt (4.9%), at ss, -40 C,
-1.08 V (4.2%) and at ss, 125 C with bcs passives (4.1%). Every counted point holds its amplitude
-(fitted decay -1.6% to +0.8% a cycle). The switch gates swing 312 mVpp at 4.0 GHz at the slow
-corner and their common mode stays at 0.905 V or more. The start-up bench was run at the
-crossings for the first time, and it reads 1.22 to 2.51 cycles there.
+most 3.0) are met at the three corners and at the four crossings; startup_cycles reads 1.298 to
+1.644 cycles at the three corners and 1.277 to 2.225 at the crossings, with ``en`` from
+sg13g2_buf_2. A stronger kit buffer on ``en`` gives fewer cycles: sg13g2_buf_4 and
+sg13g2_buf_8 read 1.452 and 1.340 cycles at slow, 1.329 and 1.246 at tt and 1.997 and 1.869 at ss,
+-40 C, 1.08 V (``studies/ring_startup.py`` on the same extracted ring at the bench's ``vtune``).
+4.0 GHz lies inside the picked band everywhere, but with less than the design
+target's 5% to spare at tt (4.8%), at ss, -40 C, 1.08 V (4.7%) and at ss, 125 C with bcs passives
+(4.3%). Every counted point holds its amplitude (fitted decay -0.48% to +1.76% a cycle); the
+largest, +1.76%, is band 0's low point at ss, 125 C with bcs passives, where the kick throws the
+ring over its settled 154 mV and the overshoot is still settling in the measured window, against
+the 2% at which a point reads 0. The switch gates swing 310 mVpp at 4.0 GHz at the slow corner and
+their common mode stays at 0.905 V or more.
 
-Before and after this change, at the three corners. "Before" is the sign-off run of commit
-129ea82 (twelve copies, fits across alternating half-cycles, start-up at the ``vtune`` set for
-4.0 GHz); "after" is the runs above.
+The tuning figures moved with the start-up repair's layout (commit 45feaae). Against the runs of
+the layout before it (commit 129ea82, benches of commit b8fe2ac) the picked band's ends rose by
+0.1% to 0.5% at every corner. At tt band 2's low end rose from 3.812 to 3.824 GHz, so the search
+now picks band 1 (4.8% to spare, where band 2 had 4.9%). The spare rose at slow, fast and the two
+ss crossings and fell at ff, 125 C (5.2% to 5.0%) and at ff, -40 C, 1.32 V (5.9% to 5.5%).
+``studies/ring_extracted.py`` on the extracted rings before and after the change, at tt and at
+ss, 125 C with bcs passives, gives the same shift (3.812 to 3.824 GHz and 3.703 to 3.708 GHz at
+band 2's and band 0's low ends). The cause of the shift was not traced; the devices that changed
+hang on ``en``, ``enb``, ``vbg`` and ``kickg`` only, so the wiring of the redrawn band is the
+likely one.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - fmin / fmax GHz before
-     - after
-     - to spare before
-     - after
-     - start-up band, vtune before
-     - cycles before
-     - start-up band, vtune after
-     - cycles after
-   * - tt
-     - 3.813 / 4.403
-     - 3.812 / 4.402
-     - 4.906%
-     - 4.923%
-     - 2, 0.363 V
-     - 2.358
-     - 1, 0.600 V
-     - 2.423
-   * - slow
-     - 3.731 / 4.258
-     - 3.729 / 4.257
-     - 6.438%
-     - 6.426%
-     - 3, 0.417 V
-     - 2.511
-     - 2, 0.540 V
-     - 2.522
-   * - fast
-     - 3.663 / 4.221
-     - 3.664 / 4.221
-     - 5.523%
-     - 5.534%
-     - 0, 0.632 V
-     - 1.242
-     - 0, 0.660 V
-     - 1.260
-
-The tuning figures move by at most 1 MHz: the search picks the same band, and the whole-cycle
-measurement differs from the half-cycle one by up to 0.06% on these rings, which sit within a
-few millivolts of zero. Rerun on the twelve-copy files of commit 129ea82's deck, the new
-measurement reads the same band and the same ends as the eight-copy search to the last digit at
-every corner. The start-up figure moves by 0.01 to 0.07 cycles, because its copy now runs at the
-middle of ``vtune`` in the band nearest 4.0 GHz (bands 1 and 2 at tt and slow, where the tune
-bench's band with ``vtune`` interpolated was taken before).
-
-The first half-cycles after the kick reach 85% of the settled amplitude at tt and slow and the
-third reaches 93%, so the count lands on the third. The count read off the analytic-signal
-envelope (an FFT of the pulse) is printed beside the figure and does not gate. At fast and at
-the four crossings it lies 0.07 to 0.14 cycles earlier, inside the -0.1 to +0.6 cycle that
-``envelope_agrees`` allows and that a slip of one cycle either way leaves, so those figures are
-held by the second method. At tt and slow it is about one cycle earlier (1.432 and 1.540
-cycles): the envelope passes 90% on the dwelling half-cycles at 85%, whose instantaneous
-envelope runs above their peaks while the amplitude still grows. The second method therefore
-holds the figure only where the amplitude does not dwell near 90%.
+After the kick lets go, the first half-cycle peak reaches 94% of the settled amplitude at slow,
+100% at tt and 87% at ss, -40 C, 1.08 V, where the second reaches 93%, so the count lands on the
+first peak at slow and tt and on the second at that crossing (``studies/ring_startup.py`` on the
+same extracted ring, which reads the bench's counts to the last digit at those three). The count read off the
+analytic-signal envelope (an FFT of the pulse) is printed beside the figure and does not gate. It
+lies 0.05 to 0.50 cycles earlier at the three corners and the crossings, inside the -0.1 to
++0.6 cycle that ``envelope_agrees`` allows and that a slip of one cycle either way leaves.
 
 Two figures were compared with a second route. The driver's current in the tune bench (3.11 mA
-at tt over a pulse) is near the extracted operating point at balance (2.96 mA from ``VDDLO``,
+at tt over a pulse, run of commit 02b4644 above) is near the extracted operating point at balance (2.96 mA from ``VDDLO``,
 ``studies/ring_supply.py``), where neither stage is switched hard. The gate swing at fast was set
-against a hand calculation. The common mode of 1.110 V puts 2 x (1.32 - 1.110) = 0.42 V across a
+against a hand calculation. The common mode of 1.111 V puts 2 x (1.32 - 1.111) = 0.42 V across a
 load at full steering. A differential square wave of +-0.42 V has a fundamental of
 2 x (4 / pi) x 0.42 = 1.07 Vpp, and the load's pole with about 270 fF of gate and drain (near
-4.9 GHz at bcs) takes it to about 0.83 Vpp, against 676 mVpp measured. Steering is not complete,
+4.9 GHz at bcs) takes it to about 0.83 Vpp, against 670 mVpp measured. Steering is not complete,
 so the hand figure is high, but a factor of 2 or a swapped sense would show.
 
 Not met
@@ -714,16 +688,16 @@ Not met
 
 These design targets stand in the open list, each in its own row:
 
-* ``target:ring:current``: the three stages draw 4.359 mA at tt against 3 mA, because the
+* ``target:ring:current``: the three stages draw 4.347 mA at tt against 3 mA, because the
   extracted node (36 to 46 fF of wiring on top of about 100 fF of devices) needs it for 4.0 GHz
-  at the slow corner with 5% to spare; with the driver's 3.109 mA, ring and driver draw 7.5 mA
+  at the slow corner with 5% to spare; with the driver's 3.110 mA, ring and driver draw 7.5 mA
   against the 5.5 mA at which the energy row is within reach (doc/energy.rst);
 * ``target:ring:area``: 10731 um2 with the driver against 4000 um2; the three pair groups with
   their dummy rows and rings take 1730 um2 and the channel about 2900 um2;
 * ``target:ring:node_wiring``: 36 to 46 fF against 20 fF (``s2n`` to ``s1p``);
 * ``target:ring:stage_gain``: 2.12 at slow, 1.98 at ss, 125 C with bcs passives and 2.23 at ff,
   125 C, 1.08 V, against 2.5; the ring oscillates there with 150 mV or more;
-* ``target:ring:tuning_margin``: 4.9% at tt, 4.2% at ss, -40 C, 1.08 V and 4.1% at ss, 125 C,
+* ``target:ring:tuning_margin``: 4.8% at tt, 4.7% at ss, -40 C, 1.08 V and 4.3% at ss, 125 C,
   1.08 V with bcs passives, against 5%;
 * ``target:ring:tail_headroom``: the tails of the ring and of both driver stages work in triode at
   the slow corners, as the tables above show.

@@ -59,7 +59,7 @@ Outside CI, a whole `make PYTHON_BASE=/usr/bin/python3 test` on the fallback pat
 | port | direction | description |
 |---|---|---|
 | `VDD`, `VSS` | supply | 1.2 V, one substrate ground |
-| `en` | input | asserted high to run the ring; low turns the tails off and presets the first stage |
+| `en` | input | asserted high to run the ring; low turns the tails off; the start-up row is taken with `en` driven by the kit buffer `sg13g2_buf_2` (fed by an ideal 20 ps ramp), so drive it from that buffer or a stronger one |
 | `vtune` | input | tuning, 0.2 V to VDD - 0.2 V; the frequency rises with `vtune` |
 | `band0`, `band1` | input | coarse band code, static; a bit at VSS adds its capacitors, at VDD removes them, so the frequency rises with the code |
 | `vb_osc` | bias | tail gate voltage from the swing-tracking bias |
