@@ -76,47 +76,54 @@ def copies(settings, pulse_ns=WINDOW_NS):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+def _head(title, header, netlist):
+    """The deck's title and its corner and cells, each included when it is a file and pasted otherwise."""
+    lines = [f"* {title}"]
+    for part in (header, netlist):
+        lines.append(f".include {part}" if Path(part).is_file() else part)
+    return "\n".join(lines) + "\n"
+
+
+def _enable(body, text, source):
+    """The tune deck's body with its one Ven line replaced by text."""
+    body, count = re.subn(r"^Ven en 0 pulse\(.*\)$", lambda _: text, body, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{source}: no single Ven line to set the pulse on")
+    return body
+
+
 def deck(title, header, netlist, settings, pulse_ns=WINDOW_NS, source=TUNE_DECK):
     """A whole deck: title, corner and cells, the tune deck's subcircuits and the copies."""
-    body = subcircuits(source)
     enable = f"Ven en 0 pulse(0 {{vdd}} {ENABLE_NS}n 20p 20p {pulse_ns}n 20n)"
-    body, count = re.subn(r"^Ven en 0 pulse\(.*\)$", enable, body, flags=re.M)
-    if count != 1:
-        raise BenchError(f"{source}: no single Ven line to set the pulse on")
-    lines = [f"* {title}"]
-    for part in (header, netlist):
-        lines.append(f".include {part}" if Path(part).is_file() else part)
-    return "\n".join(lines) + "\n" + body + "\n" + copies(settings, pulse_ns)
+    body = _enable(subcircuits(source), enable, source)
+    return _head(title, header, netlist) + body + "\n" + copies(settings, pulse_ns)
 
 
-def startup_deck(title, header, netlist, band, vtune, pulse_ns, driver=ENABLE_DRIVER, source=TUNE_DECK):
+def startup_deck(title, header, netlist, band, vtune, pulse_ns, driver=ENABLE_DRIVER, probes=(), source=TUNE_DECK):
     """One copy at band and vtune (V), whose en comes from the kit buffer `driver` fed by the
-    tune deck's ideal pulse, pulse_ns long. The run writes START_FILE with the copy's vectors."""
-    kit = os.environ.get("PDK_ROOT", "")
-    cells = Path(kit) / STDCELLS
-    if not kit or not cells.is_file():
-        raise BenchError(f"no kit standard cells under PDK_ROOT={kit!r}; the enable's buffer {driver} is read from them")
-    body = subcircuits(source)
-    enable = (f"* the enable: an ideal pulse into the kit buffer {driver}, whose output drives the copy's en\n"
-              f".include {cells}\n"
-              f"Ven ein 0 pulse(0 {{vdd}} {ENABLE_NS}n 20p 20p {pulse_ns}n 20n)\n"
-              f"Vbuf vbuf 0 {{vdd}}\n"
-              f"xenbuf en ein vbuf 0 {driver}")
-    body, count = re.subn(r"^Ven en 0 pulse\(.*\)$", lambda _: enable, body, flags=re.M)
-    if count != 1:
-        raise BenchError(f"{source}: no single Ven line to set the pulse on")
+    tune deck's ideal pulse, pulse_ns long, or from that pulse itself when driver is None. The run
+    writes START_FILE with the copy's vectors and then `probes`."""
+    pulse = f"pulse(0 {{vdd}} {ENABLE_NS}n 20p 20p {pulse_ns}n 20n)"
+    if driver is None:
+        enable = f"Ven en 0 {pulse}"
+    else:
+        kit = os.environ.get("PDK_ROOT", "")
+        cells = Path(kit) / STDCELLS
+        if not kit or not cells.is_file():
+            raise BenchError(f"no kit standard cells under PDK_ROOT={kit!r}; the enable's buffer {driver} is read from them")
+        enable = (f"* the enable: an ideal pulse into the kit buffer {driver}, whose output drives the copy's en\n"
+                  f".include {cells}\nVen ein 0 {pulse}\nVbuf vbuf 0 {{vdd}}\nxenbuf en ein vbuf 0 {driver}")
+    body = _enable(subcircuits(source), enable, source)
     low, high = band_codes(band)
-    lines = [f"* {title}"]
-    for part in (header, netlist):
-        lines.append(f".include {part}" if Path(part).is_file() else part)
-    lines += [body, f"* the copy: band {band} at the vtune that gives 4.0 GHz in it", f"Vtset vtset 0 {vtune:.4f}",
-              f"xcs en vtset {low} {high} outps outns lops lons is ds copy", "",
-              "* KLU solves the extracted copies 2.2 times faster than the default solver, with equal figures",
-              OPTIONS, "", ".control", "set num_threads=1",
-              # the buffer's falling edge comes later than the ideal pulse's, so the run lasts 0.6 ns more
-              f"tran 1p {ENABLE_NS + pulse_ns + 0.6:.1f}n 0 2p",
-              f"wrdata {START_FILE} " + " ".join(vector.format(c="s") for vector in VECTORS), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    vectors = [vector.format(c="s") for vector in VECTORS] + list(probes)
+    lines = [body, f"* the copy: band {band} at the vtune that gives 4.0 GHz in it", f"Vtset vtset 0 {vtune:.4f}",
+             f"xcs en vtset {low} {high} outps outns lops lons is ds copy", "",
+             "* KLU solves the extracted copies 2.2 times faster than the default solver, with equal figures",
+             OPTIONS, "", ".control", "set num_threads=1",
+             # the buffer's falling edge comes later than the ideal pulse's, so the run lasts 0.6 ns more
+             f"tran 1p {ENABLE_NS + pulse_ns + 0.6:.1f}n 0 2p",
+             f"wrdata {START_FILE} " + " ".join(vectors), ".endc", ".end"]
+    return _head(title, header, netlist) + "\n".join(lines) + "\n"
 
 
 def run(folder, text):
@@ -142,6 +149,6 @@ def read_copy(folder, band, point):
     return read_wrdata(Path(folder) / f"tune_{band}_{point}.dat", vectors=len(VECTORS))
 
 
-def read_start(folder):
-    """The start-up copy's file, with the same vectors as read_copy."""
-    return read_wrdata(Path(folder) / START_FILE, vectors=len(VECTORS))
+def read_start(folder, probes=0):
+    """The start-up copy's file, with the same vectors as read_copy and then `probes` more."""
+    return read_wrdata(Path(folder) / START_FILE, vectors=len(VECTORS) + probes)

@@ -12,12 +12,11 @@ figure is read on the run whose carrier lies nearest 4.0 GHz. The count read off
 analytic-signal envelope is printed beside the figure as a cross-check; it does not gate, because
 a ring whose peaks dwell just under 90% for a cycle can put the two a cycle apart.
 
-    python3 benches/startup.py --measure FOLDER
+    python3 benches/startup.py --measure FOLDER --vdd VDD
 
-measures the runs already in FOLDER without simulating.
+measures the runs already in FOLDER, made at VDD, without simulating.
 """
 import argparse
-import math
 import os
 import re
 import sys
@@ -29,7 +28,7 @@ from ring_decks import (  # noqa: E402
     ENABLE_DRIVER, START_FILE, BenchError, deck, environment, read_start, run, startup_deck, vtune_points)
 from tune import search  # noqa: E402
 from inucell.measure.startup import envelope_agrees, envelope_cycles, startup_figures  # noqa: E402
-from inucell.measure.tune import TARGET_GHZ, MeasureError, at_target, format_figure  # noqa: E402
+from inucell.measure.tune import TARGET_GHZ, MeasureError, at_target, format_figure, nearest_copy  # noqa: E402
 
 PULSE_NS = 5.0
 RUN = "start{}"
@@ -107,20 +106,6 @@ def settle(folder, band, points, simulate=None):
     return runs
 
 
-def nearest_run(runs):
-    """Index of the run whose carrier lies nearest 4.0 GHz, by ratio; a tie goes to the earlier run.
-    A run without a carrier is picked only when no run has one."""
-    best = None
-    for index, run_ in enumerate(runs):
-        ghz = run_["figures"].get("carrier_ghz")
-        if ghz is None or ghz <= 0:
-            continue
-        distance = abs(math.log(ghz / TARGET_GHZ))
-        if best is None or distance < best[0]:
-            best = (distance, index)
-    return len(runs) - 1 if best is None else best[1]
-
-
 def report(band, runs):
     """The bench's lines, and whether the figure and its cross-check could be read."""
     lines = [f"band = {band}"]
@@ -128,7 +113,9 @@ def report(band, runs):
         carrier = run_["figures"].get("carrier_ghz")
         lines.append(f"start run {number}: vtune {run_['vtune']:.4f} V, carrier "
                      + ("none" if carrier is None else f"{carrier:.3f} GHz"))
-    picked = runs[nearest_run(runs)]
+    # the run nearest 4.0 GHz by ratio, the earlier on a tie; the last when none has a carrier
+    index = nearest_copy([run_["figures"].get("carrier_ghz") for run_ in runs])
+    picked = runs[-1 if index is None else index]
     figures, reason = picked["figures"], picked["reason"]
     lines += [f"start_runs = {len(runs)}", format_figure("vtune_v", picked["vtune"], digits=4),
               f"enable_driver: {ENABLE_DRIVER}"]

@@ -2,7 +2,7 @@
 # Extracted ring start-up trial
 """Runs one copy of the tune bench's ring from the off state, en driven by a kit buffer, on an extracted netlist.
 
-Not a sign-off. The deck holds benches/tune.sp's subcircuits and one copy at a given band and vtune,
+Not a sign-off. The deck is the start-up bench's (ring_decks.startup_deck) at a given band and vtune,
 with the kit's corner libraries and the given netlist included, so that a change to the ring's start
 can be judged after extraction in a minute instead of a whole sign-off run. The enable comes from an
 ideal 20 ps ramp into the kit buffer DRIVER (sg13g2_buf_2 and the like), or straight from the ramp
@@ -27,40 +27,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from ring_decks import band_codes, subcircuits  # noqa: E402
-from inucell.kit import CORNERS, corner_header, pdk_root, run_deck  # noqa: E402
+from ring_decks import read_start, startup_deck  # noqa: E402
+from inucell.kit import CORNERS, corner_header, run_deck  # noqa: E402
 from inucell.measure.startup import _half_cycles, startup_figures  # noqa: E402
-from inucell.measure.tune import MeasureError, pulse_window, read_wrdata  # noqa: E402
+from inucell.measure.tune import MeasureError, pulse_window  # noqa: E402
 
 PULSE_NS = 5.0
-ENABLE_NS = 0.3
+
+
+PROBES = ("v(xcs.xring.vbg)", "v(xcs.xring.kickg)", "v(xcs.xring.enb)")
 
 
 def deck(netlist, corner, band, vtune, driver):
-    stdcells = Path(pdk_root()) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    body = subcircuits().split("\n* enable and band codes", 1)
-    # the tune deck's own enable source is replaced by the one below
-    body = body[0] + "\n" + "\n".join(line for line in ("* enable and band codes" + body[1]).splitlines()
-                                      if not line.startswith("Ven "))
-    low, high = band_codes(band)
-    pulse = f"pulse(0 {{vdd}} {ENABLE_NS}n 20p 20p {PULSE_NS}n 20n)"
-    if driver == "ramp":
-        enable = f"Ven en 0 {pulse}\n"
-    else:
-        enable = f".include {stdcells}\nVen ein 0 {pulse}\nVbuf vbuf 0 {{vdd}}\nxenbuf en ein vbuf 0 {driver}\n"
-    return f"""* ring start-up on an extracted netlist ({corner}, band {band}, vtune {vtune} V, en from {driver})
-{corner_header(corner)}.include {Path(netlist).resolve()}
-{body}
-{enable}Vtset vtset 0 {vtune}
-xc en vtset {low} {high} outp outn lop lon i d copy
-.options method=gear rshunt=1e9 klu
-.control
-set num_threads=1
-tran 1p {ENABLE_NS + PULSE_NS + 0.6:.1f}n 0 2p
-wrdata start.dat v(outp)-v(outn) v(en) v(xc.xring.vbg) v(xc.xring.kickg) v(xc.xring.enb)
-.endc
-.end
-"""
+    """The start-up bench's deck at a corner of the kit's libraries, with the tails' gate, the kick's
+    gate and enb probed; driver "ramp" drives en from the ideal pulse itself."""
+    title = f"ring start-up on an extracted netlist ({corner}, band {band}, vtune {vtune} V, en from {driver})"
+    return startup_deck(title, corner_header(corner), str(Path(netlist).resolve()), band, vtune, PULSE_NS,
+                        driver=None if driver == "ramp" else driver, probes=PROBES)
 
 
 def crossing(time, wave, level, after):
@@ -78,7 +61,7 @@ def run(netlist, corner, band, vtune, driver, tag):
     result = run_deck(run_dir, deck(netlist, corner, band, vtune, driver))
     out = {"corner": corner, "band": band, "vtune": vtune, "driver": driver}
     try:
-        time, (vdiff, en, vbg, kickg, enb) = read_wrdata(run_dir / "start.dat", vectors=5)
+        time, (vdiff, en, *_, vbg, kickg, enb) = read_start(run_dir, probes=len(PROBES))
         figures, reason = startup_figures(time, vdiff, en)
         if reason:
             out["reason"] = reason

@@ -36,7 +36,9 @@ def test_crossing_never_reached():
 @pytest.mark.parametrize("driver", ["ramp", "sg13g2_buf_2"])
 def test_deck_drives_en(tmp_path, monkeypatch, driver):
     kit = tmp_path / "kit"
-    (kit / "ihp-sg13g2").mkdir(parents=True)
+    cells = kit / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* cells\n")
     monkeypatch.setenv("PDK_ROOT", str(kit))
     netlist = tmp_path / "ring.spice"
     netlist.write_text("* ring\n")
@@ -49,6 +51,7 @@ def test_deck_drives_en(tmp_path, monkeypatch, driver):
     else:
         assert enables[0].startswith("Ven ein 0 pulse(")
         assert "xenbuf en ein vbuf 0 sg13g2_buf_2" in text
-    assert "Vtset vtset 0 0.456" in text
-    assert "xc en vtset bhi bhi outp outn lop lon i d copy" in text
+    assert "Vtset vtset 0 0.4560" in text
+    assert "xcs en vtset bhi bhi outps outns lops lons is ds copy" in text
     assert ".temp 125" in text and ".param vdd=1.08" in text
+    assert " v(xcs.xring.vbg) v(xcs.xring.kickg) v(xcs.xring.enb)\n" in text

@@ -181,18 +181,27 @@ def test_three_runs_at_most_and_the_nearest_is_read(tmp_path):
     assert "start4: a start-up run that the bench does not ask for" in result.stderr
 
 
+def picked_vtune(carriers):
+    """vtune_v that report prints for runs at 0.1 V, 0.2 V, ... with these carriers (None: no carrier)."""
+    runs = [{"vtune": 0.1 * (k + 1), "reason": "no start-up figure: stand-in",
+             "figures": {"half_cycles": 0} | ({} if ghz is None else {"carrier_ghz": ghz})}
+            for k, ghz in enumerate(carriers)]
+    lines, readable = bench.report(1, runs)
+    assert not readable
+    return figures("\n".join(lines))["vtune_v"]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_nearest_run_in_both_orders(order):
-    runs = [{"figures": {"carrier_ghz": 3.95}}, {"figures": {"carrier_ghz": 4.03}}][::order]
-    assert runs[bench.nearest_run(runs)]["figures"]["carrier_ghz"] == 4.03
+    carriers = [3.95, 4.03][::order]
+    assert picked_vtune(carriers) == pytest.approx(0.2 if order > 0 else 0.1)
 
 
 def test_nearest_run_tie_and_missing_carrier():
     # 4.0 x 1.01 and 4.0 / 1.01 lie equally far by ratio: the earlier run is read
-    runs = [{"figures": {"carrier_ghz": 4.0 / 1.01}}, {"figures": {"carrier_ghz": 4.04}}]
-    assert bench.nearest_run(runs) == 0
-    assert bench.nearest_run([{"figures": {}}, {"figures": {"carrier_ghz": 3.7}}]) == 1
-    assert bench.nearest_run([{"figures": {}}, {"figures": {}}]) == 1
+    assert picked_vtune([4.0 / 1.01, 4.04]) == pytest.approx(0.1)
+    assert picked_vtune([None, 3.7]) == pytest.approx(0.2)
+    assert picked_vtune([None, None]) == pytest.approx(0.2)
 
 
 def test_run_at_another_vtune(tmp_path):
