@@ -657,7 +657,7 @@ their common mode stays at 0.905 V or more.
 
 The tuning figures moved with the start-up repair's layout (commit 45feaae). Against the runs of
 the layout before it (commit 129ea82, benches of commit b8fe2ac) the picked band's ends rose by
-0.1% to 0.5% at every corner. At tt band 2's low end rose from 3.812 to 3.824 GHz, so the search
+up to 0.5% at every corner. At tt band 2's low end rose from 3.812 to 3.824 GHz, so the search
 now picks band 1 (4.8% to spare, where band 2 had 4.9%). The spare rose at slow, fast and the two
 ss crossings and fell at ff, 125 C (5.2% to 5.0%) and at ff, -40 C, 1.32 V (5.9% to 5.5%).
 ``studies/ring_extracted.py`` on the extracted rings before and after the change, at tt and at
