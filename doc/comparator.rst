@@ -97,6 +97,16 @@ it on the extracted cell at the three corners and over 30 fixed-seed mismatch sa
      - 18.0
      - 103.1
 
+These figures hold at the three corners. At ss, -40 °C, 1.08 V with wcs passives, a crossing
+that the specification's ranges allow, the cell trips later than the wide code's whole ramp, so it
+fails there: the same deck on the extracted cell (``signoff sim signoff/crossings.toml comparator
+--corner ss_cold``, cell and deck of commit d4c0b8c) trips 2116 ps after the s ramp crosses
+``vref`` and 1810 ps after the 4s ramp does, where the wide code's ramp from ``v0`` to ``vref``
+lasts 0.5 ns (0.22 VDD at 0.44 VDD/ns). The 4s ramp then stands 475 mV over ``vref``, and the s/8
+copy has not tripped when the run ends 2.5 ns after its crossing, so that run gives no fixed part
+or offset. The cell draws 3.6 uA while auto-zeroing there. The same run reads td(s) of 297 ps to
+781 ps at the other three crossings, within the three corners' spread.
+
 The offset sigma is the spread of the trip point at s/8 over the 30 samples: 0.85 mV (0.8535 mV), against
 the 1.1 mV target. The trip at s/8 lies 10.6 mV to 13.5 mV over ``vref`` in those samples. Its
 mean is the slope's share, which is the same on both comparators and cancels in the ratio.

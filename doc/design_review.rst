@@ -413,3 +413,21 @@ Found in the start-up case
      - high
      - Enable inverter and tail-gate switch doubled; kick held longer.
      - ``benches/startup.py``: 1.644 cycles at slow (doc/ring.rst).
+
+Found at the corner crossings
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 54
+     - At ss, -40 C, 1.08 V the comparator trips 2116 ps after ``vref`` at s and 1810 ps at 4s; the wide code's ramp lasts 0.5 ns.
+     - high
+     - Not chosen; waits for the integrators.
+     - ``signoff/crossings.toml`` comparator (doc/comparator.rst).

@@ -106,6 +106,7 @@ signoff sim signoff/pulsegen.toml tune --corner slow
 
 ```
 signoff sim signoff/crossings.toml tune startup -j 2 --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
+signoff sim signoff/crossings.toml comparator -j 2 --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings-comparator
 ```
 
 ## Planted faults
