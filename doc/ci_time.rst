@@ -18,7 +18,7 @@ What was run
 Each whole CI below ran in a fresh clone with an empty HOME and two cores (``HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run``, or cores 2 and 3 where the first two were busy). The runs at
 9d4c3d4 and b7d7e46 ran side by side on the 8-core machine, with up to four other simulations on
-the remaining cores, and the run at ca76c98 ran alone.
+the remaining cores, and the runs at ca76c98 and e55afcf ran alone.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +72,12 @@ the remaining cores, and the run at ca76c98 ran alone.
      - as 663fa42, with the ``comparator`` cell in sign-off's DRC, LVS and extraction, and ``make check-comparator`` (three corners and 30 mismatch samples)
      - 1014 s (16.9 min), of which the fallback step 46 s
      - spec 339 s, faults 160 s
+   * - e55afcf
+     - as dd9de9e, with the ring mended for start-up and the start-up bench running the tune bench's band search again, then one copy for 5 ns two or three times (design review, finding 53)
+     - 1462 s (24.4 min), of which the fallback step 84 s
+     - spec 560 s, faults 196 s
 
-The last two rows ran one after the other on a later machine of the same kind, each alone on
+The rows of 129ea82, rerun, and b8fe2ac ran one after the other on a later machine of the same kind, each alone on
 cores 0 and 1 or 2 and 3, and that machine runs the same decks about 1.7 times as fast as the one
 before: the twelve-copy tune run took 213 s there against 356 s. Only these two rows compare the
 cuts.
@@ -126,6 +130,14 @@ sign-off runs no bench on it, and its spec and faults steps are the ring's and `
 before. The spec step took 339 s, against 490 s at 663fa42 with other runs beside it
 and 363 s at 4c68989.
 
+The run at e55afcf ran alone on cores 0 and 1 of an 8-core machine, with nothing else running.
+Its tune bench took 141 s to 161 s a corner and its start-up bench 195 s to 210 s, of which the
+band search took 142 s to 151 s and the two 5 ns runs 48 s to 59 s (each corner needed two runs
+to bring the carrier within 0.5% of 4.0 GHz). These are the spans of the files in each run's
+folder. pytest (1789 tests) took 66 s on each of the two paths, and the spec step 560 s, against
+339 s at dd9de9e, when the start-up bench ran the tune deck's four copies once for 5 ns at
+the middle of ``vtune``, with no band search of its own.
+
 The run at e18ba4b ran on cores 0 and 1 of the machine of the run at ff1e82c while other runs used its other cores, and adds nothing but tests (1654 in 46 s). The run at ff1e82c ran alone on cores 0 and 1 of a machine that runs the ring's decks about 1.3
 times as slowly as the one of the two rows before it: the tune bench took 178 s to 196 s a corner
 and the start-up bench 130 s to 145 s, against 135 s to 139 s and 99 s to 115 s at b8fe2ac. The
@@ -172,9 +184,9 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are that sectio
    * - tune, three corners, four middles and two bands' ends
      - 79
      - 6
-   * - start-up, three corners, four copies for 5 ns
-     - 66
-     - 5
+   * - start-up, three corners, the band search again, then up to three copies of one ring for 5 ns
+     - 124
+     - 9
    * - ratio, three corners, 6 ns, whole block
      - 27
      - 2
@@ -195,11 +207,15 @@ the integrators alone (the mismatch cell) as 0.5. The run counts are that sectio
      - 2 (measured at ff1e82c)
    * - total
      -
-     - about 66
+     - about 70
 
 The projection was about 80 minutes before the two cuts and about 63 after them. With the arrays'
-checks and the second guard-ring fault it is about 66, still over the limit of 60 at the slower
-machine's rate (about 42 at the later machine's). The two cuts
+checks and the second guard-ring fault it was about 66. The start-up bench's cut is undone by
+design review, finding 53: the bench runs the tune bench's band search again (26.4
+ring-nanoseconds a corner) before its 5 ns runs of one copy (up to three, 15 ring-nanoseconds),
+which puts 4 minutes back and brings the projection to about 70, still over the limit of 60 at
+the slower machine's rate (about 44 at the later machine's, taking the two measured rows as they
+are and the others at 0.6 of their time). The two cuts
 saved about 17 minutes of the table: 3 on the tune bench, 5 on the start-up bench and 9 on the
 ring-short fault. Of the third to fifth cuts of inucell architecture, section CI time, only the fifth (benches
 split so that both workers stay busy) is in effect, because sign-off runs every bench and corner
