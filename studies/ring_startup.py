@@ -47,11 +47,15 @@ def deck(netlist, corner, band, vtune, driver):
 
 
 def crossing(time, wave, level, after):
-    """First time after `after` at which wave reaches level, interpolated; None when it never does."""
+    """First time after `after` at which wave reaches level, interpolated from the sample before it;
+    that sample's own time when it is the first after `after` or the wave already stood at level
+    there. None when it never does."""
     index = np.flatnonzero((time > after) & (wave >= level))
     if not index.size:
         return None
     k = int(index[0])
+    if k == 0 or time[k - 1] <= after:
+        return float(time[k])
     return float(time[k - 1] + (level - wave[k - 1]) / (wave[k] - wave[k - 1]) * (time[k] - time[k - 1]))
 
 
@@ -96,10 +100,15 @@ def main(argv):
     jobs = []
     for case in cases:
         parts = case.split(":")
-        if len(parts) != 3 or parts[0] not in CORNERS:
-            sys.exit(f"{case}: expected CORNER:BAND:VTUNE with a corner of {', '.join(CORNERS)}")
+        try:
+            if len(parts) != 3 or parts[0] not in CORNERS:
+                raise ValueError
+            band, vtune = int(parts[1]), float(parts[2])
+        except ValueError:
+            sys.exit(f"{case}: expected CORNER:BAND:VTUNE with a corner of {', '.join(CORNERS)}, "
+                     "a whole band number and vtune in volts")
         for driver in drivers:
-            jobs.append((parts[0], int(parts[1]), float(parts[2]), driver))
+            jobs.append((parts[0], band, vtune, driver))
     status = 0
     with ThreadPoolExecutor(int(os.environ.get("J", "2"))) as pool:
         for out in pool.map(lambda job: run(netlist, *job, tag), jobs):

@@ -29,6 +29,23 @@ def test_crossing_after_an_earlier_pass():
     assert study.crossing(TIME, wave, 0.5, 0.4e-9) == pytest.approx(0.95e-9, rel=1e-6)
 
 
+def test_crossing_already_reached_at_the_first_sample():
+    # a wave over the level from its first sample is read there, not interpolated from the last sample
+    wave = 1.0 - TIME * 1e8
+    assert study.crossing(TIME, wave, 0.5, -1.0) == 0.0
+    # and the first sample after `after` is not interpolated from one before it
+    assert study.crossing(TIME, TIME * 1e9, 0.2, 0.5e-9) == pytest.approx(0.501e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["slow:3", "slow:three:0.4", "slow:3:low", "nokit:3:0.4"])
+def test_garbled_case_fails_clearly(tmp_path, case):
+    netlist = tmp_path / "ring.spice"
+    netlist.write_text("* ring\n")
+    with pytest.raises(SystemExit) as stop:
+        study.main([str(netlist), case, "ramp", "t"])
+    assert "expected CORNER:BAND:VTUNE" in str(stop.value.code)
+
+
 def test_crossing_never_reached():
     assert study.crossing(TIME, TIME * 1e9, 1.5, 0.0) is None
 
